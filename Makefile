@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIG := signoff/bomvey.toml
+CORNERS := tt ss_cold ss_hot ff_hot
+BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_follower
+REVIEW := review_follower_sweep review_headroom review_mirror_pole
+REVIEW_CORNERS := tt ss_cold
+
+.PHONY: all table test check signoff review plots clean
+
+all: table
+
+# typical-corner characterisation of every bench
+table:
+	@mkdir -p build/table
+	@for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt > build/table/$$bench.txt 2>&1 || exit 1; \
+		head -n 1 build/table/$$bench.txt; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+review:
+	@mkdir -p build/review
+	@for corner in $(REVIEW_CORNERS); do for bench in $(REVIEW); do \
+		signoff sim $(CONFIG) $$bench --corner $$corner --schematic > build/review/$${bench}_$$corner.txt 2>&1 || exit 1; \
+		head -n 1 build/review/$${bench}_$$corner.txt; \
+	done; done
+
+clean:
+	rm -rf build

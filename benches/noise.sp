@@ -1,0 +1,25 @@
+input-referred current noise at 100 kHz, range H
+.include cells/bomvey.spice
+.include benches/fixture.spice
+
+Vdd vdd 0 {vdd}
+Vrange range_source 0 {vdd}
+Rrange range_source range_h 1k
+
+* the source resistance is excluded, so the mixer's 10 kOhm is noiseless
+Imixer vrefy y dc 0 ac 1
+Rmixer y vrefy 10k noisy=0
+Cmixer y vrefy 1p
+
+Xdut vdd 0 y x z vrefy vmid ibias range_h bomvey
+Cz z 0 2p
+
+.control
+set num_threads=1
+set sqrnoise
+* the last argument asks for every device's contribution
+noise v(z,vmid) Imixer lin 1 100k 100k 1
+setplot noise1
+write noise.raw all
+.endc
+.end

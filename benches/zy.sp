@@ -1,0 +1,25 @@
+y-port impedance at 100 kHz, range H
+.include cells/bomvey.spice
+.include benches/fixture.spice
+
+Vdd vdd 0 {vdd}
+Vrange range_source 0 {vdd}
+Rrange range_source range_h 1k
+
+* mixer model with a unit ac test current, the port current taken through an ammeter
+Imixer vrefy y dc 0 ac 1
+Rmixer y vrefy 10k
+Cmixer y vrefy 1p
+
+Vport y port 0
+Xdut vdd 0 port x z vrefy vmid ibias range_h bomvey
+Cz z 0 2p
+
+.control
+set num_threads=1
+save v(port) i(vport)
+ac lin 1 100k 100k
+let impedance = mag(v(port)/i(vport))
+echo "impedance_ohm = $&impedance"
+.endc
+.end

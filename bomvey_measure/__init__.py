@@ -1,0 +1,5 @@
+"""Figures of the Bomvey voltage conveyor from ngspice raw files."""
+
+from .rawfile import Plot, RawFileError, read_raw, vector
+
+__all__ = ["Plot", "RawFileError", "read_raw", "vector"]

@@ -1,0 +1,36 @@
+* bias lines from the 1 uA input
+* nfet sinks on nsink are built of 2.5 uA fingers (w=1.25 l=4), pfet sources on pb of 2 uA fingers (w=2 l=2)
+.subckt bias vdd vss ibias range_h range_l nsink nsink_l ncas pb pcas pcasx
+
+* input diode and its copies
+XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, long for matching against its copies
+XMB1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA into the pfet diode
+XMB2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA out of the pcas diode
+XMB3 pcasx ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA out of the pcasx diode
+
+* pfet line
+XMB4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 2 uA finger
+XMB6 nsink pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 2.5 uA into the sink diode
+XMB7 ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA into the cascode diode
+
+* nfet lines
+XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ one finger of the sinks, vov near 0.26 V
+XMB9 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode puts the sinks 0.3 V above vss
+
+* pfet cascode line
+XMB10 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vov near 0.25 V leaves the y amplifier tops 0.2 V of vsd
+XMB11 pcasx pcasx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves M7 0.3 V of vsd, about twice its vov
+
+* range-switched sink line
+XMB12 nsink_l range_l nsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only, no dc current
+XMB13 nsink_l range_h nsink vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB14 nsink_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the extra units off in range H
+
+* wire loads
+Cw_nsink nsink vss 20f
+Cw_nsink_l nsink_l vss 10f
+Cw_ncas ncas vss 15f
+Cw_pb pb vss 15f
+Cw_pcas pcas vss 10f
+Cw_pcasx pcasx vss 10f
+.ends bias

@@ -1,0 +1,14 @@
+* conveyor core
+.include ycg.spice
+.include xmirror.spice
+.include follower.spice
+.include bias.spice
+.include range.spice
+
+.subckt core vdd vss y ysense x z zsense vrefy vmid ibias range_h rtap ctap
+Xycg vdd vss y ysense vrefy drain nsink nsink_l ncas pb pcas ycg
+Xxmirror vdd vss drain x gate_l nsink nsink_l ncas pcasx xmirror
+Xfollower vdd vss x zsense z nsink pb follower
+Xbias vdd vss ibias range_h range_l nsink nsink_l ncas pb pcas pcasx bias
+Xrange vdd vss range_h range_l drain gate_l vmid rtap x ctap range
+.ends core

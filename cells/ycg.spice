@@ -1,0 +1,46 @@
+* regulated common gate at y
+.subckt ycg vdd vss y ysense vrefy drain nsink nsink_l ncas pb pcas
+
+* common gate
+XM1a drain g1 y vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ w/l 160 in all, weak inversion up to 61 uA keeps vds near 0.1 V
+XM1b drain g1 y vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1c drain g1 y vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1d drain g1 y vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* input pair and tail
+XMYT tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA tail, sets the noise of the amplifier
+XMY1 fold_a vrefy tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gm and noise, lvt for the 0.45 V input
+XMY2 fold_b ysense tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* folding sinks
+XMY3 fold_a nsink vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=4 nf=7 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ 17.5 uA, 8 uA of pair and 9.5 uA of branch
+XMY4 fold_b nsink vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=4 nf=7 ad=2.54 as=2.54 pd=18.08 ps=18.08
+XMY5 mirror ncas fold_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vov, keeps fold nodes at 0.3 V
+XMY6 g1 ncas fold_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascoded top mirror
+XMY7 top_a mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps the mirror node high enough for the nfet cascode
+XMY8 top_b mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMY9 mirror pcas top_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low vov, g1 must reach 1.25 V at ss cold
+XMY10 g1 pcas top_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* compensation at the gate of M1
+XCY g1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, unity gain near 6 MHz at ss hot
+
+* cascoded y sink, one unit in range H, three in range L
+XMS1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=6 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ 15 uA unit, same as the x sink
+XMS2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=6 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XMS3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=6 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* the cascodes give the y and x sinks equal vds, so their currents match at every corner
+XMSC1 y ncas sink_a vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.19 V of vds at y against 0.1 V vdsat
+XMSC2 y ncas sink_b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMSC3 y ncas sink_c vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* wire loads
+Cw_y y vss 20f
+Cw_g1 g1 vss 15f
+Cw_drain drain vss 20f
+Cw_fold_a fold_a vss 10f
+Cw_fold_b fold_b vss 10f
+Cw_mirror mirror vss 10f
+.ends ycg
