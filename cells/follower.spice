@@ -2,16 +2,16 @@
 .subckt follower vdd vss x zsense z nsink pb
 
 * n pair, works over the top of the swing
-XMN1 gate_n x tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 3 uA, gm near 85 uS
+XMN1 gate_n x tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 4 uA, gm near 110 uS
 XMN2 mirror_n zsense tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNT tail_n nsink vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 5 uA tail
+XMNT tail_n nsink vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 nf=3 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ 7.5 uA tail, sets the one-path crossover at ss cold
 XMN3 mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vsg close to that of M16, so the mirror sees equal vds
 XMN4 gate_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * p pair, works over the bottom of the swing
-XMP1 gate_p x tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 3 uA
+XMP1 gate_p x tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 4 uA
 XMP2 mirror_p zsense tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPT tail_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA tail
+XMPT tail_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA tail
 XMP3 mirror_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vgs close to that of M17
 XMP4 gate_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -20,10 +20,10 @@ XMP4 gate_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58
 * that leaves its input range hands its output device back to the balanced 10 uA
 XMNR ref_n ref_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one quarter of M16
 XMNS ref_n nsink vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 2.5 uA
-XRN gate_n ref_n vss sky130_fd_pr__res_high_po w=0.69 l=80 $ 38 kOhm, OTA gain near 10 dB
+XRN gate_n ref_n vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kOhm, OTA gain near 10 dB
 XMPR ref_p ref_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one fifth of M17
 XMPS ref_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
-XRP gate_p ref_p vss sky130_fd_pr__res_high_po w=0.69 l=80 $ 38 kOhm
+XRP gate_p ref_p vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kOhm
 
 * output devices
 XM16 z gate_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA balanced, near weak inversion for gm
@@ -31,9 +31,9 @@ XM17 z gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd
 
 * miller compensation with nulling resistors
 XRZN z comp_n vss sky130_fd_pr__res_high_po w=0.69 l=8 $ near 1/gm16
-XCCN comp_n gate_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCCN comp_n gate_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 XRZP z comp_p vss sky130_fd_pr__res_high_po w=0.69 l=8 $ near 1/gm17
-XCCP comp_p gate_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCCP comp_p gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * wire loads
 Cw_x x vss 10f
