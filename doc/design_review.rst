@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second reading of the plan and the specification added cases C1 to C5. Each finding below has a failing case, its severity, the fix taken and the test or run that covers it. Figures quoted here come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An output device of the follower turned off outside its OTA's input range, so Z could move only one way there and the phase margin collapsed at ss_cold.
+     - serious
+     - No output device is ever off. Each gate is tied through its OTA gain resistor to a replica of its output device, so a pair that leaves its range returns its device to the balanced current. No bleeders at Z.
+     - review_follower_sweep at tt and ss_cold; thd_h, thd_l at every corner; buffer and loop_follower at ss_cold
+   * - R2
+     - With 20 dB of OTA gain the follower quiescent current moved by a factor of 10 at 3 sigma of offset.
+     - serious
+     - OTA gain held near 10 dB by a 25 kOhm load resistor on each OTA output. The OTA output current is bounded by its tail, so the gate cannot leave the tail times the resistor.
+     - 30-sample follower mismatch run, not built yet and listed in signoff/pending
+   * - R3
+     - A single 300 um2 mirror could not meet the beta row, and sizing it for beta left M1 no drain voltage in range L.
+     - serious
+     - Three 15 uA unit pairs of about 700 um2 per device, switched by their gates. beta error is -1.05 % to 0.92 % at 3 sigma.
+     - beta (30 samples at tt); review_headroom at ss_cold
+   * - R4
+     - The THD budget left out the moving mirror pole and miscounted the X output resistance.
+     - serious
+     - 15 uA units keep a/IB at 0.27. The X output resistance is raised by cascoding M7 (about 12 MOhm at tt).
+     - thd_h at tt and ss_hot; review_mirror_pole
+   * - R5
+     - The X output resistance rested on an unknown Early voltage. The first cut measured 2 MOhm for M7 alone, a 3.6 % gain loss.
+     - serious
+     - X sink and M7 both cascoded. M6 is cascoded too, with its gate taken below its cascode, so M6 and M7 see the same source-drain voltage while M1 keeps one Vsg of drain room.
+     - review_headroom prints r_x; function_typical
+   * - R6
+     - The follower phase margin ignored the Miller right-half-plane zero.
+     - serious
+     - A res_high_po nulling resistor in series with each Miller capacitor.
+     - loop_follower at every corner
+   * - R7
+     - The follower loop gain at 300 kHz is 28 dB, not 40 dB.
+     - minor
+     - The budget relies on no more than the measured value (31 dB at ss_cold, 27 dB to 31 dB elsewhere).
+     - loop_follower prints gain_db_at
+   * - R8
+     - The 6 pF floated in range H and dumped its charge on X at the change to range L.
+     - minor
+     - A small switch holds ctap at vmid in range H.
+     - function (L, H, L with the signal present, X excursion printed)
+   * - R9
+     - Noise sub-budgets were low.
+     - minor
+     - 16 uA Y amplifier tail. The measured total is 6.8 pA/rtHz at tt and 7.3 pA/rtHz at ss_hot, above the 3.5 pA/rtHz aim and inside the 10 pA/rtHz limit.
+     - noise at every corner, with each device group's share
+   * - R10
+     - An absolute every-corner function row would judge the poly sheet resistance, not the conveyor.
+     - minor
+     - The every-corner row judges against a second network instance measured in the same run.
+     - function prints both figures
+   * - R11
+     - The overlap of the follower input pairs is thin at ss_cold.
+     - minor
+     - The gain resistors keep the dead pair's device at its balanced current, so Z tracks X through a gap as well as through the overlap.
+     - review_follower_sweep at ss_cold
+   * - C1
+     - A pair that cut off dropped its device to a 3 uA floor, which stepped Z by about 10 mV at the hand-over.
+     - serious
+     - Already handled by the R1 fix: the device returns to the balanced 10 uA, not to a floor.
+     - review_follower_sweep; thd_h, thd_l at every corner
+   * - C2
+     - The follower could slew on in-channel signals near 1 MHz at ss_cold, which no row shows.
+     - minor
+     - The floor is the balanced 10 uA. A 1 MHz THD bench (thd_1mhz, range H) reads -36.0 dBc at ss_cold with HD3 at -39.6 dBc from the follower, against -59 dBc of HD3 at X. The specification sets no limit at 1 MHz, so the result is recorded and the case stays listed.
+     - thd_1mhz, run with signoff sim
+   * - C3
+     - Follower phase margin and bandwidth were judged at mid-rail only, but one-path operation is worse.
+     - serious
+     - buffer and loop_follower run with X at mid-rail and at both ends of the 80 % swing and report the worst. The tails were raised to 7.5 uA and 8 uA and the Miller capacitors lowered to 0.8 pF, which moved the worst bandwidth from 5.2 MHz to 8.5 MHz at ss_cold.
+     - buffer, loop_follower at every corner
+   * - C4
+     - The model's THD sweep had no second-order term, while HD2 from the mirror pole dominates at 1 MHz.
+     - serious
+     - The model is not built yet. Its description carries a quadratic term and a signal-dependent mirror pole, and thd_1mhz gives the transistor figure to compare (HD2 -36 dBc at tt).
+     - listed in signoff/pending under model
+   * - C5
+     - The range-L capacitor switch could open inside the X swing at ss_cold.
+     - minor
+     - The switch is a transmission gate of W/L 200 and 170. The pole moves by at most 0.9 % between X at mid-rail and 0.15 V above, at every corner.
+     - pole (own row pole_switch)

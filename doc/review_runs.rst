@@ -1,0 +1,215 @@
+Design review runs
+==================
+
+Three testbenches in ``review/`` check the schematic of the conveyor against
+the headroom table and the findings of the design review (R1, R3, R4, R5 and
+R11). Each is run at tt (1.8 V, 27 °C) and at ss_cold (1.62 V, −40 °C, high R
+and C). Every figure in this document comes from the schematic and was
+produced by
+
+.. code-block:: sh
+
+   signoff sim signoff/bomvey.toml review_follower_sweep --corner tt --schematic
+   signoff sim signoff/bomvey.toml review_headroom --corner tt --schematic
+   signoff sim signoff/bomvey.toml review_mirror_pole --corner tt --schematic
+
+and the same three commands with ``--corner ss_cold``. The ``review`` make
+target runs all six and keeps each output in
+``build/review/<bench>_<corner>.txt``. All six runs completed without an
+ngspice error.
+
+Every deck drives the conveyor from the bench surroundings of the locked
+benches. Currents are taken into each port, so a mixer current of
+i_Y = −16 µA in range L gives M1 its largest current (about 60 µA, against
+28 µA at +16 µA). Vdsat is the BSIM4 operating-point value of the device named, and
+PMOS voltages are given as magnitudes.
+
+Follower sweep
+--------------
+
+``review/follower_sweep.sp`` instantiates ``core`` and ``network`` with the
+follower loop closed (zsense tied to z) and drives X from a voltage source
+stacked on the ideal vdd/2 source, from −450 mV to +450 mV in 5 mV steps, in
+range H. A pair is counted alive while its tail current is at least half of
+its value with X at mid-rail. At DC the output node carries no load, so I16
+and I17 are equal at every point.
+
+.. table:: Follower currents and tracking across the X sweep (review_follower_sweep, schematic)
+
+   ==========  =======  =======  =======  =======  =======  =======  =======  =======
+   X − vmid    I16, I17 (µA)     Z − X (mV)        N tail (µA)       P tail (µA)
+   ----------  ----------------  ----------------  ----------------  ----------------
+   (mV)        tt       ss_cold  tt       ss_cold  tt       ss_cold  tt       ss_cold
+   ==========  =======  =======  =======  =======  =======  =======  =======  =======
+   −450        12.05    11.53    0.69     0.39     1.35     0.015    6.58     6.43
+   −320        12.11    11.10    0.33     −0.70    3.41     0.68     6.56     6.41
+   −160        12.26    11.45    0.04     −0.69    4.86     3.50     6.54     6.34
+   0           12.27    11.62    −0.47    −0.73    5.09     4.85     6.51     5.79
+   +160        12.24    11.33    −1.02    −0.80    5.14     5.00     6.42     3.24
+   +320        12.14    11.82    −1.46    −1.99    5.17     5.05     5.74     0.49
+   +450        11.97    12.65    −1.69    −3.52    5.19     5.07     3.88     0.016
+   ==========  =======  =======  =======  =======  =======  =======  =======  =======
+
+.. table:: Follower figures against the plan (review_follower_sweep, schematic)
+
+   ==========================================  ===========================  ================  ================
+   figure                                      plan                         tt                ss_cold
+   ==========================================  ===========================  ================  ================
+   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   11.97 µA          11.10 µA
+   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.45 to 0.33 mV  −1.92 to −0.66 mV
+   ``n_pair_alive_from_v``                     about 0.69 V                 0.524 V           0.589 V
+   ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more    0.986 V
+   ``pair_overlap_mv``                         at least 50 mV (about 90)    826 mV or more    397 mV
+   ==========================================  ===========================  ================  ================
+
+The tracking figures are the extremes of Z − X with X within ±320 mV of vmid.
+
+Neither output device turns off anywhere in the sweep. When a pair drops out
+its output device returns to the balanced current set by the replica
+references (about 11 µA to 12.7 µA), well above the planned floor. The overlap
+of the two pairs is 397 mV at ss_cold, so the native N pair named as the
+fall-back is not needed. At tt the P pair still holds 3.88 µA of its 6.51 µA
+at the end of the sweep, so its edge and the overlap are lower bounds.
+
+Headroom
+--------
+
+``review/headroom.sp`` takes operating points of ``bomvey`` at rest and with a
+DC mixer current at the 80 % peaks (±4 µA in range H, ±16 µA in range L). With
+80 kΩ and 20 kΩ the peaks place X at +319 mV and −318 mV from vmid at tt. At
+ss_cold the high-R network moves them to +333 mV and −357 mV in range H and to
++345 mV and −354 mV in range L. The output resistance at X is taken on a
+separate ``core`` instance with the network removed, rtap and ctap loaded
+with 1 fF, and X held at vdd/2 by a source with 1 V of AC, as
+r_x = 1/\|I(x)\| at 1 kHz. A figure named without its h\_ or l\_ prefix is the
+worse of the two ranges.
+
+.. table:: Headroom against the plan (review_headroom, schematic)
+
+   =============================================  ======================================  ============  ======  =======
+   row                                            figure                                  plan          tt      ss_cold
+   =============================================  ======================================  ============  ======  =======
+   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.108   0.168
+   Y sink device, Vds − Vdsat                     ``ysink_device_margin_v``               positive      0.0035  0.0106
+   Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.105   0.157
+   gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.171   1.233
+   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.472   1.371
+   gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.301   0.138
+   gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.355   0.185
+   Vsg6 at the range-L peak                       ``l_peak_vsg6_v``                       1.02 V        0.638   0.817
+   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.711   0.353
+   Vdsat1 at the range-L peak                     ``l_peak_vdsat1_v``                     about 0.1 V   0.068   0.054
+   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.643   0.299
+   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.288   0.248
+   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.279   0.228
+   M7, Vsd − Vsdsat                               ``x_top_m7_margin_v``                   positive      0.139   0.122
+   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.140   0.107
+   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.241   0.171
+   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.237   0.174
+   X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0047  0.0106
+   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.232   0.161
+   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.469   0.377
+   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.479   0.374
+   resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029
+   resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.387   0.071
+   resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      352
+   capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.231   0.034
+   capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.386   0.067
+   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      286
+   r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          15.4    13.1
+   r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        5.12    4.37
+   =============================================  ======================================  ============  ======  =======
+
+The figures are in volts unless the row says otherwise. The plan column holds
+the estimated margin of the headroom table at ss_cold, the 50 mV drain margin
+below which the plan moves M1 to an isolated p-well or grows the mirror unit,
+and the 8 MΩ of r_x that the THD budget assumes. The switch rows hold the
+lower end of the planned overdrive range (0.06 V to 0.16 V).
+
+The drain of M1 keeps 0.299 V at the range-L peak at ss_cold, far above the
+50 mV threshold, so neither fall-back for M1 is needed. Vsg6 is 0.2 V lower
+than the plan assumed, mainly because the lvt PMOS threshold at ss_cold is
+lower than estimated (see below).
+
+The following margins are below the plan.
+
+* The Y sink has 0.109 V (tt) and 0.168 V (ss_cold) of headroom over both
+  Vdsat, against 0.2 V. Note that the sink device under the cascode sits
+  only 3.5 mV (tt) and 10.6 mV (ss_cold) above its Vdsat, because the ncas
+  line places sink_a at 0.247 V and 0.213 V. The plan names no fall-back
+  for this row.
+* The X sink device shares the ncas line and the same split. It sits 4.7 mV
+  (tt) and 10.6 mV (ss_cold) above its Vdsat, although the X bottom row as a
+  whole keeps 0.171 V against the planned 0.11 V. The plan names no
+  fall-back.
+* At ss_cold the X top keeps 0.248 V in range H and 0.228 V in range L,
+  against 0.26 V, because the cascode of M7 takes its own Vsdsat. M7 and its
+  cascode each stay at least 0.107 V from the edge of saturation. The plan
+  names no fall-back.
+* At ss_cold the nfet of the resistor switch has 29 mV of overdrive and
+  that of the capacitor switch 34 mV, below the planned 0.06 V. Their pfets
+  have 71 mV and 67 mV. The on resistance reaches 352 Ω in series with the
+  26.7 kΩ and 286 Ω at X. The plan sizes these devices near a W/L of 100
+  and names no fall-back.
+
+Device thresholds
+~~~~~~~~~~~~~~~~~
+
+The same run reads ``@m...[vth]`` of the devices in the circuit and of four
+reference devices (W = 7 µm, L = 8 µm, zero body bias, \|Vds\| = 0.1 V). The plan
+starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
+−40 °C.
+
+.. table:: Thresholds in volts (review_headroom, schematic)
+
+   ===========================  ====================================  =====  =======  ===============
+   device                       figure                                tt     ss_cold  plan, ss 27 °C
+   ===========================  ====================================  =====  =======  ===============
+   reference nfet_01v8          ``vth_nfet_01v8_ref_v``               0.526  0.610    0.56
+   reference nfet_01v8_lvt      ``vth_nfet_01v8_lvt_ref_v``           0.428  0.503    0.45
+   reference pfet_01v8          ``vth_pfet_01v8_ref_v``               1.056  1.165    1.08
+   reference pfet_01v8_lvt      ``vth_pfet_01v8_lvt_ref_v``           0.460  0.683    0.74
+   M1 (source at Y)             ``vth_m1_v``                          0.718  0.792
+   M6                           ``vth_m6_v``                          0.453  0.674
+   M7 cascode                   ``vth_m7_cascode_v``                  0.558  0.759
+   X sink unit                  ``vth_x_sink_v``                      0.546  0.627
+   Y amplifier input pair       ``vth_y_pair_v``                      0.629  0.775
+   follower N pair (MN1)        ``vth_mn1_v``                         0.579  0.635
+   follower P pair (MP1)        ``vth_mp1_v``                         0.527  0.708
+   M16                          ``vth_m16_v``                         0.472  0.689
+   M17                          ``vth_m17_v``                         0.489  0.569
+   ===========================  ====================================  =====  =======  ===============
+
+At ss_cold the nfet_01v8 and nfet_01v8_lvt references come out about 20 mV
+below the low end of the plan's cold estimate (0.63 V and 0.52 V), and the
+pfet_01v8 reference lies inside it (1.15 V to 1.21 V). The pfet_01v8_lvt
+reference is 0.683 V, below even the plan's 27 °C figure and 0.13 V to 0.19 V
+below its cold estimate. This device type sets M6, M7, M16 and the follower P
+pair, which is why Vsg6 and the P-pair range both come out better than
+planned.
+
+Mirror pole
+-----------
+
+``review/mirror_pole.sp`` holds X at vdd/2 through an ammeter on a ``core``
+instance with the network removed and drives an AC current into the mixer
+node. A second ammeter in series with Y gives the current that enters the
+port. The pole is the frequency at which \|I(X)/I(Y)\| has fallen 3 dB from its
+value at 1 kHz.
+
+.. table:: Current gain from Y to X (review_mirror_pole, schematic)
+
+   ===============================  ========  ===========  ===========
+   figure                           plan      tt           ss_cold
+   ===============================  ========  ===========  ===========
+   ``mirror_pole_h_hz``             5 MHz     5.39 MHz     7.27 MHz
+   ``mirror_pole_l_hz``             5 MHz     5.66 MHz     7.33 MHz
+   ``gain_1khz_h``                            1.0006       0.9999
+   ``gain_1khz_l``                            1.0006       1.0000
+   ``peaking_h_db``, ``_l_db``                0            below 0.001
+   ===============================  ========  ===========  ===========
+
+The pole is above the 5 MHz of the THD budget at both corners and is nearly
+the same in both ranges, as the unit mirror intends. The response shows no
+peaking. Note that ss_hot, the corner that bounds bandwidth, is outside this
+run.
