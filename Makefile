@@ -5,7 +5,7 @@ BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_followe
 REVIEW := review_follower_sweep review_headroom review_mirror_pole
 REVIEW_CORNERS := tt ss_cold
 
-.PHONY: all table test check signoff review plots clean
+.PHONY: all table test check signoff review clean
 
 all: table
 
@@ -28,12 +28,15 @@ signoff:
 
 check: test signoff
 
+# the figures are copied from the run log too, because the summary line of signoff sim shortens long lists
 review:
 	@mkdir -p build/review
-	@for corner in $(REVIEW_CORNERS); do for bench in $(REVIEW); do \
-		signoff sim $(CONFIG) $$bench --corner $$corner --schematic > build/review/$${bench}_$$corner.txt 2>&1 || exit 1; \
-		head -n 1 build/review/$${bench}_$$corner.txt; \
-	done; done
+	@status=0; for bench in $(REVIEW); do for corner in $(REVIEW_CORNERS); do \
+		out=build/review/$${bench}_$$corner.txt; \
+		signoff sim $(CONFIG) $$bench --corner $$corner --schematic > $$out 2>&1 || status=1; \
+		grep -E '^[a-z][a-z0-9_]* *= *-?[0-9]' build/signoff/bomvey.sim.$$bench/spec/$$bench/$$corner/run.log >> $$out || status=1; \
+		head -n 1 $$out; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

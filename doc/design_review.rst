@@ -45,7 +45,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R7
      - The follower loop gain at 300 kHz is 28 dB, not 40 dB.
      - minor
-     - The budget relies on no more than the measured value (31 dB at ss_cold, 27 dB to 31 dB elsewhere).
+     - The budget relies on no more than the measured value, 25 dB at the ends of the swing to 31 dB at mid-rail over the corners.
      - loop_follower prints gain_db_at
    * - R8
      - The 6 pF floated in range H and dumped its charge on X at the change to range L.
@@ -80,7 +80,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - C3
      - Follower phase margin and bandwidth were judged at mid-rail only, but one-path operation is worse.
      - serious
-     - buffer and loop_follower run with X at mid-rail and at both ends of the 80 % swing and report the worst. The tails were raised to 7.5 uA and 8 uA and the Miller capacitors lowered to 0.8 pF, which moved the worst bandwidth from 5.2 MHz to 8.5 MHz at ss_cold.
+     - buffer and loop_follower run with X at mid-rail and at both ends of the 80 % swing and report the worst. The tails were raised to 7.5 uA and 8 uA and the Miller capacitors lowered to 0.8 pF, which moved the worst bandwidth from 5.2 MHz to 8.5 MHz at ss_cold. The one-path crossover is at least 5.6 MHz (ss_hot, X at the bottom).
      - buffer, loop_follower at every corner
    * - C4
      - The model's THD sweep had no second-order term, while HD2 from the mirror pole dominates at 1 MHz.

@@ -2,10 +2,11 @@ Design review runs
 ==================
 
 Three testbenches in ``review/`` check the schematic of the conveyor against
-the headroom table and the findings of the design review (R1, R3, R4, R5 and
-R11). Each is run at tt (1.8 V, 27 °C) and at ss_cold (1.62 V, −40 °C, high R
-and C). Every figure in this document comes from the schematic and was
-produced by
+the planned figures of the architecture document (its headroom table and
+budgets) and against findings R1, R3, R4, R5 and R11 of the design review. Each is run at
+tt (1.8 V, 27 °C) and at ss_cold (1.62 V, −40 °C, high R and C). Every figure
+in this document comes from the schematic of the cells at commit 9e60b7a and
+was produced by
 
 .. code-block:: sh
 
@@ -21,8 +22,8 @@ ngspice error.
 Every deck drives the conveyor from the bench surroundings of the locked
 benches. Currents are taken into each port, so a mixer current of
 i_Y = −16 µA in range L gives M1 its largest current (about 60 µA, against
-28 µA at +16 µA). Vdsat is the BSIM4 operating-point value of the device named, and
-PMOS voltages are given as magnitudes.
+28 µA at +16 µA). Vdsat is the BSIM4 operating-point value of the device
+named, and PMOS voltages are given as magnitudes.
 
 Follower sweep
 --------------
@@ -41,34 +42,34 @@ and I17 are equal at every point.
    ----------  ----------------  ----------------  ----------------  ----------------
    (mV)        tt       ss_cold  tt       ss_cold  tt       ss_cold  tt       ss_cold
    ==========  =======  =======  =======  =======  =======  =======  =======  =======
-   −450        12.05    11.53    0.69     0.39     1.35     0.015    6.58     6.43
-   −320        12.11    11.10    0.33     −0.70    3.41     0.68     6.56     6.41
-   −160        12.26    11.45    0.04     −0.69    4.86     3.50     6.54     6.34
-   0           12.27    11.62    −0.47    −0.73    5.09     4.85     6.51     5.79
-   +160        12.24    11.33    −1.02    −0.80    5.14     5.00     6.42     3.24
-   +320        12.14    11.82    −1.46    −1.99    5.17     5.05     5.74     0.49
-   +450        11.97    12.65    −1.69    −3.52    5.19     5.07     3.88     0.016
+   −450        12.28    11.55    −0.31    −0.72    1.66     0.015    8.77     8.58
+   −320        12.56    11.23    −0.16    −1.54    4.73     0.77     8.75     8.55
+   −160        12.87    11.93    −0.09    −0.95    7.18     4.90     8.72     8.44
+   0           12.91    12.19    −0.47    −0.62    7.62     7.25     8.67     7.53
+   +160        12.89    11.71    −0.91    −0.37    7.71     7.53     8.53     3.90
+   +320        12.73    11.98    −1.16    −1.09    7.75     7.60     7.41     0.52
+   +450        12.42    12.66    −1.11    −2.15    7.78     7.64     4.75     0.016
    ==========  =======  =======  =======  =======  =======  =======  =======  =======
 
 .. table:: Follower figures against the plan (review_follower_sweep, schematic)
 
-   ==========================================  ===========================  ================  ================
-   figure                                      plan                         tt                ss_cold
-   ==========================================  ===========================  ================  ================
-   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   11.97 µA          11.10 µA
-   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.45 to 0.33 mV  −1.92 to −0.66 mV
-   ``n_pair_alive_from_v``                     about 0.69 V                 0.524 V           0.589 V
-   ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more    0.986 V
-   ``pair_overlap_mv``                         at least 50 mV (about 90)    826 mV or more    397 mV
-   ==========================================  ===========================  ================  ================
+   ==========================================  ===========================  ==================  ==================
+   figure                                      plan                         tt                  ss_cold
+   ==========================================  ===========================  ==================  ==================
+   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.28 µA            11.23 µA
+   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.16 to −0.05 mV   −1.55 to −0.36 mV
+   ``n_pair_alive_from_v``                     about 0.69 V                 0.541 V             0.603 V
+   ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more      0.975 V
+   ``pair_overlap_mv``                         at least 50 mV (about 90)    809 mV or more      372 mV
+   ==========================================  ===========================  ==================  ==================
 
 The tracking figures are the extremes of Z − X with X within ±320 mV of vmid.
 
 Neither output device turns off anywhere in the sweep. When a pair drops out
 its output device returns to the balanced current set by the replica
-references (about 11 µA to 12.7 µA), well above the planned floor. The overlap
-of the two pairs is 397 mV at ss_cold, so the native N pair named as the
-fall-back is not needed. At tt the P pair still holds 3.88 µA of its 6.51 µA
+references (about 11.2 µA to 12.9 µA), well above the planned floor. The
+overlap of the two pairs is 372 mV at ss_cold, so the native N pair named as
+the fall-back is not needed. At tt the P pair still holds 4.75 µA of its 8.67 µA
 at the end of the sweep, so its edge and the overlap are lower bounds.
 
 Headroom
@@ -108,8 +109,8 @@ worse of the two ranges.
    X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.237   0.174
    X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0047  0.0106
    X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.232   0.161
-   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.469   0.377
-   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.479   0.374
+   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.467   0.376
+   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.477   0.373
    resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029
    resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.387   0.071
    resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      352
@@ -133,7 +134,7 @@ lower than estimated (see below).
 
 The following margins are below the plan.
 
-* The Y sink has 0.109 V (tt) and 0.168 V (ss_cold) of headroom over both
+* The Y sink has 0.108 V (tt) and 0.168 V (ss_cold) of headroom over both
   Vdsat, against 0.2 V. Note that the sink device under the cascode sits
   only 3.5 mV (tt) and 10.6 mV (ss_cold) above its Vdsat, because the ncas
   line places sink_a at 0.247 V and 0.213 V. The plan names no fall-back
@@ -156,8 +157,8 @@ Device thresholds
 ~~~~~~~~~~~~~~~~~
 
 The same run reads ``@m...[vth]`` of the devices in the circuit and of four
-reference devices (W = 7 µm, L = 8 µm, zero body bias, \|Vds\| = 0.1 V). The plan
-starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
+reference devices (W = 7 µm, L = 8 µm, zero body bias, \|Vds\| = 0.1 V). The
+plan starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
 −40 °C.
 
 .. table:: Thresholds in volts (review_headroom, schematic)
@@ -174,8 +175,8 @@ starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
    M7 cascode                   ``vth_m7_cascode_v``                  0.558  0.759
    X sink unit                  ``vth_x_sink_v``                      0.546  0.627
    Y amplifier input pair       ``vth_y_pair_v``                      0.629  0.775
-   follower N pair (MN1)        ``vth_mn1_v``                         0.579  0.635
-   follower P pair (MP1)        ``vth_mp1_v``                         0.527  0.708
+   follower N pair (MN1)        ``vth_mn1_v``                         0.577  0.633
+   follower P pair (MP1)        ``vth_mp1_v``                         0.524  0.705
    M16                          ``vth_m16_v``                         0.472  0.689
    M17                          ``vth_m17_v``                         0.489  0.569
    ===========================  ====================================  =====  =======  ===============
@@ -194,8 +195,8 @@ Mirror pole
 ``review/mirror_pole.sp`` holds X at vdd/2 through an ammeter on a ``core``
 instance with the network removed and drives an AC current into the mixer
 node. A second ammeter in series with Y gives the current that enters the
-port. The pole is the frequency at which \|I(X)/I(Y)\| has fallen 3 dB from its
-value at 1 kHz.
+port. The pole is the frequency at which \|I(X)/I(Y)\| has fallen 3 dB from
+its value at 1 kHz.
 
 .. table:: Current gain from Y to X (review_mirror_pole, schematic)
 
