@@ -5,7 +5,7 @@ BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_followe
 REVIEW := review_follower_sweep review_headroom review_mirror_pole
 REVIEW_CORNERS := tt ss_cold
 
-.PHONY: all table test check signoff review clean
+.PHONY: all table test check signoff review plots clean
 
 all: table
 
@@ -37,6 +37,12 @@ review:
 		grep -E '^[a-z][a-z0-9_]* *= *-?[0-9]' build/signoff/bomvey.sim.$$bench/spec/$$bench/$$corner/run.log >> $$out || status=1; \
 		head -n 1 $$out; \
 	done; done; exit $$status
+
+# datasheet curves, generated from tt runs of the schematic
+plots:
+	signoff sim $(CONFIG) pole --corner tt > /dev/null
+	signoff sim $(CONFIG) thd_h --corner tt > /dev/null
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

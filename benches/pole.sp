@@ -17,12 +17,14 @@ Cz z 0 2p
 .control
 set num_threads=1
 save v(z)
+set appendwrite
 
 * range H at mid-rail and 0.15 V up
 ac dec 40 10k 100meg
 let gain = mag(v(z))
 meas ac low find gain at=10k
 let edge = low/sqrt(2)
+write pole.raw v(z)
 meas ac h_mid when gain=edge fall=1
 set h_mid = $&h_mid
 alterparam input = -1.875u
@@ -42,6 +44,7 @@ ac dec 40 10k 100meg
 let gain = mag(v(z))
 meas ac low find gain at=10k
 let edge = low/sqrt(2)
+write pole.raw v(z)
 meas ac l_mid when gain=edge fall=1
 set l_mid = $&l_mid
 alterparam input = -7.5u
