@@ -74,6 +74,31 @@ meas tran hl_trough min vx from=200u to=220u
 let lh_excursion = max(abs(lh_peak), abs(lh_trough))
 let hl_excursion = max(abs(hl_peak), abs(hl_trough))
 
+* settling: the one-period mean of x enters and stays within 4 mV (1 % of full-scale swing) of
+* its mean over the last five periods of the new range
+foreach change 100e-6 200e-6
+  let start = $change + 50e-6
+  let stop = $change + 100e-6
+  meas tran steady avg vx from=$&start to=$&stop
+  let shift = 0
+  let settled = 0
+  while shift < 50e-6
+    let t1 = $change + shift
+    let t2 = t1 + 10e-6
+    meas tran window avg vx from=$&t1 to=$&t2
+    if abs(window - steady) > 4e-3
+      let settled = shift + 0.5e-6
+    end
+    let shift = shift + 0.5e-6
+  end
+  let settled_us = settled*1e6
+  if $change < 150e-6
+    let settle_to_h = settled_us
+  else
+    let settle_to_l = settled_us
+  end
+end
+
 echo "gain_error_pct = $&gain_error"
 echo "transfer_error_pct = $&transfer_error"
 echo "range_h_ohm = $&h_ohm"
@@ -83,5 +108,7 @@ echo "network_h_ohm = $&r_h"
 echo "network_l_ohm = $&r_l"
 echo "x_excursion_to_h_v = $&lh_excursion"
 echo "x_excursion_to_l_v = $&hl_excursion"
+echo "settling_to_h_us = $&settle_to_h"
+echo "settling_to_l_us = $&settle_to_l"
 .endc
 .end

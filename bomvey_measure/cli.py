@@ -1,22 +1,3 @@
-"""Command line: print figures from raw files as lines "name = number".
-
-    python3 -m bomvey_measure thd RAWFILE --vector v(z) --f0 100e3 --periods 20
-        prints thd_dbc (renamed by --name); --details adds NAME_fundamental
-        and NAME_h2_dbc .. NAME_h11_dbc.
-    python3 -m bomvey_measure loop RAWFILE [RAWFILE ...] --voltage v(x)
-            --current i(vi) [--at 300e3] [--cases h,l] [--prefix P]
-        prints phase_margin_deg, crossover_mhz and, with --at, gain_db_at;
-        with N > 1 cases (2N plots), phase_margin_deg is the worst case and
-        every figure follows with the suffix _<case>.  P goes before every
-        name.
-    python3 -m bomvey_measure bandwidth RAWFILE --output v(z) [--input v(x)]
-        prints bandwidth_mhz (renamed by --name), the smallest of the plots.
-    python3 -m bomvey_measure noise RAWFILE --group NAME=TEXT ... [--require NAME]
-        prints current_parthz and share_NAME_pct for each device group.
-
-Any failure prints "error: ..." on stderr, no figure, and exits with 1.
-"""
-
 import argparse
 import math
 import sys

@@ -42,6 +42,8 @@ Bomvey is a two-range transimpedance amplifier built as a second-generation volt
 | DC current-gain error | 30 mismatch samples, mean and 3 sigma | -1.05 % to 0.92 % | |
 | Phase margin, regulated common gate | worse range | 84.7 deg | 84.0 deg (ff_hot) |
 | Phase margin, follower | worst X position | 63.0 deg | 60.1 deg (ff_hot) |
+| Range change with the signal present | peak of X - vmid after the change | 0.32 V | 0.37 V (ss_hot, the signal peak) |
+| Range change with the signal present | one-period mean of X within 4 mV of its final value | 0.5 us | 0.5 us |
 
 The channel pole rows come from the pole bench run with `signoff sim` at each corner.
 
