@@ -1,6 +1,6 @@
 * bias lines from the 1 uA input
-* nfet sinks on nsink are built of 2.5 uA fingers (w=1.25 l=4), pfet sources on pb of 2 uA fingers (w=2 l=2)
-.subckt bias vdd vss ibias range_h range_l nsink nsink_l ncas pb pcas pcasx
+* nfet sinks on nsink are built of 2.5 uA fingers (w=2.5 l=8), pfet sources on pb of 2 uA fingers (w=2 l=2)
+.subckt bias vdd vss ibias range_h range_l nsink nsink_l ncas ncas_l pb pcas pcasx pcasx_l
 
 * input diode and its copies
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, long for matching against its copies
@@ -14,7 +14,7 @@ XMB6 nsink pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 
 XMB7 ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA into the cascode diode
 
 * nfet lines
-XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ one finger of the sinks, vov near 0.26 V
+XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ one finger of the sinks, vov near 0.26 V
 XMB9 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode puts the sinks 0.3 V above vss
 
 * pfet cascode line
@@ -26,6 +26,16 @@ XMB12 nsink_l range_l nsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XMB13 nsink_l range_h nsink vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB14 nsink_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the extra units off in range H
 
+* range-switched cascode lines
+* the cascodes of units B and C are driven hard off in range H, because an off unit whose cascode
+* is merely starved leaves a floating node that loads x with a voltage-dependent capacitance
+XMB15 ncas_l range_l ncas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only
+XMB16 ncas_l range_h ncas vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB17 ncas_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascodes off in range H
+XMB18 pcasx_l range_l pcasx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only
+XMB19 pcasx_l range_h pcasx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB20 pcasx_l range_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascodes off in range H
+
 * wire loads
 Cw_nsink nsink vss 20f
 Cw_nsink_l nsink_l vss 10f
@@ -33,4 +43,6 @@ Cw_ncas ncas vss 15f
 Cw_pb pb vss 15f
 Cw_pcas pcas vss 10f
 Cw_pcasx pcasx vss 10f
+Cw_ncas_l ncas_l vss 10f
+Cw_pcasx_l pcasx_l vss 10f
 .ends bias

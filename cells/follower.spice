@@ -4,7 +4,7 @@
 * n pair, works over the top of the swing
 XMN1 gate_n x tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 4 uA, gm near 110 uS
 XMN2 mirror_n zsense tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNT tail_n nsink vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 nf=3 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ 7.5 uA tail, sets the one-path crossover at ss cold
+XMNT tail_n nsink vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=8 nf=3 ad=2.17 as=2.17 pd=15.58 ps=15.58 $ 7.5 uA tail, sets the one-path crossover at ss cold
 XMN3 mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vsg close to that of M16, so the mirror sees equal vds
 XMN4 gate_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -19,7 +19,7 @@ XMP4 gate_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58
 * each gate is tied through the gain resistor to a scaled replica of its output device, so a pair
 * that leaves its input range hands its output device back to the balanced 10 uA
 XMNR ref_n ref_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one quarter of M16
-XMNS ref_n nsink vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 2.5 uA
+XMNS ref_n nsink vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ 2.5 uA
 XRN gate_n ref_n vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kOhm, OTA gain near 10 dB
 XMPR ref_p ref_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one fifth of M17
 XMPS ref_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA

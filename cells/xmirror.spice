@@ -1,5 +1,5 @@
 * x mirror and x sink
-.subckt xmirror vdd vss drain x gate_l nsink nsink_l ncas pcasx
+.subckt xmirror vdd vss drain x gate_l nsink nsink_l ncas ncas_l pcasx pcasx_l
 
 * unit A, always on
 XM6a1 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ 700 um2 per device in four fingers, vov near 0.13 V at 15 uA
@@ -34,19 +34,19 @@ XM7c4 top_c gate_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.1
 * M6 takes its gate below its own cascode, so M6 and M7 see the same vsd at every corner while
 * the drain of M1 still sits one vsg below vdd
 XM6Ca drain pcasx top6_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same density as the M7 cascode
-XM6Cb drain pcasx top6_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM6Cc drain pcasx top6_c vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM6Cb drain pcasx_l top6_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM6Cc drain pcasx_l top6_c vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM7Ca x pcasx top_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ r_x of M7 alone is near 2 MOhm, low vov keeps 0.1 V of x swing
-XM7Cb x pcasx top_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM7Cc x pcasx top_c vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM7Cb x pcasx_l top_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM7Cc x pcasx_l top_c vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascoded x sink, same units as the y sink
-XMX1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=6 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ 15 uA unit on the y sink gate line, so line noise cancels at x
-XMX2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=6 ad=2.18 as=2.18 pd=15.58 ps=15.58
-XMX3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=6 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XMX1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15 uA unit on the y sink gate line, so line noise cancels at x
+XMX2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMX3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMXC1 x ncas sink_a vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ vov near 0.1 V, x reaches down to 0.45 V
-XMXC2 x ncas sink_b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMXC3 x ncas sink_c vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMXC2 x ncas_l sink_b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMXC3 x ncas_l sink_c vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * wire loads
 Cw_drain drain vss 40f

@@ -1,5 +1,5 @@
 * regulated common gate at y
-.subckt ycg vdd vss y ysense vrefy drain nsink nsink_l ncas pb pcas
+.subckt ycg vdd vss y ysense vrefy drain nsink nsink_l ncas ncas_l pb pcas
 
 * common gate
 XM1a drain g1 y vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ w/l 160 in all, weak inversion up to 61 uA keeps vds near 0.1 V
@@ -13,8 +13,8 @@ XMY1 fold_a vrefy tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd
 XMY2 fold_b ysense tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * folding sinks
-XMY3 fold_a nsink vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=4 nf=7 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ 17.5 uA, 8 uA of pair and 9.5 uA of branch
-XMY4 fold_b nsink vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=4 nf=7 ad=2.54 as=2.54 pd=18.08 ps=18.08
+XMY3 fold_a nsink vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=8 nf=7 ad=5.07 as=5.07 pd=35.58 ps=35.58 $ 17.5 uA, 8 uA of pair and 9.5 uA of branch
+XMY4 fold_b nsink vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=8 nf=7 ad=5.07 as=5.07 pd=35.58 ps=35.58
 XMY5 mirror ncas fold_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vov, keeps fold nodes at 0.3 V
 XMY6 g1 ncas fold_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -25,16 +25,16 @@ XMY9 mirror pcas top_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 
 XMY10 g1 pcas top_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * compensation at the gate of M1
-XCY g1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, unity gain near 6 MHz at ss hot
+XCY g1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, loop crossover near 3.5 MHz
 
 * cascoded y sink, one unit in range H, three in range L
-XMS1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=6 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ 15 uA unit, same as the x sink
-XMS2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=6 ad=2.18 as=2.18 pd=15.58 ps=15.58
-XMS3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=6 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XMS1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15 uA unit, same as the x sink
+XMS2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMS3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * the cascodes give the y and x sinks equal vds, so their currents match at every corner
 XMSC1 y ncas sink_a vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.19 V of vds at y against 0.1 V vdsat
-XMSC2 y ncas sink_b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMSC3 y ncas sink_c vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMSC2 y ncas_l sink_b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMSC3 y ncas_l sink_c vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * wire loads
 Cw_y y vss 20f

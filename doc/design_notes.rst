@@ -43,6 +43,16 @@ Follower bandwidth at ss_cold
 
 At ss_cold the P pair is off at mid-rail, so only one path drives Z and the buffer bandwidth was 5.2 MHz against the 5 MHz limit. The OTA tails were raised from 5 uA and 6 uA to 7.5 uA and 8 uA, the gain resistors lowered to 25 kOhm to keep 10 dB, and the Miller capacitors lowered from 1 pF to 0.8 pF. The worst bandwidth is now 8.5 MHz and the worst phase margin 60 deg (ff_hot).
 
+Range-H distortion from the off units
+-------------------------------------
+
+In range H the cascodes of mirror units B and C and of the X sink units B and C kept their bias while the units below them were off. The nodes between each cascode and its off device floated, and through the starved cascode they loaded X with a capacitance that rose from 2.05 pF at mid-rail to 2.5 pF at both ends of the swing at ss_hot. THD in range H was -43.4 dBc there, with HD3 dominant, and the range-H pole moved by 10 % with X 0.15 V above mid-rail. The cascode gates of units B and C now come from their own range-switched lines (ncas_l, pcasx_l), which drive them hard off in range H. The capacitance at X is flat within 3 % and THD in range H is -47.4 dBc at ss_hot.
+
+Flicker noise of the sinks
+--------------------------
+
+The 15 uA sink units and the folding sinks of the Y amplifier gave 70 % of the input noise at ss_hot, 60 % of it flicker noise. Every nfet on the sink line was built of 1.25 um by 4 um fingers. The fingers are now 2.5 um by 8 um, which keeps the current density and the saturation voltage and quarters the flicker noise. The total fell from 7.3 pA/rtHz to 6.1 pA/rtHz at ss_hot. THD in range H moved from -47.4 dBc to -46.3 dBc at ss_hot.
+
 No noise breakdown
 ------------------
 

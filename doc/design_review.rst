@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R9
      - Noise sub-budgets were low.
      - minor
-     - 16 uA Y amplifier tail. The measured total is 6.8 pA/rtHz at tt and 7.3 pA/rtHz at ss_hot, above the 3.5 pA/rtHz aim and inside the 10 pA/rtHz limit.
+     - 16 uA Y amplifier tail, and every sink on the 15 uA unit line built of 2.5 um by 8 um fingers to cut their flicker noise. The measured total is 5.6 pA/rtHz at tt and 6.1 pA/rtHz at ss_hot, above the 3.5 pA/rtHz aim and inside the 10 pA/rtHz limit.
      - noise at every corner, with each device group's share
    * - R10
      - An absolute every-corner function row would judge the poly sheet resistance, not the conveyor.
@@ -75,7 +75,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - C2
      - The follower could slew on in-channel signals near 1 MHz at ss_cold, which no row shows.
      - minor
-     - The floor is the balanced 10 uA. A 1 MHz THD bench (thd_1mhz, range H) reads -36.0 dBc at ss_cold with HD3 at -39.6 dBc from the follower, against -59 dBc of HD3 at X. The specification sets no limit at 1 MHz, so the result is recorded and the case stays listed.
+     - The floor is the balanced 10 uA. A 1 MHz THD bench (thd_1mhz, range H) reads -37.2 dBc at ss_cold with HD3 at -40.0 dBc from the follower, against -59 dBc of HD3 at X. The specification sets no limit at 1 MHz, so the result is recorded and the case stays listed.
      - thd_1mhz, run with signoff sim
    * - C3
      - Follower phase margin and bandwidth were judged at mid-rail only, but one-path operation is worse.
@@ -90,5 +90,5 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - C5
      - The range-L capacitor switch could open inside the X swing at ss_cold.
      - minor
-     - The switch is a transmission gate of W/L 200 and 170. The pole moves by at most 0.9 % between X at mid-rail and 0.15 V above, at every corner.
-     - pole (own row pole_switch)
+     - The switch is a transmission gate of W/L 200 and 170. The range-L pole moves by at most 0.9 % between X at mid-rail and 0.15 V above, at every corner. The same run showed the range-H pole moving by 10 % at ss_hot, which came from the starved cascodes of the off units (see the design notes). With those cascodes driven off, it moves by at most 1.3 %.
+     - pole (own rows pole_switch and pole_range_h)
