@@ -1,6 +1,6 @@
 * bias lines from the 1 uA input
 * nfet sinks on nsink are built of 2.5 uA fingers (w=2.5 l=8), pfet sources on pb of 2 uA fingers (w=2 l=2)
-.subckt bias vdd vss ibias range_h range_l nsink nsink_l ncas ncas_l pb pcas pcasx pcasx_l
+.subckt bias vdd vss ibias range_h range_l nsink nsink_l ncas ncas_l pb pcas pcasx pcasx_l ntail ptail
 
 * input diode and its copies
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, long for matching against its copies
@@ -12,10 +12,17 @@ XMB3 pcasx ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd
 XMB4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 2 uA finger
 XMB6 nsink pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 2.5 uA into the sink diode
 XMB7 ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA into the cascode diode
+XMB21 ntail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 2.5 uA into the follower tail diode
+XMB22 ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA out of the follower tail diode
 
 * nfet lines
 XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ one finger of the sinks, vov near 0.26 V
 XMB9 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode puts the sinks 0.3 V above vss
+
+* follower tail lines
+* low-vov tails let each follower pair work 0.15 V further out, so at ss cold both pairs cover the swing
+XMB23 ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of the n tail, vov near 0.05 V
+XMB24 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the p tail, vov near 0.1 V
 
 * pfet cascode line
 XMB10 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vov near 0.25 V leaves the y amplifier tops 0.2 V of vsd
@@ -45,4 +52,6 @@ Cw_pcas pcas vss 10f
 Cw_pcasx pcasx vss 10f
 Cw_ncas_l ncas_l vss 10f
 Cw_pcasx_l pcasx_l vss 10f
+Cw_ntail ntail vss 10f
+Cw_ptail ptail vss 10f
 .ends bias

@@ -5,8 +5,8 @@ Three testbenches in ``review/`` check the schematic of the conveyor against
 the planned figures of the architecture document (its headroom table and
 budgets) and against findings R1, R3, R4, R5 and R11 of the design review. Each is run at
 tt (1.8 V, 27 °C) and at ss_cold (1.62 V, −40 °C, high R and C). Every figure
-in this document comes from the schematic of the cells at commit 9e60b7a and
-was produced by
+in this document comes from the schematic of the cells as committed with this
+document and was produced by
 
 .. code-block:: sh
 
@@ -22,8 +22,8 @@ ngspice error.
 Every deck drives the conveyor from the bench surroundings of the locked
 benches. Currents are taken into each port, so a mixer current of
 i_Y = −16 µA in range L gives M1 its largest current (about 60 µA, against
-28 µA at +16 µA). Vdsat is the BSIM4 operating-point value of the device
-named, and PMOS voltages are given as magnitudes.
+28 µA to 29 µA at +16 µA). Vdsat is the BSIM4 operating-point value of the
+device named, and PMOS voltages are given as magnitudes.
 
 Follower sweep
 --------------
@@ -42,13 +42,13 @@ and I17 are equal at every point.
    ----------  ----------------  ----------------  ----------------  ----------------
    (mV)        tt       ss_cold  tt       ss_cold  tt       ss_cold  tt       ss_cold
    ==========  =======  =======  =======  =======  =======  =======  =======  =======
-   −450        12.28    11.55    −0.31    −0.72    1.66     0.015    8.77     8.58
-   −320        12.56    11.23    −0.16    −1.54    4.73     0.77     8.75     8.55
-   −160        12.87    11.93    −0.09    −0.95    7.18     4.90     8.72     8.44
-   0           12.91    12.19    −0.47    −0.62    7.62     7.25     8.67     7.53
-   +160        12.89    11.71    −0.91    −0.37    7.71     7.53     8.53     3.90
-   +320        12.73    11.98    −1.16    −1.09    7.75     7.60     7.41     0.52
-   +450        12.42    12.66    −1.11    −2.15    7.78     7.64     4.75     0.016
+   −450        12.24    11.55    −0.37    −0.71    1.70     0.015    8.77     8.58
+   −320        12.56    11.24    −0.16    −1.53    4.91     0.79     8.75     8.55
+   −160        12.87    11.99    −0.09    −0.87    7.36     5.17     8.72     8.44
+   0           12.90    12.22    −0.48    −0.58    7.71     7.37     8.67     7.53
+   +160        12.88    11.72    −0.93    −0.36    7.75     7.55     8.53     3.90
+   +320        12.71    11.98    −1.18    −1.09    7.78     7.59     7.41     0.52
+   +450        12.41    12.66    −1.15    −2.17    7.80     7.61     4.75     0.016
    ==========  =======  =======  =======  =======  =======  =======  =======  =======
 
 .. table:: Follower figures against the plan (review_follower_sweep, schematic)
@@ -56,11 +56,11 @@ and I17 are equal at every point.
    ==========================================  ===========================  ==================  ==================
    figure                                      plan                         tt                  ss_cold
    ==========================================  ===========================  ==================  ==================
-   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.28 µA            11.23 µA
-   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.16 to −0.05 mV   −1.55 to −0.36 mV
-   ``n_pair_alive_from_v``                     about 0.69 V                 0.541 V             0.603 V
+   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.24 µA            11.24 µA
+   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.18 to −0.04 mV   −1.53 to −0.35 mV
+   ``n_pair_alive_from_v``                     about 0.69 V                 0.537 V             0.598 V
    ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more      0.975 V
-   ``pair_overlap_mv``                         at least 50 mV (about 90)    809 mV or more      372 mV
+   ``pair_overlap_mv``                         at least 50 mV (about 90)    813 mV or more      377 mV
    ==========================================  ===========================  ==================  ==================
 
 The tracking figures are the extremes of Z − X with X within ±320 mV of vmid.
@@ -68,7 +68,7 @@ The tracking figures are the extremes of Z − X with X within ±320 mV of vmid.
 Neither output device turns off anywhere in the sweep. When a pair drops out
 its output device returns to the balanced current set by the replica
 references (about 11.2 µA to 12.9 µA), well above the planned floor. The
-overlap of the two pairs is 372 mV at ss_cold, so the native N pair named as
+overlap of the two pairs is 377 mV at ss_cold, so the native N pair named as
 the fall-back is not needed. At tt the P pair still holds 4.75 µA of its 8.67 µA
 at the end of the sweep, so its edge and the overlap are lower bounds.
 
@@ -77,48 +77,50 @@ Headroom
 
 ``review/headroom.sp`` takes operating points of ``bomvey`` at rest and with a
 DC mixer current at the 80 % peaks (±4 µA in range H, ±16 µA in range L). With
-80 kΩ and 20 kΩ the peaks place X at +319 mV and −318 mV from vmid at tt. At
-ss_cold the high-R network moves them to +333 mV and −357 mV in range H and to
-+345 mV and −354 mV in range L. The output resistance at X is taken on a
-separate ``core`` instance with the network removed, rtap and ctap loaded
-with 1 fF, and X held at vdd/2 by a source with 1 V of AC, as
-r_x = 1/\|I(x)\| at 1 kHz. A figure named without its h\_ or l\_ prefix is the
-worse of the two ranges.
+80 kΩ and 20 kΩ the peaks place X at +319 mV and −318 mV from vmid in range H
+and at +319 mV and −321 mV in range L at tt. At ss_cold the high-R network
+moves them to +335 mV and −357 mV in range H and to +345 mV and −354 mV in
+range L. The output resistance at X is taken on a separate ``core`` instance
+with the network removed, rtap and ctap loaded with 1 fF, and X held at vdd/2
+by a source with 1 V of AC, as r_x = 1/\|I(x)\| at 1 kHz. A figure named
+without its h\_ or l\_ prefix is the worse of the two ranges, except that the
+``ysink_...`` figures are those of range H at rest. The range-L Y sink figures
+of the same run differ from them by less than 1 mV.
 
 .. table:: Headroom against the plan (review_headroom, schematic)
 
    =============================================  ======================================  ============  ======  =======
    row                                            figure                                  plan          tt      ss_cold
    =============================================  ======================================  ============  ======  =======
-   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.108   0.168
-   Y sink device, Vds − Vdsat                     ``ysink_device_margin_v``               positive      0.0035  0.0106
-   Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.105   0.157
+   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.117   0.184
+   Y sink device, Vds − Vdsat                     ``ysink_device_margin_v``               positive      0.0113  0.0263
+   Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.105   0.158
    gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.171   1.233
-   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.472   1.371
+   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.473   1.371
    gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.301   0.138
    gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.355   0.185
-   Vsg6 at the range-L peak                       ``l_peak_vsg6_v``                       1.02 V        0.638   0.817
-   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.711   0.353
+   Vsg6 at the range-L peak                       ``l_peak_vsg6_v``                       1.02 V        0.639   0.818
+   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.709   0.352
    Vdsat1 at the range-L peak                     ``l_peak_vdsat1_v``                     about 0.1 V   0.068   0.054
-   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.643   0.299
-   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.288   0.248
-   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.279   0.228
-   M7, Vsd − Vsdsat                               ``x_top_m7_margin_v``                   positive      0.139   0.122
-   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.140   0.107
-   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.241   0.171
-   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.237   0.174
-   X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0047  0.0106
-   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.232   0.161
-   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.467   0.376
+   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.641   0.298
+   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.286   0.246
+   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.277   0.226
+   M7, Vsd − Vsdsat                               ``x_top_m7_margin_v``                   positive      0.137   0.120
+   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.140   0.106
+   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.249   0.188
+   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.245   0.190
+   X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0125  0.0264
+   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.233   0.161
+   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.467   0.375
    Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.477   0.373
    resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029
    resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.387   0.071
    resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      352
    capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.231   0.034
    capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.386   0.067
-   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      286
-   r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          15.4    13.1
-   r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        5.12    4.37
+   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      288
+   r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          17.4    16.3
+   r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        5.80    5.42
    =============================================  ======================================  ============  ======  =======
 
 The figures are in volts unless the row says otherwise. The plan column holds
@@ -127,30 +129,30 @@ below which the plan moves M1 to an isolated p-well or grows the mirror unit,
 and the 8 MΩ of r_x that the THD budget assumes. The switch rows hold the
 lower end of the planned overdrive range (0.06 V to 0.16 V).
 
-The drain of M1 keeps 0.299 V at the range-L peak at ss_cold, far above the
+The drain of M1 keeps 0.298 V at the range-L peak at ss_cold, far above the
 50 mV threshold, so neither fall-back for M1 is needed. Vsg6 is 0.2 V lower
 than the plan assumed, mainly because the lvt PMOS threshold at ss_cold is
 lower than estimated (see below).
 
 The following margins are below the plan.
 
-* The Y sink has 0.108 V (tt) and 0.168 V (ss_cold) of headroom over both
+* The Y sink has 0.117 V (tt) and 0.184 V (ss_cold) of headroom over both
   Vdsat, against 0.2 V. Note that the sink device under the cascode sits
-  only 3.5 mV (tt) and 10.6 mV (ss_cold) above its Vdsat, because the ncas
-  line places sink_a at 0.247 V and 0.213 V. The plan names no fall-back
+  only 11.3 mV (tt) and 26.3 mV (ss_cold) above its Vdsat, because the ncas
+  line places sink_a at 0.246 V and 0.213 V. The plan names no fall-back
   for this row.
-* The X sink device shares the ncas line and the same split. It sits 4.7 mV
-  (tt) and 10.6 mV (ss_cold) above its Vdsat, although the X bottom row as a
-  whole keeps 0.171 V against the planned 0.11 V. The plan names no
+* The X sink device shares the ncas line and the same split. It sits 12.5 mV
+  (tt) and 26.4 mV (ss_cold) above its Vdsat, although the X bottom row as a
+  whole keeps 0.188 V against the planned 0.11 V. The plan names no
   fall-back.
-* At ss_cold the X top keeps 0.248 V in range H and 0.228 V in range L,
+* At ss_cold the X top keeps 0.246 V in range H and 0.226 V in range L,
   against 0.26 V, because the cascode of M7 takes its own Vsdsat. M7 and its
-  cascode each stay at least 0.107 V from the edge of saturation. The plan
+  cascode each stay at least 0.106 V from the edge of saturation. The plan
   names no fall-back.
 * At ss_cold the nfet of the resistor switch has 29 mV of overdrive and
   that of the capacitor switch 34 mV, below the planned 0.06 V. Their pfets
   have 71 mV and 67 mV. The on resistance reaches 352 Ω in series with the
-  26.7 kΩ and 286 Ω at X. The plan sizes these devices near a W/L of 100
+  26.7 kΩ and 288 Ω at X. The plan sizes these devices near a W/L of 100
   and names no fall-back.
 
 Device thresholds
@@ -173,7 +175,7 @@ plan starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
    M1 (source at Y)             ``vth_m1_v``                          0.718  0.792
    M6                           ``vth_m6_v``                          0.453  0.674
    M7 cascode                   ``vth_m7_cascode_v``                  0.558  0.759
-   X sink unit                  ``vth_x_sink_v``                      0.546  0.627
+   X sink unit                  ``vth_x_sink_v``                      0.531  0.615
    Y amplifier input pair       ``vth_y_pair_v``                      0.629  0.775
    follower N pair (MN1)        ``vth_mn1_v``                         0.577  0.633
    follower P pair (MP1)        ``vth_mp1_v``                         0.524  0.705
@@ -203,10 +205,10 @@ its value at 1 kHz.
    ===============================  ========  ===========  ===========
    figure                           plan      tt           ss_cold
    ===============================  ========  ===========  ===========
-   ``mirror_pole_h_hz``             5 MHz     5.39 MHz     7.27 MHz
-   ``mirror_pole_l_hz``             5 MHz     5.66 MHz     7.33 MHz
+   ``mirror_pole_h_hz``             5 MHz     5.59 MHz     7.44 MHz
+   ``mirror_pole_l_hz``             5 MHz     5.71 MHz     7.37 MHz
    ``gain_1khz_h``                            1.0006       0.9999
-   ``gain_1khz_l``                            1.0006       1.0000
+   ``gain_1khz_l``                            1.0007       0.9999
    ``peaking_h_db``, ``_l_db``                0            below 0.001
    ===============================  ========  ===========  ===========
 
