@@ -41,7 +41,7 @@ The Y sink sat at 0.45 V of drain voltage and the X sink bottom at 0.25 V, so IB
 Follower bandwidth at ss_cold
 -----------------------------
 
-At ss_cold the P pair is off at mid-rail, so only one path drives Z and the buffer bandwidth was 5.2 MHz against the 5 MHz limit. The OTA tails were raised from 5 uA and 6 uA to 7.5 uA and 8 uA, the gain resistors lowered to 25 kOhm to keep 10 dB, and the Miller capacitors lowered from 1 pF to 0.8 pF. The worst bandwidth is now 8.5 MHz and the worst phase margin 60 deg (ff_hot).
+At ss_cold one pair drops out near each end of the swing, so only one path drives Z there and the buffer bandwidth was 5.2 MHz against the 5 MHz limit. The OTA tails were raised from 5 uA and 6 uA to 7.5 uA and 8 uA, the gain resistors lowered to 25 kOhm to keep 10 dB, and the Miller capacitors lowered from 1 pF to 0.8 pF. The worst bandwidth is now 8.5 MHz and the worst phase margin 60 deg (ff_hot).
 
 Range-H distortion from the off units
 -------------------------------------
@@ -52,6 +52,11 @@ Flicker noise of the sinks
 --------------------------
 
 The 15 uA sink units and the folding sinks of the Y amplifier gave 70 % of the input noise at ss_hot, 60 % of it flicker noise. Every nfet on the sink line was built of 1.25 um by 4 um fingers. The fingers are now 2.5 um by 8 um, which keeps the current density and the saturation voltage and quarters the flicker noise. The total fell from 7.3 pA/rtHz to 6.1 pA/rtHz at ss_hot. THD in range H moved from -47.4 dBc to -46.3 dBc at ss_hot.
+
+Follower distortion at 1 MHz
+----------------------------
+
+At ss_cold the N pair dropped out below 0.60 V and the P pair above 0.98 V, inside the 0.43 V to 1.13 V swing, so the loop ran on one path near each end. At 1 MHz this gave -40 dBc of HD3 at Z against -59 dBc at X. The OTA tails were 4 um long sinks on the shared lines with 0.2 V to 0.3 V of saturation voltage. They now sit on their own short, wide lines (ntail, ptail) with under 0.1 V, and the pairs are three times wider to lower their gate voltage. The pairs now cover 0.52 V to 1.06 V at ss_cold, HD3 at 1 MHz is -54 dBc there, and THD at 100 kHz gained 3 dB at ss_hot. The worst follower phase margin fell from 60 deg to 55.7 deg (ff_hot).
 
 No noise breakdown
 ------------------

@@ -45,7 +45,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R7
      - The follower loop gain at 300 kHz is 28 dB, not 40 dB.
      - minor
-     - The budget relies on no more than the measured value, 25 dB at the ends of the swing to 31 dB at mid-rail over the corners.
+     - The budget relies on no more than the measured value, 26.7 dB at the ends of the swing to 32.4 dB at mid-rail over the corners.
      - loop_follower prints gain_db_at
    * - R8
      - The 6 pF floated in range H and dumped its charge on X at the change to range L.
@@ -75,17 +75,17 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - C2
      - The follower could slew on in-channel signals near 1 MHz at ss_cold, which no row shows.
      - minor
-     - The floor is the balanced 10 uA. A 1 MHz THD bench (thd_1mhz, range H) reads -37.2 dBc at ss_cold with HD3 at -40.0 dBc from the follower, against -59 dBc of HD3 at X. The specification sets no limit at 1 MHz, so the result is recorded and the case stays listed.
-     - thd_1mhz, run with signoff sim
+     - The floor is the balanced current. A 1 MHz THD bench (thd_1mhz, range H) first read -37.2 dBc at ss_cold with HD3 at -40.0 dBc from the follower, where one pair dropped out at each end of the swing. The OTA tails moved to their own low-Vov lines and the pairs were widened, so both pairs cover the swing at ss_cold. HD3 at 1 MHz is now -54 dBc at ss_cold, and HD2 from the mirror pole (-41 dBc) dominates.
+     - thd_1mhz, run with signoff sim at every corner
    * - C3
      - Follower phase margin and bandwidth were judged at mid-rail only, but one-path operation is worse.
      - serious
-     - buffer and loop_follower run with X at mid-rail and at both ends of the 80 % swing and report the worst. The tails were raised to 7.5 uA and 8 uA and the Miller capacitors lowered to 0.8 pF, which moved the worst bandwidth from 5.2 MHz to 8.5 MHz at ss_cold. The one-path crossover is at least 5.6 MHz (ss_hot, X at the bottom).
+     - buffer and loop_follower run with X at mid-rail and at both ends of the 80 % swing and report the worst. The tails were raised to 7.5 uA and 8 uA and the Miller capacitors lowered to 0.8 pF, which moved the worst bandwidth from 5.2 MHz to 8.5 MHz at ss_cold. With the later low-Vov tails and wider pairs it is 12.1 MHz, the one-path crossover is at least 6.7 MHz (ss_cold, X at the bottom), and the worst phase margin is 55.7 deg (ff_hot).
      - buffer, loop_follower at every corner
    * - C4
      - The model's THD sweep had no second-order term, while HD2 from the mirror pole dominates at 1 MHz.
      - serious
-     - The model is not built yet. Its description carries a quadratic term and a signal-dependent mirror pole, and thd_1mhz gives the transistor figure to compare (HD2 -36 dBc at tt).
+     - The model is not built yet. Its description carries a quadratic term and a signal-dependent mirror pole, and thd_1mhz gives the transistor figures to compare (HD2 -38.3 dBc at tt, -36.2 dBc at ff_hot).
      - listed in signoff/pending under model
    * - C5
      - The range-L capacitor switch could open inside the X swing at ss_cold.

@@ -21,20 +21,20 @@ Every figure below was made by `signoff run signoff/bomvey.toml` on the schemati
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| Transimpedance error against 80 kOhm and 20 kOhm, from power-up | at most 5 % | 1.11 % | 1.11 % | tt only |
-| Transimpedance error against the network's own resistance | at most 10 % | 1.06 % | 1.50 % | ss_hot |
-| THD at Z, 100 kHz, 80 % of full scale, range H | at most -40 dBc | -51.6 dBc | -46.3 dBc | ss_hot |
-| THD at Z, 100 kHz, 80 % of full scale, range L | at most -40 dBc | -53.0 dBc | -47.9 dBc | ss_hot |
-| Buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 15.0 MHz | 8.5 MHz | ss_cold |
-| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 109 Ohm | 122 Ohm | ss_hot |
+| Transimpedance error against 80 kOhm and 20 kOhm, from power-up | at most 5 % | 1.18 % | 1.18 % | tt only |
+| Transimpedance error against the network's own resistance | at most 10 % | 1.14 % | 1.77 % | ss_hot |
+| THD at Z, 100 kHz, 80 % of full scale, range H | at most -40 dBc | -53.9 dBc | -49.4 dBc | ss_hot |
+| THD at Z, 100 kHz, 80 % of full scale, range L | at most -40 dBc | -55.1 dBc | -50.7 dBc | ss_hot |
+| Buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 19.7 MHz | 12.1 MHz | ss_cold |
+| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 109 Ohm | 120 Ohm | ss_hot |
 | Input-referred current noise at 100 kHz, range H | at most 10 pA/rtHz | 5.6 pA/rtHz | 6.1 pA/rtHz | ss_hot |
 | DC current-gain error, mean and 3 sigma of 30 samples | within 2 % | -1.04 % to 0.91 % | -1.04 % | tt |
-| Quiescent power, range H | at most 0.25 mW | 0.200 mW | | tt only |
-| Quiescent power, range L | at most 0.5 mW | 0.308 mW | | tt only |
+| Quiescent power, range H | at most 0.25 mW | 0.208 mW | | tt only |
+| Quiescent power, range L | at most 0.5 mW | 0.316 mW | | tt only |
 | Phase margin, regulated common gate, worse range | at least 45 deg | 84.7 deg | 84.1 deg | ff_hot |
-| Phase margin, follower loop, worst X position | at least 45 deg | 62.8 deg | 60.0 deg | ff_hot |
-| Range-L pole moved by X 0.15 V above mid-rail (own row) | at most 5 % | 0.33 % | 0.89 % | ff_hot |
-| Range-H pole moved by X 0.15 V above mid-rail (own row) | at most 5 % | 0.76 % | 1.33 % | ss_hot |
+| Phase margin, follower loop, worst X position | at least 45 deg | 58.7 deg | 55.7 deg | ff_hot |
+| Range-L pole moved by X 0.15 V above mid-rail (own row) | at most 5 % | 0.18 % | 0.84 % | ff_hot |
+| Range-H pole moved by X 0.15 V above mid-rail (own row) | at most 5 % | 0.42 % | 0.92 % | ff_hot |
 | Model against transistors, range-H transimpedance | at most 0.3 dB | not built | | |
 | Range-H dynamic range from the model (stretch) | at least 55 dB | not built | | |
 

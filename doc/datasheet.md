@@ -24,28 +24,28 @@ Bomvey is a two-range transimpedance amplifier built as a second-generation volt
 | Channel capacitance at X | 2 pF | 8 pF |
 | Full scale, 80 % peak | 5 uA, 4 uA | 20 uA, 16 uA |
 | Z swing at 80 % | 0.32 V peak about mid-rail | 0.32 V peak |
-| Quiescent power at tt | 0.200 mW | 0.308 mW |
+| Quiescent power at tt | 0.208 mW | 0.316 mW |
 
 ## Performance
 
 | Figure | Condition | tt | Worst corner |
 |---|---|---|---|
-| Transimpedance error | against 80 kOhm and 20 kOhm, 100 kHz | 1.11 % | |
-| Transimpedance error | against the network's own resistance | 1.06 % | 1.50 % (ss_hot) |
-| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | -51.6 dBc | -46.3 dBc (ss_hot) |
-| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | -53.0 dBc | -47.9 dBc (ss_hot) |
-| THD at Z, range H | 1 MHz, 80 % of full scale (thd_1mhz, signoff sim) | -37.2 dBc | -35.0 dBc (ss_hot) |
-| Channel pole | range H, range L, X at mid-rail | 1.03 MHz, 0.94 MHz | 0.73 MHz (ss_hot, range L) |
-| Buffer bandwidth, X to Z | worst of X at mid-rail and at +-0.32 V | 15.0 MHz | 8.5 MHz (ss_cold) |
-| Y-port impedance | 100 kHz, range H | 109 Ohm | 122 Ohm (ss_hot) |
+| Transimpedance error | against 80 kOhm and 20 kOhm, 100 kHz | 1.18 % | |
+| Transimpedance error | against the network's own resistance | 1.14 % | 1.77 % (ss_hot) |
+| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | -53.9 dBc | -49.4 dBc (ss_hot) |
+| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | -55.1 dBc | -50.7 dBc (ss_hot) |
+| THD at Z, range H | 1 MHz, 80 % of full scale (thd_1mhz, signoff sim) | -38.3 dBc | -36.2 dBc (ff_hot) |
+| Channel pole | range H, range L, X at mid-rail | 1.01 MHz, 0.94 MHz | 0.73 MHz (ss_hot, range L) |
+| Buffer bandwidth, X to Z | worst of X at mid-rail and at +-0.32 V | 19.7 MHz | 12.1 MHz (ss_cold) |
+| Y-port impedance | 100 kHz, range H | 109 Ohm | 120 Ohm (ss_hot) |
 | Input-referred current noise | 100 kHz, range H | 5.6 pA/rtHz | 6.1 pA/rtHz (ss_hot) |
 | DC current-gain error | 30 mismatch samples, mean and 3 sigma | -1.04 % to 0.91 % | |
 | Phase margin, regulated common gate | worse range | 84.7 deg | 84.1 deg (ff_hot) |
-| Phase margin, follower | worst X position | 62.8 deg | 60.0 deg (ff_hot) |
+| Phase margin, follower | worst X position | 58.7 deg | 55.7 deg (ff_hot) |
 | Range change with the signal present | peak of X - vmid after the change | 0.32 V | 0.37 V (ss_hot, the signal peak) |
 | Range change with the signal present | one-period mean of X within 4 mV of its final value | 0.5 us | 1 us (ss_cold, ss_hot) |
 
-The channel pole and 1 MHz rows come from the pole and thd_1mhz benches run with `signoff sim` at each corner.
+The channel pole and 1 MHz rows come from the pole and thd_1mhz benches run with `signoff sim` at each corner. At 1 MHz the second harmonic from the mirror pole dominates, and the third harmonic stays at -54 dBc or below.
 
 ## Curves
 
