@@ -9,13 +9,14 @@ REVIEW_CORNERS := tt ss_cold
 
 all: table
 
-# typical-corner characterisation of every bench
+# typical-corner characterisation of every bench, printed as one table of the rows
 table:
 	@mkdir -p build/table
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt > build/table/$$bench.txt 2>&1 || exit 1; \
-		head -n 1 build/table/$$bench.txt; \
+	@for bench in $(BENCHES) pole; do \
+		signoff sim $(CONFIG) $$bench --corner tt > build/table/$$bench.txt 2>&1 || { cat build/table/$$bench.txt; exit 1; }; \
 	done
+	@head -n 2 build/signoff/bomvey.sim.function/spec/table.md
+	@for bench in $(BENCHES) pole; do tail -n +3 build/signoff/bomvey.sim.$$bench/spec/table.md; done
 
 test:
 	$(PYTHON) -m pytest -q

@@ -42,13 +42,13 @@ and I17 are equal at every point.
    ----------  ----------------  ----------------  ----------------  ----------------
    (mV)        tt       ss_cold  tt       ss_cold  tt       ss_cold  tt       ss_cold
    ==========  =======  =======  =======  =======  =======  =======  =======  =======
-   −450        12.24    11.55    −0.37    −0.71    1.70     0.015    8.77     8.58
-   −320        12.56    11.24    −0.16    −1.53    4.91     0.79     8.75     8.55
-   −160        12.87    11.99    −0.09    −0.87    7.36     5.17     8.72     8.44
-   0           12.90    12.22    −0.48    −0.58    7.71     7.37     8.67     7.53
-   +160        12.88    11.72    −0.93    −0.36    7.75     7.55     8.53     3.90
-   +320        12.71    11.98    −1.18    −1.09    7.78     7.59     7.41     0.52
-   +450        12.41    12.66    −1.15    −2.17    7.80     7.61     4.75     0.016
+   −450        12.69    11.53    −0.06    −0.98    4.39     0.045    8.79     8.53
+   −320        13.01    11.57    0.21     −1.20    7.10     2.22     8.75     8.48
+   −160        13.01    12.41    −0.12    −0.43    7.43     6.84     8.71     8.41
+   0           13.00    12.44    −0.49    −0.74    7.60     7.17     8.65     8.29
+   +160        12.99    12.32    −0.86    −0.92    7.75     7.36     8.58     7.36
+   +320        12.98    11.81    −1.22    −0.65    7.88     7.53     8.46     1.43
+   +450        12.92    12.62    −1.44    −1.65    7.99     7.65     7.99     0.046
    ==========  =======  =======  =======  =======  =======  =======  =======  =======
 
 .. table:: Follower figures against the plan (review_follower_sweep, schematic)
@@ -56,21 +56,26 @@ and I17 are equal at every point.
    ==========================================  ===========================  ==================  ==================
    figure                                      plan                         tt                  ss_cold
    ==========================================  ===========================  ==================  ==================
-   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.24 µA            11.24 µA
-   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.18 to −0.04 mV   −1.53 to −0.35 mV
-   ``n_pair_alive_from_v``                     about 0.69 V                 0.537 V             0.598 V
-   ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more      0.975 V
-   ``pair_overlap_mv``                         at least 50 mV (about 90)    813 mV or more      377 mV
+   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.69 µA            11.34 µA
+   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.21 to +0.21 mV   −1.20 to −0.39 mV
+   ``n_pair_alive_from_v``                     about 0.69 V                 0.450 V or less     0.518 V
+   ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more      1.058 V
+   ``pair_overlap_mv``                         at least 50 mV (about 90)    900 mV or more      541 mV
    ==========================================  ===========================  ==================  ==================
 
 The tracking figures are the extremes of Z − X with X within ±320 mV of vmid.
+At tt the printed minimum lies at +315 mV and leaves out the +320 mV point,
+which reads −1.22 mV.
 
-Neither output device turns off anywhere in the sweep. When a pair drops out
-its output device returns to the balanced current set by the replica
-references (about 11.2 µA to 12.9 µA), well above the planned floor. The
-overlap of the two pairs is 377 mV at ss_cold, so the native N pair named as
-the fall-back is not needed. At tt the P pair still holds 4.75 µA of its 8.67 µA
-at the end of the sweep, so its edge and the overlap are lower bounds.
+Neither output device turns off anywhere in the sweep. I16 and I17 stay at
+the balanced current set by the replica references (about 11.3 µA to
+13.0 µA), including the ss_cold points where one pair has dropped out, well
+above the planned floor. At ss_cold the N pair is alive from 0.518 V and the
+P pair up to 1.058 V, both beyond the planned 0.69 V and 0.78 V, and the two
+overlap by 541 mV, so the native N pair named as the fall-back is not needed.
+At tt both pairs are still alive at the ends of the sweep: the N pair holds
+4.39 µA of its 7.60 µA at −450 mV and the P pair 7.99 µA of its 8.65 µA at
++450 mV. Both edges and the overlap at tt are therefore bounds.
 
 Headroom
 --------
@@ -111,8 +116,8 @@ of the same run differ from them by less than 1 mV.
    X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.245   0.190
    X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0125  0.0264
    X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.233   0.161
-   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.467   0.375
-   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.477   0.373
+   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.466   0.375
+   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.476   0.373
    resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029
    resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.387   0.071
    resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      352
@@ -177,8 +182,8 @@ plan starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
    M7 cascode                   ``vth_m7_cascode_v``                  0.558  0.759
    X sink unit                  ``vth_x_sink_v``                      0.531  0.615
    Y amplifier input pair       ``vth_y_pair_v``                      0.629  0.775
-   follower N pair (MN1)        ``vth_mn1_v``                         0.577  0.633
-   follower P pair (MP1)        ``vth_mp1_v``                         0.524  0.705
+   follower N pair (MN1)        ``vth_mn1_v``                         0.583  0.638
+   follower P pair (MP1)        ``vth_mp1_v``                         0.535  0.715
    M16                          ``vth_m16_v``                         0.472  0.689
    M17                          ``vth_m17_v``                         0.489  0.569
    ===========================  ====================================  =====  =======  ===============

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,18 +9,8 @@ import pytest
 from bomvey_measure.cli import main
 
 ROOT = Path(__file__).parent.parent
-CASES = Path(__file__).parent / "cases"
+from simulate import run_ngspice
 LINE = re.compile(r"^([\w.]+) = (-?\d+(\.\d+)?(e[-+]\d+)?)$")
-
-
-def run_ngspice(deck, cwd):
-    exe = shutil.which("ngspice")
-    if exe is None:
-        pytest.fail("ngspice is not on PATH")
-    done = subprocess.run([exe, "-b", str(CASES / deck)], cwd=cwd,
-                          capture_output=True, text=True, timeout=60)
-    if done.returncode != 0:
-        pytest.fail(f"ngspice failed on {deck}:\n{done.stdout}{done.stderr}")
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,3 @@
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,18 +6,8 @@ from scipy.optimize import brentq
 from bomvey_measure.loop import crossover, gain_db_at, tian_loop_gain
 from bomvey_measure.rawfile import read_raw
 
-CASES = Path(__file__).parent / "cases"
+from simulate import run_ngspice
 A0, P1 = 1000.0, 1e3          # the loop decks: T = A0 / ((1 + jf/P1)(1 + jf/p2))
-
-
-def run_ngspice(deck, cwd):
-    exe = shutil.which("ngspice")
-    if exe is None:
-        pytest.fail("ngspice is not on PATH")
-    done = subprocess.run([exe, "-b", str(CASES / deck)], cwd=cwd,
-                          capture_output=True, text=True, timeout=60)
-    if done.returncode != 0:
-        pytest.fail(f"ngspice failed on {deck}:\n{done.stdout}{done.stderr}")
 
 
 def two_pole(f, p2, sign=1):

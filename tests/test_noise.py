@@ -3,7 +3,8 @@ import math
 import pytest
 
 from bomvey_measure.noise import device_totals, group_shares
-from test_cli import figures, run_ngspice
+from simulate import run_ngspice
+from test_cli import figures
 
 BOLTZMANN = 1.380649e-23
 
