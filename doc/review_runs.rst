@@ -57,15 +57,13 @@ and I17 are equal at every point.
    figure                                      plan                         tt                  ss_cold
    ==========================================  ===========================  ==================  ==================
    ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.69 µA            11.34 µA
-   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.21 to +0.21 mV   −1.20 to −0.39 mV
+   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.22 to +0.21 mV   −1.20 to −0.39 mV
    ``n_pair_alive_from_v``                     about 0.69 V                 0.450 V or less     0.518 V
    ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more      1.058 V
    ``pair_overlap_mv``                         at least 50 mV (about 90)    900 mV or more      541 mV
    ==========================================  ===========================  ==================  ==================
 
 The tracking figures are the extremes of Z − X with X within ±320 mV of vmid.
-At tt the printed minimum lies at +315 mV and leaves out the +320 mV point,
-which reads −1.22 mV.
 
 Neither output device turns off anywhere in the sweep. I16 and I17 stay at
 the balanced current set by the replica references (about 11.3 µA to

@@ -78,8 +78,9 @@ let i16_min = vecmin(i16_ua)
 let i17_min = vecmin(i17_ua)
 echo "i16_min_ua = $&i16_min"
 echo "i17_min_ua = $&i17_min"
-meas dc tracking_max_mv max z_minus_x_mv from=-0.32 to=0.32
-meas dc tracking_min_mv min z_minus_x_mv from=-0.32 to=0.32
+* the window is widened by 0.1 mV so that rounding of the sweep keeps both end points
+meas dc tracking_max_mv max z_minus_x_mv from=-0.3201 to=0.3201
+meas dc tracking_min_mv min z_minus_x_mv from=-0.3201 to=0.3201
 
 * pair alive while its tail holds half its value at mid-rail
 meas dc x_mid_v find v(x) at=0
