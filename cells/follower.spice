@@ -2,16 +2,16 @@
 .subckt follower vdd vss x zsense z nsink pb ntail ptail
 
 * n pair, works over the top of the swing
-XMN1 gate_n x tail_n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion at 4 uA, gm near 110 uS
+XMN1 gate_n x tail_n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion at 4 uA, gm near 110 uS, wide for a low vgs at the bottom of the swing
 XMN2 mirror_n zsense tail_n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMNT tail_n ntail vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 7.5 uA tail, sets the one-path crossover at ss cold
+XMNT tail_n ntail vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 7.5 uA tail with vdsat under 0.1 V, sets the one-path crossover at ss cold
 XMN3 mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vsg close to that of M16, so the mirror sees equal vds
 XMN4 gate_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * p pair, works over the bottom of the swing
-XMP1 gate_p x tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion at 4 uA
+XMP1 gate_p x tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion at 4 uA, wide for a low vsg at the top of the swing
 XMP2 mirror_p zsense tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPT tail_p ptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 uA tail
+XMPT tail_p ptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 uA tail with vsdsat near 0.1 V
 XMP3 mirror_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vgs close to that of M17
 XMP4 gate_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -29,7 +29,6 @@ XM7c2 top_c gate_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.1
 XM7c3 top_c gate_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XM7c4 top_c gate_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* cascode of M7
 * cascodes, one per unit and device
 * M6 takes its gate below its own cascode, so M6 and M7 see the same vsd at every corner while
 * the drain of M1 still sits one vsg below vdd
