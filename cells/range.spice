@@ -3,11 +3,11 @@
 
 * inverter
 XMI1 range_l range_h vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives switch gates only
-XMI2 range_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2 range_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet width for a balanced threshold
 
 * gates of mirror units B and C
 XMG1 gate_l range_l drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only, no dc current
-XMG2 gate_l range_h drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG2 gate_l range_h drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half of the gate-line switch, wider for its lower mobility
 XMG3 gate_l range_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds units B and C off in range H
 
 * resistor switch at the vmid end
@@ -16,7 +16,7 @@ XMR2 rtap range_h vmid vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7
 
 * capacitor switch at x
 XMC1 x range_l ctap vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ zero with 6 pF stays above 10 MHz across the x swing
-XMC2 x range_h ctap vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMC2 x range_h ctap vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ pfet half carries the top of the x swing, where the nfet is off at ss cold
 
 * ctap held at vmid in range H
 XMK1 ctap range_h vmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only keeps the 6 pF charged to vmid

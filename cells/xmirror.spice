@@ -6,7 +6,7 @@ XM6a1 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.1
 XM6a2 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XM6a3 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XM6a4 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XM7a1 top_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XM7a1 top_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ same fingers as M6 for matching
 XM7a2 top_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XM7a3 top_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XM7a4 top_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.15 pd=70.58 ps=70.58
