@@ -1,27 +1,48 @@
-PYTHON ?= python3
 CONFIG := signoff/bomvey.toml
-CORNERS := tt ss_cold ss_hot ff_hot
-BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_follower
+BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_follower startup pole
 REVIEW := review_follower_sweep review_headroom review_mirror_pole
 REVIEW_CORNERS := tt ss_cold
 
-.PHONY: all table test check signoff review plots clean
+# every script and post script runs in the project's own environment
+VENV := build/venv
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export OPENBLAS_NUM_THREADS := 1
 
-all: table
+GDS := build/gds/core.gds
+LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard cells/*.spice)
+
+.PHONY: all venv gds table test check signoff review crossings mismatch plots clean
+
+all: gds table
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet numpy scipy matplotlib pytest
+	touch $@
+
+gds: $(GDS)
+
+$(GDS): $(LAYOUT_SOURCES)
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/core.py $@
 
 # typical-corner characterisation of every bench, printed as one table of the rows
-table:
+table: venv gds
 	@mkdir -p build/table
-	@for bench in $(BENCHES) pole; do \
+	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt > build/table/$$bench.txt 2>&1 || { cat build/table/$$bench.txt; exit 1; }; \
 	done
 	@head -n 2 build/signoff/bomvey.sim.function/spec/table.md
-	@for bench in $(BENCHES) pole; do tail -n +3 build/signoff/bomvey.sim.$$bench/spec/table.md; done
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/bomvey.sim.$$bench/spec/table.md; done
 
-test:
-	$(PYTHON) -m pytest -q
+test: venv
+	python3 -m pytest -q
 
-signoff:
+signoff: venv gds
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
@@ -30,7 +51,7 @@ signoff:
 check: test signoff
 
 # the figures are copied from the run log too, because the summary line of signoff sim shortens long lists
-review:
+review: venv
 	@mkdir -p build/review
 	@status=0; for bench in $(REVIEW); do for corner in $(REVIEW_CORNERS); do \
 		out=build/review/$${bench}_$$corner.txt; \
@@ -40,10 +61,10 @@ review:
 	done; done; exit $$status
 
 # datasheet curves, generated from tt runs of the schematic
-plots:
+plots: venv
 	signoff sim $(CONFIG) pole --corner tt > /dev/null
 	signoff sim $(CONFIG) thd_h --corner tt > /dev/null
-	PYTHONPATH=. $(PYTHON) doc/plots.py
+	PYTHONPATH=. python3 doc/plots.py
 
 clean:
 	rm -rf build

@@ -12,7 +12,9 @@ Imixer vrefy y dc 0
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xcore vdd 0 y y x z zsense vrefy vmid ibias range_h rtap ctap core
+* output-stage current through an ammeter on the source of M16
+Vddz vdd vddz 0
+Xcore vdd vddz 0 y y x z zsense vrefy vmid ibias range_h rtap ctap core
 Xnetwork x vmid rtap ctap 0 network
 Cz z 0 2p
 
@@ -22,8 +24,14 @@ Iprobe 0 zsense dc 0 ac 0
 
 .control
 set num_threads=1
-save v(zsense) i(vprobe)
+save v(zsense) i(vprobe) i(vddz)
 set appendwrite
+
+* quiescent output-stage current, x at mid-rail
+op
+let output_current = 1e6*i(vddz)
+echo "output_current_ua = $&output_current"
+
 foreach input 0 -4u 4u
   alter Imixer dc = $input
   alter @vprobe[acmag] = 1

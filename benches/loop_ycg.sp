@@ -10,7 +10,7 @@ Rrange range_source range_h 1k
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xcore vdd 0 y ysense x z z vrefy vmid ibias range_h rtap ctap core
+Xcore vdd vdd 0 y ysense x z z vrefy vmid ibias range_h rtap ctap core
 Xnetwork x vmid rtap ctap 0 network
 Cz z 0 2p
 

@@ -1,5 +1,5 @@
 * class-AB follower from x to z
-.subckt follower vdd vss x zsense z nsink pb ntail ptail
+.subckt follower vdd vddz vss x zsense z nsink pb ntail ptail
 
 * n pair, works over the top of the swing
 XMN1 gate_n x tail_n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion at 4 uA, gm near 110 uS, wide for a low vgs at the bottom of the swing
@@ -26,13 +26,13 @@ XMPS ref_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XRP gate_p ref_p vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kOhm
 
 * output devices
-XM16 z gate_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA balanced, near weak inversion for gm
+XM16 z gate_n vddz vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA balanced, near weak inversion for gm
 XM17 z gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA balanced
 
 * miller compensation with nulling resistors
-XRZN z comp_n vss sky130_fd_pr__res_high_po w=0.69 l=8 $ near 1/gm16
+XRZN z comp_n vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about twice 1/gm16, zero in the left half-plane keeps 45 deg at half the current
 XCCN comp_n gate_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
-XRZP z comp_p vss sky130_fd_pr__res_high_po w=0.69 l=8 $ near 1/gm17
+XRZP z comp_p vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about twice 1/gm17
 XCCP comp_p gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * wire loads

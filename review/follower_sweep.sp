@@ -17,7 +17,7 @@ Imixer vrefy y dc 0
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xcore vdd 0 y y x z z vrefy vmid ibias range_h rtap ctap core
+Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h rtap ctap core
 Xnetwork x vmid rtap ctap 0 network
 Cz z 0 2p
 

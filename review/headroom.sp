@@ -33,7 +33,7 @@ Rrx_range rx_range_source rx_range_h 1k
 Rrx_mixer rx_y rx_vrefy 10k
 Crx_mixer rx_y rx_vrefy 1p
 Vrx_x rx_x 0 dc {vdd/2} ac 1
-Xrx vdd 0 rx_y rx_y rx_x rx_z rx_z rx_vrefy rx_vmid rx_ibias rx_range_h rx_rtap rx_ctap core
+Xrx vdd vdd 0 rx_y rx_y rx_x rx_z rx_z rx_vrefy rx_vmid rx_ibias rx_range_h rx_rtap rx_ctap core
 Crx_z rx_z 0 2p
 Crx_rtap rx_rtap 0 1f
 Crx_ctap rx_ctap 0 1f

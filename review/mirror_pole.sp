@@ -20,7 +20,7 @@ Cmixer mixer vrefy 1p
 Vy mixer y 0
 
 * core alone, x clamped
-Xcore vdd 0 y y x z z vrefy vmid ibias range_h rtap ctap core
+Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h rtap ctap core
 Cz z 0 2p
 Crtap rtap 0 1f
 Cctap ctap 0 1f
