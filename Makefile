@@ -1,11 +1,12 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/bomvey.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_follower
 REVIEW := review_follower_sweep review_headroom review_mirror_pole
 REVIEW_CORNERS := tt ss_cold
 
-.PHONY: all table test check signoff review plots clean
+.PHONY: all table test check signoff review plots layout-trial clean
 
 all: table
 
@@ -44,6 +45,11 @@ plots:
 	signoff sim $(CONFIG) pole --corner tt > /dev/null
 	signoff sim $(CONFIG) thd_h --corner tt > /dev/null
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# trial cell of the layout scheme, drawn with the python that has klayout.db
+layout-trial:
+	$(LAYOUT_PYTHON) -m layout.trial.draw build/gds/layout_trial.gds
+	signoff run layout/trial/trial.toml
 
 clean:
 	rm -rf build

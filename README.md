@@ -61,6 +61,7 @@ make check    # the measurement tests, then signoff run on each configuration in
 | benches/ | one ngspice deck per bench, with the shared bench surroundings in fixture.spice |
 | review/ | decks of the design-review runs |
 | bomvey_measure/ | measurement code: raw-file reader, THD, loop gain, bandwidth, noise shares, worst case |
+| layout/ | layout drawing module (devices, rows and channels, SPICE sizes) and its trial cell |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, review runs and design notes |

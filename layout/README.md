@@ -1,0 +1,61 @@
+# Layout
+
+The layout of the conveyor is drawn by Python scripts with `klayout.db` from the SKY130 layers alone. No PCell, generator library or router is used. Every device sits in a row, every net leaves its device on a fixed met3 drop, and drops meet in a met2 channel under each row. A met3 spine at the left joins the channels. Wires are straight and cross only on different layers, so a new arrangement rarely needs a DRC iteration.
+
+The scripts run with the Python that carries `klayout.db` (`$PYTHON_EXE`, `/opt/eda/bin/python3` here) from the project root, for example `$PYTHON_EXE -m layout.trial.draw build/gds/layout_trial.gds`. GDS files go under `build/gds/` and are never committed.
+
+## Items
+
+| Class | Arguments | Draws |
+|---|---|---|
+| `Strip` | `kind, w, l, columns, gates, body=None` | One diffusion strip of one kind (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt`) with fingers of width `w` and length `l`. `gates[k]` lies between `columns[k]` and `columns[k + 1]`. A body tap is placed at each end on `body` (`vss` for nfets, `vdd` for pfets). |
+| `Resistor` | `w, l, a, b, segments=1` | A horizontal `res_high_po` from `a` to `b` in `segments` straight pieces joined by met1. The marker lengths add up to `l` exactly. The body is the substrate. |
+| `Mim` | `w, l, top, bottom` | A `cap_mim_m3_1` with its met3 bottom plate on `bottom` and its met4 top plate on `top`. |
+| `Row` | `items, gap=1.0` | Items placed left to right with their bottom edges aligned. A row of pfet strips gets one n-well over all of them, and pfet strips may not share a row with anything else. |
+| `Floorplan` | `name, rows, ports, row_gap=2.0` | Rows from the top down, the channel under each row, the spine and the port labels. `draw(path)` writes one flat top cell. |
+
+Sizes are in um and must lie on the 5 nm grid. `layout.spice.devices(path, subckt=None)` reads a hand-written subcircuit and returns its kit devices by instance name, each with `model`, `kind`, `nets`, `w`, `l`, `nf` and `m`. `finger()` gives the keyword arguments of a strip for one finger, so a strip is written as
+
+```python
+device = devices("cells/core.spice", "core")
+mirror = Strip(**device["XM6"].finger(), columns=["vdd", "drain", "vdd"], gates=["pb", "pb"])
+```
+
+The nets are always written in the script and never copied from the netlist, so LVS compares two views made apart.
+
+## Strip
+
+Each column of a strip is contacted over the whole finger width (licon, li, mcon and a met1 column). Above the diffusion lies the strap zone, with one met2 strap for each column net. Each column's met1 runs up to its own strap and lands with via1. Below the diffusion each finger has its own poly head with licon, li and mcon, and a met1 stub runs down to the gate strap of its net in the gate zone. Each net of the strip has one met3 drop at its own x, with via2 on every strap of that net, and the drop runs down to the net's track in the channel. A strip with more nets than drop positions is widened to the right.
+
+Dummies must have gate, source and drain on one net, because LVS drops only such devices. A dummy at the end of a strip is therefore tied to the rail only when the device next to it has its outer column on the rail (`columns=["vdd", "vdd", "tail", "vdd", "vdd"], gates=["vdd", "bias", "bias", "vdd"]`). Otherwise it is tied to the neighbouring column's net, as in the pair of the trial cell.
+
+## Resistor and MIM
+
+A resistor head is a 0.19 x 2.0 um licon slot in poly that extends 0.08 um beyond it, with li and met1 over the slot. The poly resistor marker (66/13) spans exactly the body between the slots, which is the length that Magic extracts. The rpm, npc and psdm layers cover the whole chain. Each end rises on met1 to its strap like a column.
+
+The MIM top plate is met4 through a via3 array on a 1 um pitch. It leaves to the right on met4 and comes down through via3 onto a met3 drop 2 um from the bottom plate. The bottom plate continues down as its own met3 drop.
+
+## Rules and pitches
+
+| Feature | Value | Rule that sets it |
+|---|---|---|
+| Contacted column between gates | 0.6 um | licon to gate 0.055 um, with margin |
+| licon pitch in a column | 0.36 um | mcon spacing 0.19 um (ct.2, mcon.2); the licons follow the mcons |
+| Column and gate stub met1 | 0.32 um wide | via1 needs 0.085 um of met1 on two sides (via.5a) |
+| Poly head | 0.4 x 0.4 um (at least `l` wide), 0.35 um below the diffusion | licon in poly and npc enclosure, npc to gate |
+| Diffusion to tap | 0.5 um, implants meet halfway | nsdm and psdm enclosure 0.125 um |
+| n-well beyond taps and diffusion | 0.3 um | nwell enclosure 0.18 um |
+| lvtn beyond the diffusion | 0.25 um | gate enclosure 0.18 um |
+| met2 straps and tracks | 0.4 um wide, 0.8 um pitch | via2 enclosure and met2 spacing, generous |
+| met3 drops and spine | 0.4 um wide, 0.8 um pitch | met3 spacing 0.3 um |
+| MIM top drop to capm | 2.2 um | Magic's capm.11, met3 1.34 um from an unrelated MIM |
+
+## Trial cell
+
+`layout/trial/` holds a small cell that exercises every item: a pfet_01v8 with rail dummies, an interdigitated pfet_01v8_lvt pair around a shared tail with shorted dummies, pfet and nfet diodes up to w=35 l=5 and w=2.5 l=8 per finger, two nfet loads, an 8 um resistor, a 53 um resistor in two pieces, and MIMs of 20 x 20 and 40 x 40 um, in three rows. Its schematic is `layout/trial/layout_trial.spice` and its sign-off configuration `layout/trial/trial.toml`. The configuration has the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), and one operating-point row because the analog kind needs a specification row. It lies outside `signoff/`, so CI does not run it.
+
+```
+make layout-trial
+```
+
+draws the cell and runs `signoff run layout/trial/trial.toml`. DRC (Magic full rules and the kit's KLayout deck), LVS and extraction pass in a few seconds.
