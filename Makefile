@@ -12,7 +12,7 @@ export OPENBLAS_NUM_THREADS := 1
 GDS := build/gds/core.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard cells/*.spice)
 
-.PHONY: all venv gds table test check signoff review crossings mismatch plots clean
+.PHONY: all venv gds table test check signoff review crossings mismatch plots layout-trial clean
 
 all: gds table
 
@@ -28,7 +28,7 @@ gds: $(GDS)
 
 $(GDS): $(LAYOUT_SOURCES)
 	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/core.py $@
+	$(PYTHON_EXE) -m layout.core $@
 
 # typical-corner characterisation of every bench, printed as one table of the rows
 table: venv gds
@@ -65,6 +65,12 @@ plots: venv
 	signoff sim $(CONFIG) pole --corner tt > /dev/null
 	signoff sim $(CONFIG) thd_h --corner tt > /dev/null
 	PYTHONPATH=. python3 doc/plots.py
+
+# trial cell of the layout scheme
+layout-trial:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) -m layout.trial.draw build/gds/layout_trial.gds
+	signoff run layout/trial/trial.toml
 
 clean:
 	rm -rf build
