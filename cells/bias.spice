@@ -42,16 +42,4 @@ XMB17 ncas_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMB18 pcasx_l range_l pcasx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only
 XMB19 pcasx_l range_h pcasx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half, carries pcasx near vdd where the nfet is off
 XMB20 pcasx_l range_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascodes off in range H
-
-* wire loads
-Cw_nsink nsink vss 20f
-Cw_nsink_l nsink_l vss 10f
-Cw_ncas ncas vss 15f
-Cw_pb pb vss 15f
-Cw_pcas pcas vss 10f
-Cw_pcasx pcasx vss 10f
-Cw_ncas_l ncas_l vss 10f
-Cw_pcasx_l pcasx_l vss 10f
-Cw_ntail ntail vss 10f
-Cw_ptail ptail vss 10f
 .ends bias

@@ -34,10 +34,4 @@ XRZN z comp_n vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about twice 1/gm16, ze
 XCCN comp_n gate_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 XRZP z comp_p vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about twice 1/gm17
 XCCP comp_p gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
-
-* wire loads
-Cw_x x vss 10f
-Cw_z z vss 30f
-Cw_gate_n gate_n vss 10f
-Cw_gate_p gate_p vss 10f
 .ends follower

@@ -20,9 +20,4 @@ XMC2 x range_h ctap vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 
 
 * ctap held at vmid in range H
 XMK1 ctap range_h vmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only keeps the 6 pF charged to vmid
-
-* wire loads
-Cw_range_l range_l vss 10f
-Cw_rtap rtap vss 10f
-Cw_ctap ctap vss 20f
 .ends range

@@ -46,15 +46,4 @@ XMX3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.3
 XMXC1 x ncas sink_a vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ vov near 0.1 V, x reaches down to 0.45 V
 XMXC2 x ncas_l sink_b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMXC3 x ncas_l sink_c vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-
-* wire loads
-Cw_drain drain vss 40f
-Cw_x x vss 30f
-Cw_top6_a top6_a vss 20f
-Cw_top6_b top6_b vss 20f
-Cw_top6_c top6_c vss 20f
-Cw_top_a top_a vss 20f
-Cw_top_b top_b vss 20f
-Cw_top_c top_c vss 20f
-Cw_gate_l gate_l vss 30f
 .ends xmirror

@@ -35,12 +35,4 @@ XMS3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.3
 XMSC1 y ncas sink_a vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.19 V of vds at y against 0.1 V vdsat
 XMSC2 y ncas_l sink_b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMSC3 y ncas_l sink_c vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-
-* wire loads
-Cw_y y vss 20f
-Cw_g1 g1 vss 15f
-Cw_drain drain vss 20f
-Cw_fold_a fold_a vss 10f
-Cw_fold_b fold_b vss 10f
-Cw_mirror mirror vss 10f
 .ends ycg
