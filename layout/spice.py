@@ -79,3 +79,12 @@ def devices(path, subckt=None):
             m=int(number(params.get("m", "1"))),
         )
     return result
+
+
+def ports(path, subckt):
+    """Port names of a subcircuit, in order."""
+    for line in read_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == subckt:
+            return [word for word in words[2:] if "=" not in word]
+    raise ValueError(f"no subcircuit {subckt} in {path}")
