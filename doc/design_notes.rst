@@ -62,3 +62,13 @@ No noise breakdown
 ------------------
 
 ngspice wrote only the total spectra until the noise analysis was given a points-per-summary argument of 1, after which every device's contribution appears in the noise1 plot.
+
+Z rings during power-up
+-----------------------
+
+In the function bench at ss_cold, Z rang near 5 MHz while the supply ramped through 1.3 V to 1.6 V, then fell to 0.17 V at 5.6 us and caught up near 6.5 us. With the supply ramped in 5 us, the follower's bias lines lag the supply. The p tail line (ptail) reaches its final 0.44 V only at about 5 us, and the sink line that feeds the replica of M16 (nsink) reaches 0.62 V at 4.8 us. Until then the loop runs with one side starved and slews about X, with an overshoot of up to 74 mV near 1.4 V. This is a large-signal effect below the specified supply, not an instability. The small-signal phase margin of the loop is at least 48 deg from 1.2 V up at ss_cold, and 33 deg only at 1.1 V, where the output stage carries 0.35 uA (loop_follower with signoff sim --at vdd=1.1,...,1.62). The fall to 0.2 V at 5.6 us is X itself, which Z follows within a few mV. The sink line settles before the mirror, so the X sink pulls X down until M7 takes up its current. The loop is stable over the whole specified supply range, so the circuit is unchanged. The start-up bench (startup) ramps the supply in 5 us and in 1 ms in each range with the signal present, and an own row holds the time until Z stays within 5 mV of X to 10 us at every corner.
+
+Follower margin at half the output current
+------------------------------------------
+
+Offset between the two OTAs moves the quiescent current of the output stage, and with it the output pole. A threshold shift of +20 mV on one input device of the n pair (review_follower_skew, schematic, ss_cold) took the current from 12.4 uA to 5.8 uA and left 45.3 deg of phase margin. The 8 um nulling resistors were close to 1/gm of the output devices at the nominal current, so the Miller zero sat far out and gave no phase lead. The nulling resistors are now 16 um long, about twice 1/gm, which puts the zero in the left half-plane below the output pole. At 5.8 uA the margin is 57 deg at ss_cold. The worst buffer bandwidth fell from 12.1 MHz to 9.8 MHz (ss_cold), still well above 5 MHz.

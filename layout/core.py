@@ -1,0 +1,72 @@
+import sys
+from pathlib import Path
+
+from layout import bias, follower, range as switches, xmirror, ycg
+from layout.floorplan import Floorplan, Row
+
+PORTS = ["vdd", "vddz", "vss", "y", "ysense", "x", "z", "zsense",
+         "vrefy", "vmid", "ibias", "range_h", "rtap", "ctap"]
+
+# block ports on core nets; every other net of a block stays inside it
+WIRING = {
+    "ycg": {"vdd": "vdd", "vss": "vss", "y": "y", "ysense": "ysense", "vrefy": "vrefy",
+            "drain": "drain", "nsink": "nsink", "nsink_l": "nsink_l", "ncas": "ncas",
+            "ncas_l": "ncas_l", "pb": "pb", "pcas": "pcas"},
+    "xmirror": {"vdd": "vdd", "vss": "vss", "drain": "drain", "x": "x", "gate_l": "gate_l",
+                "nsink": "nsink", "nsink_l": "nsink_l", "ncas": "ncas", "ncas_l": "ncas_l",
+                "pcasx": "pcasx", "pcasx_l": "pcasx_l"},
+    "follower": {"vdd": "vdd", "vddz": "vddz", "vss": "vss", "x": "x", "zsense": "zsense",
+                 "z": "z", "nsink": "nsink", "pb": "pb", "ntail": "ntail", "ptail": "ptail"},
+    "bias": {"vdd": "vdd", "vss": "vss", "ibias": "ibias", "range_h": "range_h",
+             "range_l": "range_l", "nsink": "nsink", "nsink_l": "nsink_l", "ncas": "ncas",
+             "ncas_l": "ncas_l", "pb": "pb", "pcas": "pcas", "pcasx": "pcasx",
+             "pcasx_l": "pcasx_l", "ntail": "ntail", "ptail": "ptail"},
+    "range": {"vdd": "vdd", "vss": "vss", "range_h": "range_h", "range_l": "range_l",
+              "drain": "drain", "gate_l": "gate_l", "vmid": "vmid", "rtap": "rtap",
+              "x": "x", "ctap": "ctap"},
+}
+
+
+def wired(name, module):
+    ports = WIRING[name]
+    return module.groups(lambda net: ports.get(net, f"{name}_{net}"))
+
+
+def interleave(first, second, order):
+    """Units of two sink groups in one row, by (group, unit) pairs."""
+    pick = {"y": first, "x": second}
+    return [pick[group][unit] for group, unit in order]
+
+
+def floorplan():
+    y = wired("ycg", ycg)
+    m = wired("xmirror", xmirror)
+    f = wired("follower", follower)
+    b = wired("bias", bias)
+    r = wired("range", switches)
+
+    # y and x sink units interdigitated, unit a of each at the centre
+    order = [("y", 1), ("x", 1), ("x", 0), ("y", 0), ("y", 2), ("x", 2)]
+    sinks = interleave(y["sinks"], m["sinks"], order)
+    sink_cascodes = interleave(y["sink_cascodes"], m["sink_cascodes"], order)
+
+    rows = [
+        Row(m["mirror"]),
+        Row(m["cascodes"]),
+        Row(y["pair"] + y["tail"] + y["top_mirror"]),
+        Row(y["m1"] + y["folding"] + y["cap"]),
+        Row(sinks),
+        Row(sink_cascodes),
+        Row(f["pair_p"] + f["tail_p"] + f["load_n"] + f["output_n"] + f["reference_p"]),
+        Row(f["pair_n"] + f["tail_n"] + f["load_p"] + f["output_p"] + f["reference_n"]),
+        Row(f["resistors"] + f["caps"]),
+        Row(b["pfets"] + r["pfets"]),
+        Row(b["nfets"] + r["nfets"]),
+    ]
+    return Floorplan("core", rows, PORTS)
+
+
+if __name__ == "__main__":
+    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    floorplan().draw(output)
