@@ -1,0 +1,89 @@
+from layout.devices import Mim, Resistor, Strip
+from layout.spice import devices
+
+device = devices("cells/follower.spice", "follower")
+
+ROWS = [
+    ["reference_p", "tail_p", "pair_p", "load_n", "output_n"],
+    ["reference_n", "tail_n", "pair_n", "load_p", "output_p", "caps"],
+    ["resistors"],
+]
+
+
+def strip(names, columns, gates):
+    """One strip shared by the named instances, which must have equal fingers."""
+    finger = device[names[0]].finger()
+    for name in names[1:]:
+        other = device[name].finger()
+        if (other["kind"], round(other["w"], 3), round(other["l"], 3)) != (
+                finger["kind"], round(finger["w"], 3), round(finger["l"], 3)):
+            raise ValueError(
+                f"{name} ({other['kind']} w={other['w']:g} l={other['l']:g} per finger) cannot share "
+                f"a strip with {names[0]} ({finger['kind']} w={finger['w']:g} l={finger['l']:g} per finger)"
+            )
+    return Strip(**finger, columns=columns, gates=gates)
+
+
+def resistor(name, a, b):
+    return Resistor(w=device[name].w, l=device[name].l, a=a, b=b)
+
+
+def mim(name, top, bottom):
+    return Mim(w=device[name].w, l=device[name].l, top=top, bottom=bottom)
+
+
+def groups(net):
+    vdd, vddz, vss = net("vdd"), net("vddz"), net("vss")
+    x, zsense, z = net("x"), net("zsense"), net("z")
+    gate_n, mirror_n, tail_n, ref_n = net("gate_n"), net("mirror_n"), net("tail_n"), net("ref_n")
+    gate_p, mirror_p, tail_p, ref_p = net("gate_p"), net("mirror_p"), net("tail_p"), net("ref_p")
+    comp_n, comp_p = net("comp_n"), net("comp_p")
+
+    # three fingers each cannot share one centroid, so the n pair is ABBAAB
+    pair_n = strip(
+        ["XMN1", "XMN2"],
+        [gate_n, gate_n, tail_n, mirror_n, tail_n, gate_n, tail_n, mirror_n, mirror_n],
+        [gate_n, x, zsense, zsense, x, x, zsense, mirror_n],
+    )
+
+    # common centroid, ABBAABBAABBA
+    pair_p = strip(
+        ["XMP1", "XMP2"],
+        [gate_p, gate_p] + [tail_p, mirror_p, tail_p, gate_p] * 3 + [gate_p],
+        [gate_p] + [x, zsense, zsense, x] * 3 + [gate_p],
+    )
+
+    # the replica ends the strip of M17 and gets a dummy on its far side
+    output_p = strip(
+        ["XM17", "XMPR"],
+        [z, z] + [vss, z] * 2 + [vss, ref_p, ref_p],
+        [z] + [gate_p] * 5 + [ref_p, ref_p],
+    )
+
+    # M16 sources on vddz, so its replica on vdd cannot share its diffusion
+    output_n = [
+        strip(["XM16"], [vddz, vddz, z, vddz, z, vddz, vddz], [vddz] + [gate_n] * 4 + [vddz]),
+        strip(["XMNR"], [vdd, vdd, ref_n, ref_n], [vdd, ref_n, ref_n]),
+    ]
+
+    return {
+        "pair_n": [pair_n],
+        "pair_p": [pair_p],
+        "tail_n": [strip(["XMNT"], [tail_n, vss, tail_n, vss], [net("ntail")] * 3)],
+        "tail_p": [strip(["XMPT"], [vdd, tail_p, vdd, tail_p, vdd], [net("ptail")] * 4)],
+        "load_n": [strip(["XMN3", "XMN4"], [mirror_n, mirror_n, vdd, gate_n, gate_n],
+                         [mirror_n, mirror_n, mirror_n, gate_n])],
+        "load_p": [strip(["XMP3", "XMP4"], [mirror_p, mirror_p, vss, gate_p, gate_p],
+                         [mirror_p, mirror_p, mirror_p, gate_p])],
+        "output_n": output_n,
+        "output_p": [output_p],
+        "reference_n": [strip(["XMNS"], [ref_n, vss], [net("nsink")])],
+        "reference_p": [strip(["XMPS"], [ref_p, vdd], [net("pb")])],
+        "resistors": [
+            resistor("XRN", gate_n, ref_n),
+            resistor("XRP", gate_p, ref_p),
+            resistor("XRZN", z, comp_n),
+            resistor("XRZP", z, comp_p),
+        ],
+        "caps": [mim("XCCN", comp_n, gate_n), mim("XCCP", comp_p, gate_p)],
+    }
