@@ -9,8 +9,8 @@ XM1d drain g1 y vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps
 
 * input pair and tail
 XMYT tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA tail, sets the noise of the amplifier
-XMY1 fold_a vrefy tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gm and noise, lvt for the 0.45 V input
-XMY2 fold_b ysense tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMY1 fold_a vrefy tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gm and noise, lvt for the 0.45 V input, two fingers each so the pair interdigitates ABBA
+XMY2 fold_b ysense tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * folding sinks
 XMY3 fold_a nsink vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=8 nf=7 ad=5.07 as=5.07 pd=35.58 ps=35.58 $ 17.5 uA, 8 uA of pair and 9.5 uA of branch
