@@ -1,28 +1,9 @@
-from layout.devices import Item, Mim, Strip, nm, unique
+from layout.devices import Mim, Strip, Unit
 from layout.spice import devices
 
 device = devices("cells/ycg.spice", "ycg")
 
 ROWS = [["top_mirror", "pair", "tail"], ["folding"], ["sinks"], ["m1", "sink_cascodes", "cap"]]
-
-
-class Unit(Item):
-    """Strips of one device side by side, placed by a row as one item."""
-
-    def __init__(self, strips, gap=1.0):
-        self.strips = list(strips)
-        self.gap = nm(gap)
-        self.nets = unique(net for strip in self.strips for net in strip.nets)
-        self.width = sum(strip.width for strip in self.strips) + self.gap * (len(self.strips) - 1)
-        self.height = max(strip.height for strip in self.strips)
-
-    def draw(self, canvas, x, y):
-        drops = []
-        for strip in self.strips:
-            strip_drops, _ = strip.draw(canvas, x, y)
-            drops += strip_drops
-            x += strip.width + self.gap
-        return drops, None
 
 
 def strips(names, *layouts, dummies=0):
