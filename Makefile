@@ -80,11 +80,12 @@ mismatch: venv gds
 crossings: venv gds
 	signoff run review/crossings.toml --only spec
 
-# datasheet curves, generated from tt runs of the schematic
-plots: venv
+# datasheet curves from tt runs of the extracted core, and the layout
+plots: venv gds
 	signoff sim $(CONFIG) pole --corner tt > /dev/null
 	signoff sim $(CONFIG) thd_h --corner tt > /dev/null
 	PYTHONPATH=. python3 doc/plots.py
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png 900
 
 # trial cell of the layout scheme
 layout-trial:

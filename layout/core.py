@@ -50,18 +50,19 @@ def floorplan():
     sinks = interleave(y["sinks"], m["sinks"], order)
     sink_cascodes = interleave(y["sink_cascodes"], m["sink_cascodes"], order)
 
+    # regions left to right within each row: mirror array and its cascodes; y amplifier,
+    # follower, bias and range pfets; y amplifier nfets and the capacitors; sink array;
+    # sink cascodes, follower nfets and resistors, range nfets; bias nfets
     rows = [
-        Row(m["mirror"]),
-        Row(m["cascodes"]),
-        Row(y["pair"] + y["tail"] + y["top_mirror"]),
-        Row(y["m1"] + y["folding"] + y["cap"]),
+        Row(m["mirror"] + m["cascodes"]),
+        Row(y["pair"] + y["tail"] + y["top_mirror"]
+            + f["pair_p"] + f["tail_p"] + f["load_n"] + f["output_n"] + f["reference_p"]
+            + b["pfets"] + r["pfets"]),
+        Row(y["m1"] + y["folding"] + y["cap"] + f["caps"]),
         Row(sinks),
-        Row(sink_cascodes),
-        Row(f["pair_p"] + f["tail_p"] + f["load_n"] + f["output_n"] + f["reference_p"]),
-        Row(f["pair_n"] + f["tail_n"] + f["load_p"] + f["output_p"] + f["reference_n"]),
-        Row(f["resistors"] + f["caps"]),
-        Row(b["pfets"] + r["pfets"]),
-        Row(b["nfets"] + r["nfets"]),
+        Row(sink_cascodes + f["pair_n"] + f["tail_n"] + f["load_p"] + f["output_p"]
+            + f["reference_n"] + f["resistors"] + r["nfets"]),
+        Row(b["nfets"]),
     ]
     return Floorplan("core", rows, PORTS)
 
