@@ -30,8 +30,8 @@ XM16 z gate_n vddz vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6
 XM17 z gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA balanced
 
 * miller compensation with nulling resistors
-XRZN z comp_n vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about twice 1/gm16, zero in the left half-plane keeps 45 deg at half the current
+XRZN z comp_n vss sky130_fd_pr__res_high_po w=0.69 l=32 $ about four times 1/gm16, so the left half-plane zero holds the margin at half the current with the drawn wiring
 XCCN comp_n gate_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
-XRZP z comp_p vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about twice 1/gm17
+XRZP z comp_p vss sky130_fd_pr__res_high_po w=0.69 l=32 $ about four times 1/gm17
 XCCP comp_p gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 .ends follower

@@ -71,4 +71,9 @@ In the function bench at ss_cold, Z rang near 5 MHz while the supply ramped thro
 Follower margin at half the output current
 ------------------------------------------
 
-Offset between the two OTAs moves the quiescent current of the output stage, and with it the output pole. A threshold shift of +20 mV on one input device of the n pair (review_follower_skew, schematic, ss_cold) took the current from 12.4 uA to 5.8 uA and left 45.3 deg of phase margin. The 8 um nulling resistors were close to 1/gm of the output devices at the nominal current, so the Miller zero sat far out and gave no phase lead. The nulling resistors are now 16 um long, about twice 1/gm, which puts the zero in the left half-plane below the output pole. At 5.8 uA the margin is 57 deg at ss_cold. The worst buffer bandwidth fell from 12.1 MHz to 9.8 MHz (ss_cold), still well above 5 MHz.
+Offset between the two OTAs moves the quiescent current of the output stage, and with it the output pole. A threshold shift of +20 mV on one input device of the n pair (review_follower_skew, schematic, ss_cold) took the current from 12.4 uA to 5.8 uA and left 45.3 deg of phase margin. The 8 um nulling resistors were close to 1/gm of the output devices at the nominal current, so the Miller zero sat far out and gave no phase lead. The drawn core then took another 7 to 10 deg, because the gate nets of the output devices carry 100 fF to 180 fF of wiring against the 10 fF estimated for the schematic. The nulling resistors are now 32 um long (about 15 kOhm, four times 1/gm), which puts the zero near 13 MHz in the left half-plane. On the schematic the margin at 5.8 uA is 78 deg at ss_cold, and at 7.2 uA it is 73 deg at tt. The worst buffer bandwidth fell from 12.1 MHz to 8.9 MHz (ss_cold, extracted), still well above 5 MHz.
+
+Sink strips too long for their taps
+-----------------------------------
+
+The first layout of the sink units put the six l=8 fingers of each unit in one strip with a tap at each end. The middle of that 52 um diffusion lay more than 15 um from a tap, and Magic's latch-up rule (LU.2) flagged it, as it did the fourteen fingers of the folding sinks in one strip. Each sink unit is now two mirrored strips of three fingers, placed as one item, and the folding sinks are seven strips of two fingers in ABBA order. No diffusion lies more than 13.7 um from a tap.

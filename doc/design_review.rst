@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan and the specification added cases C1 to C5. Each finding below has a failing case, its severity, the fix taken and the test or run that covers it. Figures quoted here come from the schematic.
+The plan was reviewed before any circuit existed, and a second reading of the plan and the specification added cases C1 to C5. A second round on mismatch, layout and the model added R12 to R18. Each finding below has a failing case, its severity, the fix taken and the test or run that covers it. Figures for R1 to R11 and C1 to C5 come from the schematic with estimated wire loads; figures for R12 to R18 name their view.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
      - With 20 dB of OTA gain the follower quiescent current moved by a factor of 10 at 3 sigma of offset.
      - serious
      - OTA gain held near 10 dB by a 25 kOhm load resistor on each OTA output. The OTA output current is bounded by its tail, so the gate cannot leave the tail times the resistor.
-     - 30-sample follower mismatch run, not built yet and listed in signoff/pending
+     - own rows follower_current_tt, follower_current_ss_cold and pm_follower_mismatch (30 samples at tt and ss_cold on the extracted core); make mismatch (300 samples, doc/review_runs.rst)
    * - R3
      - A single 300 um2 mirror could not meet the beta row, and sizing it for beta left M1 no drain voltage in range L.
      - serious
@@ -92,3 +92,38 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
      - minor
      - The switch is a transmission gate of W/L 200 and 170. The range-L pole moves by at most 0.9 % between X at mid-rail and 0.15 V above, at every corner. The same run showed the range-H pole moving by 10 % at ss_hot, which came from the starved cascodes of the off units (see the design notes). With those cascodes driven off, it moves by at most 1.3 %.
      - pole (own rows pole_switch and pole_range_h)
+   * - R12
+     - A circuit fault patched into the cells would never reach the drawn core, so the benches would see the old extraction.
+     - serious
+     - layout/core.py and its block scripts take every device's w, l and nf from the cells' SPICE lines by instance name. Every mirror finger has a strip of its own, and instances that share a strip must have equal fingers or the script stops. Each fault that touches the core has build = "make gds".
+     - faults in signoff/bomvey.toml (m7_finger_half_width, caught by function at every corner) and signoff/core.toml (cascode_strap_on_neighbour, caught by lvs)
+   * - R13
+     - The model would leave out the Y-port and X-port distortion terms.
+     - serious
+     - Not built yet. The model and its own THD rows are listed in signoff/pending.
+     - listed in signoff/pending under model
+   * - R14
+     - At half the nominal output-stage current the follower margin could fall to about 35 deg at ss_cold.
+     - serious
+     - A threshold shift of +20 mV on one input device of the n pair took the current to 5.8 uA at ss_cold and left 45.3 deg with 8 um nulling resistors. The extracted gate wiring took another 7 to 10 deg. The nulling resistors are now 32 um, about four times 1/gm, which gives 78 deg there on the schematic.
+     - review_follower_skew (schematic, ss_cold); pm_follower_mismatch; make mismatch
+   * - R15
+     - A device current cannot be read from the extracted core.
+     - minor
+     - The source of M16 is the core port vddz, joined to vdd in the top cell. loop_follower reads the output-stage current through an ammeter on it.
+     - loop_follower.output_current_ua on the extracted core at every corner and in the mismatch rows
+   * - R16
+     - Z rang near 5 MHz during a 5 us supply ramp at ss_cold and fell to 0.17 V.
+     - minor
+     - The ringing is large-signal slewing while the follower's tail and reference lines lag the supply. The small-signal margin is at least 48 deg from 1.2 V up. The fall to 0.17 V is X itself, pulled down by the sink line before the mirror settles. No change (see the design notes).
+     - startup (own row startup_settle at every corner, 5 us and 1 ms ramps in each range)
+   * - R17
+     - make on a fresh machine stopped at the first post script for want of scipy, and make check needed pytest.
+     - minor
+     - The Makefile makes build/venv with numpy, scipy, matplotlib and pytest and puts it first on PATH for every script and post script. .ci/run installs only system tools and calls make check.
+     - CI, which runs make check on a clean clone with an empty HOME
+   * - R18
+     - The sink devices, the Y sink and the range switches have thin headroom at ss_cold.
+     - minor
+     - No change so far. The crossings and the mismatch rows carry these margins.
+     - make crossings (doc/review_runs.rst); thd_h_mismatch at ss_cold

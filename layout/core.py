@@ -50,19 +50,17 @@ def floorplan():
     sinks = interleave(y["sinks"], m["sinks"], order)
     sink_cascodes = interleave(y["sink_cascodes"], m["sink_cascodes"], order)
 
-    # regions left to right within each row: mirror array and its cascodes; y amplifier,
-    # follower, bias and range pfets; y amplifier nfets and the capacitors; sink array;
-    # sink cascodes, follower nfets and resistors, range nfets; bias nfets
+    # the follower sits at the left of two adjacent rows, next to the spine, so its
+    # high-impedance gate nets stay short; the sink array spans the width below
     rows = [
         Row(m["mirror"] + m["cascodes"]),
-        Row(y["pair"] + y["tail"] + y["top_mirror"]
-            + f["pair_p"] + f["tail_p"] + f["load_n"] + f["output_n"] + f["reference_p"]
-            + b["pfets"] + r["pfets"]),
-        Row(y["m1"] + y["folding"] + y["cap"] + f["caps"]),
+        Row(f["output_n"] + f["load_n"] + f["pair_p"] + f["tail_p"] + f["reference_p"]
+            + y["pair"] + y["tail"] + y["top_mirror"] + b["pfets"] + r["pfets"]),
+        Row(f["output_p"] + f["load_p"] + f["pair_n"] + f["tail_n"] + f["reference_n"]
+            + f["caps"] + f["resistors"]),
+        Row(y["m1"] + y["folding"] + y["cap"] + sink_cascodes),
         Row(sinks),
-        Row(sink_cascodes + f["pair_n"] + f["tail_n"] + f["load_p"] + f["output_p"]
-            + f["reference_n"] + f["resistors"] + r["nfets"]),
-        Row(b["nfets"]),
+        Row(b["nfets"] + r["nfets"]),
     ]
     return Floorplan("core", rows, PORTS)
 

@@ -11,6 +11,7 @@ The scripts run with the Python that carries `klayout.db` (`$PYTHON_EXE`, `/opt/
 | `Strip` | `kind, w, l, columns, gates, body=None` | One diffusion strip of one kind (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt`) with fingers of width `w` and length `l`. `gates[k]` lies between `columns[k]` and `columns[k + 1]`. A body tap is placed at each end on `body` (`vss` for nfets, `vdd` for pfets). |
 | `Resistor` | `w, l, a, b, segments=1` | A horizontal `res_high_po` from `a` to `b` in `segments` straight pieces joined by met1. The marker lengths add up to `l` exactly. The body is the substrate. |
 | `Mim` | `w, l, top, bottom` | A `cap_mim_m3_1` with its met3 bottom plate on `bottom` and its met4 top plate on `top`. |
+| `Unit` | `strips, gap=1.0` | Strips of one device side by side, placed by a row as one item (a sink unit split to keep every diffusion within 15 um of a tap). |
 | `Row` | `items, gap=1.0` | Items placed left to right with their bottom edges aligned. A row of pfet strips gets one n-well over all of them, and pfet strips may not share a row with anything else. |
 | `Floorplan` | `name, rows, ports, row_gap=2.0` | Rows from the top down, the channel under each row, the spine and the port labels. `draw(path)` writes one flat top cell. |
 
@@ -49,6 +50,28 @@ The MIM top plate is met4 through a via3 array on a 1 um pitch. It leaves to the
 | met2 straps and tracks | 0.4 um wide, 0.8 um pitch | via2 enclosure and met2 spacing, generous |
 | met3 drops and spine | 0.4 um wide, 0.8 um pitch | met3 spacing 0.3 um |
 | MIM top drop to capm | 2.2 um | Magic's capm.11, met3 1.34 um from an unrelated MIM |
+
+## Blocks and the core
+
+Each block of the core has a script of its own (`layout/ycg.py`, `xmirror.py`, `follower.py`, `bias.py` and `range.py`). `groups(net)` returns the block's items as named groups, with every net written in the subcircuit's node names and passed through `net()`, and `ROWS` arranges the groups for the block drawn alone. A block is checked alone against its subcircuit with
+
+```
+$PYTHON_EXE -m layout.block follower build/gds/blocks/follower.gds
+signoff run layout/blocks/block.toml -D cell=follower --only drc,lvs,pex
+```
+
+`layout/core.py` maps each block's ports to the core nets by hand, names every other net after its block (`follower_gate_n`), and arranges the groups in six rows:
+
+| Row | Contents | Matching |
+|---|---|---|
+| 1 | the 24 fingers of M6 and M7 with a dummy at each end, then their six cascodes | palindrome of single-finger strips, unit A at the centre, M6 and M7 alternating; cascodes in unit order c b a a b c |
+| 2 | Y amplifier pair, tail and top mirror; follower p pair, tail, mirror load, M16 and its replica, reference; bias and range pfets | each pair interdigitated in one strip, each replica beside its output device |
+| 3 | M1, the folding sinks, the 3.2 pF compensation MIM and the two 0.8 pF Miller MIMs | folding sinks in ABBA order |
+| 4 | the Y and X sink units | units in the order Y_b X_b X_a Y_a Y_c X_c, so unit A of each sink sits at the centre |
+| 5 | the sink cascodes in the same order; follower n pair, tail, mirror load, M17 and its replica, reference; the gain and nulling resistors; range nfets | |
+| 6 | bias nfets | |
+
+`make gds` writes `build/gds/core.gds`. `make plots` also writes `doc/core_layout.png` with `layout/plot.py`.
 
 ## Trial cell
 
