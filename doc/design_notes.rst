@@ -77,3 +77,8 @@ Sink strips too long for their taps
 -----------------------------------
 
 The first layout of the sink units put the six l=8 fingers of each unit in one strip with a tap at each end. The middle of that 52 um diffusion lay more than 15 um from a tap, and Magic's latch-up rule (LU.2) flagged it, as it did the fourteen fingers of the folding sinks in one strip. Each sink unit is now two mirrored strips of three fingers, placed as one item, and the folding sinks are seven strips of two fingers in ABBA order. No diffusion lies more than 13.7 um from a tap.
+
+Channel pole low on the drawn core
+----------------------------------
+
+On the extracted core the channel pole at tt fell to 0.88 MHz in range H and 0.91 MHz in range L. X carries about 270 fF of drawn wiring and device capacitance, where the schematic had estimated 40 fF. The network capacitors are trimmed to the extraction (25.5 um by 25.5 um for range H, 52.4 um by 52.4 um for the range-L addition), which puts both poles at 0.995 MHz at tt (pole bench, extracted core).
