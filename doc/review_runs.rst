@@ -219,3 +219,116 @@ The pole is above the 5 MHz of the THD budget at both corners and is nearly
 the same in both ranges, as the unit mirror intends. The response shows no
 peaking. Note that ss_hot, the corner that bounds bandwidth, is outside this
 run.
+
+Follower under mismatch
+-----------------------
+
+The output-stage current is read through an ammeter on vddz, the source of M16,
+so the same bench runs on the extracted core. ``make mismatch`` runs
+``loop_follower`` with 300 fixed-seed samples at tt and at ss_cold on the
+extracted core and lists the samples with the lowest current, the lowest phase
+margin and the highest current. The nominal currents without mismatch are
+13.0 µA at tt and 12.1 µA at ss_cold (12.4 µA on the schematic, which set the
+windows of the own rows).
+
+.. table:: Output-stage current and follower phase margin over 300 samples (make mismatch, extracted core)
+
+   =======  ===================  ===========================  ==================  =========================
+   Corner   Current (µA)         Lowest-current samples       Phase margin (deg)  Lowest-margin samples
+   =======  ===================  ===========================  ==================  =========================
+   tt       8.92 to 19.27        270 (8.92), 203, 205         68.7 to 84.9        270 (68.7), 152, 205
+   ss_cold  7.32 to 19.83        270 (7.32), 152, 203         74.3 to 92.2        152 (74.3), 270, 205
+   =======  ===================  ===========================  ==================  =========================
+
+Every sample lies within ×0.69 to ×1.48 of the nominal current at tt and
+×0.61 to ×1.64 at ss_cold, inside the ×0.5 to ×2 window. The highest currents
+come from samples 80, 295 and 140 at both corners. The lowest margin belongs to
+the lowest currents, as R14 predicts, and stays above 68 deg.
+
+The case of exactly half the current is run on the schematic by
+``review_follower_skew``, which shifts the threshold of one input device of the
+n pair (BSIM4 ``delvto``) from −30 mV to +40 mV in 10 mV steps and measures the
+loop at each step with X at mid-rail.
+
+.. table:: Follower margin against an offset between the OTAs (review_follower_skew, schematic, 32 um nulling resistors)
+
+   ===========  ==============================  ==============================
+   Shift (mV)   tt: current (µA), margin (deg)  ss_cold: current (µA), margin
+   ===========  ==============================  ==============================
+   −20          20.9, 98.3                      22.4, 105.0
+   0            13.0, 88.6                      12.4, 98.4
+   +20          7.2, 73.1                       5.8, 78.1
+   +30          5.0, 62.0                       3.7, 61.5
+   +40          3.3, 47.5                       2.1, 38.0
+   ===========  ==============================  ==============================
+
+With 8 um nulling resistors the margin at ss_cold and +20 mV (5.8 µA) was
+45.3 deg, and the extracted core lost another 7 to 10 deg (see the design
+notes).
+
+Start-up
+--------
+
+``startup`` ramps the supply from 0 V in 5 µs and in 1 ms, in each range,
+with the mixer signal at 80 % of full scale, and prints the time after the end
+of the ramp from which Z stays within 5 mV of X, and the largest |Z − X| over
+the last two periods. The own row startup_settle holds the time to 10 µs at
+every corner. On the extracted core the worst time is given in the README's
+table. The tracking error over the last two periods is 3.1 mV at tt and just
+under 5 mV at ss_cold and ss_hot, which is the 100 kHz tracking error of the
+follower loop at full swing. With the 1 ms ramp, Z is already within 5 mV of X
+before the ramp ends in every case.
+
+Crossings
+---------
+
+``make crossings`` runs ``review/crossings.toml`` with ``--only spec``: one
+short bench for each block, on the extracted core, at the crossings that the
+specification's ranges allow. Each row holds the specification's limit, or the
+own row's limit for pole_switch and startup_settle. All nine rows were met at
+all four crossings, so no block was changed.
+
+.. table:: Crossings (make crossings, extracted core)
+
+   ====================  ============================  ===========================  ===================================  ====================================
+   Figure                ss, −40 °C, 1.98 V, high R C   ff, 85 °C, 1.62 V, low R C   ss, 27 °C, 1.8 V, low R C            ff, 27 °C, 1.8 V, high R C
+   ====================  ============================  ===========================  ===================================  ====================================
+   \|Z_Y\| (Ohm)         104.5                         116.5                        106.8                                115.4
+   pm_ycg (deg)          83.4                          83.2                         82.8                                 84.1
+   beta error (%)        −0.022                        −0.040                       −0.047                               0.011
+   buffer (MHz)          21.5                          14.7                         17.5                                 14.3
+   pm_follower (deg)     84.7                          70.0                         69.4                                 84.7
+   pole_switch (%)       0.33                          0.92                         0.18                                 0.24
+   thd_h (dBc)           −56.3                         −50.2                        −53.8                                −52.2
+   thd_l (dBc)           −60.9                         −50.1                        −55.7                                −53.1
+   startup_settle (µs)   0.76                          0.71                         0.62                                 0.88
+   ====================  ============================  ===========================  ===================================  ====================================
+
+The thin margins of R18 (sink devices 11 mV to 26 mV above their saturation
+voltage, 0.117 V across the Y sink, 29 mV to 34 mV of overdrive on the nfet
+halves of the range switches at ss_cold) break no row at these crossings, at
+the four locked corners, or in the 30-sample THD run at ss_cold
+(thd_h_mismatch). The fast and hot corner at 1.62 V is the worst crossing for
+THD in both ranges (−50.2 dBc and −50.1 dBc).
+
+Offset of Z
+-----------
+
+``offset`` prints Z − vmid from an operating point in each range with no
+signal. Over 30 fixed-seed samples at tt on the extracted core
+(``signoff sim signoff/bomvey.toml offset --corner tt --samples 30``):
+
+.. table:: DC offset of Z from vmid (offset, 30 samples, tt, extracted core)
+
+   =======  =========  =========  ===================
+   Range    Mean (mV)  σ (mV)     Mean ± 3σ (mV)
+   =======  =========  =========  ===================
+   H        −1.0       32.0       −96.9 to 95.0
+   L        −1.5       7.8        −24.8 to 21.8
+   =======  =========  =========  ===================
+
+The range-H figure is three times the plan's estimate of 30 mV at 3σ. It is
+the mismatch between the mirror output current and the X sink current
+(σ about 0.4 µA of 15 µA) times the 80 kOhm gain resistor. At ss_cold it
+takes up to 0.1 V of the 0.23 V left between the top of the X swing and the
+limit of M7, and the 30-sample THD run there stays at −44.5 dBc or better.
