@@ -331,4 +331,4 @@ The range-H figure is three times the plan's estimate of 30 mV at 3σ. It is
 the mismatch between the mirror output current and the X sink current
 (σ about 0.4 µA of 15 µA) times the 80 kOhm gain resistor. At ss_cold it
 takes up to 0.1 V of the 0.23 V left between the top of the X swing and the
-limit of M7, and the 30-sample THD run there stays at −44.5 dBc or better.
+limit of M7, and the 30-sample THD run there (thd_h_mismatch, extracted core) stays at −46.8 dBc or better.

@@ -17,41 +17,59 @@ With currents taken into each port, i_X = beta i_Y and v_Z = alpha v_X, so V_Z -
 
 ## Results
 
-Every figure below was made by `signoff run signoff/bomvey.toml` on the schematic (hand-written netlists with junction areas and estimated wire loads, no layout extracted). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The core (every block but the gain network) is drawn by `layout/core.py` and signed off on its capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS and its buffer row (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core with the gain network as schematic. Its verdict is SIGNOFF OPEN, because the model's row is still pending. signoff labels these rows "met on the schematic", because one listed cell (the network) is simulated from its netlist. The core in every one of those runs is the extraction (`build/signoff/bomvey/netlists/core.spice`).
 
-| Row | Limit | tt | Worst | Worst at |
-|---|---|---|---|---|
-| Transimpedance error against 80 kOhm and 20 kOhm, from power-up | at most 5 % | 1.18 % | 1.18 % | tt only |
-| Transimpedance error against the network's own resistance | at most 10 % | 1.14 % | 1.77 % | ss_hot |
-| THD at Z, 100 kHz, 80 % of full scale, range H | at most -40 dBc | -53.9 dBc | -49.4 dBc | ss_hot |
-| THD at Z, 100 kHz, 80 % of full scale, range L | at most -40 dBc | -55.1 dBc | -50.7 dBc | ss_hot |
-| Buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 19.7 MHz | 12.1 MHz | ss_cold |
-| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 109 Ohm | 120 Ohm | ss_hot |
-| Input-referred current noise at 100 kHz, range H | at most 10 pA/rtHz | 5.6 pA/rtHz | 6.1 pA/rtHz | ss_hot |
-| DC current-gain error, mean and 3 sigma of 30 samples | within 2 % | -1.04 % to 0.91 % | -1.04 % | tt |
-| Quiescent power, range H | at most 0.25 mW | 0.208 mW | | tt only |
-| Quiescent power, range L | at most 0.5 mW | 0.316 mW | | tt only |
-| Phase margin, regulated common gate, worse range | at least 45 deg | 84.7 deg | 84.1 deg | ff_hot |
-| Phase margin, follower loop, worst X position | at least 45 deg | 58.7 deg | 55.7 deg | ff_hot |
-| Range-L pole moved by X 0.15 V above mid-rail (own row) | at most 5 % | 0.18 % | 0.84 % | ff_hot |
-| Range-H pole moved by X 0.15 V above mid-rail (own row) | at most 5 % | 0.42 % | 0.92 % | ff_hot |
-| Model against transistors, range-H transimpedance | at most 0.3 dB | not built | | |
-| Range-H dynamic range from the model (stretch) | at least 55 dB | not built | | |
+The extracted figures come from `make check` (`signoff run signoff/bomvey.toml`). The schematic figures come from `signoff sim signoff/bomvey.toml BENCH --schematic` at the same corners, on the hand-written cells with junction areas and no wire loads, since the drawn cells lose their estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
-The Verilog-A model, the layout of the core and the planted faults are not built yet. They stand in `signoff/pending`, which CI prints.
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
+|---|---|---|---|---|---|
+| Transimpedance error against 80 kOhm and 20 kOhm, from power-up (tt only) | at most 5 % | 1.05 % | | 1.19 % | |
+| Transimpedance error against the network's own resistance | at most 10 % | 1.01 % | 1.56 % (ss_hot) | 1.14 % | 1.75 % (ss_hot) |
+| THD at Z, 100 kHz, 80 % of full scale, range H | at most -40 dBc | -54.0 dBc | -49.4 dBc (ss_hot) | -53.1 dBc | -48.9 dBc (ss_hot) |
+| THD at Z, 100 kHz, 80 % of full scale, range L | at most -40 dBc | -55.2 dBc | -50.7 dBc (ss_hot) | -54.6 dBc | -50.5 dBc (ss_hot) |
+| Buffer bandwidth from X to Z into 2 pF, worst X position | at least 5 MHz | 13.2 MHz | 7.9 MHz (ss_cold) | 15.9 MHz | 8.9 MHz (ss_cold) |
+| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 108 Ohm | 120 Ohm (ss_hot) | 111 Ohm | 126 Ohm (ss_hot) |
+| Input-referred current noise at 100 kHz, range H | at most 10 pA/rtHz | 5.55 pA/rtHz | 6.07 pA/rtHz (ss_hot) | 5.56 pA/rtHz | 6.08 pA/rtHz (ss_hot) |
+| DC current-gain error, mean and 3 sigma of 30 samples (tt) | within 2 % | -1.04 % to 0.91 % | | -0.96 % to 0.74 % | |
+| Quiescent power, range H (tt only) | at most 0.25 mW | 0.208 mW | | 0.208 mW | |
+| Quiescent power, range L (tt only) | at most 0.5 mW | 0.316 mW | | 0.316 mW | |
+| Phase margin, regulated common gate, worse range | at least 45 deg | 84.8 deg | 84.2 deg (ff_hot) | 83.5 deg | 82.8 deg (ff_hot) |
+| Phase margin, follower loop, worst X position | at least 45 deg | 88.3 deg | 79.8 deg (ff_hot) | 77.8 deg | 70.8 deg (ff_hot) |
+| Model against transistors, range-H transimpedance | at most 0.3 dB | not built | | not built | |
+| Range-H dynamic range from the model (stretch) | at least 55 dB | not built | | not built | |
+| Own: range-L pole moved by X 0.15 V above mid-rail | at most 5 % | 0.25 % | 0.97 % (ff_hot) | 0.24 % | 0.99 % (ff_hot) |
+| Own: range-H pole moved by X 0.15 V above mid-rail | at most 5 % | 0.56 % | 1.16 % (ff_hot) | 0.48 % | 0.95 % (ff_hot) |
+| Own: start-up, time until Z stays within 5 mV of X after the supply ramp | at most 10 us | 0.58 us | 1.40 us (ss_cold) | 0.72 us | 1.57 us (ss_cold) |
+| Own: output-stage current through vddz, 30 samples, tt | 6.5 uA to 26 uA | 9.0 uA to 16.0 uA | | 10.2 uA to 15.5 uA | |
+| Own: output-stage current through vddz, 30 samples, ss_cold | 6.2 uA to 24.9 uA | | 7.6 uA to 16.2 uA (ss_cold) | | 8.7 uA to 15.3 uA (ss_cold) |
+| Own: follower phase margin, 30 samples at tt and ss_cold | at least 45 deg | | 78.8 deg (tt) | | 72.1 deg (tt) |
+| Own: THD in range H, 30 samples at ss_cold | at most -40 dBc | | -45.6 dBc (ss_cold) | | -46.8 dBc (ss_cold) |
+| Core: buffer bandwidth on the drawn core (signoff/core.toml) | at least 5 MHz | | | 15.9 MHz | 8.9 MHz (ss_cold) |
+
+The Verilog-A model and its rows are not built yet. They stand in `signoff/pending`, which CI prints, with the second circuit fault that must move a figure of the model.
+
+Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold on the extracted core, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. Every sample and every crossing met its row.
 
 ## Use
 
-The design needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+The design needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic and netgen, a Python with `klayout.db` for the layout script (`$PYTHON_EXE`, `/opt/eda/bin/python3` by default), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in `signoff/pending`, the verdict of `signoff/bomvey.toml` is `SIGNOFF OPEN`, which is not a sign-off.
 
 On a fresh machine:
 
 ```
-make          # typical-corner characterisation of every bench, one line each
-make check    # the measurement tests, then signoff run on each configuration in signoff/
+make          # the core's GDS, then the typical-corner characterisation of every bench
+make check    # the tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` makes a Python environment in `build/venv`, prints the pending list and runs `make check`. One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`. The design-review runs are `make review` (results in `doc/review_runs.rst`).
+Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest) and the GDS in `build/gds/core.gds` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 4 minutes on 8 cores). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench's device shares name groups of schematic devices, so they mean something only in a `--schematic` run; its total is valid on both.
+
+| Target | Runs |
+|---|---|
+| `make review` | the design-review decks at tt and ss_cold on the schematic (`doc/review_runs.rst`) |
+| `make mismatch` | the follower loop with 300 samples at tt and ss_cold on the extracted core, with the worst samples |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`review/crossings.toml`) |
+| `make plots` | the datasheet curves and `doc/core_layout.png` |
+| `make layout-trial` | the trial cell of the layout scheme through `signoff run` |
 
 ## Files
 
@@ -59,9 +77,9 @@ make check    # the measurement tests, then signoff run on each configuration in
 |---|---|
 | cells/ | one hand-written subcircuit per block: ycg, xmirror, follower, bias, range, core, network, bomvey |
 | benches/ | one ngspice deck per bench, with the shared bench surroundings in fixture.spice |
-| review/ | decks of the design-review runs |
+| review/ | decks of the design-review runs, and the configuration of the crossings |
 | bomvey_measure/ | measurement code: raw-file reader, THD, loop gain, bandwidth, noise shares, worst case |
-| layout/ | layout drawing module (devices, rows and channels, SPICE sizes) and its trial cell |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, review runs and design notes |
+| layout/ | the layout scheme (devices, rows and channels, SPICE sizes), one script per block, the core script, the plot and the trial cell |
+| tests/ | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
+| signoff/ | the sign-off configurations of the conveyor and of the drawn core, the locked limits and the pending list |
+| doc/ | datasheet, design review table, review runs, design notes and the layout plot |
