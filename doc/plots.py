@@ -1,6 +1,6 @@
 """Writes the datasheet plots doc/transimpedance.png and doc/thd_spectrum.png.
 
-Run by `make plots`, which first simulates the pole and thd_h benches at tt on the schematic.
+Run by `make plots`, which first simulates the pole and thd_h benches at tt on the extracted core.
 """
 
 import sys
@@ -29,7 +29,7 @@ def transimpedance(path, out):
         axis.semilogx(frequency, 20 * np.log10(gain), label=label)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|V(z)/I(y)| (dB Ohm)")
-    axis.set_title("Transimpedance, tt, schematic")
+    axis.set_title("Transimpedance, tt, extracted core")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -45,7 +45,7 @@ def thd_spectrum(path, out):
     axis.set_xlabel("harmonic order")
     axis.set_ylabel("level (dBc)")
     axis.set_ylim(-120, -30)
-    axis.set_title(f"Range H, 100 kHz, 80 % FS, tt: THD {result.thd_dbc:.1f} dBc")
+    axis.set_title(f"Range H, 100 kHz, 80 % FS, tt, extracted: THD {result.thd_dbc:.1f} dBc")
     axis.grid(True, axis="y", alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)

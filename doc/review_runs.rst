@@ -274,9 +274,10 @@ with the mixer signal at 80 % of full scale, and prints the time after the end
 of the ramp from which Z stays within 5 mV of X, and the largest |Z − X| over
 the last two periods. The own row startup_settle holds the time to 10 µs at
 every corner. On the extracted core the worst time is given in the README's
-table. The tracking error over the last two periods is 3.1 mV at tt and just
-under 5 mV at ss_cold and ss_hot, which is the 100 kHz tracking error of the
-follower loop at full swing. With the 1 ms ramp, Z is already within 5 mV of X
+table. The tracking error over the last two periods is 3.2 mV at tt,
+3.6 mV at ss_cold, 4.5 mV at ss_hot and 2.5 mV at ff_hot (extracted core),
+which is the 100 kHz tracking error of the follower loop at full swing. The
+5 mV band therefore leaves little room at ss_hot. With the 1 ms ramp, Z is already within 5 mV of X
 before the ramp ends in every case.
 
 Crossings
