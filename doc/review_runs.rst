@@ -17,7 +17,10 @@ document and was produced by
 and the same three commands with ``--corner ss_cold``. The ``review`` make
 target runs all six and keeps each output in
 ``build/review/<bench>_<corner>.txt``. All six runs completed without an
-ngspice error.
+ngspice error. They were run again after the drawn cells lost their estimated
+wire loads and the nulling resistors grew to 32 um. The mirror pole moved by
+under 0.1 MHz (the table below has the new values), and the DC figures of the
+follower sweep and the headroom run were unchanged to the digits quoted.
 
 Every deck drives the conveyor from the bench surroundings of the locked
 benches. Currents are taken into each port, so a mixer current of
@@ -208,8 +211,8 @@ its value at 1 kHz.
    ===============================  ========  ===========  ===========
    figure                           plan      tt           ss_cold
    ===============================  ========  ===========  ===========
-   ``mirror_pole_h_hz``             5 MHz     5.59 MHz     7.44 MHz
-   ``mirror_pole_l_hz``             5 MHz     5.71 MHz     7.37 MHz
+   ``mirror_pole_h_hz``             5 MHz     5.63 MHz     7.50 MHz
+   ``mirror_pole_l_hz``             5 MHz     5.70 MHz     7.43 MHz
    ``gain_1khz_h``                            1.0006       0.9999
    ``gain_1khz_l``                            1.0007       0.9999
    ``peaking_h_db``, ``_l_db``                0            below 0.001
@@ -226,7 +229,7 @@ Follower under mismatch
 The output-stage current is read through an ammeter on vddz, the source of M16,
 so the same bench runs on the extracted core. ``make mismatch`` runs
 ``loop_follower`` with 300 fixed-seed samples at tt and at ss_cold on the
-extracted core and lists the samples with the lowest current, the lowest phase
+extracted core and lists the samples (sample N runs with ngspice seed N) with the lowest current, the lowest phase
 margin and the highest current. The nominal currents without mismatch are
 13.0 µA at tt and 12.1 µA at ss_cold (12.4 µA on the schematic, which set the
 windows of the own rows).
