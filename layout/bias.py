@@ -1,4 +1,4 @@
-from layout.devices import Strip
+from layout.devices import strips
 from layout.spice import devices
 
 device = devices("cells/bias.spice", "bias")
@@ -7,7 +7,7 @@ ROWS = [["pfets"], ["nfets"]]
 
 
 def strip(name, columns, gates):
-    return Strip(**device[name].finger(), columns=columns, gates=gates)
+    return strips(device, name, (columns, gates))[0]
 
 
 def groups(net):

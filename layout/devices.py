@@ -169,6 +169,24 @@ class Unit(Item):
         return drops, None
 
 
+def strips(device, names, *layouts, dummies=0):
+    """Strips for the instances named (by instance name in `device`), each layout a
+    (columns, gates) pair; the instances must have equal fingers, and the layouts
+    must hold all their fingers and `dummies` shorted ones."""
+    names = names.split()
+    fingers = [device[name].finger() for name in names]
+    sizes = {(finger["kind"], round(finger["w"], 3), round(finger["l"], 3)) for finger in fingers}
+    if len(sizes) > 1:
+        listed = ", ".join(f"{name} {finger['kind']} {finger['w']:g}/{finger['l']:g}"
+                           for name, finger in zip(names, fingers))
+        raise ValueError(f"instances sharing a strip differ in their fingers: {listed}")
+    count = sum(device[name].nf for name in names)
+    drawn = sum(len(gates) for _, gates in layouts) - dummies
+    if drawn != count:
+        raise ValueError(f"{' '.join(names)}: {count} fingers in the netlist, {drawn} drawn")
+    return [Strip(**fingers[0], columns=columns, gates=gates) for columns, gates in layouts]
+
+
 class Strip(Item):
     """One diffusion strip: gates[k] lies between columns[k] and
     columns[k + 1]; w and l are one finger's."""

@@ -1,4 +1,4 @@
-from layout.devices import Mim, Resistor, Strip
+from layout.devices import Mim, Resistor, strips
 from layout.spice import devices
 
 device = devices("cells/follower.spice", "follower")
@@ -8,20 +8,6 @@ ROWS = [
     ["reference_n", "tail_n", "pair_n", "load_p", "output_p", "caps"],
     ["resistors"],
 ]
-
-
-def strip(names, columns, gates):
-    """One strip shared by the named instances, which must have equal fingers."""
-    finger = device[names[0]].finger()
-    for name in names[1:]:
-        other = device[name].finger()
-        if (other["kind"], round(other["w"], 3), round(other["l"], 3)) != (
-                finger["kind"], round(finger["w"], 3), round(finger["l"], 3)):
-            raise ValueError(
-                f"{name} ({other['kind']} w={other['w']:g} l={other['l']:g} per finger) cannot share "
-                f"a strip with {names[0]} ({finger['kind']} w={finger['w']:g} l={finger['l']:g} per finger)"
-            )
-    return Strip(**finger, columns=columns, gates=gates)
 
 
 def resistor(name, a, b):
@@ -40,45 +26,43 @@ def groups(net):
     comp_n, comp_p = net("comp_n"), net("comp_p")
 
     # three fingers each cannot share one centroid, so the n pair is ABBAAB
-    pair_n = strip(
-        ["XMN1", "XMN2"],
+    pair_n = strips(device, "XMN1 XMN2", (
         [gate_n, gate_n, tail_n, mirror_n, tail_n, gate_n, tail_n, mirror_n, mirror_n],
         [gate_n, x, zsense, zsense, x, x, zsense, mirror_n],
-    )
+    ), dummies=2)
 
     # common centroid, ABBAABBAABBA
-    pair_p = strip(
-        ["XMP1", "XMP2"],
+    pair_p = strips(device, "XMP1 XMP2", (
         [gate_p, gate_p] + [tail_p, mirror_p, tail_p, gate_p] * 3 + [gate_p],
         [gate_p] + [x, zsense, zsense, x] * 3 + [gate_p],
-    )
+    ), dummies=2)
 
     # the replica ends the strip of M17 and gets a dummy on its far side
-    output_p = strip(
-        ["XM17", "XMPR"],
+    output_p = strips(device, "XM17 XMPR", (
         [z, z] + [vss, z] * 2 + [vss, ref_p, ref_p],
         [z] + [gate_p] * 5 + [ref_p, ref_p],
-    )
+    ), dummies=2)
 
     # M16 sources on vddz, so its replica on vdd cannot share its diffusion
     output_n = [
-        strip(["XM16"], [vddz, vddz, z, vddz, z, vddz, vddz], [vddz] + [gate_n] * 4 + [vddz]),
-        strip(["XMNR"], [vdd, vdd, ref_n, ref_n], [vdd, ref_n, ref_n]),
+        *strips(device, "XM16", ([vddz, vddz, z, vddz, z, vddz, vddz], [vddz] + [gate_n] * 4 + [vddz]),
+                dummies=2),
+        *strips(device, "XMNR", ([vdd, vdd, ref_n, ref_n], [vdd, ref_n, ref_n]), dummies=2),
     ]
 
     return {
-        "pair_n": [pair_n],
-        "pair_p": [pair_p],
-        "tail_n": [strip(["XMNT"], [tail_n, vss, tail_n, vss], [net("ntail")] * 3)],
-        "tail_p": [strip(["XMPT"], [vdd, tail_p, vdd, tail_p, vdd], [net("ptail")] * 4)],
-        "load_n": [strip(["XMN3", "XMN4"], [mirror_n, mirror_n, vdd, gate_n, gate_n],
-                         [mirror_n, mirror_n, mirror_n, gate_n])],
-        "load_p": [strip(["XMP3", "XMP4"], [mirror_p, mirror_p, vss, gate_p, gate_p],
-                         [mirror_p, mirror_p, mirror_p, gate_p])],
+        "pair_n": pair_n,
+        "pair_p": pair_p,
+        "tail_n": strips(device, "XMNT", ([tail_n, vss, tail_n, vss], [net("ntail")] * 3)),
+        "tail_p": strips(device, "XMPT", ([vdd, tail_p, vdd, tail_p, vdd], [net("ptail")] * 4)),
+        "load_n": strips(device, "XMN3 XMN4", ([mirror_n, mirror_n, vdd, gate_n, gate_n],
+                                              [mirror_n, mirror_n, mirror_n, gate_n]), dummies=2),
+        "load_p": strips(device, "XMP3 XMP4", ([mirror_p, mirror_p, vss, gate_p, gate_p],
+                                              [mirror_p, mirror_p, mirror_p, gate_p]), dummies=2),
         "output_n": output_n,
-        "output_p": [output_p],
-        "reference_n": [strip(["XMNS"], [ref_n, vss], [net("nsink")])],
-        "reference_p": [strip(["XMPS"], [ref_p, vdd], [net("pb")])],
+        "output_p": output_p,
+        "reference_n": strips(device, "XMNS", ([ref_n, vss], [net("nsink")])),
+        "reference_p": strips(device, "XMPS", ([ref_p, vdd], [net("pb")])),
         "resistors": [
             resistor("XRN", gate_n, ref_n),
             resistor("XRP", gate_p, ref_p),

@@ -1,4 +1,4 @@
-from layout.devices import Strip, Unit
+from layout.devices import Strip, Unit, strips
 from layout.spice import devices
 
 device = devices("cells/xmirror.spice", "xmirror")
@@ -7,7 +7,7 @@ ROWS = [["mirror"], ["cascodes"], ["sinks"], ["sink_cascodes"]]
 
 
 def strip(name, columns, gates):
-    return Strip(**device[name].finger(), columns=columns, gates=gates)
+    return strips(device, name, (columns, gates))[0]
 
 
 def alternate(outer, inner, count):
@@ -22,10 +22,8 @@ def fingers(name, outer, inner, gate):
 def halves(name, outer, inner, gate):
     first = device[name].nf // 2
     second = device[name].nf - first
-    return [
-        strip(name, alternate(outer, inner, first), [gate] * first),
-        strip(name, alternate(outer, inner, second)[::-1], [gate] * second),
-    ]
+    return strips(device, name, (alternate(outer, inner, first), [gate] * first),
+                  (alternate(outer, inner, second)[::-1], [gate] * second))
 
 
 def groups(net):
