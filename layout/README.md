@@ -24,6 +24,8 @@ mirror = Strip(**device["XM6"].finger(), columns=["vdd", "drain", "vdd"], gates=
 
 The nets are always written in the script and never copied from the netlist, so LVS compares two views made apart.
 
+A block script builds its transistors with `strips(device, names, *layouts, dummies=0)`, which takes the fingers of the named instances from the SPICE lines, gives one strip for each `(columns, gates)` layout, and stops with an error if the instances differ in kind, finger width or length, or if the layouts do not hold every finger of the netlist plus the stated dummies. A size slip in the cells then either reaches the GDS or stops the build, and is never drawn silently at the old size.
+
 ## Strip
 
 Each column of a strip is contacted over the whole finger width (licon, li, mcon and a met1 column). Above the diffusion lies the strap zone, with one met2 strap for each column net. Each column's met1 runs up to its own strap and lands with via1. Below the diffusion each finger has its own poly head with licon, li and mcon, and a met1 stub runs down to the gate strap of its net in the gate zone. Each net of the strip has one met3 drop at its own x, with via2 on every strap of that net, and the drop runs down to the net's track in the channel. A strip with more nets than drop positions is widened to the right.
