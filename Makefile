@@ -1,5 +1,5 @@
 CONFIG := signoff/bomvey.toml
-BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_follower startup pole
+BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_follower startup pole model
 REVIEW := review_follower_sweep review_headroom review_mirror_pole
 REVIEW_CORNERS := tt ss_cold
 
@@ -10,11 +10,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
 GDS := build/gds/core.gds
+OSDI := build/model/bomvey.osdi
 LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard cells/*.spice)
 
-.PHONY: all venv gds table test check signoff review crossings mismatch plots layout-trial clean
+.PHONY: all venv gds model table test check signoff review crossings mismatch model-records datasheet layout-trial clean
 
-all: gds table
+all: gds model table
 
 venv: $(VENV)/ready
 
@@ -30,8 +31,14 @@ $(GDS): $(LAYOUT_SOURCES)
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) -m layout.core $@
 
+model: $(OSDI)
+
+$(OSDI): model/bomvey.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # typical-corner characterisation of every bench, printed as one table of the rows
-table: venv gds
+table: venv gds model
 	@mkdir -p build/table
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt > build/table/$$bench.txt 2>&1 || { cat build/table/$$bench.txt; exit 1; }; \
@@ -42,7 +49,7 @@ table: venv gds
 test: venv
 	python3 -m pytest -q
 
-signoff: venv gds
+signoff: venv gds model
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
@@ -80,11 +87,33 @@ mismatch: venv gds
 crossings: venv gds
 	signoff run review/crossings.toml --only spec
 
-# datasheet curves from tt runs of the extracted core, and the layout
-plots: venv gds
-	signoff sim $(CONFIG) pole --corner tt > /dev/null
-	signoff sim $(CONFIG) thd_h --corner tt > /dev/null
-	PYTHONPATH=. python3 doc/plots.py
+# model records outside CI: the model fitted at every corner, its thd swept against
+# frequency and amplitude at tt and at ss_hot, where thd at 100 kHz is worst, and the
+# transistors' thd at 100 kHz beside it
+CORNERS := tt ss_cold ss_hot ff_hot
+RECORD_CORNERS := tt ss_hot
+RECORDS := build/model-records
+
+model-records: venv gds model
+	@mkdir -p $(RECORDS)
+	@signoff sim $(CONFIG) model > $(RECORDS)/model.txt 2>&1 || { cat $(RECORDS)/model.txt; exit 1; }
+	@for corner in $(CORNERS); do \
+		rm -rf $(RECORDS)/$$corner; cp -r build/signoff/bomvey.sim.model/spec/model/$$corner $(RECORDS)/$$corner; \
+	done
+	@for corner in $(RECORD_CORNERS); do \
+		python3 -m model.sweep $(RECORDS)/$$corner --output $(RECORDS)/sweep_$$corner.csv > /dev/null || exit 1; \
+		for bench in thd_h thd_l; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner > $(RECORDS)/$${bench}_$$corner.txt 2>&1 || { cat $(RECORDS)/$${bench}_$$corner.txt; exit 1; }; \
+		done; \
+	done
+	python3 doc/records.py $(RECORDS) $(RECORD_CORNERS) > doc/model_records.rst
+
+# datasheet curves and parameter table from the model records, psrr and offset runs, and the layout
+datasheet: model-records
+	signoff sim $(CONFIG) psrr --corner tt > $(RECORDS)/psrr_tt.txt 2>&1 || { cat $(RECORDS)/psrr_tt.txt; exit 1; }
+	signoff sim $(CONFIG) offset --corner tt --samples 30 > $(RECORDS)/offset_tt.txt 2>&1 || { cat $(RECORDS)/offset_tt.txt; exit 1; }
+	PYTHONPATH=. python3 doc/plots.py $(RECORDS)
+	python3 doc/parameters.py $(RECORDS) $(CORNERS) doc/datasheet.md
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png 900
 
 # trial cell of the layout scheme

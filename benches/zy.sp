@@ -17,9 +17,10 @@ Cz z 0 2p
 
 .control
 set num_threads=1
-save v(port) i(vport)
+* the port is held at vrefy, which moves with the test current through its 100 Ohm feed
+save v(port) v(vrefy) i(vport)
 ac lin 1 100k 100k
-let impedance = mag(v(port)/i(vport))
+let impedance = mag((v(port)-v(vrefy))/i(vport))
 echo "impedance_ohm = $&impedance"
 .endc
 .end

@@ -6,8 +6,8 @@ XMI1 range_l range_h vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMI2 range_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet width for a balanced threshold
 
 * gates of mirror units B and C
-XMG1 gate_l range_l drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only, no dc current
-XMG2 gate_l range_h drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half of the gate-line switch, wider for its lower mobility
+XMG1 gate_l range_l drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate line near 0.85 V, so the lvt nfet carries it at ss cold; about 0.2 kOhm against 16 pF of unit B and C gates
+XMG2 gate_l range_h drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular pfet, since an lvt one leaks into the diode line in range H at ff hot
 XMG3 gate_l range_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds units B and C off in range H
 
 * resistor switch at the vmid end

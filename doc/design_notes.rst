@@ -82,3 +82,18 @@ Channel pole low on the drawn core
 ----------------------------------
 
 On the extracted core the channel pole at tt fell to 0.88 MHz in range H and 0.91 MHz in range L. X carries about 270 fF of drawn wiring and device capacitance, where the schematic had estimated 40 fF. The network capacitors are trimmed to the extraction (25.5 um by 25.5 um for range H, 52.4 um by 52.4 um for the range-L addition), which puts both poles at 0.995 MHz at tt (pole bench, extracted core).
+
+Range-L distortion at 1 MHz from the gate-line switch
+-----------------------------------------------------
+
+The first run of the model bench at ss_cold gave -24.4 dBc of THD at 1 MHz in range L on the extracted core, against -39.9 dBc from the model and -37.4 dBc at tt. A probe of the run showed the diode line of the mirror swinging 0.26 V peak to peak, while the gate line of units B and C (gate_l) moved by only 22 mV. In range L that line sits near 0.85 V at 1.62 V. The regular pfet of the gate-line switch then has less gate drive than its threshold at -40 C, and the 2 um nfet has about 0.1 V of overdrive, so roughly 16 pF of unit B and C gates hung on several kOhm. At 1 MHz unit A carried the whole signal and its diode line swung far into its nonlinear range. The nfet half of the switch is now an nfet_01v8_lvt of 20 um in two fingers, which gives -37.8 dBc at ss_cold. A 40 um nfet gave the same figure, so the switch no longer sets it. A 20 um pfet_01v8_lvt was also tried in the pfet half. In range H it is off with no gate drive, and at ff_hot its leakage from the gate line, held at vdd, into the diode line raised the function row's error from 0.93 % to 2.14 %. The pfet half therefore stays the regular 4 um device. The nfet half is off with its gate 0.95 V below its source in range H, so it does not leak. The small-signal mirror response did not show the fault, because the first-order fit of I_X/I_Y in range L at ss_cold still gave 5.6 MHz.
+
+Y-port bench referred to ground
+-------------------------------
+
+The zy bench divided the voltage at y by the test current. The test current returns through vrefy, which the bench feeds through 100 Ohm, so y moved with vrefy and the bench read the 100 Ohm feed along with the port (111 Ohm at tt on the extracted core). The bench now takes the port voltage from vrefy, which reads 64.5 Ohm at tt. The old figure was high, so no earlier result depended on it.
+
+Model stalls in transient
+-------------------------
+
+The first model stopped at its first transient step ("timestep too small" on an implicit equation of OpenVAF). Each ddt() in it was multiplied or divided by a value that depends on the range pin or on the signal, such as the moving mirror pole, and the compiler turns each such product into an extra implicit unknown. Every ddt() now takes the whole charge (for example ddt(C*V) rather than C*ddt(V)), and the mirror pole moves by scaling the static part of its equation. The Y port, written first as a current-dependent inductor, is now M1 as a transconductor driven by an integrating amplifier. It has the same small-signal impedance and no ddt of a current.

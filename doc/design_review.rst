@@ -85,8 +85,8 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - C4
      - The model's THD sweep had no second-order term, while HD2 from the mirror pole dominates at 1 MHz.
      - serious
-     - The model is not built yet. Its description carries a quadratic term and a signal-dependent mirror pole, and thd_1mhz gives the transistor figures to compare (HD2 -38.3 dBc at tt, -36.2 dBc at ff_hot).
-     - listed in signoff/pending under model
+     - The model (model/bomvey.va) carries k2 and k3 in the current transfer and a mirror pole that moves with the signal current, both fitted at every corner by the model bench.
+     - own rows model_thd_1mhz_h and model_thd_1mhz_l at every corner
    * - C5
      - The range-L capacitor switch could open inside the X swing at ss_cold.
      - minor
@@ -100,8 +100,8 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R13
      - The model would leave out the Y-port and X-port distortion terms.
      - serious
-     - Not built yet. The model and its own THD rows are listed in signoff/pending.
-     - listed in signoff/pending under model
+     - In the model M1 is a transconductor whose gm follows its own current, with an exponent fitted from L_Y at three bias currents, and the Y amplifier drives its gate with a fitted gain and unity-gain frequency. r_X follows the M7 current by a power law fitted at the same bias currents. The network's resistance and capacitance come from the network's own AC run at the corner. On the extracted core the model's THD at 1 MHz is within -0.46 dB to +0.20 dB of the transistors' in range H and -2.40 dB to -0.42 dB in range L. The first run of these rows found -24.4 dBc on the transistors in range L at ss_cold, which came from the gate-line switch of mirror units B and C (see the design notes).
+     - own rows model_thd_1mhz_h and model_thd_1mhz_l at every corner; make model-records (doc/model_records.rst)
    * - R14
      - At half the nominal output-stage current the follower margin could fall to about 35 deg at ss_cold.
      - serious

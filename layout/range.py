@@ -21,7 +21,7 @@ def groups(net):
         ],
         "nfets": [
             strip("XMI2", [net("vss"), net("range_l")], [net("range_h")]),
-            strip("XMG1", [net("drain"), net("gate_l")], [net("range_l")]),
+            strip("XMG1", [net("drain"), net("gate_l"), net("drain")], [net("range_l")] * 2),
             strip("XMK1", [net("ctap"), net("vmid")], [net("range_h")]),
             strip("XMR1", [net("vmid"), net("rtap")] * 2, [net("range_l")] * 3),
             strip("XMC1", [net("ctap"), net("x")] * 2, [net("range_l")] * 3),

@@ -1,0 +1,126 @@
+// Behavioural model of the conveyor with its gain network. Every parameter
+// comes in two, _h for range H and _l for range L, and the range pin blends
+// the two sets.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+`define pick(high, low) (w*(high) + (1.0 - w)*(low))
+
+module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h);
+    inout vdd, vss, y, x, z, vrefy, vmid, ibias, range_h;
+    electrical vdd, vss, y, x, z, vrefy, vmid, ibias, range_h;
+    electrical gate, mirror, follow, slope, drive, zl;
+    branch (zl, z) zloop, zopen;
+
+    // y port
+    parameter real vy_h = 0, vy_l = 0;
+    parameter real gm_h = 400e-6 from (0:inf), gm_l = 900e-6 from (0:inf);
+    parameter real ny_h = 0.8 from [0:0.95], ny_l = 0.8 from [0:0.95];
+    parameter real ay_h = 300 from (0:inf), ay_l = 300 from (0:inf);
+    parameter real fy_h = 30e6 from (0:inf), fy_l = 30e6 from (0:inf);
+    parameter real cy_h = 1e-12 from [0:inf), cy_l = 1e-12 from [0:inf);
+
+    // current transfer
+    parameter real ib_h = 15e-6 from (0:inf), ib_l = 45e-6 from (0:inf);
+    parameter real beta_h = 1, beta_l = 1;
+    parameter real k2_h = 0, k2_l = 0, k3_h = 0, k3_l = 0;
+    parameter real ix_h = 0, ix_l = 0;
+    parameter real fm_h = 5e6 from (0:inf), fm_l = 5e6 from (0:inf);
+    parameter real km_h = 0, km_l = 0;
+
+    // x port
+    parameter real rx_h = 10e6 from (0:inf), rx_l = 3e6 from (0:inf);
+    parameter real nx_h = 1, nx_l = 1;
+    parameter real cx_h = 0.2e-12 from [0:inf), cx_l = 0.2e-12 from [0:inf);
+
+    // gain network
+    parameter real rn_h = 80e3 from (0:inf), rn_l = 20e3 from (0:inf);
+    parameter real cn_h = 2e-12 from [0:inf), cn_l = 8e-12 from [0:inf);
+
+    // buffer
+    parameter real alpha_h = 1, alpha_l = 1;
+    parameter real vz_h = 0, vz_l = 0;
+    parameter real tb_h = 10e-9 from (0:inf), tb_l = 10e-9 from (0:inf);
+    parameter real tc_h = 1e-9 from [0:inf), tc_l = 1e-9 from [0:inf);
+    parameter real tz_h = 0 from [0:inf), tz_l = 0 from [0:inf);
+    parameter real rz_h = 1 from (0:inf), rz_l = 1 from (0:inf);
+    parameter real lz_h = 1e-6 from [0:inf), lz_l = 1e-6 from [0:inf);
+    parameter real rq_h = 1e6 from (0:inf), rq_l = 1e6 from (0:inf);
+
+    // input noise and supply
+    parameter real sw_h = 25e-24 from [0:inf), sw_l = 50e-24 from [0:inf);
+    parameter real fc_h = 1e3 from [0:inf), fc_l = 1e3 from [0:inf);
+    parameter real iq_h = 100e-6, iq_l = 150e-6;
+    parameter real vbias = 0.7 from (0:inf);
+
+    real w, ib, i, ny, overdrive, m1, m7, gain_x, transfer, pole, tb, k2, k3;
+
+    analog function real floor_soft;
+        input value;
+        real value;
+        floor_soft = 0.5*(value + sqrt(value*value + 1e-8));
+    endfunction
+
+    analog begin
+        w = 0.5*(1.0 + tanh((V(range_h, vss) - 0.5*V(vdd, vss))/0.05));
+        ib = `pick(ib_h, ib_l);
+
+        // y port: M1 carries ib - i, and its gm follows that current as
+        // gm1*(current/ib)^ny; the Y amplifier, of gain ay and unity-gain
+        // frequency fy, drives the gate node, which holds the deviation of
+        // M1's gate. Small-signal this is 1/gm1 in parallel with R_Y + sL_Y,
+        // with R_Y = 1/(gm1 ay) and L_Y = 1/(gm1 2 pi fy).
+        ny = `pick(ny_h, ny_l);
+        overdrive = V(gate) - V(y, vrefy) + `pick(vy_h, vy_l);
+        m1 = floor_soft(1.0 + (1.0 - ny)*`pick(gm_h, gm_l)*overdrive/ib);
+        i = ib*(1.0 - pow(m1, 1.0/(1.0 - ny)));
+        I(y, vrefy) <+ i;
+        I(gate) <+ ddt(V(gate)/(2*`M_PI*`pick(fy_h, fy_l))) + V(gate)/`pick(ay_h, ay_l)
+                   + V(y, vrefy) - `pick(vy_h, vy_l);
+        I(y, vss) <+ ddt(`pick(cy_h, cy_l)*V(y, vss));
+        I(y, vss) <+ white_noise(`pick(sw_h, sw_l), "white");
+        I(y, vss) <+ flicker_noise(`pick(sw_h*fc_h, sw_l*fc_l), 1.0, "flicker");
+
+        // mirror; the state node holds the copied current in microamps, and the
+        // pole moves by scaling the static part of its equation
+        k2 = `pick(k2_h, k2_l);
+        k3 = `pick(k3_h, k3_l);
+        transfer = `pick(beta_h, beta_l)*i*(1.0 + k2*i/ib + k3*(i/ib)*(i/ib));
+        pole = `pick(fm_h, fm_l)*floor_soft(1.0 + `pick(km_h, km_l)*i/ib);
+        I(mirror) <+ (1e-6*V(mirror) - transfer)*pole/`pick(fm_h, fm_l)
+                     + ddt(1e-6*V(mirror)/(2*`M_PI*`pick(fm_h, fm_l)));
+
+        // x port; r_X returns to vmid, where the network holds x, so that its
+        // current dependence acts on the swing alone
+        m7 = floor_soft(1.0 - 1e-6*V(mirror)/ib);
+        gain_x = pow(m7, `pick(nx_h, nx_l));
+        I(x, vss) <+ 1e-6*V(mirror) - `pick(ix_h, ix_l);
+        I(x, vmid) <+ V(x, vmid)*gain_x/`pick(rx_h, rx_l);
+        I(x, vss) <+ ddt(`pick(cx_h, cx_l)*V(x, vss));
+
+        // gain network
+        I(x, vmid) <+ V(x, vmid)*`pick(1.0/rn_h, 1.0/rn_l);
+        I(x, vss) <+ ddt(`pick(cn_h, cn_l)*V(x, vss));
+
+        // buffer, alpha(1 + s*tz)/(1 + s*tb + s^2*tb*tc); the zero is the
+        // feedforward through the Miller capacitors. Its output impedance is
+        // R_Z + sL_Z, which hands over to R_Z + rq, near the open-loop output
+        // resistance, as the loop gain falls.
+        // The follow node holds the swing of x through the two poles and the
+        // slope node tb times its rate of change, so the zero needs no ddt
+        // of the input.
+        tb = `pick(tb_h, tb_l);
+        I(follow) <+ ddt(tb*V(follow)) - V(slope);
+        I(slope) <+ ddt(`pick(tc_h, tc_l)*V(slope)) + V(slope) + V(follow) - V(x, vmid);
+        V(drive) <+ V(vmid) + `pick(vz_h, vz_l)
+                    + `pick(alpha_h, alpha_l)*(V(follow) + `pick(tz_h, tz_l)/tb*V(slope));
+        I(drive, zl) <+ V(drive, zl)/`pick(rz_h, rz_l);
+        V(zloop) <+ ddt(`pick(lz_h, lz_l)*I(zloop));
+        I(zopen) <+ V(zopen)/`pick(rq_h, rq_l);
+
+        // supply and bias pin
+        I(vdd, vss) <+ `pick(iq_h, iq_l);
+        I(ibias, vss) <+ V(ibias, vss)*1e-6/vbias;
+    end
+endmodule

@@ -1,0 +1,36 @@
+follower from x to z, unloaded gain and output impedance, both ranges
+.include benches/fixture.spice
+
+Vdd vdd 0 {vdd}
+Vrange range_source 0 {range*vdd}
+Rrange range_source range_h 1k
+.param range=1 drive_x=1 drive_z=0
+
+Rmixer y vrefy 10k
+Cmixer y vrefy 1p
+
+Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h rtap ctap core
+Xnetwork x vmid rtap ctap 0 network
+Vx x 0 dc {vdd/2} ac {drive_x}
+Iz 0 z dc 0 ac {drive_z}
+
+* plots in order: for range H then L, x driven then current into z
+.control
+set num_threads=1
+save v(x) v(z)
+set appendwrite
+foreach range 1 0
+  alterparam range=$range
+  alterparam drive_x=1
+  alterparam drive_z=0
+  reset
+  ac dec 10 10k 1g
+  write buffer_ac.raw v(x) v(z)
+  alterparam drive_x=0
+  alterparam drive_z=1
+  reset
+  ac dec 10 10k 1g
+  write buffer_ac.raw v(x) v(z)
+end
+.endc
+.end

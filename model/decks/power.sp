@@ -1,0 +1,25 @@
+quiescent supply current in each range, from a transient
+.include benches/fixture.spice
+
+Vdd vdd 0 {vdd}
+Vsupply vdd supply 0
+Vrange range_source 0 pwl(0 0 30u 0 30.001u {vdd})
+Rrange range_source range_h 1k
+
+Rmixer y vrefy 10k
+Cmixer y vrefy 1p
+
+.include dut.spice
+Xdut supply 0 y x z vrefy vmid ibias range_h dut
+Cz z 0 2p
+
+.control
+set num_threads=1
+save i(vsupply)
+tran 50n 60u uic
+meas tran current_l avg i(vsupply) from=20u to=30u
+meas tran current_h avg i(vsupply) from=50u to=60u
+echo "quiescent_l = $&current_l"
+echo "quiescent_h = $&current_h"
+.endc
+.end

@@ -52,23 +52,24 @@ Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss
 
 ## Use
 
-The design needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic and netgen, a Python with `klayout.db` for the layout script (`$PYTHON_EXE`, `/opt/eda/bin/python3` by default), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in `signoff/pending`, the verdict of `signoff/bomvey.toml` is `SIGNOFF OPEN`, which is not a sign-off.
+The design needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic and netgen, OpenVAF for the Verilog-A model, a Python with `klayout.db` for the layout script (`$PYTHON_EXE`, `/opt/eda/bin/python3` by default), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`, which `signoff run` gives while a row stands in `signoff/pending`, is not a sign-off.
 
 On a fresh machine:
 
 ```
-make          # the core's GDS, then the typical-corner characterisation of every bench
+make          # the core's GDS and the compiled model, then the typical-corner characterisation of every bench
 make check    # the tests, then signoff run on each configuration in signoff/
 ```
 
-Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest) and the GDS in `build/gds/core.gds` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 4 minutes on 8 cores). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench's device shares name groups of schematic devices, so they mean something only in a `--schematic` run; its total is valid on both.
+Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS in `build/gds/core.gds` and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 4 minutes on 8 cores). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench's device shares name groups of schematic devices, so they mean something only in a `--schematic` run; its total is valid on both.
 
 | Target | Runs |
 |---|---|
 | `make review` | the design-review decks at tt and ss_cold on the schematic (`doc/review_runs.rst`) |
 | `make mismatch` | the follower loop with 300 samples at tt and ss_cold on the extracted core, with the worst samples |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`review/crossings.toml`) |
-| `make plots` | the datasheet curves and `doc/core_layout.png` |
+| `make model-records` | the model fitted at every corner, and its THD against frequency and amplitude at tt and ss_hot (`doc/model_records.rst`) |
+| `make datasheet` | the model records, a psrr run and a 30-sample offset run at tt, then the datasheet curves, its model-parameter table and `doc/core_layout.png` |
 | `make layout-trial` | the trial cell of the layout scheme through `signoff run` |
 
 ## Files
@@ -78,8 +79,9 @@ Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib
 | cells/ | one hand-written subcircuit per block: ycg, xmirror, follower, bias, range, core, network, bomvey |
 | benches/ | one ngspice deck per bench, with the shared bench surroundings in fixture.spice |
 | review/ | decks of the design-review runs, and the configuration of the crossings |
-| bomvey_measure/ | measurement code: raw-file reader, THD, loop gain, bandwidth, noise shares, worst case |
+| bomvey_measure/ | measurement code: raw-file reader, THD, loop gain, bandwidth, noise shares, worst case, model fits |
+| model/ | the Verilog-A model, the model bench that fits it (bench.py, with its decks in model/decks) and the THD sweeps of the records (sweep.py) |
 | layout/ | the layout scheme (devices, rows and channels, SPICE sizes), one script per block, the core script, the plot and the trial cell |
 | tests/ | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the conveyor and of the drawn core, the locked limits and the pending list |
-| doc/ | datasheet, design review table, review runs, design notes and the layout plot |
+| doc/ | datasheet, design review table, review runs, model records, design notes, their generators and plots |
