@@ -67,12 +67,13 @@ review: venv
 		head -n 1 $$out; \
 	done; done; exit $$status
 
-# 300-sample mismatch run of the follower loop, with the worst samples by current and margin
+# 300-sample mismatch run of the follower loop, with the worst samples by current and margin;
+# a missed row still leaves its listing and makes the target fail
 mismatch: venv gds
 	@mkdir -p build/mismatch
-	@for corner in tt ss_cold; do \
+	@status=0; for corner in tt ss_cold; do \
 		out=build/mismatch/loop_follower_$$corner.txt; \
-		signoff sim $(CONFIG) loop_follower --corner $$corner --samples 300 > $$out 2>&1 || exit 1; \
+		signoff sim $(CONFIG) loop_follower --corner $$corner --samples 300 > $$out 2>&1 || status=1; \
 		runs=build/signoff/bomvey.sim.loop_follower/spec/loop_follower; \
 		for figure in output_current_ua phase_margin_deg; do \
 			echo "lowest $$figure at $$corner:" >> $$out; \
@@ -81,7 +82,7 @@ mismatch: venv gds
 		echo "highest output_current_ua at $$corner:" >> $$out; \
 		grep -H "^output_current_ua = " $$runs/$${corner}_sample_*/*.log | sed 's|.*/\([a-z_]*sample_[0-9]*\)/.*= *|\1 |' | sort -g -k2 | tail -n 5 >> $$out; \
 		cat $$out; \
-	done
+	done; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: venv gds

@@ -18,8 +18,9 @@ and the same three commands with ``--corner ss_cold``. The ``review`` make
 target runs all six and keeps each output in
 ``build/review/<bench>_<corner>.txt``. All six runs completed without an
 ngspice error. They were run again after the drawn cells lost their estimated
-wire loads and the nulling resistors grew to 32 um. The mirror pole moved by
-under 0.1 MHz (the table below has the new values), and the DC figures of the
+wire loads and the nulling resistors grew to 32 um, and again after the
+gate-line switch of mirror units B and C was widened. The mirror pole moved by
+under 0.2 MHz (the table below has the new values), and the DC figures of the
 follower sweep and the headroom run were unchanged to the digits quoted.
 
 Every deck drives the conveyor from the bench surroundings of the locked
@@ -211,8 +212,8 @@ its value at 1 kHz.
    ===============================  ========  ===========  ===========
    figure                           plan      tt           ss_cold
    ===============================  ========  ===========  ===========
-   ``mirror_pole_h_hz``             5 MHz     5.63 MHz     7.50 MHz
-   ``mirror_pole_l_hz``             5 MHz     5.70 MHz     7.43 MHz
+   ``mirror_pole_h_hz``             5 MHz     5.62 MHz     7.48 MHz
+   ``mirror_pole_l_hz``             5 MHz     5.69 MHz     7.58 MHz
    ``gain_1khz_h``                            1.0006       0.9999
    ``gain_1khz_l``                            1.0007       0.9999
    ``peaking_h_db``, ``_l_db``                0            below 0.001
@@ -221,7 +222,11 @@ its value at 1 kHz.
 The pole is above the 5 MHz of the THD budget at both corners and is nearly
 the same in both ranges, as the unit mirror intends. The response shows no
 peaking. Note that ss_hot, the corner that bounds bandwidth, is outside this
-run.
+run. The model bench fits a first-order pole to the same transfer on the
+extracted core at every corner (mirror_pole_h and mirror_pole_l, own rows of at
+least 3 MHz); that fit spans 10 kHz to 3 MHz and reads lower than the -3 dB
+point here, 4.2 MHz at tt and 3.4 MHz at ff_hot, because the cascode and
+Y-port poles above it add phase inside the band.
 
 Follower under mismatch
 -----------------------
@@ -239,14 +244,23 @@ windows of the own rows).
    =======  ===================  ===========================  ==================  =========================
    Corner   Current (µA)         Lowest-current samples       Phase margin (deg)  Lowest-margin samples
    =======  ===================  ===========================  ==================  =========================
-   tt       8.92 to 19.27        270 (8.92), 203, 205         68.7 to 84.9        270 (68.7), 152, 205
-   ss_cold  7.32 to 19.83        270 (7.32), 152, 203         74.3 to 92.2        152 (74.3), 270, 205
+   tt       7.75 to 18.92        143 (7.75), 89, 74           64.9 to 85.8        143 (64.9), 89, 74
+   ss_cold  5.99 to 19.71        143 (5.99), 89, 74           69.3 to 92.3        143 (69.3), 89, 74
    =======  ===================  ===========================  ==================  =========================
 
-Every sample lies within ×0.69 to ×1.48 of the nominal current at tt and
-×0.61 to ×1.64 at ss_cold, inside the ×0.5 to ×2 window. The highest currents
-come from samples 80, 295 and 140 at both corners. The lowest margin belongs to
-the lowest currents, as R14 predicts, and stays above 68 deg.
+This run followed the widening of the gate-line switch of mirror units B and C,
+which renumbers the extracted devices, so each seed draws its mismatch onto
+other devices than in the earlier run (8.92 µA to 19.27 µA at tt, 7.32 µA to
+19.83 µA at ss_cold). At tt every sample lies within ×0.60 to ×1.46 of the
+nominal current. At ss_cold one sample of 300 misses the window of the own row:
+sample 143 carries 5.99 µA, ×0.48 of the 12.4 µA that set the window, against
+the floor of 6.2 µA, and sample 89 carries 6.20 µA, on the floor. ``make
+mismatch`` therefore ends with an error and keeps its listing. The phase margin
+of sample 143 is 69.3 deg, so the hazard that the window stands for, too
+little margin at half the current, does not arise, and the follower is
+unchanged. The 30-sample rows in CI use seeds 1 to 30 and are met. The highest
+currents come from samples 24, 62 and 134 at both corners. The lowest margin
+belongs to the lowest currents, as R14 predicts, and stays above 64 deg.
 
 The case of exactly half the current is run on the schematic by
 ``review_follower_skew``, which shifts the threshold of one input device of the
@@ -290,21 +304,23 @@ Crossings
 short bench for each block, on the extracted core, at the crossings that the
 specification's ranges allow. Each row holds the specification's limit, or the
 own row's limit for pole_switch and startup_settle. All nine rows were met at
-all four crossings, so no block was changed.
+all four crossings, so no block was changed. The table is from the run after the
+gate-line switch of mirror units B and C was widened (design notes), with the
+Y-port bench referred to vrefy.
 
 .. table:: Crossings (make crossings, extracted core)
 
    ====================  ============================  ===========================  ===================================  ====================================
    Figure                ss, −40 °C, 1.98 V, high R C   ff, 85 °C, 1.62 V, low R C   ss, 27 °C, 1.8 V, low R C            ff, 27 °C, 1.8 V, high R C
    ====================  ============================  ===========================  ===================================  ====================================
-   \|Z_Y\| (Ohm)         104.5                         116.5                        106.8                                115.4
+   \|Z_Y\| (Ohm)         48.7                          79.3                         57.6                                 72.4
    pm_ycg (deg)          83.4                          83.2                         82.8                                 84.1
    beta error (%)        −0.022                        −0.040                       −0.047                               0.011
    buffer (MHz)          21.5                          14.7                         17.5                                 14.3
    pm_follower (deg)     84.7                          70.0                         69.4                                 84.7
-   pole_switch (%)       0.33                          0.92                         0.18                                 0.24
-   thd_h (dBc)           −56.3                         −50.2                        −53.8                                −52.2
-   thd_l (dBc)           −60.9                         −50.1                        −55.7                                −53.1
+   pole_switch (%)       0.34                          0.92                         0.16                                 0.24
+   thd_h (dBc)           −56.3                         −50.2                        −53.7                                −52.2
+   thd_l (dBc)           −60.8                         −50.1                        −55.7                                −53.1
    startup_settle (µs)   0.76                          0.71                         0.62                                 0.88
    ====================  ============================  ===========================  ===================================  ====================================
 
@@ -327,12 +343,16 @@ signal. Over 30 fixed-seed samples at tt on the extracted core
    =======  =========  =========  ===================
    Range    Mean (mV)  σ (mV)     Mean ± 3σ (mV)
    =======  =========  =========  ===================
-   H        −1.0       32.0       −96.9 to 95.0
-   L        −1.5       7.8        −24.8 to 21.8
+   H        5.8        31.4       −88.4 to 100.0
+   L        −0.7       8.9        −27.3 to 25.9
    =======  =========  =========  ===================
 
 The range-H figure is three times the plan's estimate of 30 mV at 3σ. It is
 the mismatch between the mirror output current and the X sink current
 (σ about 0.4 µA of 15 µA) times the 80 kOhm gain resistor. At ss_cold it
 takes up to 0.1 V of the 0.23 V left between the top of the X swing and the
-limit of M7, and the 30-sample THD run there (thd_h_mismatch, extracted core) stays at −46.8 dBc or better.
+limit of M7, and the 30-sample THD run there (thd_h_mismatch, extracted core) stays at −44.5 dBc or better.
+The table is from a run after the gate-line switch of mirror units B and C was
+widened. That change renumbers the extracted devices, so each seed now draws
+its mismatch onto other devices than before, and the samples are not the same
+samples as in earlier runs.

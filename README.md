@@ -17,7 +17,9 @@ With currents taken into each port, i_X = beta i_Y and v_Z = alpha v_X, so V_Z -
 
 ## Results
 
-The core (every block but the gain network) is drawn by `layout/core.py` and signed off on its capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS and its buffer row (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core with the gain network as schematic. Its verdict is SIGNOFF OPEN, because the model's row is still pending. signoff labels these rows "met on the schematic", because one listed cell (the network) is simulated from its netlist. The core in every one of those runs is the extraction (`build/signoff/bomvey/netlists/core.spice`).
+The core (every block but the gain network) is drawn by `layout/core.py` and signed off on its capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS and its buffer row (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core with the gain network as schematic, fits the Verilog-A model at every corner, and catches both planted circuit faults (SIGNOFF PASS). signoff labels these rows "met on the schematic", because one listed cell (the network) is simulated from its netlist. The core in every one of those runs is the extraction (`build/signoff/bomvey/netlists/core.spice`). `signoff/pending` is empty.
+
+The model (`model/bomvey.va`, compiled by OpenVAF into `build/model`) is fitted at each corner by the `model` bench, which simulates the extracted core and the network through the decks in `model/decks`, fits every parameter with `bomvey_measure/fit.py`, and runs the fitted model through the same decks. The datasheet lists the fitted parameters at every corner.
 
 The extracted figures come from `make check` (`signoff run signoff/bomvey.toml`). The schematic figures come from `signoff sim signoff/bomvey.toml BENCH --schematic` at the same corners, on the hand-written cells with junction areas and no wire loads, since the drawn cells lose their estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
@@ -26,29 +28,35 @@ The extracted figures come from `make check` (`signoff run signoff/bomvey.toml`)
 | Transimpedance error against 80 kOhm and 20 kOhm, from power-up (tt only) | at most 5 % | 1.05 % | | 1.19 % | |
 | Transimpedance error against the network's own resistance | at most 10 % | 1.01 % | 1.56 % (ss_hot) | 1.14 % | 1.75 % (ss_hot) |
 | THD at Z, 100 kHz, 80 % of full scale, range H | at most -40 dBc | -54.0 dBc | -49.4 dBc (ss_hot) | -53.1 dBc | -48.9 dBc (ss_hot) |
-| THD at Z, 100 kHz, 80 % of full scale, range L | at most -40 dBc | -55.2 dBc | -50.7 dBc (ss_hot) | -54.6 dBc | -50.5 dBc (ss_hot) |
+| THD at Z, 100 kHz, 80 % of full scale, range L | at most -40 dBc | -55.2 dBc | -50.7 dBc (ss_hot) | -54.5 dBc | -50.4 dBc (ss_hot) |
 | Buffer bandwidth from X to Z into 2 pF, worst X position | at least 5 MHz | 13.2 MHz | 7.9 MHz (ss_cold) | 15.9 MHz | 8.9 MHz (ss_cold) |
-| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 108 Ohm | 120 Ohm (ss_hot) | 111 Ohm | 126 Ohm (ss_hot) |
+| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 60.2 Ohm | 86.2 Ohm (ss_hot) | 64.5 Ohm | 94.1 Ohm (ss_hot) |
 | Input-referred current noise at 100 kHz, range H | at most 10 pA/rtHz | 5.55 pA/rtHz | 6.07 pA/rtHz (ss_hot) | 5.56 pA/rtHz | 6.08 pA/rtHz (ss_hot) |
-| DC current-gain error, mean and 3 sigma of 30 samples (tt) | within 2 % | -1.04 % to 0.91 % | | -0.96 % to 0.74 % | |
+| DC current-gain error, mean and 3 sigma of 30 samples (tt) | within 2 % | -1.04 % to 0.91 % | | -0.87 % to 0.97 % | |
 | Quiescent power, range H (tt only) | at most 0.25 mW | 0.208 mW | | 0.208 mW | |
 | Quiescent power, range L (tt only) | at most 0.5 mW | 0.316 mW | | 0.316 mW | |
 | Phase margin, regulated common gate, worse range | at least 45 deg | 84.8 deg | 84.2 deg (ff_hot) | 83.5 deg | 82.8 deg (ff_hot) |
 | Phase margin, follower loop, worst X position | at least 45 deg | 88.3 deg | 79.8 deg (ff_hot) | 77.8 deg | 70.8 deg (ff_hot) |
-| Model against transistors, range-H transimpedance | at most 0.3 dB | not built | | not built | |
-| Range-H dynamic range from the model (stretch) | at least 55 dB | not built | | not built | |
+| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB | | | 0.002 dB | 0.004 dB (ss_cold) |
+| Range-H dynamic range from the model (stretch) | at least 55 dB | | | 56.4 dB | 55.6 dB (ss_hot) |
 | Own: range-L pole moved by X 0.15 V above mid-rail | at most 5 % | 0.25 % | 0.97 % (ff_hot) | 0.24 % | 0.99 % (ff_hot) |
-| Own: range-H pole moved by X 0.15 V above mid-rail | at most 5 % | 0.56 % | 1.16 % (ff_hot) | 0.48 % | 0.95 % (ff_hot) |
-| Own: start-up, time until Z stays within 5 mV of X after the supply ramp | at most 10 us | 0.58 us | 1.40 us (ss_cold) | 0.72 us | 1.57 us (ss_cold) |
-| Own: output-stage current through vddz, 30 samples, tt | 6.5 uA to 26 uA | 9.0 uA to 16.0 uA | | 10.2 uA to 15.5 uA | |
-| Own: output-stage current through vddz, 30 samples, ss_cold | 6.2 uA to 24.9 uA | | 7.6 uA to 16.2 uA (ss_cold) | | 8.7 uA to 15.3 uA (ss_cold) |
+| Own: range-H pole moved by X 0.15 V above mid-rail | at most 5 % | 0.56 % | 1.16 % (ff_hot) | 0.48 % | 0.96 % (ff_hot) |
+| Own: start-up, time until Z stays within 5 mV of X after the supply ramp | at most 10 us | 0.58 us | 1.36 us (ss_cold) | 0.72 us | 1.52 us (ss_cold) |
+| Own: output-stage current through vddz, 30 samples, tt | 6.5 uA to 26 uA | 9.0 uA to 16.0 uA | | 10.1 uA to 18.9 uA | |
+| Own: output-stage current through vddz, 30 samples, ss_cold | 6.2 uA to 24.9 uA | | 7.6 uA to 16.2 uA (ss_cold) | | 8.7 uA to 19.7 uA (ss_cold) |
 | Own: follower phase margin, 30 samples at tt and ss_cold | at least 45 deg | | 78.8 deg (tt) | | 72.1 deg (tt) |
-| Own: THD in range H, 30 samples at ss_cold | at most -40 dBc | | -45.6 dBc (ss_cold) | | -46.8 dBc (ss_cold) |
+| Own: THD in range H, 30 samples at ss_cold | at most -40 dBc | | -45.6 dBc (ss_cold) | | -44.5 dBc (ss_cold) |
+| Own: model THD at 1 MHz minus the transistors', range H | within 3 dB | | | -0.28 dB | -0.47 dB (ss_hot) |
+| Own: model THD at 1 MHz minus the transistors', range L | within 3 dB | | | -0.52 dB | -2.41 dB (ss_cold) |
+| Own: fitted mirror pole, range H | at least 3 MHz | | | 4.17 MHz | 3.42 MHz (ff_hot) |
+| Own: fitted mirror pole, range L | at least 3 MHz | | | 4.29 MHz | 3.48 MHz (ff_hot) |
 | Core: buffer bandwidth on the drawn core (signoff/core.toml) | at least 5 MHz | | | 15.9 MHz | 8.9 MHz (ss_cold) |
 
-The Verilog-A model and its rows are not built yet. They stand in `signoff/pending`, which CI prints, with the second circuit fault that must move a figure of the model.
+The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The schematic columns were run again after the gate-line switch of mirror units B and C was widened and the Y-port bench was referred to vrefy.
 
-Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold on the extracted core, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. Every sample and every crossing met its row.
+The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
+
+Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold on the extracted core, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. Every crossing met its row. In the 300-sample run one sample at ss_cold carries 5.99 uA, below the 6.2 uA floor of the own current window, with 69.3 deg of phase margin; the record gives the reason it was left as it is. `make model-records` fits the model at every corner and sweeps its THD, recorded in `doc/model_records.rst`.
 
 ## Use
 
@@ -61,7 +69,7 @@ make          # the core's GDS and the compiled model, then the typical-corner c
 make check    # the tests, then signoff run on each configuration in signoff/
 ```
 
-Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS in `build/gds/core.gds` and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 4 minutes on 8 cores). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench's device shares name groups of schematic devices, so they mean something only in a `--schematic` run; its total is valid on both.
+Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS in `build/gds/core.gds` and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 6 minutes on 8 cores). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench's device shares name groups of schematic devices, so they mean something only in a `--schematic` run; its total is valid on both.
 
 | Target | Runs |
 |---|---|

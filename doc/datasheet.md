@@ -1,6 +1,6 @@
 # Bomvey datasheet
 
-Bomvey is a two-range transimpedance amplifier built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core is drawn, and every figure on this page comes from its capacitance-only extraction with the gain network as schematic, through `signoff run signoff/bomvey.toml` (the `make check` run), unless the row names another run.
+Bomvey is a two-range transimpedance amplifier built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core is drawn, and the figures on this page come from its capacitance-only extraction with the gain network as schematic, unless a row names the model. The performance table is from `signoff run signoff/bomvey.toml` (the `make check` run); the other figures, the model parameters and the curves are from `make datasheet`, which runs the same benches through `signoff sim` on the same extraction.
 
 ## Ports
 
@@ -18,46 +18,77 @@ Bomvey is a two-range transimpedance amplifier built as a second-generation volt
 
 ## Ranges
 
+The range pin switches the gain resistor, the channel capacitor and the bias of the Y sink, the X sink and the mirror together, so both ranges keep the channel pole near 1 MHz and the same 0.32 V swing at Z. A range change with the signal present settles within about 1 us.
+
 | | range H | range L |
 |---|---|---|
 | range_h | 1 | 0 |
 | Gain resistor | 80 kOhm | 20 kOhm |
 | Channel capacitance at X, drawn wiring included | 2 pF | 8 pF |
+| Bias of the Y sink, the X sink and the mirror | 15 uA | 45 uA |
 | Full scale, 80 % peak | 5 uA, 4 uA | 20 uA, 16 uA |
 | Z swing at 80 % | 0.32 V peak about mid-rail | 0.32 V peak |
-| Quiescent power at tt | 0.208 mW | 0.316 mW |
 
 ## Performance
 
-| Figure | Condition | tt | Worst corner |
-|---|---|---|---|
-| Transimpedance error | against 80 kOhm and 20 kOhm, 100 kHz | 1.19 % | |
-| Transimpedance error | against the network's own resistance | 1.14 % | 1.75 % (ss_hot) |
-| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | -53.1 dBc | -48.9 dBc (ss_hot) |
-| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | -54.6 dBc | -50.5 dBc (ss_hot) |
-| THD at Z, range H, 30 mismatch samples | 100 kHz, 80 % of full scale | | -46.8 dBc (ss_cold) |
-| THD at Z, range H | 1 MHz, 80 % of full scale (thd_1mhz, signoff sim) | -37.8 dBc | -35.8 dBc (ff_hot) |
-| Channel pole | range H, range L, X at mid-rail (pole, signoff sim) | 0.995 MHz, 0.995 MHz | 0.78 MHz (ss_hot, range L) |
-| Buffer bandwidth, X to Z | worst of X at mid-rail and at +-0.32 V | 15.9 MHz | 8.9 MHz (ss_cold) |
-| Y-port impedance | 100 kHz, range H | 111 Ohm | 126 Ohm (ss_hot) |
-| Input-referred current noise | 100 kHz, range H | 5.56 pA/rtHz | 6.08 pA/rtHz (ss_hot) |
-| DC current-gain error | 30 mismatch samples, mean and 3 sigma | -0.96 % to 0.74 % | |
-| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma (offset, signoff sim) | -97 mV to 95 mV | |
-| DC offset of Z from vmid, range L | 30 mismatch samples at tt, mean and 3 sigma | -25 mV to 22 mV | |
-| Output-stage quiescent current | through vddz, X at mid-rail | 13.0 uA | 12.1 uA (ss_cold) |
-| Output-stage quiescent current, 300 mismatch samples | range of the samples at each corner (make mismatch) | 8.9 uA to 19.3 uA | 7.3 uA to 19.8 uA (ss_cold) |
-| Phase margin, regulated common gate | worse range | 83.5 deg | 82.8 deg (ff_hot) |
-| Phase margin, follower | worst X position | 77.8 deg | 70.8 deg (ff_hot) |
-| Phase margin, follower, 300 mismatch samples | lowest sample at each corner (make mismatch) | 68.7 deg | 74.3 deg (ss_cold) |
-| Start-up | time from the end of a 5 us or 1 ms supply ramp until Z stays within 5 mV of X | 0.72 us | 1.57 us (ss_cold) |
-| Range change with the signal present | peak of X - vmid after the change | 0.32 V | 0.37 V (ss_hot, the signal peak) |
-| Range change with the signal present | one-period mean of X within 4 mV of its final value | 0.5 us | 1 us (ss_cold) |
+Limits are the specification's, or the project's own where the row says so. tt is 1.8 V and 27 C. The worst of ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C) is given with its corner. Every row of this table is from `make check` on the extracted core unless it names another run.
 
-At 1 MHz the second harmonic from the mirror pole dominates, and the third harmonic stays at -55 dBc or below. The offset in range H is the mismatch between the mirror output current and the X sink current times the 80 kOhm gain resistor.
+| Figure | Condition | Limit | tt | Worst corner |
+|---|---|---|---|---|
+| Transimpedance error | against 80 kOhm and 20 kOhm, from power-up, worse range | at most 5 % (tt) | 1.19 % | |
+| Transimpedance error | against the network's own resistance, worse range | at most 10 % | 1.14 % | 1.75 % (ss_hot) |
+| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.1 dBc | -48.9 dBc (ss_hot) |
+| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -54.5 dBc | -50.4 dBc (ss_hot) |
+| THD at Z, range H, 30 mismatch samples | 100 kHz, 80 % of full scale | at most -40 dBc (own) | | -44.5 dBc (ss_cold) |
+| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -37.8 dBc, -37.4 dBc | -35.7 dBc, -34.9 dBc (ff_hot) |
+| Channel pole | range H, range L, X at mid-rail (pole bench) | | 0.994 MHz, 0.995 MHz | 0.78 MHz (ss_hot) |
+| Channel pole shift | X 0.15 V above mid-rail, worse range | at most 5 % (own) | 0.48 % | 0.99 % (ff_hot) |
+| Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 15.9 MHz | 8.9 MHz (ss_cold) |
+| Y-port impedance | 100 kHz, range H | at most 500 Ohm | 64.5 Ohm | 94.1 Ohm (ss_hot) |
+| Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.56 pA/rtHz | 6.08 pA/rtHz (ss_hot) |
+| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.87 % to 0.97 % | |
+| Quiescent power, range H | from a transient | at most 0.25 mW (tt) | 0.208 mW | |
+| Quiescent power, range L | from a transient | at most 0.5 mW (tt) | 0.316 mW | |
+| Phase margin, regulated common gate | worse range | at least 45 deg | 83.5 deg | 82.8 deg (ff_hot) |
+| Phase margin, follower | worst X position | at least 45 deg | 77.8 deg | 70.8 deg (ff_hot) |
+| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 72.1 deg | |
+| Output-stage quiescent current | through vddz, X at mid-rail | | 13.0 uA | 12.1 uA (ss_cold) |
+| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 10.1 uA to 18.9 uA | 8.7 uA to 19.7 uA (ss_cold) |
+| Output-stage quiescent current, 300 mismatch samples | range of the samples (make mismatch) | | 7.75 uA to 18.9 uA | 5.99 uA to 19.7 uA (ss_cold) |
+| Phase margin, follower, 300 mismatch samples | lowest sample (make mismatch) | | 64.9 deg | 69.3 deg (ss_cold) |
+| Start-up | from the end of a 5 us or 1 ms supply ramp until Z stays within 5 mV of X | at most 10 us (own) | 0.72 us | 1.52 us (ss_cold) |
+| Range change with the signal present | peak of X - vmid after the change (function bench) | | 0.32 V | 0.37 V (ss_hot, the signal peak) |
+| Range change with the signal present | one-period mean of X within 4 mV of its final value | | 0.5 us | 1 us (ss_cold) |
+| Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.002 dB | 0.004 dB (ss_cold) |
+| Model against transistors | range-L transimpedance at 100 kHz (model bench) | | -0.024 dB | -0.083 dB (ss_cold) |
+| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.28 dB | -0.47 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | -0.52 dB | -2.41 dB (ss_cold) |
+| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 4.17 MHz, 4.29 MHz | 3.42 MHz, 3.48 MHz (ff_hot) |
+| Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.4 dB | 55.6 dB (ss_hot) |
+
+At 1 MHz the second harmonic from the moving mirror pole dominates, with the Y port's rising impedance adding to it. The third harmonic stays at -55 dBc or below except in range L at ss_cold, where it is -48.6 dBc and the transistors read 2.4 dB worse than the model. The model takes the mirror as one first-order pole that moves with the signal, while units B and C reach the diode line through their gate-line switch, whose on-resistance moves with the signal at that corner.
+
+The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise (5.34 nA rms at tt, 5.89 nA rms at ss_hot).
+
+## Port impedances, offset, supply
+
+These figures are from the runs of `make datasheet` on the extracted core at tt, and from the model's parameters fitted to it where the row says so.
+
+| Figure | Condition | Range H | Range L |
+|---|---|---|---|
+| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 8.0 Ohm, 102 uH, 2.79 kOhm, 0.40 pF | 3.3 Ohm, 40 uH, 1.11 kOhm, 0.56 pF |
+| \|Z_Y\| at 100 kHz | zy bench, tt | 64.5 Ohm | |
+| Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 724 Ohm, 28.9 uH, 2.29 kOhm | same |
+| X port with the network removed | r_X in parallel with C_X, model fit, tt | 16.9 MOhm, 0.45 pF | 5.5 MOhm, 0.87 pF |
+| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -88 mV to 100 mV | -27 mV to 26 mV |
+| Quiescent current | model bench, from a transient, tt | 115.8 uA | 175.8 uA |
+| Supply rejection, vdd to Z | 100 kHz, 1 MHz (psrr bench, tt) | 30.8 dB, 19.6 dB | 39.3 dB, 26.8 dB |
+
+The range-H offset is the mismatch between the mirror output current and the X sink current (sigma about 0.4 uA of 15 uA) times the 80 kOhm gain resistor. The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection falls with frequency, and it is lower in range H than in range L. One of the 300 mismatch samples at ss_cold carries less than half the nominal output-stage current (5.99 uA against 12.4 uA) and keeps 69.3 deg of margin.
 
 ## Model parameters
 
-The Verilog-A model (model/bomvey.va) is fitted at each corner by the model bench, from the extracted core and the schematic network. The table is written by `doc/parameters.py` from the runs of `make datasheet`.
+The Verilog-A model (model/bomvey.va) is fitted at each corner by the model bench, from the extracted core and the schematic network. Its Y port is M1 as a transconductor whose gm follows its own current, driven by the Y amplifier, so small-signal it is R_Y + sL_Y in parallel with 1/gm1. The current transfer is beta0 i (1 + k2 i/IB + k3 (i/IB)^2) through a first-order mirror pole that moves by k_m i/IB, r_X follows the current through M7, and the buffer is alpha (1 + s tz)/(1 + s t1 + s^2 t1 t2) with the Z-port impedance below. The input noise is S_w (1 + f_c/f) at Y. The table is written by `doc/parameters.py` from the runs of `make datasheet`.
 
 <!-- model parameters, written by doc/parameters.py -->
 
@@ -110,10 +141,16 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 
 ## Curves
 
-![Transimpedance from the Y current to Z in both ranges at tt, from the pole bench on the extracted core](transimpedance.png)
+![Transimpedance from the mixer current to Z in both ranges at tt, extracted core and model](transimpedance.png)
 
-![Harmonics of Z in range H at tt, from the thd_h bench on the extracted core](thd_spectrum.png)
+![THD against frequency at 80 % of full scale, model at tt and ss_hot, with the extracted core's figures at 100 kHz and 1 MHz](thd_frequency.png)
+
+![Model THD at 100 kHz against input amplitude, tt and ss_hot](thd_amplitude.png)
+
+![Input-referred current noise in both ranges at tt, extracted core and model](noise.png)
+
+![Y-port impedance in both ranges at tt, extracted core and model](zy.png)
 
 ![Layout of the core, 0.10 mm2, from layout/core.py](core_layout.png)
 
-The two curves are written by `doc/plots.py` and the layout plot by `layout/plot.py`, both through `make plots`.
+The curves are written by `doc/plots.py` and the layout plot by `layout/plot.py`, both through `make datasheet`. The THD sweeps behind the second and third curves are tabled in model_records.rst.

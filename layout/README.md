@@ -73,7 +73,7 @@ signoff run layout/blocks/block.toml -D cell=follower --only drc,lvs,pex
 | 5 | the sink cascodes in the same order; follower n pair, tail, mirror load, M17 and its replica, reference; the gain and nulling resistors; range nfets | |
 | 6 | bias nfets | |
 
-`make gds` writes `build/gds/core.gds`. `make plots` also writes `doc/core_layout.png` with `layout/plot.py`.
+`make gds` writes `build/gds/core.gds`. `make datasheet` also writes `doc/core_layout.png` with `layout/plot.py`.
 
 ## Trial cell
 
