@@ -14,7 +14,8 @@ Cmixer y vrefy 1p
 Xdut vdd 0 y x z vrefy vmid ibias range_h bomvey
 Cz z 0 2p
 
-* vrefy and vmid come from quiet references, so the figure is the conveyor's own
+* vrefy and vmid come from quiet references; the bias source and its 10 MOhm return to vdd,
+* as a bias generator on the same supply would
 .control
 set num_threads=1
 save v(z) v(vmid)

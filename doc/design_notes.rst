@@ -97,3 +97,8 @@ Model stalls in transient
 -------------------------
 
 The first model stopped at its first transient step ("timestep too small" on an implicit equation of OpenVAF). Each ddt() in it was multiplied or divided by a value that depends on the range pin or on the signal, such as the moving mirror pole, and the compiler turns each such product into an extra implicit unknown. Every ddt() now takes the whole charge (for example ddt(C*V) rather than C*ddt(V)), and the mirror pole moves by scaling the static part of its equation. The Y port, written first as a current-dependent inductor, is now M1 as a transconductor driven by an integrating amplifier. It has the same small-signal impedance and no ddt of a current.
+
+Y-port capacitance on two references
+------------------------------------
+
+The model bench fitted C_Y across the port, from y to vrefy, but subtracted its current from the port current with y taken to ground, and the model placed C_Y from y to vss. In the bench surroundings vrefy moves with the test current through its 100 Ohm feed, so the two references differ. Both now put C_Y across the port. The model rows moved by at most 0.02 dB and 0.01 MHz.

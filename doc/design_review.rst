@@ -100,7 +100,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R13
      - The model would leave out the Y-port and X-port distortion terms.
      - serious
-     - In the model M1 is a transconductor whose gm follows its own current, with an exponent fitted from L_Y at three bias currents, and the Y amplifier drives its gate with a fitted gain and unity-gain frequency. r_X follows the M7 current by a power law fitted at the same bias currents. The network's resistance and capacitance come from the network's own AC run at the corner. On the extracted core the model's THD at 1 MHz is within -0.46 dB to +0.20 dB of the transistors' in range H and -2.40 dB to -0.42 dB in range L. The first run of these rows found -24.4 dBc on the transistors in range L at ss_cold, which came from the gate-line switch of mirror units B and C (see the design notes).
+     - In the model M1 is a transconductor whose gm follows its own current, with an exponent fitted from L_Y at three bias currents, and the Y amplifier drives its gate with a fitted gain and unity-gain frequency. r_X follows the M7 current by a power law fitted at the same bias currents. The network's resistance and capacitance come from the network's own AC run at the corner. On the extracted core the model's THD at 1 MHz is within -0.46 dB to +0.20 dB of the transistors' in range H and -2.39 dB to -0.41 dB in range L. The first run of these rows found -24.4 dBc on the transistors in range L at ss_cold, which came from the gate-line switch of mirror units B and C (see the design notes).
      - own rows model_thd_1mhz_h and model_thd_1mhz_l at every corner; make model-records (doc/model_records.rst)
    * - R14
      - At half the nominal output-stage current the follower margin could fall to about 35 deg at ss_cold.

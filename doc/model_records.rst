@@ -38,7 +38,7 @@ tt
    40               -59.2    -59.1  
    60               -55.6    -55.5  
    80               -53.0    -52.9  
-   90               -52.0    -51.9  
+   90               -52.0    -51.8  
    100              -51.0    -50.9  
    110              -50.1    -50.0  
    120              -49.3    -49.1  
@@ -57,9 +57,9 @@ ss_hot
    10    -67.9                   -67.7                 
    20    -63.8                   -63.9                 
    50    -56.6                   -56.9                 
-   100   -50.9    -48.9          -51.2    -50.4        
+   100   -50.9    -48.9          -51.1    -50.4        
    200   -45.4                   -45.7                 
-   500   -39.8                   -40.1                 
+   500   -39.7                   -40.1                 
    1000  -37.1    -36.7          -37.0    -35.9        
    ====  =======  =============  =======  =============
 
@@ -68,14 +68,14 @@ ss_hot
    ===============  =======  =======
    % of full scale  range H  range L
    ===============  =======  =======
-   10               -69.1    -69.5  
+   10               -69.1    -69.4  
    20               -63.1    -63.4  
-   40               -57.0    -57.4  
+   40               -57.0    -57.3  
    60               -53.4    -53.8  
-   80               -50.9    -51.2  
+   80               -50.9    -51.1  
    90               -49.8    -50.1  
    100              -48.8    -49.1  
-   110              -47.9    -48.2  
+   110              -47.9    -48.1  
    120              -47.1    -47.3  
    ===============  =======  =======
 

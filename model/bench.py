@@ -146,8 +146,10 @@ def fit_transistors(folder, header, netlist):
             port = fit.y_port(freq, impedance, PORT_BAND)
             ports.append(port)
 
-            # the current through M1 is the port current less that of C_Y
-            m1 = at_y.vector("i(vport)") - 2j*math.pi*freq*port[3]*at_y.vector("v(port)")
+            # the current through M1 is the port current less that of C_Y, which
+            # the fit puts across the port
+            across = at_y.vector("v(port)") - at_y.vector("v(vrefy)")
+            m1 = at_y.vector("i(vport)") - 2j*math.pi*freq*port[3]*across
             _, pole = fit.first_order(freq, -at_y.vector("i(vclamp)")/m1, MIRROR_BAND)
             poles.append(pole)
 

@@ -70,7 +70,8 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h);
         // gm1*(current/ib)^ny; the Y amplifier, of gain ay and unity-gain
         // frequency fy, drives the gate node, which holds the deviation of
         // M1's gate. Small-signal this is 1/gm1 in parallel with R_Y + sL_Y,
-        // with R_Y = 1/(gm1 ay) and L_Y = 1/(gm1 2 pi fy).
+        // with R_Y = 1/(gm1 ay) and L_Y = 1/(gm1 2 pi fy), and with C_Y across
+        // the port, where the fit puts it.
         ny = `pick(ny_h, ny_l);
         overdrive = V(gate) - V(y, vrefy) + `pick(vy_h, vy_l);
         m1 = floor_soft(1.0 + (1.0 - ny)*`pick(gm_h, gm_l)*overdrive/ib);
@@ -78,7 +79,7 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h);
         I(y, vrefy) <+ i;
         I(gate) <+ ddt(V(gate)/(2*`M_PI*`pick(fy_h, fy_l))) + V(gate)/`pick(ay_h, ay_l)
                    + V(y, vrefy) - `pick(vy_h, vy_l);
-        I(y, vss) <+ ddt(`pick(cy_h, cy_l)*V(y, vss));
+        I(y, vrefy) <+ ddt(`pick(cy_h, cy_l)*V(y, vrefy));
         I(y, vss) <+ white_noise(`pick(sw_h, sw_l), "white");
         I(y, vss) <+ flicker_noise(`pick(sw_h*fc_h, sw_l*fc_l), 1.0, "flicker");
 

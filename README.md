@@ -46,10 +46,10 @@ The extracted figures come from `make check` (`signoff run signoff/bomvey.toml`)
 | Own: output-stage current through vddz, 30 samples, ss_cold | 6.2 uA to 24.9 uA | | 7.6 uA to 16.2 uA (ss_cold) | | 8.7 uA to 19.7 uA (ss_cold) |
 | Own: follower phase margin, 30 samples at tt and ss_cold | at least 45 deg | | 78.8 deg (tt) | | 72.1 deg (tt) |
 | Own: THD in range H, 30 samples at ss_cold | at most -40 dBc | | -45.6 dBc (ss_cold) | | -44.5 dBc (ss_cold) |
-| Own: model THD at 1 MHz minus the transistors', range H | within 3 dB | | | -0.28 dB | -0.47 dB (ss_hot) |
-| Own: model THD at 1 MHz minus the transistors', range L | within 3 dB | | | -0.52 dB | -2.41 dB (ss_cold) |
-| Own: fitted mirror pole, range H | at least 3 MHz | | | 4.17 MHz | 3.42 MHz (ff_hot) |
-| Own: fitted mirror pole, range L | at least 3 MHz | | | 4.29 MHz | 3.48 MHz (ff_hot) |
+| Own: model THD at 1 MHz minus the transistors', range H | within 3 dB | | | -0.27 dB | -0.46 dB (ss_hot) |
+| Own: model THD at 1 MHz minus the transistors', range L | within 3 dB | | | -0.51 dB | -2.39 dB (ss_cold) |
+| Own: fitted mirror pole, range H | at least 3 MHz | | | 4.18 MHz | 3.42 MHz (ff_hot) |
+| Own: fitted mirror pole, range L | at least 3 MHz | | | 4.30 MHz | 3.49 MHz (ff_hot) |
 | Core: buffer bandwidth on the drawn core (signoff/core.toml) | at least 5 MHz | | | 15.9 MHz | 8.9 MHz (ss_cold) |
 
 The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The schematic columns were run again after the gate-line switch of mirror units B and C was widened and the Y-port bench was referred to vrefy.

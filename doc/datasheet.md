@@ -61,9 +61,9 @@ Limits are the specification's, or the project's own where the row says so. tt i
 | Range change with the signal present | one-period mean of X within 4 mV of its final value | | 0.5 us | 1 us (ss_cold) |
 | Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.002 dB | 0.004 dB (ss_cold) |
 | Model against transistors | range-L transimpedance at 100 kHz (model bench) | | -0.024 dB | -0.083 dB (ss_cold) |
-| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.28 dB | -0.47 dB (ss_hot) |
-| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | -0.52 dB | -2.41 dB (ss_cold) |
-| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 4.17 MHz, 4.29 MHz | 3.42 MHz, 3.48 MHz (ff_hot) |
+| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.27 dB | -0.46 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | -0.51 dB | -2.39 dB (ss_cold) |
+| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 4.18 MHz, 4.30 MHz | 3.42 MHz, 3.49 MHz (ff_hot) |
 | Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.4 dB | 55.6 dB (ss_hot) |
 
 At 1 MHz the second harmonic from the moving mirror pole dominates, with the Y port's rising impedance adding to it. The third harmonic stays at -55 dBc or below except in range L at ss_cold, where it is -48.6 dBc and the transistors read 2.4 dB worse than the model. The model takes the mirror as one first-order pole that moves with the signal, while units B and C reach the diode line through their gate-line switch, whose on-resistance moves with the signal at that corner.
@@ -82,9 +82,9 @@ These figures are from the runs of `make datasheet` on the extracted core at tt,
 | X port with the network removed | r_X in parallel with C_X, model fit, tt | 16.9 MOhm, 0.45 pF | 5.5 MOhm, 0.87 pF |
 | DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -88 mV to 100 mV | -27 mV to 26 mV |
 | Quiescent current | model bench, from a transient, tt | 115.8 uA | 175.8 uA |
-| Supply rejection, vdd to Z | 100 kHz, 1 MHz (psrr bench, tt) | 30.8 dB, 19.6 dB | 39.3 dB, 26.8 dB |
+| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 30.8 dB, 19.6 dB | 39.3 dB, 26.8 dB |
 
-The range-H offset is the mismatch between the mirror output current and the X sink current (sigma about 0.4 uA of 15 uA) times the 80 kOhm gain resistor. The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection falls with frequency, and it is lower in range H than in range L. One of the 300 mismatch samples at ss_cold carries less than half the nominal output-stage current (5.99 uA against 12.4 uA) and keeps 69.3 deg of margin.
+The range-H offset is the mismatch between the mirror output current and the X sink current (sigma about 0.4 uA of 15 uA) times the 80 kOhm gain resistor. The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lower in range H than in range L. One of the 300 mismatch samples at ss_cold carries less than half the nominal output-stage current (5.99 uA against 12.4 uA) and keeps 69.3 deg of margin.
 
 ## Model parameters
 
@@ -100,10 +100,10 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 | k2, quadratic term of beta | L |  | -4.28e-04 | 1.67e-04 | -3.00e-04 | -1.78e-03 |
 | k3, cubic term of beta | H |  | 1.58e-04 | -1.08e-04 | 1.41e-05 | 6.29e-04 |
 | k3, cubic term of beta | L |  | 1.50e-04 | -1.17e-04 | -3.28e-06 | 6.84e-04 |
-| mirror pole | H | MHz | 4.17 | 5.53 | 3.86 | 3.42 |
-| mirror pole | L | MHz | 4.29 | 5.73 | 3.97 | 3.48 |
-| k_m, mirror pole shift per i/IB | H |  | -0.447 | -0.449 | -0.488 | -0.483 |
-| k_m, mirror pole shift per i/IB | L |  | -0.444 | -0.443 | -0.487 | -0.488 |
+| mirror pole | H | MHz | 4.18 | 5.54 | 3.87 | 3.42 |
+| mirror pole | L | MHz | 4.30 | 5.74 | 3.98 | 3.49 |
+| k_m, mirror pole shift per i/IB | H |  | -0.448 | -0.450 | -0.489 | -0.484 |
+| k_m, mirror pole shift per i/IB | L |  | -0.445 | -0.444 | -0.488 | -0.489 |
 | R_Y | H | Ohm | 8.05 | 11.38 | 12.84 | 7.55 |
 | R_Y | L | Ohm | 3.28 | 5.17 | 5.95 | 2.95 |
 | L_Y | H | uH | 102.3 | 90.4 | 149.3 | 111.1 |
