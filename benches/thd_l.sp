@@ -6,8 +6,9 @@ Vdd vdd 0 {vdd}
 Vrange range_source 0 0
 Rrange range_source range_h 1k
 
-* mixer, 16 uA peak
-Imixer vrefy y dc 0 sin(0 16u 100k)
+* mixer, 16 uA peak, plus a dc current at y in place of an offset
+.param inject=0
+Imixer vrefy y dc {inject} sin(0 16u 100k)
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 

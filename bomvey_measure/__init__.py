@@ -1,5 +1,5 @@
 """Figures of the Bomvey voltage conveyor from ngspice raw files."""
 
-from .rawfile import Plot, RawFileError, read_raw, vector
+from .rawfile import Plot, RawFileError, read_raw
 
-__all__ = ["Plot", "RawFileError", "read_raw", "vector"]
+__all__ = ["Plot", "RawFileError", "read_raw"]

@@ -189,9 +189,12 @@ def _noise(args):
             raise FigureError(f"--group {text!r} is not NAME=TEXT")
         groups.append((name, pattern.lower()))
     shares = noise.group_shares(plot.names, plot.data[0].real, groups)
+    known = {name for name, _ in groups}
     for name in args.require:
-        if name not in shares:
+        if name not in known:
             raise FigureError(f"--require names no group {name!r}")
+        if name not in shares:
+            raise FigureError(f"no device of group {name} is in the plot")
         if not shares[name] > 0:
             raise FigureError(f"group {name} contributes no noise")
     density = float(plot.vector("inoise_spectrum").real[0])

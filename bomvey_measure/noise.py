@@ -14,17 +14,17 @@ def device_totals(names, values):
 
 def group_shares(names, values, groups):
     """Share of the summed device noise power in each group; a device goes to
-    the first group whose text its name contains, else to 'other'."""
+    the first group whose text its name contains, else to 'other'.  A group
+    that no device of the plot falls in has no share, rather than a zero one."""
     totals = device_totals(names, values)
     if not totals:
         raise ValueError("the plot holds no per-device noise")
-    power = {name: 0.0 for name, _ in groups}
-    power["other"] = 0.0
+    power = {}
     for device, value in totals.items():
         if not np.isfinite(value) or value < 0:
             raise ValueError(f"noise of {device} is {value}")
         group = next((name for name, text in groups if text in device), "other")
-        power[group] += value
+        power[group] = power.get(group, 0.0) + value
     whole = sum(power.values())
     if not whole > 0:
         raise ValueError("the devices contribute no noise")

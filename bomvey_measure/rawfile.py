@@ -1,4 +1,4 @@
-r"""Read ngspice raw files, binary and ASCII.
+r"""Read ngspice binary raw files.
 
 Layout written by ngspice 45 (`write`), one plot after another when
 `set appendwrite` is used:
@@ -12,7 +12,7 @@ Layout written by ngspice 45 (`write`), one plot after another when
     No. Points: <m>            (padded with spaces by "ngspice -b -r")
     Variables:
     \t<i>\t<name>\t<type>[\t<extras such as grid=3>]   (n lines, i = 0..n-1)
-    Binary:                  or    Values:
+    Binary:
 
 Names are written in lower case: time, frequency, v(z), i(vprobe).
 
@@ -21,8 +21,7 @@ order listed, as little-endian float64; a complex plot stores two float64
 (real, imaginary) per variable, the scale included.  The next plot's
 "Title:" follows the last byte directly.
 
-ASCII body: for each point " <index>" then one value per line after a tab,
-"re,im" in a complex plot, and a blank line after the point.
+Every deck writes binary files, so an ASCII body (Values:) is refused.
 """
 
 from dataclasses import dataclass
@@ -84,11 +83,6 @@ def read_raw(path):
     return plots
 
 
-def vector(plot, name):
-    """The vector called `name` of `plot`; raises RawFileError if absent."""
-    return plot.vector(name)
-
-
 def _skip_blank(blob, pos):
     while pos < len(blob) and blob[pos:pos + 1] in (b"\n", b"\r", b" ", b"\t"):
         pos += 1
@@ -98,7 +92,7 @@ def _skip_blank(blob, pos):
 def _next_line(blob, pos, where):
     end = blob.find(b"\n", pos)
     if end < 0:
-        raise RawFileError(f"{where}: header ends before Binary: or Values:")
+        raise RawFileError(f"{where}: header ends before Binary:")
     return blob[pos:end].decode("latin-1").rstrip("\r"), end + 1
 
 
@@ -132,8 +126,10 @@ def _read_plot(blob, pos, path, index):
                         f"{where}: garbled variable line {value!r}")
                 names.append(fields[1].lower())
                 types.append(fields[2].lower())
-        elif key in ("binary", "values"):
+        elif key == "binary":
             break
+        elif key == "values":
+            raise RawFileError(f"{where}: ASCII body; only binary raw files are read")
         else:
             header[key] = value.strip()
     if not names:
@@ -147,10 +143,7 @@ def _read_plot(blob, pos, path, index):
             f not in ("padded", "unpadded") for f in flags[1:]):
         raise RawFileError(f"{where}: unknown Flags {header.get('flags')!r}")
     is_complex = flags[0] == "complex"
-    if key == "binary":
-        data, pos = _binary_body(blob, pos, nvars, npoints, is_complex, where)
-    else:
-        data, pos = _ascii_body(blob, pos, nvars, npoints, is_complex, where)
+    data, pos = _binary_body(blob, pos, nvars, npoints, is_complex, where)
     bad = ~np.isfinite(data)
     if bad.any():
         point, var = np.argwhere(bad)[0]
@@ -176,44 +169,3 @@ def _binary_body(blob, pos, nvars, npoints, is_complex, where):
     else:
         data = values[:, :, 0].copy()
     return data, pos + 8 * count
-
-
-def _ascii_body(blob, pos, nvars, npoints, is_complex, where):
-    data = np.zeros((npoints, nvars), dtype=complex if is_complex else float)
-    tokens = []
-    for point in range(npoints):
-        # A point is its index followed by one value per variable.
-        while len(tokens) < nvars + 1:
-            pos = _skip_blank(blob, pos)
-            if pos >= len(blob):
-                raise RawFileError(
-                    f"{where}: truncated body, ends in point {point} "
-                    f"of {npoints}")
-            end = blob.find(b"\n", pos)
-            if end < 0:
-                raise RawFileError(
-                    f"{where}: truncated body, last line is unterminated")
-            tokens.extend(blob[pos:end].decode("latin-1").split())
-            pos = end + 1
-        if tokens[0] != str(point):
-            raise RawFileError(
-                f"{where}: point {point} is labelled {tokens[0]!r}")
-        try:
-            data[point] = [_ascii_value(t, is_complex)
-                           for t in tokens[1:nvars + 1]]
-        except ValueError as err:
-            raise RawFileError(
-                f"{where}: bad value in point {point}: {err}") from err
-        tokens = tokens[nvars + 1:]
-    if tokens:
-        raise RawFileError(f"{where}: stray values after the last point")
-    return data, pos
-
-
-def _ascii_value(token, is_complex):
-    if not is_complex:
-        return float(token)
-    re, comma, im = token.partition(",")
-    if not comma:
-        raise ValueError(f"complex value without a comma: {token!r}")
-    return complex(float(re), float(im))

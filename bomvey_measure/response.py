@@ -1,4 +1,4 @@
-"""Figures of a frequency response, and a DC slope fit.
+"""Figures of a frequency response.
 
 Between two sweep points a response is interpolated linearly in dB (or in
 degrees) against log10(frequency), the way a Bode plot is read.
@@ -19,12 +19,6 @@ def check_frequency(freq):
 
 def db(h):
     return 20 * np.log10(np.abs(h))
-
-
-def phase_deg(h):
-    """Phase in degrees, unwrapped from the lowest frequency, whose phase is
-    taken in (-180, 180]."""
-    return np.degrees(np.unwrap(np.angle(h)))
 
 
 def at_frequency(freq, values, f):
@@ -61,23 +55,3 @@ def bandwidth(freq, h):
         raise ValueError("response never drops 3 dB below its value at the "
                          "lowest frequency")
     return f3
-
-
-def magnitude_phase_at(freq, h, f):
-    """(|h| in dB, phase in degrees) at frequency `f`."""
-    return at_frequency(freq, db(h), f), at_frequency(freq, phase_deg(h), f)
-
-
-def dc_slope(x, y, x_min, x_max):
-    """Least-squares slope dy/dx over the points with x_min <= x <= x_max."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.shape != y.shape:
-        raise ValueError("x and y differ in length")
-    inside = (x >= x_min) & (x <= x_max)
-    if np.count_nonzero(inside) < 2 or np.ptp(x[inside]) == 0:
-        raise ValueError(f"fewer than two distinct x in {x_min} .. {x_max}")
-    if not np.all(np.isfinite(y[inside])):
-        raise ValueError("non-finite y in the fit range")
-    slope, _ = np.polyfit(x[inside], y[inside], 1)
-    return float(slope)

@@ -25,6 +25,14 @@ def test_shares_in_either_order():
     assert forward == backward == {"first": 0.25, "second": 0.75, "other": 0.0}
 
 
+def test_group_without_devices_has_no_share():
+    names = ["onoise_r.xa.r1", "onoise_r.xb.r2"]
+    groups = [("first", "xa."), ("absent", "xz.")]
+    shares = group_shares(names, [1.0, 3.0], groups)
+    assert shares == {"first": 0.25, "other": 0.75}
+    assert group_shares(names[:1], [2.0], groups) == {"first": 1.0}
+
+
 def test_shares_reject_bad_input():
     with pytest.raises(ValueError):
         group_shares(["onoise_spectrum"], [1.0], [])
@@ -46,10 +54,19 @@ def test_divider(tmp_path, capsys):
     expected = math.sqrt(4 * BOLTZMANN * 300.15 * 1e3) * 1e9
     assert out["current_parthz"] == pytest.approx(expected, rel=0.01)
     assert out["share_upper_pct"] == pytest.approx(100, abs=0.1)
-    assert out["share_lower_pct"] == 0
+    # R2 is noiseless, so ngspice lists no contribution of it and it gets no share
+    assert "share_lower_pct" not in out
 
     code, out = figures(capsys, ["noise", raw, "--group", "upper=r1",
                                  "--group", "lower=r2", "--require", "lower"])
+    assert code == 1 and out == {}
+
+    # a group whose devices are not in the plot prints nothing and cannot be required
+    code, out = figures(capsys, ["noise", raw, "--group", "upper=r1",
+                                 "--group", "absent=xnone", "--scale", "1e9"])
+    assert code == 0 and "share_absent_pct" not in out
+    code, out = figures(capsys, ["noise", raw, "--group", "upper=r1",
+                                 "--group", "absent=xnone", "--require", "absent"])
     assert code == 1 and out == {}
 
 

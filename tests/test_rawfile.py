@@ -14,13 +14,9 @@ def raws(tmp_path_factory):
     return folder
 
 
-def test_binary_and_ascii_agree(raws):
-    for analysis in ("tran", "ac"):
-        binary, = read_raw(raws / f"{analysis}_binary.raw")
-        ascii_, = read_raw(raws / f"{analysis}_ascii.raw")
-        assert binary.names == ascii_.names
-        assert binary.data.shape == ascii_.data.shape
-        assert np.allclose(binary.data, ascii_.data, rtol=1e-13, atol=1e-20)
+def test_ascii_file_is_refused(raws):
+    with pytest.raises(RawFileError, match="ASCII"):
+        read_raw(raws / "tran_ascii.raw")
 
 
 def test_transient_plot(raws):
@@ -47,9 +43,8 @@ def test_ac_plot_matches_rc_pole(raws):
     assert np.allclose(plot.vector("v(a)"), 1)
 
 
-@pytest.mark.parametrize("name", ["append_binary.raw", "append_ascii.raw"])
-def test_appended_plots(raws, name):
-    tran, ac = read_raw(raws / name)
+def test_appended_plots(raws):
+    tran, ac = read_raw(raws / "append_binary.raw")
     assert (tran.plotname, tran.flags) == ("Transient Analysis", "real")
     assert (ac.plotname, ac.flags) == ("AC Analysis", "complex")
     assert tran.names == ["time", "v(b)", "i(vprobe)"]
@@ -70,8 +65,7 @@ def test_missing_file_raises(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["tran_binary.raw", "ac_binary.raw",
-                                  "tran_ascii.raw", "append_binary.raw",
-                                  "append_ascii.raw"])
+                                  "append_binary.raw"])
 @pytest.mark.parametrize("keep", [0.98, 0.6])
 def test_truncated_file_raises(raws, tmp_path, name, keep):
     blob = (raws / name).read_bytes()
@@ -79,16 +73,6 @@ def test_truncated_file_raises(raws, tmp_path, name, keep):
     cut.write_bytes(blob[:int(len(blob) * keep)])
     with pytest.raises(RawFileError):
         read_raw(cut)
-
-
-@pytest.mark.parametrize("cut", [1, 3, 6])
-def test_ascii_cut_in_last_value_raises(raws, tmp_path, cut):
-    blob = (raws / "tran_ascii.raw").read_bytes()
-    assert blob.endswith(b"\n\n")
-    bad = tmp_path / "bad.raw"
-    bad.write_bytes(blob[:-2 - cut])
-    with pytest.raises(RawFileError):
-        read_raw(bad)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -109,14 +93,6 @@ def test_garbled_header_raises(raws, tmp_path, old, new):
     assert old in header
     bad = tmp_path / "bad.raw"
     bad.write_bytes(header.replace(old, new, 1) + blob[header_end:])
-    with pytest.raises(RawFileError):
-        read_raw(bad)
-
-
-def test_garbled_ascii_value_raises(raws, tmp_path):
-    text = (raws / "tran_ascii.raw").read_text()
-    bad = tmp_path / "bad.raw"
-    bad.write_text(text.replace("\n 7\t", "\n 8\t", 1))
     with pytest.raises(RawFileError):
         read_raw(bad)
 

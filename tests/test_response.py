@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from bomvey_measure.response import bandwidth, dc_slope, magnitude_phase_at
+from bomvey_measure.response import bandwidth
 
 FREQ = np.logspace(3, 9, 6 * 40 + 1)     # 40 points per decade
 
@@ -50,27 +50,3 @@ def test_rising_response_does_not_count_as_a_fall():
 def test_bandwidth_raises_without_a_fall():
     with pytest.raises(ValueError, match="3 dB"):
         bandwidth(FREQ, one_pole(FREQ, 1e10))
-
-
-def test_magnitude_and_phase_at_the_pole():
-    level, phase = magnitude_phase_at(FREQ, one_pole(FREQ, 3e5, gain=2), 3e5)
-    assert level == pytest.approx(20 * np.log10(2 / np.sqrt(2)), abs=1e-3)
-    assert phase == pytest.approx(-45, abs=0.05)
-    level, phase = magnitude_phase_at(FREQ, -one_pole(FREQ, 3e5), 3e7)
-    assert level == pytest.approx(-40, abs=0.01)
-    assert phase == pytest.approx(180 - 89.43, abs=0.05)
-    with pytest.raises(ValueError):
-        magnitude_phase_at(FREQ, one_pole(FREQ, 3e5), 1e10)
-
-
-def test_dc_slope_over_the_range():
-    # y = 0.98 x + 1 uA inside +-40 uA, clipping beyond: the slope must come
-    # from the linear part only and be dy/dx, not dx/dy.
-    x = np.linspace(-100e-6, 100e-6, 201)
-    y = np.clip(0.98 * x + 1e-6, -50e-6, 50e-6)
-    assert dc_slope(x, y, -40e-6, 40e-6) == pytest.approx(0.98, rel=1e-9)
-    assert dc_slope(x[::-1], y[::-1], -40e-6, 40e-6) == pytest.approx(
-        0.98, rel=1e-9)
-    assert dc_slope(x, y, -100e-6, 100e-6) < 0.9
-    with pytest.raises(ValueError):
-        dc_slope(x, y, 1e-3, 2e-3)
