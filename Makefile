@@ -67,8 +67,11 @@ review: venv
 		head -n 1 $$out; \
 	done; done; exit $$status
 
-# 300-sample mismatch run of the follower loop, with the worst samples by current and margin;
-# a missed row still leaves its listing and makes the target fail
+# 300-sample mismatch runs: the follower loop at tt and ss_cold, with the worst samples by current
+# and margin, and thd in range H at ss_hot, with the worst samples by thd; a missed row still
+# leaves its listing and makes the target fail
+SAMPLE_FIGURE = grep -H "^$(1) = " $(2)/*/*.log | sed 's|.*/\([a-z_]*sample_[0-9]*\)/.*= *|\1 |' | sort -g -k2
+
 mismatch: venv gds
 	@mkdir -p build/mismatch
 	@status=0; for corner in tt ss_cold; do \
@@ -77,12 +80,17 @@ mismatch: venv gds
 		runs=build/signoff/bomvey.sim.loop_follower/spec/loop_follower; \
 		for figure in output_current_ua phase_margin_deg; do \
 			echo "lowest $$figure at $$corner:" >> $$out; \
-			grep -H "^$$figure = " $$runs/$${corner}_sample_*/*.log | sed 's|.*/\([a-z_]*sample_[0-9]*\)/.*= *|\1 |' | sort -g -k2 | head -n 5 >> $$out; \
+			$(call SAMPLE_FIGURE,$$figure,$$runs) | grep "^$${corner}_" | head -n 5 >> $$out; \
 		done; \
 		echo "highest output_current_ua at $$corner:" >> $$out; \
-		grep -H "^output_current_ua = " $$runs/$${corner}_sample_*/*.log | sed 's|.*/\([a-z_]*sample_[0-9]*\)/.*= *|\1 |' | sort -g -k2 | tail -n 5 >> $$out; \
+		$(call SAMPLE_FIGURE,output_current_ua,$$runs) | grep "^$${corner}_" | tail -n 5 >> $$out; \
 		cat $$out; \
-	done; exit $$status
+	done; \
+	out=build/mismatch/thd_h_ss_hot.txt; \
+	signoff sim $(CONFIG) thd_h --corner ss_hot --samples 300 > $$out 2>&1 || status=1; \
+	echo "highest thd_dbc at ss_hot:" >> $$out; \
+	$(call SAMPLE_FIGURE,thd_dbc,build/signoff/bomvey.sim.thd_h/spec/thd_h) | grep "^ss_hot_sample" | tail -n 5 >> $$out; \
+	cat $$out; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: venv gds

@@ -187,6 +187,12 @@ def strips(device, names, *layouts, dummies=0):
     return [Strip(**fingers[0], columns=columns, gates=gates) for columns, gates in layouts]
 
 
+def dummy(device, name, rail):
+    """One shorted finger of instance `name`, drawn as a strip of its own with
+    gate, source and drain on `rail`, to stand beside a matched strip."""
+    return Strip(**device[name].finger(), columns=[rail, rail], gates=[rail])
+
+
 class Strip(Item):
     """One diffusion strip: gates[k] lies between columns[k] and
     columns[k + 1]; w and l are one finger's."""

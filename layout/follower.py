@@ -1,4 +1,4 @@
-from layout.devices import Mim, Resistor, strips
+from layout.devices import Mim, Resistor, dummy, strips
 from layout.spice import devices
 
 device = devices("cells/follower.spice", "follower")
@@ -25,17 +25,28 @@ def groups(net):
     gate_p, mirror_p, tail_p, ref_p = net("gate_p"), net("mirror_p"), net("tail_p"), net("ref_p")
     comp_n, comp_p = net("comp_n"), net("comp_p")
 
+    # the end dummies of the pairs and loads stand apart on the rail, because a dummy in the
+    # strip would share a column with gate_n or gate_p and load it
+
     # three fingers each cannot share one centroid, so the n pair is ABBAAB
-    pair_n = strips(device, "XMN1 XMN2", (
-        [gate_n, gate_n, tail_n, mirror_n, tail_n, gate_n, tail_n, mirror_n, mirror_n],
-        [gate_n, x, zsense, zsense, x, x, zsense, mirror_n],
-    ), dummies=2)
+    pair_n = [
+        dummy(device, "XMN1", vss),
+        *strips(device, "XMN1 XMN2", (
+            [gate_n, tail_n, mirror_n, tail_n, gate_n, tail_n, mirror_n],
+            [x, zsense, zsense, x, x, zsense],
+        )),
+        dummy(device, "XMN1", vss),
+    ]
 
     # common centroid, ABBAABBAABBA
-    pair_p = strips(device, "XMP1 XMP2", (
-        [gate_p, gate_p] + [tail_p, mirror_p, tail_p, gate_p] * 3 + [gate_p],
-        [gate_p] + [x, zsense, zsense, x] * 3 + [gate_p],
-    ), dummies=2)
+    pair_p = [
+        dummy(device, "XMP1", vdd),
+        *strips(device, "XMP1 XMP2", (
+            [gate_p] + [tail_p, mirror_p, tail_p, gate_p] * 3,
+            [x, zsense, zsense, x] * 3,
+        )),
+        dummy(device, "XMP1", vdd),
+    ]
 
     # the replica ends the strip of M17 and gets a dummy on its far side
     output_p = strips(device, "XM17 XMPR", (
@@ -55,10 +66,12 @@ def groups(net):
         "pair_p": pair_p,
         "tail_n": strips(device, "XMNT", ([tail_n, vss, tail_n, vss], [net("ntail")] * 3)),
         "tail_p": strips(device, "XMPT", ([vdd, tail_p, vdd, tail_p, vdd], [net("ptail")] * 4)),
-        "load_n": strips(device, "XMN3 XMN4", ([mirror_n, mirror_n, vdd, gate_n, gate_n],
-                                              [mirror_n, mirror_n, mirror_n, gate_n]), dummies=2),
-        "load_p": strips(device, "XMP3 XMP4", ([mirror_p, mirror_p, vss, gate_p, gate_p],
-                                              [mirror_p, mirror_p, mirror_p, gate_p]), dummies=2),
+        "load_n": [dummy(device, "XMN3", vdd),
+                   *strips(device, "XMN3 XMN4", ([mirror_n, vdd, gate_n], [mirror_n, mirror_n])),
+                   dummy(device, "XMN3", vdd)],
+        "load_p": [dummy(device, "XMP3", vss),
+                   *strips(device, "XMP3 XMP4", ([mirror_p, vss, gate_p], [mirror_p, mirror_p])),
+                   dummy(device, "XMP3", vss)],
         "output_n": output_n,
         "output_p": output_p,
         "reference_n": strips(device, "XMNS", ([ref_n, vss], [net("nsink")])),
