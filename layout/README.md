@@ -30,7 +30,7 @@ A block script builds its transistors with `strips(device, names, *layouts, dumm
 
 Each column of a strip is contacted over the whole finger width (licon, li, mcon and a met1 column). Above the diffusion lies the strap zone, with one met2 strap for each column net. Each column's met1 runs up to its own strap and lands with via1. Below the diffusion each finger has its own poly head with licon, li and mcon, and a met1 stub runs down to the gate strap of its net in the gate zone. Each net of the strip has one met3 drop at its own x, with via2 on every strap of that net, and the drop runs down to the net's track in the channel. A strip with more nets than drop positions is widened to the right.
 
-Dummies must have gate, source and drain on one net, because LVS drops only such devices. A dummy at the end of a strip is therefore tied to the rail only when the device next to it has its outer column on the rail (`columns=["vdd", "vdd", "tail", "vdd", "vdd"], gates=["vdd", "bias", "bias", "vdd"]`). Otherwise it is tied to the neighbouring column's net, as in the pair of the trial cell.
+Dummies must have gate, source and drain on one net, because LVS drops only such devices. A dummy at the end of a strip is therefore tied to the rail only when the device next to it has its outer column on the rail (`columns=["vdd", "vdd", "tail", "vdd", "vdd"], gates=["vdd", "bias", "bias", "vdd"]`). Where the outer column of a matched strip is a signal net, as in the input pairs of the Y amplifier and the follower, the dummies are strips of their own on the rail, made by `dummy(device, name, rail)`, so no dummy loads a signal net. The pair of the trial cell still ties its dummies to the neighbouring column's net.
 
 ## Resistor and MIM
 
