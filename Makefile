@@ -1,6 +1,6 @@
 CONFIG := signoff/bomvey.toml
 BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_follower startup pole model
-REVIEW := review_follower_sweep review_headroom review_mirror_pole
+REVIEW := review_follower_sweep review_headroom review_mirror_pole review_offset_sensitivity
 REVIEW_CORNERS := tt ss_cold
 
 # every script and post script runs in the project's own environment
