@@ -9,8 +9,8 @@ XM1d drain g1 y vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps
 
 * input pair and tail
 XMYT tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA tail, sets the noise of the amplifier
-XMY1 fold_a vrefy tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gm and noise, lvt for the 0.45 V input, two fingers each so the pair interdigitates ABBA
-XMY2 fold_b ysense tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMY1 fold_a vrefy tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=29 as=29 pd=200.58 ps=200.58 $ weak inversion for gm and noise, lvt for the 0.45 V input, 100 um2 each keeps the pair's offset near 1.5 mV, fingers interdigitate ABBA
+XMY2 fold_b ysense tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=29 as=29 pd=200.58 ps=200.58
 
 * folding sinks
 XMY3 fold_a nsink vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=8 nf=7 ad=5.07 as=5.07 pd=35.58 ps=35.58 $ 17.5 uA, 8 uA of pair and 9.5 uA of branch
@@ -19,13 +19,13 @@ XMY5 mirror ncas fold_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 XMY6 g1 ncas fold_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascoded top mirror
-XMY7 top_a mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps the mirror node high enough for the nfet cascode
-XMY8 top_b mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMY9 mirror pcas top_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low vov, g1 must reach 1.25 V at ss cold
-XMY10 g1 pcas top_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMY7 top_a mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/id near 8 and 160 um2 hold its share of the offset to 0.6 mV, lvt keeps the mirror node high enough for the nfet cascode
+XMY8 top_b mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMY9 mirror pcas top_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low vov leaves the mirror 0.2 V of vsd at ss cold, where g1 must reach 1.25 V
+XMY10 g1 pcas top_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * compensation at the gate of M1
-XCY g1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, loop crossover near 3.5 MHz
+XCY g1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, loop crossover near 4.2 MHz
 
 * cascoded y sink, one unit in range H, three in range L
 XMS1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15 uA unit, same as the x sink
