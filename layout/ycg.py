@@ -1,4 +1,4 @@
-from layout.devices import Mim, Unit, strips
+from layout.devices import Mim, Strip, Unit, strips
 from layout.spice import devices
 
 device = devices("cells/ycg.spice", "ycg")
@@ -21,21 +21,24 @@ def groups(net):
         sinks.append(Unit(strips(device, name, ([vss, sink, vss, sink], [gate] * 3),
                                  ([sink, vss, sink, vss], [gate] * 3))))
 
+    # input pair in ABBA order, with shorted dummies of their own on the rail
+    count = device["XMY1"].nf // 2
+    pair_columns = [fold_a, tail, fold_b, tail] * count + [fold_a]
+    pair_gates = [net("vrefy"), net("ysense"), net("ysense"), net("vrefy")] * count
+    pair_dummy = Strip(**device["XMY1"].finger(), columns=[vdd, vdd], gates=[vdd])
+
     # folding sinks in ABBA order across two-finger strips
     folding = [([fold_a, vss, fold_b], [net("nsink")] * 2), ([fold_b, vss, fold_a], [net("nsink")] * 2)] * 3
     folding.append(folding[0])
 
     return {
         "m1": strips(device, "XM1a XM1b XM1c XM1d", ([net("y"), net("drain")] * 2 + [net("y")], [g1] * 4)),
-        # end dummies tied to fold_a, the net of the outer columns
-        "pair": strips(device, "XMY1 XMY2", ([fold_a, fold_a, tail, fold_b, tail, fold_a, fold_a],
-                                     [fold_a, net("vrefy"), net("ysense"), net("ysense"), net("vrefy"), fold_a]),
-                       dummies=2),
+        "pair": [pair_dummy, *strips(device, "XMY1 XMY2", (pair_columns, pair_gates)), pair_dummy],
         "tail": strips(device, "XMYT", ([vdd, tail] * 4 + [vdd], [net("pb")] * 8)),
         "top_mirror": [
-            *strips(device, "XMY9", ([mirror, top_a], [net("pcas")])),
-            *strips(device, "XMY7 XMY8", ([top_a, vdd, top_b], [mirror] * 2)),
-            *strips(device, "XMY10", ([top_b, g1], [net("pcas")])),
+            *strips(device, "XMY9", ([top_a, mirror, top_a], [net("pcas")] * 2)),
+            *strips(device, "XMY7 XMY8", ([top_a, vdd, top_b, vdd, top_a], [mirror] * 4)),
+            *strips(device, "XMY10", ([top_b, g1, top_b], [net("pcas")] * 2)),
         ],
         "folding": [
             *strips(device, "XMY5", ([mirror, fold_a], [net("ncas")])),
