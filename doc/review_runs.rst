@@ -1,9 +1,9 @@
 Design review runs
 ==================
 
-Three testbenches in ``review/`` check the schematic of the conveyor against
+Four testbenches in ``review/`` check the schematic of the conveyor against
 the planned figures of the architecture document (its headroom table and
-budgets) and against findings R1, R3, R4, R5 and R11 of the design review. Each is run at
+budgets) and against findings R1, R3, R4, R5, R11 and R20 of the design review. Each is run at
 tt (1.8 V, 27 °C) and at ss_cold (1.62 V, −40 °C, high R and C). Every figure
 in this document comes from the schematic of the cells as committed with this
 document and was produced by
@@ -13,15 +13,16 @@ document and was produced by
    signoff sim signoff/bomvey.toml review_follower_sweep --corner tt --schematic
    signoff sim signoff/bomvey.toml review_headroom --corner tt --schematic
    signoff sim signoff/bomvey.toml review_mirror_pole --corner tt --schematic
+   signoff sim signoff/bomvey.toml review_offset_sensitivity --corner tt --schematic
 
-and the same three commands with ``--corner ss_cold``. The ``review`` make
-target runs all six and keeps each output in
-``build/review/<bench>_<corner>.txt``. All six runs completed without an
+and the same four commands with ``--corner ss_cold``. The ``review`` make
+target runs all eight and keeps each output in
+``build/review/<bench>_<corner>.txt``. All eight runs completed without an
 ngspice error. They were run again after the drawn cells lost their estimated
-wire loads and the nulling resistors grew to 32 um, and again after the
-gate-line switch of mirror units B and C was widened. The mirror pole moved by
-under 0.2 MHz (the table below has the new values), and the DC figures of the
-follower sweep and the headroom run were unchanged to the digits quoted.
+wire loads and the nulling resistors grew to 32 um, again after the
+gate-line switch of mirror units B and C was widened, and again after the Y
+amplifier was sized for a low offset. The tables below hold the values of the
+last run. The follower sweep was unchanged to the digits quoted.
 
 Every deck drives the conveyor from the bench surroundings of the locked
 benches. Currents are taken into each port, so a mixer current of
@@ -99,33 +100,33 @@ of the same run differ from them by less than 1 mV.
    =============================================  ======================================  ============  ======  =======
    row                                            figure                                  plan          tt      ss_cold
    =============================================  ======================================  ============  ======  =======
-   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.117   0.184
+   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.116   0.184
    Y sink device, Vds − Vdsat                     ``ysink_device_margin_v``               positive      0.0113  0.0263
    Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.105   0.158
-   gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.171   1.233
-   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.473   1.371
-   gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.301   0.138
-   gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.355   0.185
+   gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.171   1.234
+   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.457   1.358
+   gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.286   0.124
+   gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.339   0.170
    Vsg6 at the range-L peak                       ``l_peak_vsg6_v``                       1.02 V        0.639   0.818
-   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.709   0.352
+   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.709   0.351
    Vdsat1 at the range-L peak                     ``l_peak_vdsat1_v``                     about 0.1 V   0.068   0.054
-   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.641   0.298
-   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.286   0.246
-   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.277   0.226
+   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.641   0.297
+   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.288   0.241
+   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.277   0.225
    M7, Vsd − Vsdsat                               ``x_top_m7_margin_v``                   positive      0.137   0.120
-   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.140   0.106
-   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.249   0.188
-   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.245   0.190
+   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.140   0.105
+   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.247   0.191
+   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.245   0.191
    X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0125  0.0264
-   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.233   0.161
-   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.466   0.375
-   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.476   0.373
+   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.232   0.164
+   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.466   0.374
+   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.475   0.376
    resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029
-   resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.387   0.071
-   resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      352
-   capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.231   0.034
-   capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.386   0.067
-   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      288
+   resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.386   0.071
+   resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      355
+   capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.231   0.032
+   capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.385   0.068
+   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      294
    r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          17.4    16.3
    r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        5.80    5.42
    =============================================  ======================================  ============  ======  =======
@@ -136,14 +137,14 @@ below which the plan moves M1 to an isolated p-well or grows the mirror unit,
 and the 8 MΩ of r_x that the THD budget assumes. The switch rows hold the
 lower end of the planned overdrive range (0.06 V to 0.16 V).
 
-The drain of M1 keeps 0.298 V at the range-L peak at ss_cold, far above the
+The drain of M1 keeps 0.297 V at the range-L peak at ss_cold, far above the
 50 mV threshold, so neither fall-back for M1 is needed. Vsg6 is 0.2 V lower
 than the plan assumed, mainly because the lvt PMOS threshold at ss_cold is
 lower than estimated (see below).
 
 The following margins are below the plan.
 
-* The Y sink has 0.117 V (tt) and 0.184 V (ss_cold) of headroom over both
+* The Y sink has 0.116 V (tt) and 0.184 V (ss_cold) of headroom over both
   Vdsat, against 0.2 V. Note that the sink device under the cascode sits
   only 11.3 mV (tt) and 26.3 mV (ss_cold) above its Vdsat, because the ncas
   line places sink_a at 0.246 V and 0.213 V. The plan names no fall-back
@@ -152,14 +153,14 @@ The following margins are below the plan.
   (tt) and 26.4 mV (ss_cold) above its Vdsat, although the X bottom row as a
   whole keeps 0.188 V against the planned 0.11 V. The plan names no
   fall-back.
-* At ss_cold the X top keeps 0.246 V in range H and 0.226 V in range L,
+* At ss_cold the X top keeps 0.241 V in range H and 0.225 V in range L,
   against 0.26 V, because the cascode of M7 takes its own Vsdsat. M7 and its
-  cascode each stay at least 0.106 V from the edge of saturation. The plan
+  cascode each stay at least 0.105 V from the edge of saturation. The plan
   names no fall-back.
 * At ss_cold the nfet of the resistor switch has 29 mV of overdrive and
-  that of the capacitor switch 34 mV, below the planned 0.06 V. Their pfets
-  have 71 mV and 67 mV. The on resistance reaches 352 Ω in series with the
-  26.7 kΩ and 288 Ω at X. The plan sizes these devices near a W/L of 100
+  that of the capacitor switch 32 mV, below the planned 0.06 V. Their pfets
+  have 71 mV and 68 mV. The on resistance reaches 355 Ω in series with the
+  26.7 kΩ and 294 Ω at X. The plan sizes these devices near a W/L of 100
   and names no fall-back.
 
 Device thresholds
@@ -183,9 +184,9 @@ plan starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
    M6                           ``vth_m6_v``                          0.453  0.674
    M7 cascode                   ``vth_m7_cascode_v``                  0.558  0.759
    X sink unit                  ``vth_x_sink_v``                      0.531  0.615
-   Y amplifier input pair       ``vth_y_pair_v``                      0.629  0.775
+   Y amplifier input pair       ``vth_y_pair_v``                      0.647  0.791
    follower N pair (MN1)        ``vth_mn1_v``                         0.583  0.638
-   follower P pair (MP1)        ``vth_mp1_v``                         0.535  0.715
+   follower P pair (MP1)        ``vth_mp1_v``                         0.536  0.714
    M16                          ``vth_m16_v``                         0.472  0.689
    M17                          ``vth_m17_v``                         0.489  0.569
    ===========================  ====================================  =====  =======  ===============
@@ -212,8 +213,8 @@ its value at 1 kHz.
    ===============================  ========  ===========  ===========
    figure                           plan      tt           ss_cold
    ===============================  ========  ===========  ===========
-   ``mirror_pole_h_hz``             5 MHz     5.62 MHz     7.48 MHz
-   ``mirror_pole_l_hz``             5 MHz     5.69 MHz     7.58 MHz
+   ``mirror_pole_h_hz``             5 MHz     5.73 MHz     7.64 MHz
+   ``mirror_pole_l_hz``             5 MHz     5.73 MHz     7.64 MHz
    ``gain_1khz_h``                            1.0006       0.9999
    ``gain_1khz_l``                            1.0007       0.9999
    ``peaking_h_db``, ``_l_db``                0            below 0.001
@@ -325,7 +326,7 @@ Y-port bench referred to vrefy.
    ====================  ============================  ===========================  ===================================  ====================================
 
 The thin margins of R18 (sink devices 11 mV to 26 mV above their saturation
-voltage, 0.117 V across the Y sink, 29 mV to 34 mV of overdrive on the nfet
+voltage, 0.116 V across the Y sink, 29 mV to 32 mV of overdrive on the nfet
 halves of the range switches at ss_cold) break no row at these crossings, at
 the four locked corners, or in the 30-sample THD run at ss_cold
 (thd_h_mismatch). The fast and hot corner at 1.62 V is the worst crossing for
@@ -335,24 +336,86 @@ Offset of Z
 -----------
 
 ``offset`` prints Z − vmid from an operating point in each range with no
-signal. Over 30 fixed-seed samples at tt on the extracted core
-(``signoff sim signoff/bomvey.toml offset --corner tt --samples 30``):
+signal. It is run with 30 fixed-seed samples at tt
+(``signoff sim signoff/bomvey.toml offset --corner tt --samples 30``), and the
+last table of the next section holds its figures on the schematic and on the
+extracted core, before and after the Y amplifier was sized for a low offset.
+On the extracted core the range-H offset now stays inside the ±60 mV aim at
+3σ. At ss_cold an offset of that size (56 mV) takes a quarter of the 0.23 V
+left between the top of the X swing and the limit of M7, and the 30-sample THD run there (thd_h_mismatch,
+extracted core) stays at −45.7 dBc or better (−44.5 dBc before the change).
+Every change of the drawn core renumbers the extracted devices, so each seed
+draws its mismatch onto other devices than before, and the extracted samples
+before and after are not the same samples.
 
-.. table:: DC offset of Z from vmid (offset, 30 samples, tt, extracted core)
+Offset sensitivity
+------------------
 
-   =======  =========  =========  ===================
-   Range    Mean (mV)  σ (mV)     Mean ± 3σ (mV)
-   =======  =========  =========  ===================
-   H        5.8        31.4       −88.4 to 100.0
-   L        −0.7       8.9        −27.3 to 25.9
-   =======  =========  =========  ===================
+``review/offset_sensitivity.sp`` holds ``bomvey`` at rest in the surroundings
+of the offset bench, with the mixer's 10 kΩ and 1 pF to vrefy and no signal.
+For each matched device in turn it adds the device's own one-sigma threshold
+mismatch to its ``delvto``, takes an operating point and prints the change of
+Z − vmid, first in range H and then in range L. The sigma is A_Vt/√(W·L), with
+W the width of all fingers and A_Vt the kit's matching constant of the device
+type (``sw_mm_vth0_*`` in ``combined/continuous/models_global.spice``), which
+is 3.356 mV·µm for nfet_01v8, 5.456 mV·µm for nfet_01v8_lvt, 5.856 mV·µm for
+pfet_01v8 and 10.89 mV·µm for pfet_01v8_lvt. The kit also scales the
+nfet_01v8 draw by the size terms of its model (by at most 12 % here), and the
+deck applies them too. Every finger of M6 and M7 is an instance with a draw of
+its own and is shifted alone. The deck prints every device, the root sum of
+squares (RSS) of each group and the RSS of all devices, which is the σ of the
+offset as long as the shifts add linearly. It is run with
 
-The range-H figure is three times the plan's estimate of 30 mV at 3σ. It is
-the mismatch between the mirror output current and the X sink current
-(σ about 0.4 µA of 15 µA) times the 80 kOhm gain resistor. At ss_cold it
-takes up to 0.1 V of the 0.23 V left between the top of the X swing and the
-limit of M7, and the 30-sample THD run there (thd_h_mismatch, extracted core) stays at −44.5 dBc or better.
-The table is from a run after the gate-line switch of mirror units B and C was
-widened. That change renumbers the extracted devices, so each seed now draws
-its mismatch onto other devices than before, and the samples are not the same
-samples as in earlier runs.
+.. code-block:: sh
+
+   signoff sim signoff/bomvey.toml review_offset_sensitivity --corner tt --schematic
+
+"Before" is the Y amplifier with input devices of 20 µm² (w=20 l=1) and a
+top mirror of w=20 l=1. "After" is the amplifier as committed with this
+document, whose sizes the design notes give.
+
+.. table:: Contribution to Z − vmid in mV, RSS of each group (review_offset_sensitivity, schematic, tt)
+
+   ===========================  ===============  ========  =======  ========  =======
+   Group                        Devices          H before  H after  L before  L after
+   ===========================  ===============  ========  =======  ========  =======
+   Y amplifier input pair       XMY1, XMY2       24.65     11.26    6.20      2.83
+   Y amplifier top mirror       XMY7, XMY8       21.93     4.40     5.51      1.11
+   Y amplifier top cascodes     XMY9, XMY10      1.42      0.40     0.36      0.10
+   Y amplifier folded cascodes  XMY5, XMY6       1.21      1.07     0.30      0.27
+   Y amplifier folding sinks    XMY3, XMY4       3.36      2.65     0.85      0.67
+   Y amplifier tail             XMYT             0.03      0.00     0.00      0.00
+   M6 and M7, unit A            XM6a1 to XM7a4   6.30      6.29     1.58      1.58
+   M6 and M7, units B and C     XM6b1 to XM7c4   0.00      0.00     2.23      2.23
+   M6 and M7 cascodes           XM6Ca to XM7Cc   0.20      0.20     0.09      0.09
+   Y sink units                 XMS1 to XMS3     2.42      2.42     1.05      1.05
+   Y sink cascodes              XMSC1 to XMSC3   0.53      0.53     0.23      0.23
+   X sink units                 XMX1 to XMX3     2.43      2.43     1.06      1.06
+   X sink cascodes              XMXC1 to XMXC3   0.50      0.50     0.22      0.22
+   follower n pair              XMN1, XMN2       1.02      1.02     1.02      1.02
+   follower p pair              XMP1, XMP2       1.24      1.24     1.24      1.24
+   follower n-pair load         XMN3, XMN4       1.24      1.24     1.24      1.24
+   follower p-pair load         XMP3, XMP4       1.87      1.87     1.87      1.87
+   RSS of all devices                            34.10     14.63    9.34      5.21
+   ===========================  ===============  ========  =======  ========  =======
+
+Before the change the Y amplifier gave 33.2 mV of the 34.1 mV in range H,
+its input pair and top mirror about equally. A shift at the input pair moves
+Z by 7.3 mV per mV in range H (7.2 mV before), so the amplifier's offset referred to its
+input was 4.6 mV σ before and is 1.7 mV σ after, of which the pair gives
+1.54 mV. The folding sinks and folded cascodes fell with no change of their
+own, because the larger pair has more transconductance to refer them to.
+Every group outside the Y amplifier gives 7.7 mV in range H, unchanged. The
+RSS totals agree with the 30-sample runs below within the scatter of a
+30-sample σ (about 13 %).
+
+.. table:: DC offset of Z from vmid in mV, 30 samples at tt (offset)
+
+   =========  ===========  ======  ====  ===============  ======  ====  ===============
+   View       Y amplifier  H mean  H σ   H mean ± 3σ      L mean  L σ   L mean ± 3σ
+   =========  ===========  ======  ====  ===============  ======  ====  ===============
+   schematic  before       6.8     32.9  −92.0 to 105.6   0.9     8.7   −25.1 to 27.0
+   schematic  after        −0.9    14.3  −43.7 to 42.0    −0.9    4.9   −15.5 to 13.8
+   extracted  before       5.8     31.4  −88.4 to 100.0   −0.7    8.9   −27.3 to 25.9
+   extracted  after        −5.6    16.8  −55.9 to 44.7    −2.7    5.4   −19.0 to 13.6
+   =========  ===========  ======  ====  ===============  ======  ====  ===============
