@@ -30,7 +30,7 @@ A block script builds its transistors with `strips(device, names, *layouts, dumm
 
 Each column of a strip is contacted over the whole finger width (licon, li, mcon and a met1 column). Above the diffusion lies the strap zone, with one met2 strap for each column net. Each column's met1 runs up to its own strap and lands with via1. Below the diffusion each finger has its own poly head with licon, li and mcon, and a met1 stub runs down to the gate strap of its net in the gate zone. Each net of the strip has one met3 drop at its own x, with via2 on every strap of that net, and the drop runs down to the net's track in the channel. A strip with more nets than drop positions is widened to the right.
 
-Dummies must have gate, source and drain on one net, because LVS drops only such devices. A dummy at the end of a strip is therefore tied to the rail only when the device next to it has its outer column on the rail (`columns=["vdd", "vdd", "tail", "vdd", "vdd"], gates=["vdd", "bias", "bias", "vdd"]`). Otherwise it is tied to the neighbouring column's net, as in the pair of the trial cell.
+Dummies must have gate, source and drain on one net, because LVS drops only such devices. A dummy at the end of a strip is therefore tied to the rail only when the device next to it has its outer column on the rail (`columns=["vdd", "vdd", "tail", "vdd", "vdd"], gates=["vdd", "bias", "bias", "vdd"]`). Otherwise it is tied to the neighbouring column's net, as in the pair of the trial cell. Where a signal net must not carry the dummy's junction and gate capacitance, the dummy is a one-finger strip of its own on the rail, as beside the Y amplifier's input pair and at the ends of the mirror row.
 
 ## Resistor and MIM
 
