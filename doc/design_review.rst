@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R9
      - Noise sub-budgets were low.
      - minor
-     - 16 uA Y amplifier tail, and every sink on the 15 uA unit line built of 2.5 um by 8 um fingers to cut their flicker noise. The measured total is 5.6 pA/rtHz at tt and 6.1 pA/rtHz at ss_hot, above the 3.5 pA/rtHz aim and inside the 10 pA/rtHz limit.
+     - 16 uA Y amplifier tail, and every sink on the 15 uA unit line built of 2.5 um by 8 um fingers to cut their flicker noise. The measured total is 4.8 pA/rtHz at tt and 5.1 pA/rtHz at ss_hot since the Y amplifier was sized for a low offset, above the 3.5 pA/rtHz aim and inside the 10 pA/rtHz limit.
      - noise at every corner, with each device group's share
    * - R10
      - An absolute every-corner function row would judge the poly sheet resistance, not the conveyor.

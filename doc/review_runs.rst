@@ -263,6 +263,12 @@ unchanged. The 30-sample rows in CI use seeds 1 to 30 and are met. The highest
 currents come from samples 24, 62 and 134 at both corners. The lowest margin
 belongs to the lowest currents, as R14 predicts, and stays above 64 deg.
 
+The resize of the Y amplifier for a low offset renumbered the extracted
+devices again, and the 300-sample run above comes from the layout before it.
+With the new numbering the 30-sample rows read 8.20 µA to 16.76 µA at tt and
+6.49 µA to 16.86 µA at ss_cold (sample 6, 0.29 µA above the floor), with at
+least 66.3 deg of margin.
+
 The case of exactly half the current is run on the schematic by
 ``review_follower_skew``, which shifts the threshold of one input device of the
 n pair (BSIM4 ``delvto``) from −30 mV to +40 mV in 10 mV steps and measures the

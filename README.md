@@ -25,34 +25,34 @@ The extracted figures come from `make check` (`signoff run signoff/bomvey.toml`)
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|---|
-| Transimpedance error against 80 kOhm and 20 kOhm, from power-up (tt only) | at most 5 % | 1.05 % | | 1.19 % | |
-| Transimpedance error against the network's own resistance | at most 10 % | 1.01 % | 1.56 % (ss_hot) | 1.14 % | 1.75 % (ss_hot) |
-| THD at Z, 100 kHz, 80 % of full scale, range H | at most -40 dBc | -54.0 dBc | -49.4 dBc (ss_hot) | -53.1 dBc | -48.9 dBc (ss_hot) |
-| THD at Z, 100 kHz, 80 % of full scale, range L | at most -40 dBc | -55.2 dBc | -50.7 dBc (ss_hot) | -54.5 dBc | -50.4 dBc (ss_hot) |
+| Transimpedance error against 80 kOhm and 20 kOhm, from power-up (tt only) | at most 5 % | 1.00 % | | 1.15 % | |
+| Transimpedance error against the network's own resistance | at most 10 % | 0.96 % | 1.48 % (ss_hot) | 1.10 % | 1.67 % (ss_hot) |
+| THD at Z, 100 kHz, 80 % of full scale, range H | at most -40 dBc | -54.6 dBc | -49.8 dBc (ss_hot) | -53.6 dBc | -49.4 dBc (ss_hot) |
+| THD at Z, 100 kHz, 80 % of full scale, range L | at most -40 dBc | -55.5 dBc | -50.8 dBc (ss_hot) | -54.9 dBc | -50.6 dBc (ss_hot) |
 | Buffer bandwidth from X to Z into 2 pF, worst X position | at least 5 MHz | 13.2 MHz | 7.9 MHz (ss_cold) | 15.9 MHz | 8.9 MHz (ss_cold) |
-| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 60.2 Ohm | 86.2 Ohm (ss_hot) | 64.5 Ohm | 94.1 Ohm (ss_hot) |
-| Input-referred current noise at 100 kHz, range H | at most 10 pA/rtHz | 5.55 pA/rtHz | 6.07 pA/rtHz (ss_hot) | 5.56 pA/rtHz | 6.08 pA/rtHz (ss_hot) |
-| DC current-gain error, mean and 3 sigma of 30 samples (tt) | within 2 % | -1.04 % to 0.91 % | | -0.87 % to 0.97 % | |
+| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 47.7 Ohm | 66.3 Ohm (ss_hot) | 51.1 Ohm | 72.4 Ohm (ss_hot) |
+| Input-referred current noise at 100 kHz, range H | at most 10 pA/rtHz | 4.78 pA/rtHz | 5.11 pA/rtHz (ss_hot) | 4.78 pA/rtHz | 5.11 pA/rtHz (ss_hot) |
+| DC current-gain error, mean and 3 sigma of 30 samples (tt) | within 2 % | -1.00 % to 0.95 % | | -1.07 % to 0.98 % | |
 | Quiescent power, range H (tt only) | at most 0.25 mW | 0.208 mW | | 0.208 mW | |
 | Quiescent power, range L (tt only) | at most 0.5 mW | 0.316 mW | | 0.316 mW | |
-| Phase margin, regulated common gate, worse range | at least 45 deg | 84.8 deg | 84.2 deg (ff_hot) | 83.5 deg | 82.8 deg (ff_hot) |
+| Phase margin, regulated common gate, worse range | at least 45 deg | 71.4 deg | 68.6 deg (ff_hot) | 70.4 deg | 67.8 deg (ff_hot) |
 | Phase margin, follower loop, worst X position | at least 45 deg | 88.3 deg | 79.8 deg (ff_hot) | 77.8 deg | 70.8 deg (ff_hot) |
 | Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB | | | 0.002 dB | 0.004 dB (ss_cold) |
-| Range-H dynamic range from the model (stretch) | at least 55 dB | | | 56.4 dB | 55.6 dB (ss_hot) |
-| Own: range-L pole moved by X 0.15 V above mid-rail | at most 5 % | 0.25 % | 0.97 % (ff_hot) | 0.24 % | 0.99 % (ff_hot) |
-| Own: range-H pole moved by X 0.15 V above mid-rail | at most 5 % | 0.56 % | 1.16 % (ff_hot) | 0.48 % | 0.96 % (ff_hot) |
-| Own: start-up, time until Z stays within 5 mV of X after the supply ramp | at most 10 us | 0.58 us | 1.36 us (ss_cold) | 0.72 us | 1.52 us (ss_cold) |
-| Own: output-stage current through vddz, 30 samples, tt | 6.5 uA to 26 uA | 9.0 uA to 16.0 uA | | 10.1 uA to 18.9 uA | |
-| Own: output-stage current through vddz, 30 samples, ss_cold | 6.2 uA to 24.9 uA | | 7.6 uA to 16.2 uA (ss_cold) | | 8.7 uA to 19.7 uA (ss_cold) |
-| Own: follower phase margin, 30 samples at tt and ss_cold | at least 45 deg | | 78.8 deg (tt) | | 72.1 deg (tt) |
-| Own: THD in range H, 30 samples at ss_cold | at most -40 dBc | | -45.6 dBc (ss_cold) | | -44.5 dBc (ss_cold) |
-| Own: model THD at 1 MHz minus the transistors', range H | within 3 dB | | | -0.27 dB | -0.46 dB (ss_hot) |
-| Own: model THD at 1 MHz minus the transistors', range L | within 3 dB | | | -0.51 dB | -2.39 dB (ss_cold) |
-| Own: fitted mirror pole, range H | at least 3 MHz | | | 4.18 MHz | 3.42 MHz (ff_hot) |
-| Own: fitted mirror pole, range L | at least 3 MHz | | | 4.30 MHz | 3.49 MHz (ff_hot) |
+| Range-H dynamic range from the model (stretch) | at least 55 dB | | | 57.6 dB | 56.9 dB (ss_hot) |
+| Own: range-L pole moved by X 0.15 V above mid-rail | at most 5 % | 0.19 % | 0.97 % (ss_cold) | 0.18 % | 0.94 % (ss_cold) |
+| Own: range-H pole moved by X 0.15 V above mid-rail | at most 5 % | 0.41 % | 0.96 % (ff_hot) | 0.35 % | 0.78 % (ff_hot) |
+| Own: start-up, time until Z stays within 5 mV of X after the supply ramp | at most 10 us | 0.67 us | 1.43 us (ss_cold) | 0.80 us | 1.59 us (ss_cold) |
+| Own: output-stage current through vddz, 30 samples, tt | 6.5 uA to 26 uA | 9.0 uA to 16.0 uA | | 8.2 uA to 16.8 uA | |
+| Own: output-stage current through vddz, 30 samples, ss_cold | 6.2 uA to 24.9 uA | | 7.6 uA to 16.2 uA (ss_cold) | | 6.5 uA to 16.9 uA (ss_cold) |
+| Own: follower phase margin, 30 samples at tt and ss_cold | at least 45 deg | | 78.8 deg (tt) | | 66.3 deg (tt) |
+| Own: THD in range H, 30 samples at ss_cold | at most -40 dBc | | -46.1 dBc (ss_cold) | | -45.7 dBc (ss_cold) |
+| Own: model THD at 1 MHz minus the transistors', range H | within 3 dB | | | -0.27 dB | -0.51 dB (ss_hot) |
+| Own: model THD at 1 MHz minus the transistors', range L | within 3 dB | | | -0.50 dB | -2.41 dB (ss_cold) |
+| Own: fitted mirror pole, range H | at least 3 MHz | | | 4.16 MHz | 3.40 MHz (ff_hot) |
+| Own: fitted mirror pole, range L | at least 3 MHz | | | 4.29 MHz | 3.47 MHz (ff_hot) |
 | Core: buffer bandwidth on the drawn core (signoff/core.toml) | at least 5 MHz | | | 15.9 MHz | 8.9 MHz (ss_cold) |
 
-The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The schematic columns were run again after the gate-line switch of mirror units B and C was widened and the Y-port bench was referred to vrefy.
+The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The schematic columns were run again after the gate-line switch of mirror units B and C was widened and the Y-port bench was referred to vrefy, and both views again after the Y amplifier was sized for a low offset.
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 

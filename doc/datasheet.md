@@ -35,40 +35,40 @@ Limits are the specification's, or the project's own where the row says so. tt i
 
 | Figure | Condition | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| Transimpedance error | against 80 kOhm and 20 kOhm, from power-up, worse range | at most 5 % (tt) | 1.19 % | |
-| Transimpedance error | against the network's own resistance, worse range | at most 10 % | 1.14 % | 1.75 % (ss_hot) |
-| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.1 dBc | -48.9 dBc (ss_hot) |
-| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -54.5 dBc | -50.4 dBc (ss_hot) |
-| THD at Z, range H, 30 mismatch samples | 100 kHz, 80 % of full scale | at most -40 dBc (own) | | -44.5 dBc (ss_cold) |
-| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -37.8 dBc, -37.4 dBc | -35.7 dBc, -34.9 dBc (ff_hot) |
-| Channel pole | range H, range L, X at mid-rail (pole bench) | | 0.994 MHz, 0.995 MHz | 0.78 MHz (ss_hot) |
-| Channel pole shift | X 0.15 V above mid-rail, worse range | at most 5 % (own) | 0.48 % | 0.99 % (ff_hot) |
+| Transimpedance error | against 80 kOhm and 20 kOhm, from power-up, worse range | at most 5 % (tt) | 1.15 % | |
+| Transimpedance error | against the network's own resistance, worse range | at most 10 % | 1.10 % | 1.67 % (ss_hot) |
+| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.6 dBc | -49.4 dBc (ss_hot) |
+| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -54.9 dBc | -50.6 dBc (ss_hot) |
+| THD at Z, range H, 30 mismatch samples | 100 kHz, 80 % of full scale | at most -40 dBc (own) | | -45.7 dBc (ss_cold) |
+| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -38.0 dBc, -37.5 dBc | -35.9 dBc, -35.0 dBc (ff_hot) |
+| Channel pole | range H, range L, X at mid-rail (pole bench) | | 1.004 MHz, 1.000 MHz | 0.78 MHz (ss_hot) |
+| Channel pole shift | X 0.15 V above mid-rail, worse range | at most 5 % (own) | 0.35 % | 0.94 % (ss_cold) |
 | Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 15.9 MHz | 8.9 MHz (ss_cold) |
-| Y-port impedance | 100 kHz, range H | at most 500 Ohm | 64.5 Ohm | 94.1 Ohm (ss_hot) |
-| Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.56 pA/rtHz | 6.08 pA/rtHz (ss_hot) |
-| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.87 % to 0.97 % | |
+| Y-port impedance | 100 kHz, range H | at most 500 Ohm | 51.1 Ohm | 72.4 Ohm (ss_hot) |
+| Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 4.78 pA/rtHz | 5.11 pA/rtHz (ss_hot) |
+| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -1.07 % to 0.98 % | |
 | Quiescent power, range H | from a transient | at most 0.25 mW (tt) | 0.208 mW | |
 | Quiescent power, range L | from a transient | at most 0.5 mW (tt) | 0.316 mW | |
-| Phase margin, regulated common gate | worse range | at least 45 deg | 83.5 deg | 82.8 deg (ff_hot) |
+| Phase margin, regulated common gate | worse range | at least 45 deg | 70.4 deg | 67.8 deg (ff_hot) |
 | Phase margin, follower | worst X position | at least 45 deg | 77.8 deg | 70.8 deg (ff_hot) |
-| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 72.1 deg | |
+| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 66.3 deg | |
 | Output-stage quiescent current | through vddz, X at mid-rail | | 13.0 uA | 12.1 uA (ss_cold) |
-| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 10.1 uA to 18.9 uA | 8.7 uA to 19.7 uA (ss_cold) |
+| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 8.2 uA to 16.8 uA | 6.5 uA to 16.9 uA (ss_cold) |
 | Output-stage quiescent current, 300 mismatch samples | range of the samples (make mismatch) | | 7.75 uA to 18.9 uA | 5.99 uA to 19.7 uA (ss_cold) |
 | Phase margin, follower, 300 mismatch samples | lowest sample (make mismatch) | | 64.9 deg | 69.3 deg (ss_cold) |
-| Start-up | from the end of a 5 us or 1 ms supply ramp until Z stays within 5 mV of X | at most 10 us (own) | 0.72 us | 1.52 us (ss_cold) |
+| Start-up | from the end of a 5 us or 1 ms supply ramp until Z stays within 5 mV of X | at most 10 us (own) | 0.80 us | 1.59 us (ss_cold) |
 | Range change with the signal present | peak of X - vmid after the change (function bench) | | 0.32 V | 0.37 V (ss_hot, the signal peak) |
 | Range change with the signal present | one-period mean of X within 4 mV of its final value | | 0.5 us | 1 us (ss_cold) |
 | Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.002 dB | 0.004 dB (ss_cold) |
 | Model against transistors | range-L transimpedance at 100 kHz (model bench) | | -0.024 dB | -0.083 dB (ss_cold) |
-| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.27 dB | -0.46 dB (ss_hot) |
-| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | -0.51 dB | -2.39 dB (ss_cold) |
-| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 4.18 MHz, 4.30 MHz | 3.42 MHz, 3.49 MHz (ff_hot) |
-| Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.4 dB | 55.6 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.27 dB | -0.51 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | -0.50 dB | -2.41 dB (ss_cold) |
+| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 4.16 MHz, 4.29 MHz | 3.40 MHz, 3.47 MHz (ff_hot) |
+| Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 57.6 dB | 56.9 dB (ss_hot) |
 
 At 1 MHz the second harmonic from the moving mirror pole dominates, with the Y port's rising impedance adding to it. The third harmonic stays at -55 dBc or below except in range L at ss_cold, where it is -48.6 dBc and the transistors read 2.4 dB worse than the model. The model takes the mirror as one first-order pole that moves with the signal, while units B and C reach the diode line through their gate-line switch, whose on-resistance moves with the signal at that corner.
 
-The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise (5.34 nA rms at tt, 5.89 nA rms at ss_hot).
+The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise (4.67 nA rms at tt, 5.03 nA rms at ss_hot).
 
 ## Port impedances, offset, supply
 
@@ -76,15 +76,15 @@ These figures are from the runs of `make datasheet` on the extracted core at tt,
 
 | Figure | Condition | Range H | Range L |
 |---|---|---|---|
-| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 8.0 Ohm, 102 uH, 2.79 kOhm, 0.40 pF | 3.3 Ohm, 40 uH, 1.11 kOhm, 0.56 pF |
-| \|Z_Y\| at 100 kHz | zy bench, tt | 64.5 Ohm | |
+| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.1 Ohm, 82 uH, 3.13 kOhm, 1.00 pF | 1.7 Ohm, 32 uH, 1.23 kOhm, 1.84 pF |
+| \|Z_Y\| at 100 kHz | zy bench, tt | 51.1 Ohm | |
 | Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 724 Ohm, 28.9 uH, 2.29 kOhm | same |
-| X port with the network removed | r_X in parallel with C_X, model fit, tt | 16.9 MOhm, 0.45 pF | 5.5 MOhm, 0.87 pF |
-| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -88 mV to 100 mV | -27 mV to 26 mV |
-| Quiescent current | model bench, from a transient, tt | 115.8 uA | 175.8 uA |
-| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 30.8 dB, 19.6 dB | 39.3 dB, 26.8 dB |
+| X port with the network removed | r_X in parallel with C_X, model fit, tt | 16.9 MOhm, 0.46 pF | 5.5 MOhm, 0.88 pF |
+| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -56 mV to 45 mV | -19 mV to 14 mV |
+| Quiescent current | model bench, from a transient, tt | 115.7 uA | 175.7 uA |
+| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 34.6 dB, 22.5 dB | 41.6 dB, 28.3 dB |
 
-The range-H offset is the mismatch between the mirror output current and the X sink current (sigma about 0.4 uA of 15 uA) times the 80 kOhm gain resistor. The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lower in range H than in range L. One of the 300 mismatch samples at ss_cold carries less than half the nominal output-stage current (5.99 uA against 12.4 uA) and keeps 69.3 deg of margin.
+The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together. The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lower in range H than in range L. One of the 300 mismatch samples at ss_cold carries less than half the nominal output-stage current (5.99 uA against 12.4 uA) and keeps 69.3 deg of margin.
 
 ## Model parameters
 
@@ -96,28 +96,28 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 |---|---|---|---|---|---|---|
 | beta0 | H |  | 1.0006 | 0.9999 | 1.0004 | 1.0011 |
 | beta0 | L |  | 1.0006 | 0.9999 | 1.0004 | 1.0013 |
-| k2, quadratic term of beta | H |  | -4.32e-04 | 1.53e-04 | -3.03e-04 | -1.84e-03 |
-| k2, quadratic term of beta | L |  | -4.28e-04 | 1.67e-04 | -3.00e-04 | -1.78e-03 |
-| k3, cubic term of beta | H |  | 1.58e-04 | -1.08e-04 | 1.41e-05 | 6.29e-04 |
-| k3, cubic term of beta | L |  | 1.50e-04 | -1.17e-04 | -3.28e-06 | 6.84e-04 |
-| mirror pole | H | MHz | 4.18 | 5.54 | 3.87 | 3.42 |
-| mirror pole | L | MHz | 4.30 | 5.74 | 3.98 | 3.49 |
-| k_m, mirror pole shift per i/IB | H |  | -0.448 | -0.450 | -0.489 | -0.484 |
-| k_m, mirror pole shift per i/IB | L |  | -0.445 | -0.444 | -0.488 | -0.489 |
-| R_Y | H | Ohm | 8.05 | 11.38 | 12.84 | 7.55 |
-| R_Y | L | Ohm | 3.28 | 5.17 | 5.95 | 2.95 |
-| L_Y | H | uH | 102.3 | 90.4 | 149.3 | 111.1 |
-| L_Y | L | uH | 40.0 | 35.9 | 57.2 | 42.8 |
-| 1/gm1 | H | Ohm | 2793 | 2498 | 3167 | 3129 |
-| 1/gm1 | L | Ohm | 1106 | 998 | 1228 | 1217 |
-| C_Y | H | pF | 0.399 | 0.406 | 0.427 | 0.400 |
-| C_Y | L | pF | 0.558 | 0.515 | 0.617 | 0.557 |
-| exponent of gm1 on the M1 current | H |  | 0.888 | 0.911 | 0.915 | 0.871 |
-| exponent of gm1 on the M1 current | L |  | 0.803 | 0.822 | 0.829 | 0.799 |
-| r_X | H | MOhm | 16.91 | 16.31 | 17.90 | 15.57 |
-| r_X | L | MOhm | 5.49 | 5.27 | 5.79 | 5.22 |
-| C_X | H | pF | 0.454 | 0.466 | 0.477 | 0.444 |
-| C_X | L | pF | 0.867 | 0.766 | 0.868 | 0.868 |
+| k2, quadratic term of beta | H |  | -4.32e-04 | 1.53e-04 | -3.02e-04 | -1.84e-03 |
+| k2, quadratic term of beta | L |  | -4.27e-04 | 1.67e-04 | -2.99e-04 | -1.78e-03 |
+| k3, cubic term of beta | H |  | 1.58e-04 | -1.09e-04 | 1.44e-05 | 6.34e-04 |
+| k3, cubic term of beta | L |  | 1.50e-04 | -1.17e-04 | -2.58e-06 | 6.87e-04 |
+| mirror pole | H | MHz | 4.16 | 5.53 | 3.86 | 3.40 |
+| mirror pole | L | MHz | 4.29 | 5.74 | 3.98 | 3.47 |
+| k_m, mirror pole shift per i/IB | H |  | -0.450 | -0.450 | -0.491 | -0.489 |
+| k_m, mirror pole shift per i/IB | L |  | -0.447 | -0.445 | -0.489 | -0.491 |
+| R_Y | H | Ohm | 4.12 | 5.83 | 6.41 | 4.00 |
+| R_Y | L | Ohm | 1.68 | 2.68 | 3.00 | 1.55 |
+| L_Y | H | uH | 82.4 | 73.5 | 116.8 | 88.1 |
+| L_Y | L | uH | 32.2 | 29.3 | 44.8 | 33.8 |
+| 1/gm1 | H | Ohm | 3134 | 2789 | 3501 | 3520 |
+| 1/gm1 | L | Ohm | 1233 | 1114 | 1348 | 1353 |
+| C_Y | H | pF | 1.002 | 0.986 | 0.926 | 1.006 |
+| C_Y | L | pF | 1.840 | 1.737 | 1.635 | 1.850 |
+| exponent of gm1 on the M1 current | H |  | 0.890 | 0.909 | 0.916 | 0.879 |
+| exponent of gm1 on the M1 current | L |  | 0.803 | 0.822 | 0.829 | 0.801 |
+| r_X | H | MOhm | 16.93 | 16.28 | 17.91 | 15.63 |
+| r_X | L | MOhm | 5.49 | 5.27 | 5.79 | 5.23 |
+| C_X | H | pF | 0.459 | 0.472 | 0.481 | 0.448 |
+| C_X | L | pF | 0.877 | 0.777 | 0.877 | 0.877 |
 | gain resistance | H | kOhm | 80.03 | 87.13 | 92.66 | 71.64 |
 | gain resistance | L | kOhm | 20.00 | 21.78 | 23.15 | 17.90 |
 | network capacitance | H | pF | 1.326 | 1.491 | 1.491 | 1.171 |
@@ -128,14 +128,14 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 | R_Z | L | Ohm | 724 | 618 | 830 | 845 |
 | L_Z | H | uH | 28.9 | 24.6 | 39.1 | 31.3 |
 | L_Z | L | uH | 28.9 | 24.6 | 39.1 | 31.3 |
-| R_Z loss above the loop's crossover | H | Ohm | 2291 | 1804 | 2516 | 2675 |
-| R_Z loss above the loop's crossover | L | Ohm | 2291 | 1804 | 2516 | 2675 |
-| white input noise | H | pA/rtHz | 5.12 | 4.57 | 5.69 | 5.60 |
-| white input noise | L | pA/rtHz | 7.36 | 6.72 | 7.92 | 7.92 |
-| flicker corner | H | kHz | 21.1 | 26.2 | 18.0 | 17.7 |
-| flicker corner | L | kHz | 17.2 | 22.1 | 14.5 | 14.4 |
-| quiescent current | H | uA | 115.8 | 110.1 | 114.0 | 120.2 |
-| quiescent current | L | uA | 175.8 | 167.7 | 173.4 | 181.6 |
+| R_Z loss above the loop's crossover | H | Ohm | 2291 | 1803 | 2516 | 2675 |
+| R_Z loss above the loop's crossover | L | Ohm | 2291 | 1803 | 2516 | 2674 |
+| white input noise | H | pA/rtHz | 4.53 | 4.14 | 4.91 | 4.85 |
+| white input noise | L | pA/rtHz | 6.96 | 6.44 | 7.38 | 7.39 |
+| flicker corner | H | kHz | 15.5 | 20.4 | 12.5 | 12.5 |
+| flicker corner | L | kHz | 14.4 | 19.4 | 11.6 | 11.7 |
+| quiescent current | H | uA | 115.7 | 110.1 | 114.0 | 120.0 |
+| quiescent current | L | uA | 175.7 | 167.8 | 173.4 | 181.4 |
 
 <!-- end of model parameters -->
 
