@@ -312,23 +312,22 @@ short bench for each block, on the extracted core, at the crossings that the
 specification's ranges allow. Each row holds the specification's limit, or the
 own row's limit for pole_switch and startup_settle. All nine rows were met at
 all four crossings, so no block was changed. The table is from the run after the
-gate-line switch of mirror units B and C was widened (design notes), with the
-Y-port bench referred to vrefy.
+Y amplifier was sized for a low offset (design notes).
 
 .. table:: Crossings (make crossings, extracted core)
 
    ====================  ============================  ===========================  ===================================  ====================================
    Figure                ss, −40 °C, 1.98 V, high R C   ff, 85 °C, 1.62 V, low R C   ss, 27 °C, 1.8 V, low R C            ff, 27 °C, 1.8 V, high R C
    ====================  ============================  ===========================  ===================================  ====================================
-   \|Z_Y\| (Ohm)         48.7                          79.3                         57.6                                 72.4
-   pm_ycg (deg)          83.4                          83.2                         82.8                                 84.1
-   beta error (%)        −0.022                        −0.040                       −0.047                               0.011
+   \|Z_Y\| (Ohm)         39.8                          60.6                         45.8                                 56.9
+   pm_ycg (deg)          71.9                          68.6                         69.4                                 71.2
+   beta error (%)        0.009                         0.016                        −0.005                               0.047
    buffer (MHz)          21.5                          14.7                         17.5                                 14.3
    pm_follower (deg)     84.7                          70.0                         69.4                                 84.7
-   pole_switch (%)       0.34                          0.92                         0.16                                 0.24
-   thd_h (dBc)           −56.3                         −50.2                        −53.7                                −52.2
-   thd_l (dBc)           −60.8                         −50.1                        −55.7                                −53.1
-   startup_settle (µs)   0.76                          0.71                         0.62                                 0.88
+   pole_switch (%)       0.37                          0.83                         0.08                                 0.19
+   thd_h (dBc)           −56.8                         −50.7                        −54.3                                −52.8
+   thd_l (dBc)           −61.1                         −50.4                        −56.0                                −53.4
+   startup_settle (µs)   0.83                          0.79                         0.69                                 0.96
    ====================  ============================  ===========================  ===================================  ====================================
 
 The thin margins of R18 (sink devices 11 mV to 26 mV above their saturation
@@ -336,7 +335,7 @@ voltage, 0.116 V across the Y sink, 29 mV to 32 mV of overdrive on the nfet
 halves of the range switches at ss_cold) break no row at these crossings, at
 the four locked corners, or in the 30-sample THD run at ss_cold
 (thd_h_mismatch). The fast and hot corner at 1.62 V is the worst crossing for
-THD in both ranges (−50.2 dBc and −50.1 dBc).
+THD in both ranges (−50.7 dBc and −50.4 dBc).
 
 Offset of Z
 -----------
