@@ -106,4 +106,4 @@ The model bench fitted C_Y across the port, from y to vrefy, but subtracted its 
 Z offset from the Y amplifier
 -----------------------------
 
-Thirty mismatch samples at tt gave a Z offset of 31.4 mV sigma in range H on the extracted core, about three times the plan's estimate. The threshold-sensitivity run (review_offset_sensitivity) put 33 mV of its 34 mV root sum of squares in range H on the Y amplifier. Its input offset holds y away from vrefy and drives the offset over 10 kOhm through the mixer's source resistance into the conveyor, which appears 7.3 times larger at Z in range H. The input pair (20 um2 per device) gave 3.4 mV sigma and the top mirror (20 um2 at a gm/Id of 11) another 3.1 mV, referred to the input. The input devices are now 100 um2 (w=100 l=1 in eight fingers), the top mirror 160 um2 (w=40 l=4 in two fingers) at a gm/Id near 8, and the top cascodes twice as wide (w=40 l=0.5), which keeps the mirror at least 50 mV inside saturation at every corner. The amplifier's offset fell from 4.6 mV to 1.7 mV sigma, and the range-H offset to 16.8 mV sigma on the extracted core (-55.9 mV to 44.7 mV at 3sigma). The larger pair runs deeper in weak inversion, which raised the loop crossover to about 4 MHz and lowered |Z_Y| to 72 Ohm at ss_hot (extracted). The gate capacitance of the longer mirror puts a pole-zero doublet near 9 MHz, so the phase margin of the regulated common gate fell from 83 deg to 68 deg (ff_hot, extracted). The input noise at ss_hot fell from 6.1 pA/rtHz to 5.1 pA/rtHz, because the larger devices carry less flicker noise.
+Thirty mismatch samples at tt gave a Z offset of 31.4 mV sigma in range H on the extracted core, about three times the plan's estimate. The threshold-sensitivity run (review_offset_sensitivity) put 33 mV of its 34 mV root sum of squares in range H on the Y amplifier. Its input offset holds y away from vrefy and drives the offset over 10 kOhm through the mixer's source resistance into the conveyor, which appears 7.3 times larger at Z in range H. The input pair (20 um2 per device) gave 3.4 mV sigma and the top mirror (20 um2 at a gm/Id of 11) another 3.1 mV, referred to the input. The input devices are now 100 um2 (w=100 l=1 in eight fingers), the top mirror 160 um2 (w=40 l=4 in two fingers) at a gm/Id near 8, and the top cascodes twice as wide (w=40 l=0.5), which keeps the mirror at least 50 mV inside saturation at every corner. The amplifier's offset fell from 4.6 mV to 1.7 mV sigma, and the range-H offset to 16.8 mV sigma on the extracted core (-55.9 mV to 44.7 mV at 3 sigma). The larger pair runs deeper in weak inversion, which raised the loop crossover to about 4 MHz and lowered |Z_Y| to 72 Ohm at ss_hot (extracted). The gate capacitance of the longer mirror puts a pole-zero doublet near 9 MHz, so the phase margin of the regulated common gate fell from 83 deg to 68 deg (ff_hot, extracted). The input noise at ss_hot fell from 6.1 pA/rtHz to 5.1 pA/rtHz, because the larger devices carry less flicker noise.
