@@ -1,7 +1,7 @@
 CONFIG := signoff/bomvey.toml
 BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_follower startup pole model
 REVIEW := review_follower_sweep review_headroom review_mirror_pole
-REVIEW_CORNERS := tt ss_cold
+REVIEW_CORNERS := tt ss_cold ss_hot
 
 # every script and post script runs in the project's own environment
 VENV := build/venv

@@ -67,6 +67,12 @@ echo "ysink_margin_v = $&ysink_margin"
 echo "ysink_device_margin_v = $&ysink_device_margin"
 echo "ysink_cascode_margin_v = $&ycas_device_margin"
 
+let fold_a_margin = v(xdut.xcore.xycg.fold_a)-@m.xdut.xcore.xycg.xmy3.msky130_fd_pr__nfet_01v8[vdsat]
+let fold_b_margin = v(xdut.xcore.xycg.fold_b)-@m.xdut.xcore.xycg.xmy4.msky130_fd_pr__nfet_01v8[vdsat]
+echo "fold_a_v = $&v(xdut.xcore.xycg.fold_a)"
+echo "fold_a_sink_margin_v = $&fold_a_margin"
+echo "fold_b_sink_margin_v = $&fold_b_margin"
+
 let vth_m1 = @m.xdut.xcore.xycg.xm1a.msky130_fd_pr__nfet_01v8[vth]
 let vth_m6 = abs(@m.xdut.xcore.xxmirror.xm6a1.msky130_fd_pr__pfet_01v8_lvt[vth])
 let vth_m7c = abs(@m.xdut.xcore.xxmirror.xm7ca.msky130_fd_pr__pfet_01v8_lvt[vth])
@@ -274,5 +280,43 @@ echo "l_x_top_m7_cascode_margin_v = $&m7c_margin"
 echo "l_z_top_v = $&z_top"
 echo "l_z_top_margin_v = $&z_top_margin"
 echo "l_z_minus_x_top_mv = $&z_minus_x_top_mv"
+* offset cases
+* the 0.75 uA of 3-sigma offset current at y adds to each 80 % peak and takes from it
+* every analysis opens a new plot, so the case is settled in shell variables before each op
+let vdd_level = v(vdd)
+set vdd_level = $&vdd_level
+foreach peak 4u 16u
+  set range = l
+  alter vrange dc = 0
+  if $peak < 10u
+    set range = h
+    alter vrange dc = $vdd_level
+  end
+  foreach sign -1 1
+    foreach shift 0.75u -0.75u
+      let current = $sign*($peak+$shift)
+      alter imixer dc = $&current
+      set end = bottom
+      if current < 0
+        set end = top
+      end
+      set case = offset
+      if $shift < 0
+        set case = offset_against
+      end
+      op
+      let x_now = v(x)
+      let m7_margin = v(vdd)-v(xdut.xcore.xxmirror.top_a)-abs(@m.xdut.xcore.xxmirror.xm7a1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let m7c_margin = v(xdut.xcore.xxmirror.top_a)-v(x)-abs(@m.xdut.xcore.xxmirror.xm7ca.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let xsink_margin = v(xdut.xcore.xxmirror.sink_a)-@m.xdut.xcore.xxmirror.xmx1.msky130_fd_pr__nfet_01v8[vdsat]
+      let xcas_margin = v(x)-v(xdut.xcore.xxmirror.sink_a)-@m.xdut.xcore.xxmirror.xmxc1.msky130_fd_pr__nfet_01v8[vdsat]
+      echo "{$range}_x_{$end}_{$case}_v = $&x_now"
+      echo "{$range}_x_{$end}_{$case}_m7_margin_v = $&m7_margin"
+      echo "{$range}_x_{$end}_{$case}_m7_cascode_margin_v = $&m7c_margin"
+      echo "{$range}_x_{$end}_{$case}_sink_margin_v = $&xsink_margin"
+      echo "{$range}_x_{$end}_{$case}_sink_cascode_margin_v = $&xcas_margin"
+    end
+  end
+end
 .endc
 .end
