@@ -1,5 +1,5 @@
 * bias lines from the 1 uA input
-* nfet sinks on nsink are built of 2.5 uA fingers (w=2.5 l=8), pfet sources on pb of 2 uA fingers (w=2 l=2)
+* nfet sinks on nsink are built of 2.5 uA fingers (w=5 l=8), pfet sources on pb of 2 uA fingers (w=2 l=2)
 .subckt bias vdd vss ibias range_h range_l nsink nsink_l ncas ncas_l pb pcas pcasx pcasx_l ntail ptail
 
 * input diode and its copies
@@ -16,8 +16,8 @@ XMB21 ntail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58
 XMB22 ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA out of the follower tail diode
 
 * nfet lines
-XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ one finger of the sinks, vov near 0.26 V
-XMB9 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode puts the sinks 0.3 V above vss
+XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the sinks, vov near 0.19 V
+XMB9 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ long diode puts the sinks 40 mV to 50 mV above their vdsat
 
 * follower tail lines
 * low-vov tails let each follower pair work 0.15 V further out, so at ss cold both pairs cover the swing
@@ -26,7 +26,7 @@ XMB24 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 
 * pfet cascode line
 XMB10 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vov near 0.25 V leaves the y amplifier tops 0.2 V of vsd
-XMB11 pcasx pcasx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves M7 0.3 V of vsd, about twice its vov
+XMB11 pcasx pcasx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=3 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ leaves M7 about 0.1 V above its vsdsat at rest and 60 mV at the top of the x window
 
 * range-switched sink line
 XMB12 nsink_l range_l nsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only, no dc current

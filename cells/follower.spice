@@ -19,7 +19,7 @@ XMP4 gate_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58
 * each gate is tied through the gain resistor to a scaled replica of its output device, so a pair
 * that leaves its input range hands its output device back to the balanced 10 uA
 XMNR ref_n ref_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one quarter of M16
-XMNS ref_n nsink vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ 2.5 uA
+XMNS ref_n nsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA
 XRN gate_n ref_n vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kOhm, OTA gain near 10 dB
 XMPR ref_p ref_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one fifth of M17
 XMPS ref_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA

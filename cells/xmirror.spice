@@ -32,18 +32,18 @@ XM7c4 top_c gate_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=5 ad=10.15 as=10.1
 * cascodes, one per unit and device
 * M6 takes its gate below its own cascode, so M6 and M7 see the same vsd at every corner while
 * the drain of M1 still sits one vsg below vdd
-XM6Ca drain pcasx top6_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same density as the M7 cascode
-XM6Cb drain pcasx_l top6_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM6Cc drain pcasx_l top6_c vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM7Ca x pcasx top_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ r_x of M7 alone is near 2 MOhm, low vov keeps 0.1 V of x swing
-XM7Cb x pcasx_l top_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM7Cc x pcasx_l top_c vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM6Ca drain pcasx top6_a vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ same density as the M7 cascode
+XM6Cb drain pcasx_l top6_b vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM6Cc drain pcasx_l top6_c vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM7Ca x pcasx top_a vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ wide for a low vsdsat, so M7 and its cascode both stay saturated at the top of the x window
+XM7Cb x pcasx_l top_b vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM7Cc x pcasx_l top_c vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * cascoded x sink, same units as the y sink
-XMX1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15 uA unit on the y sink gate line, so line noise cancels at x
-XMX2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMX3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMXC1 x ncas sink_a vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ vov near 0.1 V, x reaches down to 0.45 V
-XMXC2 x ncas_l sink_b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMXC3 x ncas_l sink_c vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMX1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15 uA unit on the y sink gate line, so line noise cancels at x
+XMX2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMX3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMXC1 x ncas sink_a vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion, vdsat near 0.09 V, so x reaches down to 0.37 V at ss hot
+XMXC2 x ncas_l sink_b vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMXC3 x ncas_l sink_c vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends xmirror

@@ -13,8 +13,8 @@ XMY1 fold_a vrefy tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5
 XMY2 fold_b ysense tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * folding sinks
-XMY3 fold_a nsink vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=8 nf=7 ad=5.07 as=5.07 pd=35.58 ps=35.58 $ 17.5 uA, 8 uA of pair and 9.5 uA of branch
-XMY4 fold_b nsink vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=8 nf=7 ad=5.07 as=5.07 pd=35.58 ps=35.58
+XMY3 fold_a nsink vss vss sky130_fd_pr__nfet_01v8 w=35 l=8 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ 17.5 uA, 8 uA of pair and 9.5 uA of branch
+XMY4 fold_b nsink vss vss sky130_fd_pr__nfet_01v8 w=35 l=8 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XMY5 mirror ncas fold_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vov, keeps fold nodes at 0.3 V
 XMY6 g1 ncas fold_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -28,11 +28,11 @@ XMY10 g1 pcas top_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=
 XCY g1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, loop crossover near 3.5 MHz
 
 * cascoded y sink, one unit in range H, three in range L
-XMS1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15 uA unit, same as the x sink
-XMS2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMS3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMS1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15 uA unit, same as the x sink
+XMS2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMS3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * the cascodes give the y and x sinks equal vds, so their currents match at every corner
-XMSC1 y ncas sink_a vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.19 V of vds at y against 0.1 V vdsat
-XMSC2 y ncas_l sink_b vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMSC3 y ncas_l sink_c vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMSC1 y ncas sink_a vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 0.2 V of vds at y against 0.09 V vdsat
+XMSC2 y ncas_l sink_b vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMSC3 y ncas_l sink_c vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends ycg

@@ -69,8 +69,8 @@ def groups(net):
             Unit(halves("XMX3", net("vss"), net("sink_c"), net("nsink_l"))),
         ],
         "sink_cascodes": [
-            strip("XMXC1", [net("sink_a"), net("x")], [net("ncas")]),
-            strip("XMXC2", [net("sink_b"), net("x")], [net("ncas_l")]),
-            strip("XMXC3", [net("sink_c"), net("x")], [net("ncas_l")]),
+            strip("XMXC1", [net("sink_a"), net("x"), net("sink_a")], [net("ncas")] * 2),
+            strip("XMXC2", [net("sink_b"), net("x"), net("sink_b")], [net("ncas_l")] * 2),
+            strip("XMXC3", [net("sink_c"), net("x"), net("sink_c")], [net("ncas_l")] * 2),
         ],
     }

@@ -45,8 +45,8 @@ def groups(net):
         "cap": [Mim(w=device["XCY"].w, l=device["XCY"].l, top=g1, bottom=vss)],
         "sinks": sinks,
         "sink_cascodes": [
-            *strips(device, "XMSC1", ([net("y"), net("sink_a")], [net("ncas")])),
-            *strips(device, "XMSC2", ([net("y"), net("sink_b")], [net("ncas_l")])),
-            *strips(device, "XMSC3", ([net("y"), net("sink_c")], [net("ncas_l")])),
+            *strips(device, "XMSC1", ([net("sink_a"), net("y"), net("sink_a")], [net("ncas")] * 2)),
+            *strips(device, "XMSC2", ([net("sink_b"), net("y"), net("sink_b")], [net("ncas_l")] * 2)),
+            *strips(device, "XMSC3", ([net("sink_c"), net("y"), net("sink_c")], [net("ncas_l")] * 2)),
         ],
     }
