@@ -6,7 +6,7 @@ Each note records a failure met while the circuit was built, its cause and its f
 Sink currents 50 % high
 -----------------------
 
-The 15 uA sink units carried 22.6 uA. The bias diode was 1 um wide and the units 7.5 um, so the narrow-width shift of the threshold set a different current density. Every nfet source on the sink line is now built of the same 1.25 um by 4 um finger as its diode, with nf setting the count.
+The 15 uA sink units carried 22.6 uA. The bias diode was 1 um wide and the units 7.5 um, so the narrow-width shift of the threshold set a different current density. Every nfet source on the sink line is now built of the same finger as its diode, with nf setting the count.
 
 Follower quiescent current twice the design value
 --------------------------------------------------
@@ -16,12 +16,12 @@ The output devices carried 27 uA against 10 uA. At 0.35 um the replica diodes sa
 Transimpedance 3.6 % low
 ------------------------
 
-The output resistance at X was 2 MOhm, set by M7 alone, against the 80 kOhm gain resistor. M7 now has a cascode, which takes r_x to about 12 MOhm.
+The output resistance at X was 2 MOhm, set by M7 alone, against the 80 kOhm gain resistor. M7 now has a cascode, which takes r_x to about 14 MOhm.
 
 M7 in triode under its cascode
 ------------------------------
 
-Sharing the Y amplifier's cascode line left M7 0.13 V to 0.2 V of source-drain voltage, so X sat 60 mV below vmid and the slope changed across the swing. The M7 cascodes have their own line (pcasx), which leaves M7 about 0.3 V.
+Sharing the Y amplifier's cascode line left M7 0.13 V to 0.2 V of source-drain voltage, so X sat 60 mV below vmid and the slope changed across the swing. The M7 cascodes have their own line (pcasx), which leaves M7 about 0.26 V at tt, 0.11 V above its saturation voltage.
 
 Range-L distortion from a shared cascode
 ----------------------------------------
@@ -51,7 +51,7 @@ In range H the cascodes of mirror units B and C and of the X sink units B and C 
 Flicker noise of the sinks
 --------------------------
 
-The 15 uA sink units and the folding sinks of the Y amplifier gave 70 % of the input noise at ss_hot, 60 % of it flicker noise. Every nfet on the sink line was built of 1.25 um by 4 um fingers. The fingers are now 2.5 um by 8 um, which keeps the current density and the saturation voltage and quarters the flicker noise. The total fell from 7.3 pA/rtHz to 6.1 pA/rtHz at ss_hot. THD in range H moved from -47.4 dBc to -46.3 dBc at ss_hot.
+The 15 uA sink units and the folding sinks of the Y amplifier gave 70 % of the input noise at ss_hot, 60 % of it flicker noise. Every nfet on the sink line was built of 1.25 um by 4 um fingers. Fingers of 2.5 um by 8 um kept the current density and the saturation voltage and quartered the flicker noise, and the total fell from 7.3 pA/rtHz to 6.1 pA/rtHz at ss_hot. The fingers are now 5 um by 8 um at the same current for the X window (see below), and the sinks' noise rose with their gm.
 
 Follower distortion at 1 MHz
 ----------------------------
@@ -81,7 +81,7 @@ The first layout of the sink units put the six l=8 fingers of each unit in one s
 Channel pole low on the drawn core
 ----------------------------------
 
-On the extracted core the channel pole at tt fell to 0.88 MHz in range H and 0.91 MHz in range L. X carries about 270 fF of drawn wiring and device capacitance, where the schematic had estimated 40 fF. The network capacitors are trimmed to the extraction (25.5 um by 25.5 um for range H, 52.4 um by 52.4 um for the range-L addition), which puts both poles at 0.995 MHz at tt (pole bench, extracted core).
+On the extracted core the channel pole at tt fell to 0.88 MHz in range H and 0.91 MHz in range L. X carries about 270 fF of drawn wiring and device capacitance, where the schematic had estimated 40 fF. The network capacitors are trimmed to the extraction (23.6 um by 23.6 um for range H, 52.4 um by 52.4 um for the range-L addition), which puts the poles at 0.994 MHz in range H and 0.998 MHz in range L at tt (pole bench, extracted core).
 
 Range-L distortion at 1 MHz from the gate-line switch
 -----------------------------------------------------
@@ -102,3 +102,12 @@ Y-port capacitance on two references
 ------------------------------------
 
 The model bench fitted C_Y across the port, from y to vrefy, but subtracted its current from the port current with y taken to ground, and the model placed C_Y from y to vss. In the bench surroundings vrefy moves with the test current through its 100 Ohm feed, so the two references differ. Both now put C_Y across the port. The model rows moved by at most 0.02 dB and 0.01 MHz.
+
+X window at the slow corners
+----------------------------
+
+At ss_hot the high-resistance network swings X by about 0.37 V at 80 % of full scale, and the 3-sigma offset of 60 mV (0.75 uA at Y) adds to it. The M7 cascode then sat 31 mV inside triode at the plain peak, and the X sink 9 mV above its saturation voltage. With 0.75 uA injected at Y, THD in range H was -42.9 dBc with X moved up and -46.4 dBc with X moved down (schematic). The sink line ran at a saturation voltage of 0.28 V at ss_hot, which left the cascode under X no room, and pcasx gave M7 0.3 V, which left its cascode too little.
+
+Every nfet finger on the sink line is now 5 um by 8 um at the same 2.5 uA, so each unit keeps its current and its current mismatch while the sink saturation voltage falls to 0.20 V at ss_hot. The sink cascodes are 30 um wide in two fingers, and the ncas diode (1.4 um by 8 um) places every sink 43 mV to 49 mV above its saturation voltage. The M6 and M7 cascodes are 160 um wide in four fingers, with 0.09 V of saturation voltage at ss_hot, and the pcasx diode (2.6 um by 3 um) leaves M7 about 0.11 V above its saturation voltage at rest. With the peak plus the offset current, M7, its cascode, the X sink and its cascode each keep at least 33 mV at ss_hot and ss_cold in both ranges (review_headroom). THD with the offset injected is -47.4 dBc or better in both ranges at both slow corners (schematic).
+
+M7 now runs closer to its saturation voltage, so its output resistance is lower and falls toward the top of the swing. r_x in range H is 13.6 MOhm at tt and 10.6 MOhm at ss_cold, and THD without offset at ss_cold moved from -51.8 dBc to -49.6 dBc in range H and from -53.1 dBc to -50.0 dBc in range L, with HD2 dominant. The wide cascodes add about 0.18 pF at X, which the range-H network capacitor gives back. The unit sinks and the folding sinks now have about 1.4 times their former gm, and their thermal noise raised the input noise at ss_hot from 6.07 pA/rtHz to 6.71 pA/rtHz (schematic). The model's range-H dynamic range fell from 55.6 dB to 54.6 dB at ss_hot on the extracted core, below the 55 dB stretch row.

@@ -30,7 +30,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R4
      - The THD budget left out the moving mirror pole and miscounted the X output resistance.
      - serious
-     - 15 uA units keep a/IB at 0.27. The X output resistance is raised by cascoding M7 (about 12 MOhm at tt).
+     - 15 uA units keep a/IB at 0.27. The X output resistance is raised by cascoding M7 (about 14 MOhm at tt).
      - thd_h at tt and ss_hot; review_mirror_pole
    * - R5
      - The X output resistance rested on an unknown Early voltage. The first cut measured 2 MOhm for M7 alone, a 3.6 % gain loss.
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R9
      - Noise sub-budgets were low.
      - minor
-     - 16 uA Y amplifier tail, and every sink on the 15 uA unit line built of 2.5 um by 8 um fingers to cut their flicker noise. The measured total is 5.6 pA/rtHz at tt and 6.1 pA/rtHz at ss_hot, above the 3.5 pA/rtHz aim and inside the 10 pA/rtHz limit.
+     - 16 uA Y amplifier tail, and every sink on the 15 uA unit line built of 8 um long fingers (now 5 um by 8 um) to cut their flicker noise. The measured total is 6.1 pA/rtHz at tt and 6.7 pA/rtHz at ss_hot, above the 3.5 pA/rtHz aim and inside the 10 pA/rtHz limit.
      - noise at every corner, with each device group's share
    * - R10
      - An absolute every-corner function row would judge the poly sheet resistance, not the conveyor.
@@ -125,5 +125,5 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R18
      - The sink devices, the Y sink and the range switches have thin headroom at ss_cold.
      - minor
-     - No change so far. The crossings and the mismatch rows carry these margins.
+     - The sink line runs at half its former current density, and the ncas line places every sink 43 mV to 49 mV above its saturation voltage at tt, ss_cold and ss_hot. The range switches are unchanged. The crossings and the mismatch rows carry these margins.
      - make crossings (doc/review_runs.rst); thd_h_mismatch at ss_cold

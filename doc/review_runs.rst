@@ -4,7 +4,8 @@ Design review runs
 Three testbenches in ``review/`` check the schematic of the conveyor against
 the planned figures of the architecture document (its headroom table and
 budgets) and against findings R1, R3, R4, R5 and R11 of the design review. Each is run at
-tt (1.8 V, 27 °C) and at ss_cold (1.62 V, −40 °C, high R and C). Every figure
+tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, high R and C) and ss_hot
+(1.62 V, 85 °C, high R and C). Every figure
 in this document comes from the schematic of the cells as committed with this
 document and was produced by
 
@@ -14,14 +15,12 @@ document and was produced by
    signoff sim signoff/bomvey.toml review_headroom --corner tt --schematic
    signoff sim signoff/bomvey.toml review_mirror_pole --corner tt --schematic
 
-and the same three commands with ``--corner ss_cold``. The ``review`` make
-target runs all six and keeps each output in
-``build/review/<bench>_<corner>.txt``. All six runs completed without an
-ngspice error. They were run again after the drawn cells lost their estimated
-wire loads and the nulling resistors grew to 32 um, and again after the
-gate-line switch of mirror units B and C was widened. The mirror pole moved by
-under 0.2 MHz (the table below has the new values), and the DC figures of the
-follower sweep and the headroom run were unchanged to the digits quoted.
+and the same three commands with ``--corner ss_cold`` and ``--corner ss_hot``.
+The ``review`` make target runs all nine and keeps each output in
+``build/review/<bench>_<corner>.txt``. All nine runs completed without an
+ngspice error. The tables hold tt and ss_cold, and the headroom and mirror
+pole tables hold ss_hot as well. The figures are from the runs after the sink
+line and the mirror cascodes were resized for the X window (design notes).
 
 Every deck drives the conveyor from the bench surroundings of the locked
 benches. Currents are taken into each port, so a mixer current of
@@ -46,13 +45,13 @@ and I17 are equal at every point.
    ----------  ----------------  ----------------  ----------------  ----------------
    (mV)        tt       ss_cold  tt       ss_cold  tt       ss_cold  tt       ss_cold
    ==========  =======  =======  =======  =======  =======  =======  =======  =======
-   −450        12.69    11.53    −0.06    −0.98    4.39     0.045    8.79     8.53
-   −320        13.01    11.57    0.21     −1.20    7.10     2.22     8.75     8.48
-   −160        13.01    12.41    −0.12    −0.43    7.43     6.84     8.71     8.41
-   0           13.00    12.44    −0.49    −0.74    7.60     7.17     8.65     8.29
-   +160        12.99    12.32    −0.86    −0.92    7.75     7.36     8.58     7.36
-   +320        12.98    11.81    −1.22    −0.65    7.88     7.53     8.46     1.43
-   +450        12.92    12.62    −1.44    −1.65    7.99     7.65     7.99     0.046
+   −450        12.75    11.59    0.04     −0.90    4.39     0.045    8.79     8.53
+   −320        13.06    11.60    0.29     −1.15    7.10     2.22     8.75     8.48
+   −160        13.05    12.44    −0.05    −0.40    7.43     6.84     8.71     8.41
+   0           13.04    12.47    −0.42    −0.71    7.60     7.17     8.65     8.29
+   +160        13.03    12.34    −0.79    −0.89    7.75     7.36     8.58     7.36
+   +320        13.02    11.82    −1.16    −0.61    7.88     7.53     8.46     1.43
+   +450        12.96    12.62    −1.38    −1.60    7.99     7.65     7.99     0.046
    ==========  =======  =======  =======  =======  =======  =======  =======  =======
 
 .. table:: Follower figures against the plan (review_follower_sweep, schematic)
@@ -60,8 +59,8 @@ and I17 are equal at every point.
    ==========================================  ===========================  ==================  ==================
    figure                                      plan                         tt                  ss_cold
    ==========================================  ===========================  ==================  ==================
-   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.69 µA            11.34 µA
-   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.22 to +0.21 mV   −1.20 to −0.39 mV
+   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.75 µA            11.38 µA
+   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.16 to +0.29 mV   −1.15 to −0.35 mV
    ``n_pair_alive_from_v``                     about 0.69 V                 0.450 V or less     0.518 V
    ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more      1.058 V
    ``pair_overlap_mv``                         at least 50 mV (about 90)    900 mV or more      541 mV
@@ -70,8 +69,8 @@ and I17 are equal at every point.
 The tracking figures are the extremes of Z − X with X within ±320 mV of vmid.
 
 Neither output device turns off anywhere in the sweep. I16 and I17 stay at
-the balanced current set by the replica references (about 11.3 µA to
-13.0 µA), including the ss_cold points where one pair has dropped out, well
+the balanced current set by the replica references (about 11.4 µA to
+13.1 µA), including the ss_cold points where one pair has dropped out, well
 above the planned floor. At ss_cold the N pair is alive from 0.518 V and the
 P pair up to 1.058 V, both beyond the planned 0.69 V and 0.78 V, and the two
 overlap by 541 mV, so the native N pair named as the fall-back is not needed.
@@ -84,51 +83,53 @@ Headroom
 
 ``review/headroom.sp`` takes operating points of ``bomvey`` at rest and with a
 DC mixer current at the 80 % peaks (±4 µA in range H, ±16 µA in range L). With
-80 kΩ and 20 kΩ the peaks place X at +319 mV and −318 mV from vmid in range H
-and at +319 mV and −321 mV in range L at tt. At ss_cold the high-R network
-moves them to +335 mV and −357 mV in range H and to +345 mV and −354 mV in
-range L. The output resistance at X is taken on a separate ``core`` instance
-with the network removed, rtap and ctap loaded with 1 fF, and X held at vdd/2
-by a source with 1 V of AC, as r_x = 1/\|I(x)\| at 1 kHz. A figure named
-without its h\_ or l\_ prefix is the worse of the two ranges, except that the
-``ysink_...`` figures are those of range H at rest. The range-L Y sink figures
-of the same run differ from them by less than 1 mV.
+80 kΩ and 20 kΩ the peaks place X at +320 mV and −316 mV from vmid in range H
+and at +319 mV and −320 mV in range L at tt. The high-R network moves them to
++333 mV and −356 mV in range H and to +344 mV and −353 mV in range L at
+ss_cold, and to +365 mV and −370 mV in range H and +368 mV and −372 mV in
+range L at ss_hot. The output resistance at X is taken on a separate ``core``
+instance with the network removed, rtap and ctap loaded with 1 fF, and X held
+at vdd/2 by a source with 1 V of AC, as r_x = 1/\|I(x)\| at 1 kHz. A figure
+named without its h\_ or l\_ prefix is the worse of the two ranges, except
+that the ``ysink_...`` and ``fold_...`` figures are those of range H at rest.
+The range-L Y sink figures of the same run differ from them by less than 1 mV.
 
 .. table:: Headroom against the plan (review_headroom, schematic)
 
-   =============================================  ======================================  ============  ======  =======
-   row                                            figure                                  plan          tt      ss_cold
-   =============================================  ======================================  ============  ======  =======
-   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.117   0.184
-   Y sink device, Vds − Vdsat                     ``ysink_device_margin_v``               positive      0.0113  0.0263
-   Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.105   0.158
-   gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.171   1.233
-   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.473   1.371
-   gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.301   0.138
-   gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.355   0.185
-   Vsg6 at the range-L peak                       ``l_peak_vsg6_v``                       1.02 V        0.639   0.818
-   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.709   0.352
-   Vdsat1 at the range-L peak                     ``l_peak_vdsat1_v``                     about 0.1 V   0.068   0.054
-   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.641   0.298
-   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.286   0.246
-   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.277   0.226
-   M7, Vsd − Vsdsat                               ``x_top_m7_margin_v``                   positive      0.137   0.120
-   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.140   0.106
-   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.249   0.188
-   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.245   0.190
-   X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0125  0.0264
-   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.233   0.161
-   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.466   0.375
-   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.476   0.373
-   resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029
-   resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.387   0.071
-   resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      352
-   capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.231   0.034
-   capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.386   0.067
-   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      288
-   r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          17.4    16.3
-   r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        5.80    5.42
-   =============================================  ======================================  ============  ======  =======
+   =============================================  ======================================  ============  ======  =======  ======
+   row                                            figure                                  plan          tt      ss_cold  ss_hot
+   =============================================  ======================================  ============  ======  =======  ======
+   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.203   0.255    0.155
+   Y sink device, Vds − Vdsat                     ``ysink_device_margin_v``               positive      0.0431  0.0494   0.0441
+   Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.160   0.206    0.111
+   folding sinks, Vds − Vdsat                     ``fold_a_sink_margin_v``, ``fold_b_``   positive      0.0309  0.0330   0.0299
+   gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.172   1.233    1.156
+   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.472   1.371    1.271
+   gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.301   0.137    0.115
+   gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.355   0.184    0.176
+   Vsg6 at the range-L peak                       ``l_peak_vsg6_v``                       1.02 V        0.641   0.819    0.628
+   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.707   0.351    0.540
+   Vdsat1 at the range-L peak                     ``l_peak_vdsat1_v``                     about 0.1 V   0.068   0.054    0.082
+   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.639   0.297    0.458
+   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.338   0.290    0.178
+   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.331   0.273    0.167
+   M7, Vsd − Vsdsat                               ``x_top_m7_margin_v``                   positive      0.073   0.062    0.069
+   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.257   0.211    0.098
+   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.336   0.259    0.145
+   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.332   0.261    0.142
+   X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0440  0.0494   0.0439
+   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.288   0.210    0.098
+   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.465   0.377    0.315
+   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.476   0.373    0.315
+   resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029    0.153
+   resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.386   0.071    0.309
+   resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      355      207
+   capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.230   0.033    0.154
+   capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.387   0.067    0.308
+   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      292      163
+   r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          13.6    10.6     14.4
+   r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        4.56    3.50     4.79
+   =============================================  ======================================  ============  ======  =======  ======
 
 The figures are in volts unless the row says otherwise. The plan column holds
 the estimated margin of the headroom table at ss_cold, the 50 mV drain margin
@@ -136,31 +137,99 @@ below which the plan moves M1 to an isolated p-well or grows the mirror unit,
 and the 8 MΩ of r_x that the THD budget assumes. The switch rows hold the
 lower end of the planned overdrive range (0.06 V to 0.16 V).
 
-The drain of M1 keeps 0.298 V at the range-L peak at ss_cold, far above the
+The drain of M1 keeps 0.297 V at the range-L peak at ss_cold, far above the
 50 mV threshold, so neither fall-back for M1 is needed. Vsg6 is 0.2 V lower
 than the plan assumed, mainly because the lvt PMOS threshold at ss_cold is
 lower than estimated (see below).
 
 The following margins are below the plan.
 
-* The Y sink has 0.117 V (tt) and 0.184 V (ss_cold) of headroom over both
-  Vdsat, against 0.2 V. Note that the sink device under the cascode sits
-  only 11.3 mV (tt) and 26.3 mV (ss_cold) above its Vdsat, because the ncas
-  line places sink_a at 0.246 V and 0.213 V. The plan names no fall-back
-  for this row.
-* The X sink device shares the ncas line and the same split. It sits 12.5 mV
-  (tt) and 26.4 mV (ss_cold) above its Vdsat, although the X bottom row as a
-  whole keeps 0.188 V against the planned 0.11 V. The plan names no
-  fall-back.
-* At ss_cold the X top keeps 0.246 V in range H and 0.226 V in range L,
-  against 0.26 V, because the cascode of M7 takes its own Vsdsat. M7 and its
-  cascode each stay at least 0.106 V from the edge of saturation. The plan
-  names no fall-back.
+* At ss_hot the Y sink has 0.155 V of headroom over both Vdsat, against
+  0.2 V, because the sink Vdsat is 0.202 V there against 0.169 V at tt. The
+  ncas line places sink_a at 0.213 V (tt), 0.182 V (ss_cold) and 0.246 V
+  (ss_hot), so every sink device sits 43 mV to 49 mV above its Vdsat, and so
+  do the X sink devices, which share the line.
+* At ss_hot the X top keeps 0.178 V in range H and 0.167 V in range L over
+  both Vsdsat, against the 0.26 V planned for ss_cold. The high-R network
+  swings X furthest at this corner, while the devices have their highest
+  saturation voltages. M7 and the two cascodes still keep at least 62 mV at
+  the plain 80 % peaks and the sinks at least 43 mV, and the next section
+  adds the offset.
+* The folding sinks of the Y amplifier sit 30 mV to 33 mV above their Vdsat.
+  Their drains (fold_a, fold_b) follow the ncas line through the folding
+  cascodes, at 0.201 V (tt), 0.165 V (ss_cold) and 0.232 V (ss_hot).
 * At ss_cold the nfet of the resistor switch has 29 mV of overdrive and
-  that of the capacitor switch 34 mV, below the planned 0.06 V. Their pfets
-  have 71 mV and 67 mV. The on resistance reaches 352 Ω in series with the
-  26.7 kΩ and 288 Ω at X. The plan sizes these devices near a W/L of 100
+  that of the capacitor switch 33 mV, below the planned 0.06 V. Their pfets
+  have 71 mV and 67 mV. The on resistance reaches 355 Ω in series with the
+  26.7 kΩ and 292 Ω at X. The plan sizes these devices near a W/L of 100
   and names no fall-back.
+
+X window with the offset
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset at X is aimed at 60 mV at 3σ in range H, which is 0.75 µA of DC
+current at Y. The same run repeats each 80 % peak with that current added to
+it (i_Y = ±4.75 µA in range H, ±16.75 µA in range L) and taken from it
+(±3.25 µA, ±15.25 µA), and prints Vds − Vdsat of M7, its cascode, the X
+sink and its cascode of unit A in each case
+(``h_x_top_offset_m7_margin_v``, ``h_x_bottom_offset_sink_cascode_margin_v``
+and so on, with ``offset_against`` for the second case). The rule of the
+plan is at least 25 mV on every one of these devices at ss_hot and ss_cold.
+The run was made at every corner with
+
+.. code-block:: sh
+
+   signoff sim signoff/bomvey.toml review_headroom --corner ff_hot --schematic
+
+and the ``review`` target for the other three corners.
+
+.. table:: X-path margins at the 80 % peak plus the 0.75 µA offset (review_headroom, schematic, V)
+
+   ============================  =================================================  ======  =======  ======  ======
+   end, device                   figure                                             tt      ss_cold  ss_hot  ff_hot
+   ============================  =================================================  ======  =======  ======  ======
+   range H, X at the top         ``h_x_top_offset_v``                               1.280   1.207    1.241   1.343
+   range H top, M7               ``h_x_top_offset_m7_margin_v``                     0.075   0.064    0.069   0.080
+   range H top, M7 cascode       ``h_x_top_offset_m7_cascode_margin_v``             0.199   0.159    0.037   0.262
+   range H, X at the bottom      ``h_x_bottom_offset_v``                            0.523   0.388    0.371   0.663
+   range H bottom, X sink        ``h_x_bottom_offset_sink_margin_v``                0.044   0.049    0.042   0.036
+   range H bottom, sink cascode  ``h_x_bottom_offset_sink_cascode_margin_v``        0.232   0.145    0.033   0.335
+   range L, X at the top         ``l_x_top_offset_v``                               1.236   1.171    1.196   1.295
+   range L top, M7               ``l_x_top_offset_m7_margin_v``                     0.071   0.061    0.067   0.076
+   range L top, M7 cascode       ``l_x_top_offset_m7_cascode_margin_v``             0.244   0.195    0.081   0.310
+   range L, X at the bottom      ``l_x_bottom_offset_v``                            0.564   0.439    0.419   0.692
+   range L bottom, X sink        ``l_x_bottom_offset_sink_margin_v``                0.044   0.049    0.044   0.036
+   range L bottom, sink cascode  ``l_x_bottom_offset_sink_cascode_margin_v``        0.273   0.195    0.081   0.364
+   ============================  =================================================  ======  =======  ======  ======
+
+Every X-path device keeps at least 33 mV at ss_hot and ss_cold, and the
+least margins are those of the two cascodes at ss_hot (37 mV at the top and
+33 mV at the bottom in range H). M7 and the X sink hold their margin across
+the corners, because pcasx and ncas come from diodes of the same device types
+as they are. The X sink carries its 15 µA at every point of the swing, so its
+margin is the one that ncas sets at each corner. With the offset taken from
+the peak the cascodes gain about 0.13 V at ss_hot and M7 about 17 mV.
+
+A scratch copy of ``thd_h`` and ``thd_l`` with a DC source of 0.75 µA added
+from vrefy into y (``Iinject vrefy y dc 0.75u``, which moves X down, and the
+opposite sign) gives the THD of each range with the offset in each direction,
+on the schematic (sch.) and on the extracted core (ext.). Every case meets the
+−45 dBc aim with at least 2.3 dB to spare.
+
+.. table:: THD with 0.75 µA of DC current injected at Y (dBc)
+
+   ======  =======  ==============  ==============  ==============  ==============
+   range   corner   X down, sch.    X up, sch.      X down, ext.    X up, ext.
+   ======  =======  ==============  ==============  ==============  ==============
+   H       ss_hot   −48.4           −47.6           −47.8           −47.5
+   H       ss_cold  −47.4           −49.4           −47.3           −49.5
+   L       ss_hot   −50.6           −50.4           −50.3           −50.2
+   L       ss_cold  −49.8           −50.0           −50.1           −50.2
+   ======  =======  ==============  ==============  ==============  ==============
+
+Before the sink line and the mirror cascodes were resized (design notes), the
+same schematic runs gave −46.4 dBc and −42.9 dBc in range H at ss_hot, with the
+M7 cascode and the X sink out of saturation at the offset peaks.
 
 Device thresholds
 ~~~~~~~~~~~~~~~~~
@@ -181,10 +250,10 @@ plan starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
    reference pfet_01v8_lvt      ``vth_pfet_01v8_lvt_ref_v``           0.460  0.683    0.74
    M1 (source at Y)             ``vth_m1_v``                          0.718  0.792
    M6                           ``vth_m6_v``                          0.453  0.674
-   M7 cascode                   ``vth_m7_cascode_v``                  0.558  0.759
-   X sink unit                  ``vth_x_sink_v``                      0.531  0.615
-   Y amplifier input pair       ``vth_y_pair_v``                      0.629  0.775
-   follower N pair (MN1)        ``vth_mn1_v``                         0.583  0.638
+   M7 cascode                   ``vth_m7_cascode_v``                  0.541  0.743
+   X sink unit                  ``vth_x_sink_v``                      0.526  0.613
+   Y amplifier input pair       ``vth_y_pair_v``                      0.630  0.775
+   follower N pair (MN1)        ``vth_mn1_v``                         0.584  0.638
    follower P pair (MP1)        ``vth_mp1_v``                         0.535  0.715
    M16                          ``vth_m16_v``                         0.472  0.689
    M17                          ``vth_m17_v``                         0.489  0.569
@@ -209,23 +278,22 @@ its value at 1 kHz.
 
 .. table:: Current gain from Y to X (review_mirror_pole, schematic)
 
-   ===============================  ========  ===========  ===========
-   figure                           plan      tt           ss_cold
-   ===============================  ========  ===========  ===========
-   ``mirror_pole_h_hz``             5 MHz     5.62 MHz     7.48 MHz
-   ``mirror_pole_l_hz``             5 MHz     5.69 MHz     7.58 MHz
-   ``gain_1khz_h``                            1.0006       0.9999
-   ``gain_1khz_l``                            1.0007       0.9999
-   ``peaking_h_db``, ``_l_db``                0            below 0.001
-   ===============================  ========  ===========  ===========
+   ===============================  ========  ===========  ===========  ===========
+   figure                           plan      tt           ss_cold      ss_hot
+   ===============================  ========  ===========  ===========  ===========
+   ``mirror_pole_h_hz``             5 MHz     5.41 MHz     7.11 MHz     5.08 MHz
+   ``mirror_pole_l_hz``             5 MHz     5.58 MHz     7.37 MHz     5.25 MHz
+   ``gain_1khz_h``                            1.0019       0.9998       1.0013
+   ``gain_1khz_l``                            1.0019       0.9998       1.0013
+   ``peaking_h_db``, ``_l_db``                0            0            0
+   ===============================  ========  ===========  ===========  ===========
 
-The pole is above the 5 MHz of the THD budget at both corners and is nearly
-the same in both ranges, as the unit mirror intends. The response shows no
-peaking. Note that ss_hot, the corner that bounds bandwidth, is outside this
-run. The model bench fits a first-order pole to the same transfer on the
+The pole is above the 5 MHz of the THD budget at all three corners, lowest at
+ss_hot, and is nearly the same in both ranges, as the unit mirror intends. The
+response shows no peaking. The model bench fits a first-order pole to the same transfer on the
 extracted core at every corner (mirror_pole_h and mirror_pole_l, own rows of at
 least 3 MHz); that fit spans 10 kHz to 3 MHz and reads lower than the -3 dB
-point here, 4.2 MHz at tt and 3.4 MHz at ff_hot, because the cascode and
+point here, 4.0 MHz at tt and 3.3 MHz at ff_hot, because the cascode and
 Y-port poles above it add phase inside the band.
 
 Follower under mismatch
@@ -292,7 +360,7 @@ of the ramp from which Z stays within 5 mV of X, and the largest |Z − X| over
 the last two periods. The own row startup_settle holds the time to 10 µs at
 every corner. On the extracted core the worst time is given in the README's
 table. The tracking error over the last two periods is 3.2 mV at tt,
-3.6 mV at ss_cold, 4.5 mV at ss_hot and 2.5 mV at ff_hot (extracted core),
+3.6 mV at ss_cold, 4.4 mV at ss_hot and 2.6 mV at ff_hot (extracted core),
 which is the 100 kHz tracking error of the follower loop at full swing. The
 5 mV band therefore leaves little room at ss_hot. With the 1 ms ramp, Z is already within 5 mV of X
 before the ramp ends in every case.
@@ -350,8 +418,9 @@ signal. Over 30 fixed-seed samples at tt on the extracted core
 The range-H figure is three times the plan's estimate of 30 mV at 3σ. It is
 the mismatch between the mirror output current and the X sink current
 (σ about 0.4 µA of 15 µA) times the 80 kOhm gain resistor. At ss_cold it
-takes up to 0.1 V of the 0.23 V left between the top of the X swing and the
-limit of M7, and the 30-sample THD run there (thd_h_mismatch, extracted core) stays at −44.5 dBc or better.
+takes up to 0.1 V of the 0.27 V left between the top of the X swing and the
+limits of M7 and its cascode, and the 30-sample THD run there (thd_h_mismatch,
+extracted core) stays at −43.8 dBc or better.
 The table is from a run after the gate-line switch of mirror units B and C was
 widened. That change renumbers the extracted devices, so each seed now draws
 its mismatch onto other devices than before, and the samples are not the same
