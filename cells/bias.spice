@@ -17,7 +17,7 @@ XMB22 ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 p
 
 * nfet lines
 XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the sinks, vov near 0.19 V
-XMB9 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ long diode puts the sinks 40 mV to 50 mV above their vdsat
+XMB9 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ long diode puts the sinks 35 mV to 50 mV above their vdsat
 
 * follower tail lines
 * low-vov tails let each follower pair work 0.15 V further out, so at ss cold both pairs cover the swing
@@ -26,7 +26,7 @@ XMB24 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 
 * pfet cascode line
 XMB10 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vov near 0.25 V leaves the y amplifier tops 0.2 V of vsd
-XMB11 pcasx pcasx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=3 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ leaves M7 about 0.1 V above its vsdsat at rest and 60 mV at the top of the x window
+XMB11 pcasx pcasx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=3 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ leaves M7 about 0.1 V above its vsdsat at rest and at least 60 mV at the top of the x window
 
 * range-switched sink line
 XMB12 nsink_l range_l nsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only, no dc current

@@ -108,6 +108,6 @@ X window at the slow corners
 
 At ss_hot the high-resistance network swings X by about 0.37 V at 80 % of full scale, and the 3-sigma offset of 60 mV (0.75 uA at Y) adds to it. The M7 cascode then sat 31 mV inside triode at the plain peak, and the X sink 9 mV above its saturation voltage. With 0.75 uA injected at Y, THD in range H was -42.9 dBc with X moved up and -46.4 dBc with X moved down (schematic). The sink line ran at a saturation voltage of 0.28 V at ss_hot, which left the cascode under X no room, and pcasx gave M7 0.3 V, which left its cascode too little.
 
-Every nfet finger on the sink line is now 5 um by 8 um at the same 2.5 uA, so each unit keeps its current and its current mismatch while the sink saturation voltage falls to 0.20 V at ss_hot. The sink cascodes are 30 um wide in two fingers, and the ncas diode (1.4 um by 8 um) places every sink 43 mV to 49 mV above its saturation voltage. The M6 and M7 cascodes are 160 um wide in four fingers, with 0.09 V of saturation voltage at ss_hot, and the pcasx diode (2.6 um by 3 um) leaves M7 about 0.11 V above its saturation voltage at rest. With the peak plus the offset current, M7, its cascode, the X sink and its cascode each keep at least 33 mV at ss_hot and ss_cold in both ranges (review_headroom). THD with the offset injected is -47.4 dBc or better in both ranges at both slow corners (schematic).
+Every nfet finger on the sink line is now 5 um by 8 um at the same 2.5 uA, so each unit keeps its current and its current mismatch while the sink saturation voltage falls to 0.20 V at ss_hot. The sink cascodes are 30 um wide in two fingers, and the ncas diode (1.4 um by 8 um) places every sink 43 mV to 49 mV above its saturation voltage at tt and the slow corners (35 mV at ff_hot). The M6 and M7 cascodes are 160 um wide in four fingers, with 0.09 V of saturation voltage at ss_hot, and the pcasx diode (2.6 um by 3 um) leaves M7 about 0.11 V above its saturation voltage at rest. With the peak plus the offset current, M7, its cascode, the X sink and its cascode each keep at least 33 mV at ss_hot and ss_cold in both ranges (review_headroom). THD with the offset injected is -47.4 dBc or better in both ranges at both slow corners (schematic).
 
 M7 now runs closer to its saturation voltage, so its output resistance is lower and falls toward the top of the swing. r_x in range H is 13.6 MOhm at tt and 10.6 MOhm at ss_cold, and THD without offset at ss_cold moved from -51.8 dBc to -49.6 dBc in range H and from -53.1 dBc to -50.0 dBc in range L, with HD2 dominant. The wide cascodes add about 0.18 pF at X, which the range-H network capacitor gives back. The unit sinks and the folding sinks now have about 1.4 times their former gm, and their thermal noise raised the input noise at ss_hot from 6.07 pA/rtHz to 6.71 pA/rtHz (schematic). The model's range-H dynamic range fell from 55.6 dB to 54.6 dB at ss_hot on the extracted core, below the 55 dB stretch row.

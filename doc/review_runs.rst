@@ -372,32 +372,33 @@ Crossings
 short bench for each block, on the extracted core, at the crossings that the
 specification's ranges allow. Each row holds the specification's limit, or the
 own row's limit for pole_switch and startup_settle. All nine rows were met at
-all four crossings, so no block was changed. The table is from the run after the
-gate-line switch of mirror units B and C was widened (design notes), with the
-Y-port bench referred to vrefy.
+all four crossings, so no block was changed. The table is from the run after
+the sink line and the mirror cascodes were resized for the X window (design
+notes).
 
 .. table:: Crossings (make crossings, extracted core)
 
    ====================  ============================  ===========================  ===================================  ====================================
    Figure                ss, −40 °C, 1.98 V, high R C   ff, 85 °C, 1.62 V, low R C   ss, 27 °C, 1.8 V, low R C            ff, 27 °C, 1.8 V, high R C
    ====================  ============================  ===========================  ===================================  ====================================
-   \|Z_Y\| (Ohm)         48.7                          79.3                         57.6                                 72.4
-   pm_ycg (deg)          83.4                          83.2                         82.8                                 84.1
-   beta error (%)        −0.022                        −0.040                       −0.047                               0.011
-   buffer (MHz)          21.5                          14.7                         17.5                                 14.3
-   pm_follower (deg)     84.7                          70.0                         69.4                                 84.7
-   pole_switch (%)       0.34                          0.92                         0.16                                 0.24
-   thd_h (dBc)           −56.3                         −50.2                        −53.7                                −52.2
-   thd_l (dBc)           −60.8                         −50.1                        −55.7                                −53.1
-   startup_settle (µs)   0.76                          0.71                         0.62                                 0.88
+   \|Z_Y\| (Ohm)         49.4                          79.2                         58.2                                 72.5
+   pm_ycg (deg)          82.3                          82.2                         81.7                                 83.1
+   beta error (%)        0.078                         0.110                        0.043                                0.159
+   buffer (MHz)          21.6                          14.7                         17.5                                 14.3
+   pm_follower (deg)     84.7                          70.1                         69.4                                 84.8
+   pole_switch (%)       0.30                          0.76                         0.09                                 0.24
+   thd_h (dBc)           −53.6                         −50.9                        −53.5                                −52.1
+   thd_l (dBc)           −54.7                         −50.9                        −54.8                                −52.4
+   startup_settle (µs)   1.63                          1.59                         1.50                                 1.70
    ====================  ============================  ===========================  ===================================  ====================================
 
-The thin margins of R18 (sink devices 11 mV to 26 mV above their saturation
-voltage, 0.117 V across the Y sink, 29 mV to 34 mV of overdrive on the nfet
-halves of the range switches at ss_cold) break no row at these crossings, at
-the four locked corners, or in the 30-sample THD run at ss_cold
+The margins of R18 (sink devices 43 mV to 49 mV above their saturation
+voltage, 0.155 V across the Y sink at ss_hot, 29 mV to 33 mV of overdrive on
+the nfet halves of the range switches at ss_cold) break no row at these
+crossings, at the four locked corners, or in the 30-sample THD run at ss_cold
 (thd_h_mismatch). The fast and hot corner at 1.62 V is the worst crossing for
-THD in both ranges (−50.2 dBc and −50.1 dBc).
+THD in both ranges (−50.9 dBc in each). Start-up takes 1.5 µs to 1.7 µs at the
+crossings, against 0.6 µs to 0.9 µs before the resize.
 
 Offset of Z
 -----------
@@ -411,8 +412,8 @@ signal. Over 30 fixed-seed samples at tt on the extracted core
    =======  =========  =========  ===================
    Range    Mean (mV)  σ (mV)     Mean ± 3σ (mV)
    =======  =========  =========  ===================
-   H        5.8        31.4       −88.4 to 100.0
-   L        −0.7       8.9        −27.3 to 25.9
+   H        2.3        31.5       −92.1 to 96.7
+   L        −0.6       9.1        −27.9 to 26.8
    =======  =========  =========  ===================
 
 The range-H figure is three times the plan's estimate of 30 mV at 3σ. It is
@@ -420,8 +421,11 @@ the mismatch between the mirror output current and the X sink current
 (σ about 0.4 µA of 15 µA) times the 80 kOhm gain resistor. At ss_cold it
 takes up to 0.1 V of the 0.27 V left between the top of the X swing and the
 limits of M7 and its cascode, and the 30-sample THD run there (thd_h_mismatch,
-extracted core) stays at −43.8 dBc or better.
-The table is from a run after the gate-line switch of mirror units B and C was
-widened. That change renumbers the extracted devices, so each seed now draws
-its mismatch onto other devices than before, and the samples are not the same
-samples as in earlier runs.
+extracted core) stays at −43.8 dBc or better. At ss_hot, where the swing is
+largest, 30 samples of thd_h on the extracted core read −50.5 dBc to −46.0 dBc
+(σ 0.96 dB) with
+``signoff sim signoff/bomvey.toml thd_h --corner ss_hot --samples 30``.
+The table is from a run after the sink line and the mirror cascodes were
+resized for the X window. That change renumbers the extracted devices, so each
+seed now draws its mismatch onto other devices than before, and the samples
+are not the same samples as in earlier runs.
