@@ -33,9 +33,9 @@ def wired(name, module):
 
 
 def interleave(first, second, order):
-    """Units of two sink groups in one row, by (group, unit) pairs."""
+    """Items of two sink groups in one row, by (group, index) pairs."""
     pick = {"y": first, "x": second}
-    return [pick[group][unit] for group, unit in order]
+    return [pick[group][index] for group, index in order]
 
 
 def floorplan():
@@ -45,10 +45,13 @@ def floorplan():
     b = wired("bias", bias)
     r = wired("range", switches)
 
-    # y and x sink units interdigitated, unit a of each at the centre
-    order = [("y", 1), ("x", 1), ("x", 0), ("y", 0), ("y", 2), ("x", 2)]
-    sinks = interleave(y["sinks"], m["sinks"], order)
-    sink_cascodes = interleave(y["sink_cascodes"], m["sink_cascodes"], order)
+    # the y and x sink units of each range in common centroid, x1 y1 y2 x2, so ib_y and
+    # ib_x share the gradients; units b a c, with unit a at the centre of the row
+    units = (1, 0, 2)
+    sinks = interleave(y["sinks"], m["sinks"], [(group, 2 * unit + half) for unit in units
+                                                for group, half in (("x", 0), ("y", 0), ("y", 1), ("x", 1))])
+    sink_cascodes = interleave(y["sink_cascodes"], m["sink_cascodes"],
+                               [(group, unit) for unit in units for group in ("x", "y")])
 
     # the follower sits at the left of two adjacent rows, next to the spine, so its
     # high-impedance gate nets stay short; the sink array spans the width below

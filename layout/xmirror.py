@@ -1,4 +1,4 @@
-from layout.devices import Strip, Unit, strips
+from layout.devices import Strip, strips
 from layout.spice import devices
 
 device = devices("cells/xmirror.spice", "xmirror")
@@ -64,9 +64,9 @@ def groups(net):
         # each sink unit is drawn as two mirrored strips, because six l=8 fingers in one strip
         # put the middle of the diffusion more than 15 um from the end taps (LU.2)
         "sinks": [
-            Unit(halves("XMX1", net("vss"), net("sink_a"), net("nsink"))),
-            Unit(halves("XMX2", net("vss"), net("sink_b"), net("nsink_l"))),
-            Unit(halves("XMX3", net("vss"), net("sink_c"), net("nsink_l"))),
+            *halves("XMX1", net("vss"), net("sink_a"), net("nsink")),
+            *halves("XMX2", net("vss"), net("sink_b"), net("nsink_l")),
+            *halves("XMX3", net("vss"), net("sink_c"), net("nsink_l")),
         ],
         "sink_cascodes": [
             strip("XMXC1", [net("sink_a"), net("x"), net("sink_a")], [net("ncas")] * 2),

@@ -1,4 +1,4 @@
-from layout.devices import Mim, Unit, dummy, strips
+from layout.devices import Mim, dummy, strips
 from layout.spice import devices
 
 device = devices("cells/ycg.spice", "ycg")
@@ -11,15 +11,15 @@ def groups(net):
     fold_a, fold_b, tail = net("fold_a"), net("fold_b"), net("tail")
     top_a, top_b, mirror, g1 = net("top_a"), net("top_b"), net("mirror"), net("g1")
 
-    # sink units
+    # sink units, two mirrored halves each, listed unit by unit
     # an l=8 strip keeps to three fingers, because LU.2 wants every n-diffusion
     # within 15 um of a p-tap and a strip has its taps only at the ends
     sinks = []
     for name, sink, gate in (("XMS1", "sink_a", "nsink"), ("XMS2", "sink_b", "nsink_l"),
                              ("XMS3", "sink_c", "nsink_l")):
         sink, gate = net(sink), net(gate)
-        sinks.append(Unit(strips(device, name, ([vss, sink, vss, sink], [gate] * 3),
-                                 ([sink, vss, sink, vss], [gate] * 3))))
+        sinks += strips(device, name, ([vss, sink, vss, sink], [gate] * 3),
+                        ([sink, vss, sink, vss], [gate] * 3))
 
     # input pair in ABBA order, with shorted dummies of their own on the rail
     count = device["XMY1"].nf // 2

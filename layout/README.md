@@ -67,11 +67,11 @@ signoff run layout/blocks/block.toml -D cell=follower --only drc,lvs,pex
 | Row | Contents | Matching |
 |---|---|---|
 | 1 | the 24 fingers of M6 and M7 with a dummy at each end, then their six cascodes | palindrome of single-finger strips, unit A at the centre, M6 and M7 alternating; cascodes in unit order c b a a b c |
-| 2 | Y amplifier pair, tail and top mirror; follower p pair, tail, mirror load, M16 and its replica, reference; bias and range pfets | each pair interdigitated in one strip, each replica beside its output device |
-| 3 | M1, the folding sinks, the 3.2 pF compensation MIM and the two 0.8 pF Miller MIMs | folding sinks in ABBA order |
-| 4 | the Y and X sink units | units in the order Y_b X_b X_a Y_a Y_c X_c, so unit A of each sink sits at the centre |
-| 5 | the sink cascodes in the same order; follower n pair, tail, mirror load, M17 and its replica, reference; the gain and nulling resistors; range nfets | |
-| 6 | bias nfets | |
+| 2 | follower M16 with its replica, n-pair load and p pair, p tail and reference; Y amplifier pair, tail and top mirror; bias and range pfets | each pair interdigitated in one strip with rail dummies of their own, each replica beside its output device |
+| 3 | follower M17 with its replica, p-pair load and n pair, n tail and reference; the two 0.8 pF Miller MIMs; the gain and nulling resistors | as row 2 |
+| 4 | M1, the folding sinks, the 3.2 pF compensation MIM, the sink cascodes | folding sinks in ABBA order; cascodes X_b Y_b X_a Y_a X_c Y_c |
+| 5 | the Y and X sink units, two halves each | X_b1 Y_b1 Y_b2 X_b2, X_a1 Y_a1 Y_a2 X_a2, X_c1 Y_c1 Y_c2 X_c2, so the Y and X units of each range share a centroid and unit A sits at the centre |
+| 6 | bias and range nfets | |
 
 `make gds` writes `build/gds/core.gds`. `make datasheet` also writes `doc/core_layout.png` with `layout/plot.py`.
 
