@@ -15,7 +15,7 @@ XMY2 fold_b ysense tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=29 as=
 * folding sinks
 XMY3 fold_a nsink vss vss sky130_fd_pr__nfet_01v8 w=35 l=8 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ 17.5 uA, 8 uA of pair and 9.5 uA of branch
 XMY4 fold_b nsink vss vss sky130_fd_pr__nfet_01v8 w=35 l=8 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMY5 mirror ncas fold_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vov, keeps fold nodes at 0.3 V
+XMY5 mirror ncas fold_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vov, holds the fold nodes about 30 mV above the saturation of the folding sinks
 XMY6 g1 ncas fold_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascoded top mirror
