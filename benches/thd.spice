@@ -1,9 +1,9 @@
-* thd at z over the last ten of 10.1 periods, after the settling time; the deck sets range,
+* thd at z over the last ten of 10.1 periods, after the settling time; the deck sets range_high,
 * peak, f0, settle and inject (a dc current at y in place of an offset)
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
-Vrange range_source 0 {range*vdd}
+Vrange range_source 0 {range_high*vdd}
 Rrange range_source range_h 1k
 
 * mixer, and the dc current in place of an offset

@@ -2,6 +2,6 @@ thd at z, range H, 100 kHz at 80 % of full scale, with the dc current at y that 
 .include cells/bomvey.spice
 
 * inject comes from the row
-.param range=1 peak=4u f0=100k settle=30u
+.param range_high=1 peak=4u f0=100k settle=30u
 .include benches/thd.spice
 .end

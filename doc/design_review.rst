@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan and the specification added cases C1 to C5. A second round on mismatch, layout and the model added R12 to R18. Each finding below has a failing case, its severity, the fix taken and the test or run that covers it. Figures for R1 to R11 and C1 to C5 come from the schematic with estimated wire loads; figures for R12 to R18 name their view.
+The architecture of the conveyor was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, stability and benches at the worst corners, and a second reading against the specification added cases C1 to C5. A second round on mismatch, layout and the model added R12 to R18, and a third round on margin under mismatch, the third range and the I/Q pair added R19 to R24. Each finding below has a failing case, its severity, the fix taken and the test or run that covers it. Figures for R1 to R11 and C1 to C5 come from the schematic with estimated wire loads; figures from R12 on name their view. The minor points of the third round (a defined state for an open range_m pin, dummies on signal nets, sink units side by side, zero noise shares on the extraction) are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R3
      - A single 300 um2 mirror could not meet the beta row, and sizing it for beta left M1 no drain voltage in range L.
      - serious
-     - Three 15 uA unit pairs of about 700 um2 per device, switched by their gates. beta error is -1.05 % to 0.92 % at 3 sigma.
+     - Three 15 uA unit pairs of about 700 um2 per device, switched by their gates. The beta error is -1.14 % to 1.40 % at 3 sigma on the extracted core.
      - beta (30 samples at tt); review_headroom at ss_cold
    * - R4
      - The THD budget left out the moving mirror pole and miscounted the X output resistance.
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R9
      - Noise sub-budgets were low.
      - minor
-     - 16 uA Y amplifier tail, and every sink on the 15 uA unit line built of 8 um long fingers (now 5 um by 8 um) to cut their flicker noise. The measured total is @@NOISE_TT@@ pA/rtHz at tt and @@NOISE_SSHOT@@ pA/rtHz at ss_hot on the extracted core, above the 3.5 pA/rtHz aim and inside the 10 pA/rtHz limit.
+     - 16 uA Y amplifier tail, and every sink on the 15 uA unit line built of 8 um long fingers (now 5 um by 8 um) to cut their flicker noise. The measured total is 4.9 pA/rtHz at tt and 5.7 pA/rtHz at ss_hot on the extracted core, above the 3.5 pA/rtHz aim and inside the 10 pA/rtHz limit.
      - noise at every corner, with each device group's share
    * - R10
      - An absolute every-corner function row would judge the poly sheet resistance, not the conveyor.
@@ -100,7 +100,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - R13
      - The model would leave out the Y-port and X-port distortion terms.
      - serious
-     - In the model M1 is a transconductor whose gm follows its own current, with an exponent fitted from L_Y at three bias currents, and the Y amplifier drives its gate with a fitted gain and unity-gain frequency. r_X follows the M7 current by a power law fitted at the same bias currents. The network's resistance and capacitance come from the network's own AC run at the corner. On the extracted core the model's THD at 1 MHz is within -0.46 dB to +0.20 dB of the transistors' in range H and -2.39 dB to -0.41 dB in range L. The first run of these rows found -24.4 dBc on the transistors in range L at ss_cold, which came from the gate-line switch of mirror units B and C (see the design notes).
+     - In the model M1 is a transconductor whose gm follows its own current, with an exponent fitted from L_Y at three bias currents, and the Y amplifier drives its gate with a fitted gain and unity-gain frequency. r_X follows the M7 current by a power law fitted at the same bias currents. The network's resistance and capacitance come from the network's own AC run at the corner. On the extracted core the model's THD at 1 MHz is within -0.51 dB to +0.12 dB of the transistors' in range H and -2.95 dB to -0.31 dB in range L, where the transistors carry a third harmonic near -48 dBc at ss_cold that the model does not. The first run of these rows found -24.4 dBc on the transistors in range L at ss_cold, which came from the gate-line switch of mirror units B and C (see the design notes).
      - own rows model_thd_1mhz_h and model_thd_1mhz_l at every corner; make model-records (doc/model_records.rst)
    * - R14
      - At half the nominal output-stage current the follower margin could fall to about 35 deg at ss_cold.
@@ -127,3 +127,35 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
      - minor
      - The sink line runs at half its former current density, and the ncas line places every sink 43 mV to 49 mV above its saturation voltage at tt, ss_cold and ss_hot. The range switches are unchanged. The crossings and the mismatch rows carry these margins.
      - make crossings (doc/review_runs.rst); thd_h_mismatch at ss_cold
+   * - R19
+     - THD in range H failed under mismatch at ss_hot. Thirty samples on the extracted core read -49.4 dBc to -40.5 dBc, the M7 cascode sat 31 mV inside triode at the plain 80 % peak (schematic), and 1.2 uA of offset current at X gave -39.3 dBc. The mismatch row ran only at ss_cold.
+     - serious
+     - The X window now holds the 80 % swing of the high-resistance corner plus a 60 mV offset (0.75 uA at Y). The sink line runs at half its current density on 5 um by 8 um fingers, the sink and mirror cascodes are wider, and the ncas and pcasx diodes were re-set, so M7, its cascode, the X sink and its cascode each keep at least 33 mV at ss_hot and ss_cold with the offset in either direction (schematic). Thirty samples of thd_h on the extracted core read -50.5 dBc to -48.3 dBc at ss_hot and -51.4 dBc to -45.2 dBc at ss_cold.
+     - own rows thd_h_mismatch and thd_l_mismatch (30 samples at ss_cold and ss_hot), thd_h_offset and thd_l_offset (0.75 uA at Y in each direction, every corner); review_headroom at tt, ss_cold and ss_hot; make mismatch (thd_h with 300 samples at ss_hot, doc/review_runs.rst)
+   * - R20
+     - The Z offset (31.4 mV sigma in range H, extracted) was set by the Y amplifier's input offset, which drives offset/10 kOhm through the mixer's source resistance, not by the sinks.
+     - serious
+     - The input devices of the Y amplifier are 100 um2 each and its top mirror is w=40 l=4 at a gm/Id near 8, with wider top cascodes. The amplifier's input-referred offset fell from 4.6 mV to 1.7 mV sigma (review_offset_sensitivity, schematic). On the extracted core the range-H offset is -35.1 mV to 31.5 mV at 3 sigma (30 samples at tt), from -88 mV to 100 mV. The regulated common gate keeps 66.7 deg of phase margin (ff_hot) and |Z_Y| is at most 73 Ohm (ss_hot). The Y and X sink units of each range are drawn in common centroid for the gradients of silicon, which the simulated mismatch does not model.
+     - own row offset_h (30 samples at tt); review_offset_sensitivity (doc/review_runs.rst); pm_ycg and zy_h at every corner
+   * - R21
+     - Capacitors trimmed alike by the core's X capacitance would put the poles of the two added ranges above 1 MHz.
+     - minor
+     - Not built yet. The third range and the drawn network are open items in signoff/pending, and the fix (only the always-on capacitor absorbs the X capacitance) comes with them.
+     - open: the row holding each range's channel pole at tt within 5 % of 1 MHz comes with the third range
+   * - R22
+     - A res_high_po drawn in segments reads about 0.52 kOhm high for each extra segment against a one-device schematic.
+     - minor
+     - Not built yet. The network is still simulated from its schematic (signoff/pending, network_layout); its segments will be listed as series devices of the drawn length.
+     - open: the locked network_resistance_typical row in the network's own configuration
+   * - R23
+     - The I/Q phase row would carry a systematic term from the shared vmid feed and a bias-chain term of about 0.27 deg sigma.
+     - minor
+     - Not built yet (signoff/pending, iq_pair). The transfer will be taken at the pins and the bias chain enlarged.
+     - open: the pair's own mismatch rows
+   * - R24
+     - The function bench makes only three of the six range changes and never moves both range pins at once.
+     - minor
+     - Not built yet. The bench gains every change when the third range is built (signoff/pending, range_m).
+     - open: the function bench with the full range sequence
+
+Of the minor points, the dummies beside the input pairs and loads of the Y amplifier and the follower now stand apart on the rails (layout/ycg.py, layout/follower.py), and the noise bench prints a share only for a device group found in that run, so on the extracted core the breakdown comes from a run with ``--schematic`` (doc/datasheet.md). The open range_m pin belongs to the third range and is not built yet.
