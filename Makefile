@@ -13,7 +13,7 @@ GDS := build/gds/core.gds
 OSDI := build/model/bomvey.osdi
 LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard cells/*.spice)
 
-.PHONY: all venv gds model table test check signoff review crossings mismatch model-records datasheet layout-trial clean
+.PHONY: all venv gds model table test check signoff results review crossings mismatch model-records datasheet layout-trial clean
 
 all: gds model table
 
@@ -66,6 +66,16 @@ review: venv
 		grep -E '^[a-z][a-z0-9_]* *= *-?[0-9]' build/signoff/bomvey.sim.$$bench/spec/$$bench/$$corner/run.log >> $$out || status=1; \
 		head -n 1 $$out; \
 	done; done; exit $$status
+
+# results table of the README: the extracted figures of the last make check beside a schematic
+# run of the same benches
+SCHEMATIC_BENCHES := function thd_h thd_l thd_h_offset thd_l_offset buffer zy noise beta power \
+	loop_ycg loop_follower startup pole offset
+
+results: venv
+	@test -f build/signoff/bomvey/spec/values.csv || { echo "run make check first"; exit 1; }
+	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --out build/schematic > build/schematic.txt 2>&1 || { cat build/schematic.txt; exit 1; }
+	python3 doc/results.py $(CONFIG) build/signoff/bomvey/spec/values.csv build/schematic/spec/values.csv README.md
 
 # 300-sample mismatch runs: the follower loop at tt and ss_cold, with the worst samples by current
 # and margin, and thd in range H at ss_hot, with the worst samples by thd; a missed row still
