@@ -1,5 +1,5 @@
 CONFIG := signoff/bomvey.toml
-BENCHES := function thd_h thd_l buffer zy noise beta power loop_ycg loop_follower startup pole model
+BENCHES := function thd_h thd_l thd_h_offset thd_l_offset buffer zy noise beta power loop_ycg loop_follower startup pole offset model
 REVIEW := review_follower_sweep review_headroom review_mirror_pole review_offset_sensitivity
 REVIEW_CORNERS := tt ss_cold ss_hot
 

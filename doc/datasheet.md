@@ -86,6 +86,21 @@ These figures are from the runs of `make datasheet` on the extracted core at tt,
 
 The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together. The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lower in range H than in range L. One of the 300 mismatch samples at ss_cold carries less than half the nominal output-stage current (5.99 uA against 12.4 uA) and keeps 69.3 deg of margin.
 
+## Noise breakdown
+
+The share of each device group in the output noise power at 100 kHz in range H comes from the noise bench run on the schematic (`signoff sim signoff/bomvey.toml noise --schematic`), because the groups are named by schematic device names and the extracted core renumbers its devices. The totals of the two views agree within 0.02 pA/rtHz at tt and ss_hot.
+
+| Group | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Total, input-referred | 5.31 pA/rtHz | 4.87 pA/rtHz | 5.71 pA/rtHz | 5.67 pA/rtHz |
+| Y amplifier (pair, folding sinks, top mirror, cascodes) | 36.6 % | 30.9 % | 40.6 % | 39.8 % |
+| Y sink units and cascodes | 23.3 % | 25.8 % | 21.4 % | 21.6 % |
+| X sink units and cascodes | 23.4 % | 26.0 % | 21.5 % | 21.7 % |
+| Mirror M6, M7 and cascodes | 14.8 % | 15.8 % | 14.6 % | 14.1 % |
+| Bias lines | 1.0 % | 0.6 % | 1.1 % | 1.5 % |
+| Gain network | 0.7 % | 0.6 % | 0.7 % | 0.9 % |
+| Follower | 0.3 % | 0.2 % | 0.2 % | 0.4 % |
+
 ## Model parameters
 
 The Verilog-A model (model/bomvey.va) is fitted at each corner by the model bench, from the extracted core and the schematic network. Its Y port is M1 as a transconductor whose gm follows its own current, driven by the Y amplifier, so small-signal it is R_Y + sL_Y in parallel with 1/gm1. The current transfer is beta0 i (1 + k2 i/IB + k3 (i/IB)^2) through a first-order mirror pole that moves by k_m i/IB, r_X follows the current through M7, and the buffer is alpha (1 + s tz)/(1 + s t1 + s^2 t1 t2) with the Z-port impedance below. The input noise is S_w (1 + f_c/f) at Y. The table is written by `doc/parameters.py` from the runs of `make datasheet`.
