@@ -26,35 +26,35 @@ The table below is written by `make results` (`doc/results.py`). Its extracted c
 <!-- results, written by doc/results.py -->
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|---|
-| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.18 % |  | 1.18 % |  |
-| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 1.13 % | 1.55 % (ss_hot) | 1.13 % | 1.55 % (ss_hot) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -53.2 dBc | -49.7 dBc (ss_hot) | -53.2 dBc | -49.7 dBc (ss_hot) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -53.9 dBc | -50.2 dBc (ss_cold) | -53.9 dBc | -50.2 dBc (ss_cold) |
-| Voltage-buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 14.8 MHz | 8.42 MHz (ss_cold) | 14.8 MHz | 8.42 MHz (ss_cold) |
-| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 51.5 Ohm | 73 Ohm (ss_hot) | 51.5 Ohm | 73 Ohm (ss_hot) |
-| Input-referred current noise at 100 kHz, range H, source resistance excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.72 pA/rtHz (ss_hot) | 5.31 pA/rtHz | 5.72 pA/rtHz (ss_hot) |
-| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -1.14 to 1.4 % |  | -1.14 to 1.4 % |  |
+| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.03 % |  | 1.18 % |  |
+| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 0.98 % | 1.34 % (ss_hot) | 1.13 % | 1.55 % (ss_hot) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -54.1 dBc | -49.7 dBc (ss_cold) | -53.2 dBc | -49.7 dBc (ss_hot) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -54.4 dBc | -50 dBc (ss_cold) | -53.9 dBc | -50.2 dBc (ss_cold) |
+| Voltage-buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 13.2 MHz | 7.94 MHz (ss_cold) | 14.8 MHz | 8.42 MHz (ss_cold) |
+| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 48.1 Ohm | 66.8 Ohm (ss_hot) | 51.5 Ohm | 73 Ohm (ss_hot) |
+| Input-referred current noise at 100 kHz, range H, source resistance excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.71 pA/rtHz (ss_hot) | 5.31 pA/rtHz | 5.72 pA/rtHz (ss_hot) |
+| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -0.822 to 1.02 % |  | -1.14 to 1.4 % |  |
 | Quiescent power, range H | at most 0.25 mW | 0.208 mW |  | 0.208 mW |  |
 | Quiescent power, range L | at most 0.5 mW | 0.317 mW |  | 0.317 mW |  |
-| Phase margin of the regulated common gate loop, worst range | at least 45 deg | 69.4 deg | 66.7 deg (ff_hot) | 69.4 deg | 66.7 deg (ff_hot) |
-| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 80.8 deg | 73.4 deg (ff_hot) | 80.8 deg | 73.4 deg (ff_hot) |
-| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB | 0.000626 dB | 0.00449 dB (ff_hot) | 0.000626 dB | 0.00449 dB (ff_hot) |
-| Range-H dynamic range from 10 kHz to 1 MHz, from the model | at least 55 dB (stretch) | 56.6 dB | 55.9 dB (ss_hot) | 56.6 dB | 55.9 dB (ss_hot) |
-| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the capacitor switch stays closed across the swing | at most 5 % | 0.154 % | 0.861 % (ss_cold) | 0.154 % | 0.861 % (ss_cold) |
-| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.18 % | 0.518 % (ff_hot) | 0.18 % | 0.518 % (ff_hot) |
-| Time after a 5 us or 1 ms supply ramp until z stays within 5 mV of x, both ranges, signal present | at most 10 us | 1.7 us | 2.53 us (ss_cold) | 1.7 us | 2.53 us (ss_cold) |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 9.41 to 17.3 uA |  | 9.41 to 17.3 uA |  |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 7.84 to 17.4 uA (ss_cold) |  | 7.84 to 17.4 uA (ss_cold) |
-| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 73 to 86.9 deg | 73 to 86.9 deg (tt) | 73 to 86.9 deg | 73 to 86.9 deg (tt) |
-| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -51.4 to -45.2 dBc (ss_cold) |  | -51.4 to -45.2 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -52.8 to -45 dBc (ss_cold) |  | -52.8 to -45 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -53.2 dBc | -49.7 dBc (ss_hot) | -53.2 dBc | -49.7 dBc (ss_hot) |
-| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -53.9 dBc | -50.2 dBc (ss_cold) | -53.9 dBc | -50.2 dBc (ss_cold) |
-| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -35.1 to 31.5 mV |  | -35.1 to 31.5 mV |  |
-| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB | -0.184 dB | -0.51 dB (ss_hot) | -0.184 dB | -0.51 dB (ss_hot) |
-| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB | -0.597 dB | -2.95 dB (ss_cold) | -0.597 dB | -2.95 dB (ss_cold) |
-| Fitted mirror pole in range H; at three times the 1 MHz channel pole the channel's -3 dB frequency stays within 9% of the network's | at least 3 MHz | 3.98 MHz | 3.32 MHz (ff_hot) | 3.98 MHz | 3.32 MHz (ff_hot) |
-| Fitted mirror pole in range L, as in range H | at least 3 MHz | 4.17 MHz | 3.46 MHz (ff_hot) | 4.17 MHz | 3.46 MHz (ff_hot) |
+| Phase margin of the regulated common gate loop, worst range | at least 45 deg | 70.2 deg | 67.5 deg (ff_hot) | 69.4 deg | 66.7 deg (ff_hot) |
+| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 88.4 deg | 79.9 deg (ff_hot) | 80.8 deg | 73.4 deg (ff_hot) |
+| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB |  |  | 0.000626 dB | 0.00449 dB (ff_hot) |
+| Range-H dynamic range from 10 kHz to 1 MHz, from the model | at least 55 dB (stretch) |  |  | 56.6 dB | 55.9 dB (ss_hot) |
+| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the capacitor switch stays closed across the swing | at most 5 % | 0.18 % | 0.894 % (ss_cold) | 0.154 % | 0.861 % (ss_cold) |
+| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.183 % | 0.66 % (ff_hot) | 0.18 % | 0.518 % (ff_hot) |
+| Time after a 5 us or 1 ms supply ramp until z stays within 5 mV of x, both ranges, signal present | at most 10 us | 1.57 us | 2.37 us (ss_cold) | 1.7 us | 2.53 us (ss_cold) |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 9.05 to 16 uA |  | 9.41 to 17.3 uA |  |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 7.64 to 16.2 uA (ss_cold) |  | 7.84 to 17.4 uA (ss_cold) |
+| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 78.9 to 93.1 deg | 78.9 to 93.1 deg (tt) | 73 to 86.9 deg | 73 to 86.9 deg (tt) |
+| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -52.6 to -44.9 dBc (ss_cold) |  | -51.4 to -45.2 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -53.6 to -45.3 dBc (ss_cold) |  | -52.8 to -45 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -53.6 dBc | -47.7 dBc (ss_cold) | -52.6 dBc | -47.4 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -54.3 dBc | -49.9 dBc (ss_cold) | -53.8 dBc | -50 dBc (ss_cold) |
+| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -42 to 43.3 mV |  | -35.1 to 31.5 mV |  |
+| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.184 dB | -0.51 dB (ss_hot) |
+| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.597 dB | -2.95 dB (ss_cold) |
+| Fitted mirror pole in range H; at three times the 1 MHz channel pole the channel's -3 dB frequency stays within 9% of the network's | at least 3 MHz |  |  | 3.98 MHz | 3.32 MHz (ff_hot) |
+| Fitted mirror pole in range L, as in range H | at least 3 MHz |  |  | 4.17 MHz | 3.46 MHz (ff_hot) |
 <!-- end of results -->
 
 The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model's range-L THD at 1 MHz sits 2.95 dB from the transistors' at ss_cold, inside its 3 dB row with little to spare, because the transistors carry a third harmonic near -48 dBc there that the model leaves out.

@@ -35,36 +35,38 @@ Limits are the specification's, or the project's own where the row says so. tt i
 
 | Figure | Condition | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| Transimpedance error | against 80 kOhm and 20 kOhm, from power-up, worse range | at most 5 % (tt) | 1.15 % | |
-| Transimpedance error | against the network's own resistance, worse range | at most 10 % | 1.10 % | 1.67 % (ss_hot) |
-| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.6 dBc | -49.4 dBc (ss_hot) |
-| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -54.9 dBc | -50.6 dBc (ss_hot) |
-| THD at Z, range H, 30 mismatch samples | 100 kHz, 80 % of full scale | at most -40 dBc (own) | | -45.7 dBc (ss_cold) |
-| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -38.0 dBc, -37.5 dBc | -35.9 dBc, -35.0 dBc (ff_hot) |
-| Channel pole | range H, range L, X at mid-rail (pole bench) | | 1.004 MHz, 1.000 MHz | 0.78 MHz (ss_hot) |
-| Channel pole shift | X 0.15 V above mid-rail, worse range | at most 5 % (own) | 0.35 % | 0.94 % (ss_cold) |
-| Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 15.9 MHz | 8.9 MHz (ss_cold) |
-| Y-port impedance | 100 kHz, range H | at most 500 Ohm | 51.1 Ohm | 72.4 Ohm (ss_hot) |
-| Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 4.78 pA/rtHz | 5.11 pA/rtHz (ss_hot) |
-| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -1.07 % to 0.98 % | |
+| Transimpedance error | against 80 kOhm and 20 kOhm, from power-up, worse range | at most 5 % (tt) | 1.18 % | |
+| Transimpedance error | against the network's own resistance, worse range | at most 10 % | 1.13 % | 1.55 % (ss_hot) |
+| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.2 dBc | -49.7 dBc (ss_hot) |
+| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.9 dBc | -50.2 dBc (ss_cold) |
+| THD at Z, range H, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -52.6 dBc | -47.4 dBc (ss_cold) |
+| THD at Z, range L, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -53.8 dBc | -50.0 dBc (ss_cold) |
+| THD at Z, range H, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_hot and ss_cold | at most -40 dBc (own) | | -50.5 to -48.3 dBc (ss_hot), -51.4 to -45.2 dBc (ss_cold) |
+| THD at Z, range L, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_hot and ss_cold | at most -40 dBc (own) | | -51.8 to -48.7 dBc (ss_hot), -52.8 to -45.0 dBc (ss_cold) |
+| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -38.2 dBc, -37.8 dBc | -36.8 dBc, -36.1 dBc (ff_hot) |
+| Channel pole | range H, range L, X at mid-rail (pole bench) | | 0.992 MHz, 1.002 MHz | 0.788 MHz, 0.785 MHz (ss_hot) |
+| Channel pole shift | X 0.15 V above mid-rail, worse range | at most 5 % (own) | 0.18 % | 0.86 % (ss_cold) |
+| Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 14.8 MHz | 8.4 MHz (ss_cold) |
+| Y-port impedance | 100 kHz, range H | at most 500 Ohm | 51.5 Ohm | 73.0 Ohm (ss_hot) |
+| Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.72 pA/rtHz (ss_hot) |
+| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -1.14 % to 1.40 % | |
+| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -35.1 mV to 31.5 mV | |
 | Quiescent power, range H | from a transient | at most 0.25 mW (tt) | 0.208 mW | |
-| Quiescent power, range L | from a transient | at most 0.5 mW (tt) | 0.316 mW | |
-| Phase margin, regulated common gate | worse range | at least 45 deg | 70.4 deg | 67.8 deg (ff_hot) |
-| Phase margin, follower | worst X position | at least 45 deg | 77.8 deg | 70.8 deg (ff_hot) |
-| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 66.3 deg | |
+| Quiescent power, range L | from a transient | at most 0.5 mW (tt) | 0.317 mW | |
+| Phase margin, regulated common gate | worse range | at least 45 deg | 69.4 deg | 66.7 deg (ff_hot) |
+| Phase margin, follower | worst X position | at least 45 deg | 80.8 deg | 73.4 deg (ff_hot) |
+| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 73.0 deg | |
 | Output-stage quiescent current | through vddz, X at mid-rail | | 13.0 uA | 12.1 uA (ss_cold) |
-| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 8.2 uA to 16.8 uA | 6.5 uA to 16.9 uA (ss_cold) |
-| Output-stage quiescent current, 300 mismatch samples | range of the samples (make mismatch) | | 7.75 uA to 18.9 uA | 5.99 uA to 19.7 uA (ss_cold) |
-| Phase margin, follower, 300 mismatch samples | lowest sample (make mismatch) | | 64.9 deg | 69.3 deg (ss_cold) |
-| Start-up | from the end of a 5 us or 1 ms supply ramp until Z stays within 5 mV of X | at most 10 us (own) | 0.80 us | 1.59 us (ss_cold) |
+| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 9.4 uA to 17.3 uA | 7.8 uA to 17.4 uA (ss_cold) |
+| Start-up | from the end of a 5 us or 1 ms supply ramp until Z stays within 5 mV of X | at most 10 us (own) | 1.70 us | 2.53 us (ss_cold) |
 | Range change with the signal present | peak of X - vmid after the change (function bench) | | 0.32 V | 0.37 V (ss_hot, the signal peak) |
-| Range change with the signal present | one-period mean of X within 4 mV of its final value | | 0.5 us | 1 us (ss_cold) |
-| Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.002 dB | 0.004 dB (ss_cold) |
-| Model against transistors | range-L transimpedance at 100 kHz (model bench) | | -0.024 dB | -0.083 dB (ss_cold) |
-| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.27 dB | -0.51 dB (ss_hot) |
-| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | -0.50 dB | -2.41 dB (ss_cold) |
-| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 4.16 MHz, 4.29 MHz | 3.40 MHz, 3.47 MHz (ff_hot) |
-| Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 57.6 dB | 56.9 dB (ss_hot) |
+| Range change with the signal present | one-period mean of X within 4 mV of its final value | | 1 us | 1.5 us (ff_hot) |
+| Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.001 dB | 0.004 dB (ff_hot) |
+| Model against transistors | range-L transimpedance at 100 kHz (model bench) | | -0.027 dB | -0.087 dB (ss_cold) |
+| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.18 dB | -0.51 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | -0.60 dB | -2.95 dB (ss_cold) |
+| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 3.98 MHz, 4.17 MHz | 3.32 MHz, 3.46 MHz (ff_hot) |
+| Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.6 dB | 55.9 dB (ss_hot) |
 
 At 1 MHz the second harmonic from the moving mirror pole dominates, with the Y port's rising impedance adding to it. The third harmonic stays at -55 dBc or below except in range L at ss_cold, where it is -48.6 dBc and the transistors read 2.4 dB worse than the model. The model takes the mirror as one first-order pole that moves with the signal, while units B and C reach the diode line through their gate-line switch, whose on-resistance moves with the signal at that corner.
 
