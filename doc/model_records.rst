@@ -19,13 +19,13 @@ tt
    ====  =======  =============  =======  =============
    kHz   H model  H transistors  L model  L transistors
    ====  =======  =============  =======  =============
-   10    -69.4                   -69.2                 
-   20    -65.8                   -65.6                 
-   50    -58.8                   -58.7                 
-   100   -53.0    -53.1          -52.9    -54.5        
-   200   -47.4                   -47.3                 
-   500   -41.2                   -41.2                 
-   1000  -38.1    -37.8          -37.9    -37.4        
+   10    -60.7                   -61.0                 
+   20    -60.0                   -60.3                 
+   50    -57.1                   -57.2                 
+   100   -52.8    -53.2          -52.8    -53.9        
+   200   -47.7                   -47.6                 
+   500   -41.6                   -41.6                 
+   1000  -38.4    -38.2          -38.4    -37.8        
    ====  =======  =============  =======  =============
 
 .. table:: Model THD in dBc at 100 kHz against amplitude, tt
@@ -33,18 +33,18 @@ tt
    ===============  =======  =======
    % of full scale  range H  range L
    ===============  =======  =======
-   10               -71.3    -71.2  
-   20               -65.2    -65.2  
-   40               -59.2    -59.1  
-   60               -55.6    -55.5  
-   80               -53.0    -52.9  
-   90               -52.0    -51.8  
-   100              -51.0    -50.9  
-   110              -50.1    -50.0  
-   120              -49.3    -49.1  
+   10               -71.0    -71.0  
+   20               -65.0    -65.0  
+   40               -58.9    -58.9  
+   60               -55.4    -55.3  
+   80               -52.8    -52.8  
+   90               -51.8    -51.7  
+   100              -50.8    -50.8  
+   110              -49.9    -49.9  
+   120              -49.1    -49.1  
    ===============  =======  =======
 
-The model's dynamic range at tt is 56.4 dB, with 5 uA peak as the largest input within -40 dBc and 5.34 nA rms of input noise from 10 kHz to 1 MHz.
+The model's dynamic range at tt is 56.6 dB, with 5 uA peak as the largest input within -40 dBc and 5.23 nA rms of input noise from 10 kHz to 1 MHz.
 
 ss_hot
 ------
@@ -54,13 +54,13 @@ ss_hot
    ====  =======  =============  =======  =============
    kHz   H model  H transistors  L model  L transistors
    ====  =======  =============  =======  =============
-   10    -67.9                   -67.7                 
-   20    -63.8                   -63.9                 
-   50    -56.6                   -56.9                 
-   100   -50.9    -48.9          -51.1    -50.4        
-   200   -45.4                   -45.7                 
-   500   -39.7                   -40.1                 
-   1000  -37.1    -36.7          -37.0    -35.9        
+   10    -58.9                   -59.0                 
+   20    -58.2                   -58.3                 
+   50    -55.2                   -55.4                 
+   100   -50.9    -49.7          -51.1    -50.5        
+   200   -45.9                   -46.2                 
+   500   -40.3                   -40.7                 
+   1000  -37.4    -36.9          -37.6    -36.3        
    ====  =======  =============  =======  =============
 
 .. table:: Model THD in dBc at 100 kHz against amplitude, ss_hot
@@ -68,15 +68,15 @@ ss_hot
    ===============  =======  =======
    % of full scale  range H  range L
    ===============  =======  =======
-   10               -69.1    -69.4  
-   20               -63.1    -63.4  
-   40               -57.0    -57.3  
-   60               -53.4    -53.8  
+   10               -69.1    -69.3  
+   20               -63.1    -63.3  
+   40               -57.0    -57.2  
+   60               -53.4    -53.7  
    80               -50.9    -51.1  
-   90               -49.8    -50.1  
-   100              -48.8    -49.1  
-   110              -47.9    -48.1  
-   120              -47.1    -47.3  
+   90               -49.8    -50.0  
+   100              -48.9    -49.1  
+   110              -48.0    -48.2  
+   120              -47.2    -47.4  
    ===============  =======  =======
 
-The model's dynamic range at ss_hot is 55.6 dB, with 5 uA peak as the largest input within -40 dBc and 5.89 nA rms of input noise from 10 kHz to 1 MHz.
+The model's dynamic range at ss_hot is 55.9 dB, with 5 uA peak as the largest input within -40 dBc and 5.66 nA rms of input noise from 10 kHz to 1 MHz.

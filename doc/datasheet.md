@@ -68,9 +68,9 @@ Limits are the specification's, or the project's own where the row says so. tt i
 | Fitted mirror pole | range H, range L | at least 3 MHz (own) | 3.98 MHz, 4.17 MHz | 3.32 MHz, 3.46 MHz (ff_hot) |
 | Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.6 dB | 55.9 dB (ss_hot) |
 
-At 1 MHz the second harmonic from the moving mirror pole dominates, with the Y port's rising impedance adding to it. The third harmonic stays at -55 dBc or below except in range L at ss_cold, where it is -48.6 dBc and the transistors read 2.4 dB worse than the model. The model takes the mirror as one first-order pole that moves with the signal, while units B and C reach the diode line through their gate-line switch, whose on-resistance moves with the signal at that corner.
+At 1 MHz the second harmonic from the moving mirror pole dominates, with the Y port's rising impedance adding to it. The third harmonic stays well below the second except in range L at ss_cold, where it is -47.9 dBc on the transistors against -66 dBc in the model, and the transistors read 2.95 dB worse than the model, close to the 3 dB of the own row. The model takes the mirror as one first-order pole that moves with the signal and r_X as a function of the M7 current alone, so it leaves out a third-order term that the transistors show at that corner. Widening the gate-line switch of units B and C to twice its width did not change the transistors' figure.
 
-The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise (4.67 nA rms at tt, 5.03 nA rms at ss_hot).
+The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise (5.23 nA rms at tt, 5.66 nA rms at ss_hot).
 
 ## Port impedances, offset, supply
 
@@ -78,15 +78,15 @@ These figures are from the runs of `make datasheet` on the extracted core at tt,
 
 | Figure | Condition | Range H | Range L |
 |---|---|---|---|
-| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.1 Ohm, 82 uH, 3.13 kOhm, 1.00 pF | 1.7 Ohm, 32 uH, 1.23 kOhm, 1.84 pF |
-| \|Z_Y\| at 100 kHz | zy bench, tt | 51.1 Ohm | |
-| Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 724 Ohm, 28.9 uH, 2.29 kOhm | same |
-| X port with the network removed | r_X in parallel with C_X, model fit, tt | 16.9 MOhm, 0.46 pF | 5.5 MOhm, 0.88 pF |
-| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -56 mV to 45 mV | -19 mV to 14 mV |
-| Quiescent current | model bench, from a transient, tt | 115.7 uA | 175.7 uA |
-| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 34.6 dB, 22.5 dB | 41.6 dB, 28.3 dB |
+| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.3 Ohm, 83 uH, 3.16 kOhm, 1.06 pF | 1.7 Ohm, 33 uH, 1.24 kOhm, 1.95 pF |
+| \|Z_Y\| at 100 kHz | zy bench, tt | 51.5 Ohm | |
+| Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 723 Ohm, 27.4 uH, 2.02 kOhm | same |
+| X port with the network removed | r_X in parallel with C_X, model fit, tt | 13.1 MOhm, 0.67 pF | 4.2 MOhm, 1.12 pF |
+| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -35 mV to 32 mV | -13 mV to 10 mV |
+| Quiescent current | model bench, from a transient, tt | 115.8 uA | 176.3 uA |
+| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 31.4 dB, 17.0 dB | 39.1 dB, 24.9 dB |
 
-The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together. The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lower in range H than in range L. One of the 300 mismatch samples at ss_cold carries less than half the nominal output-stage current (5.99 uA against 12.4 uA) and keeps 69.3 deg of margin.
+The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic). The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lower in range H than in range L. One of the 300 mismatch samples at ss_cold carries less than half the nominal output-stage current (5.99 uA against 12.4 uA) and keeps 69.3 deg of margin.
 
 ## Noise breakdown
 
@@ -111,48 +111,48 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 
 | Parameter | Range | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| beta0 | H |  | 1.0006 | 0.9999 | 1.0004 | 1.0011 |
-| beta0 | L |  | 1.0006 | 0.9999 | 1.0004 | 1.0013 |
-| k2, quadratic term of beta | H |  | -4.32e-04 | 1.53e-04 | -3.02e-04 | -1.84e-03 |
-| k2, quadratic term of beta | L |  | -4.27e-04 | 1.67e-04 | -2.99e-04 | -1.78e-03 |
-| k3, cubic term of beta | H |  | 1.58e-04 | -1.09e-04 | 1.44e-05 | 6.34e-04 |
-| k3, cubic term of beta | L |  | 1.50e-04 | -1.17e-04 | -2.58e-06 | 6.87e-04 |
-| mirror pole | H | MHz | 4.16 | 5.53 | 3.86 | 3.40 |
-| mirror pole | L | MHz | 4.29 | 5.74 | 3.98 | 3.47 |
-| k_m, mirror pole shift per i/IB | H |  | -0.450 | -0.450 | -0.491 | -0.489 |
-| k_m, mirror pole shift per i/IB | L |  | -0.447 | -0.445 | -0.489 | -0.491 |
-| R_Y | H | Ohm | 4.12 | 5.83 | 6.41 | 4.00 |
-| R_Y | L | Ohm | 1.68 | 2.68 | 3.00 | 1.55 |
-| L_Y | H | uH | 82.4 | 73.5 | 116.8 | 88.1 |
-| L_Y | L | uH | 32.2 | 29.3 | 44.8 | 33.8 |
-| 1/gm1 | H | Ohm | 3134 | 2789 | 3501 | 3520 |
-| 1/gm1 | L | Ohm | 1233 | 1114 | 1348 | 1353 |
-| C_Y | H | pF | 1.002 | 0.986 | 0.926 | 1.006 |
-| C_Y | L | pF | 1.840 | 1.737 | 1.635 | 1.850 |
-| exponent of gm1 on the M1 current | H |  | 0.890 | 0.909 | 0.916 | 0.879 |
-| exponent of gm1 on the M1 current | L |  | 0.803 | 0.822 | 0.829 | 0.801 |
-| r_X | H | MOhm | 16.93 | 16.28 | 17.91 | 15.63 |
-| r_X | L | MOhm | 5.49 | 5.27 | 5.79 | 5.23 |
-| C_X | H | pF | 0.459 | 0.472 | 0.481 | 0.448 |
-| C_X | L | pF | 0.877 | 0.777 | 0.877 | 0.877 |
+| beta0 | H |  | 1.0018 | 0.9998 | 1.0013 | 1.0033 |
+| beta0 | L |  | 1.0018 | 0.9998 | 1.0013 | 1.0034 |
+| k2, quadratic term of beta | H |  | -1.30e-03 | 5.38e-04 | -8.30e-04 | -3.30e-03 |
+| k2, quadratic term of beta | L |  | -1.27e-03 | 5.81e-04 | -7.98e-04 | -3.30e-03 |
+| k3, cubic term of beta | H |  | 3.76e-04 | -4.09e-04 | 1.61e-04 | 6.57e-04 |
+| k3, cubic term of beta | L |  | 3.48e-04 | -4.36e-04 | 1.31e-04 | 5.87e-04 |
+| mirror pole | H | MHz | 3.98 | 5.24 | 3.68 | 3.32 |
+| mirror pole | L | MHz | 4.17 | 5.54 | 3.86 | 3.46 |
+| k_m, mirror pole shift per i/IB | H |  | -0.421 | -0.424 | -0.454 | -0.431 |
+| k_m, mirror pole shift per i/IB | L |  | -0.410 | -0.411 | -0.443 | -0.427 |
+| R_Y | H | Ohm | 4.30 | 5.94 | 6.62 | 4.15 |
+| R_Y | L | Ohm | 1.74 | 2.71 | 3.07 | 1.61 |
+| L_Y | H | uH | 83.2 | 74.9 | 117.9 | 88.1 |
+| L_Y | L | uH | 32.5 | 29.8 | 45.2 | 33.8 |
+| 1/gm1 | H | Ohm | 3156 | 2832 | 3524 | 3527 |
+| 1/gm1 | L | Ohm | 1242 | 1131 | 1359 | 1359 |
+| C_Y | H | pF | 1.062 | 1.055 | 0.969 | 1.066 |
+| C_Y | L | pF | 1.949 | 1.870 | 1.706 | 1.968 |
+| exponent of gm1 on the M1 current | H |  | 0.882 | 0.907 | 0.907 | 0.864 |
+| exponent of gm1 on the M1 current | L |  | 0.795 | 0.820 | 0.819 | 0.786 |
+| r_X | H | MOhm | 13.10 | 10.31 | 14.04 | 14.67 |
+| r_X | L | MOhm | 4.20 | 3.32 | 4.45 | 4.66 |
+| C_X | H | pF | 0.674 | 0.696 | 0.709 | 0.652 |
+| C_X | L | pF | 1.123 | 1.041 | 1.132 | 1.107 |
 | gain resistance | H | kOhm | 80.03 | 87.13 | 92.66 | 71.64 |
 | gain resistance | L | kOhm | 20.00 | 21.78 | 23.15 | 17.90 |
-| network capacitance | H | pF | 1.326 | 1.491 | 1.491 | 1.171 |
-| network capacitance | L | pF | 6.847 | 7.669 | 7.669 | 6.067 |
-| alpha | H |  | 0.99769 | 0.99790 | 0.99790 | 0.99752 |
-| alpha | L |  | 0.99769 | 0.99790 | 0.99790 | 0.99752 |
-| R_Z | H | Ohm | 724 | 618 | 830 | 845 |
-| R_Z | L | Ohm | 724 | 618 | 830 | 845 |
-| L_Z | H | uH | 28.9 | 24.6 | 39.1 | 31.3 |
-| L_Z | L | uH | 28.9 | 24.6 | 39.1 | 31.3 |
-| R_Z loss above the loop's crossover | H | Ohm | 2291 | 1803 | 2516 | 2675 |
-| R_Z loss above the loop's crossover | L | Ohm | 2291 | 1803 | 2516 | 2674 |
-| white input noise | H | pA/rtHz | 4.53 | 4.14 | 4.91 | 4.85 |
-| white input noise | L | pA/rtHz | 6.96 | 6.44 | 7.38 | 7.39 |
-| flicker corner | H | kHz | 15.5 | 20.4 | 12.5 | 12.5 |
-| flicker corner | L | kHz | 14.4 | 19.4 | 11.6 | 11.7 |
-| quiescent current | H | uA | 115.7 | 110.1 | 114.0 | 120.0 |
-| quiescent current | L | uA | 175.7 | 167.8 | 173.4 | 181.4 |
+| network capacitance | H | pF | 1.139 | 1.281 | 1.281 | 1.004 |
+| network capacitance | L | pF | 6.659 | 7.458 | 7.458 | 5.900 |
+| alpha | H |  | 0.99767 | 0.99790 | 0.99789 | 0.99750 |
+| alpha | L |  | 0.99767 | 0.99790 | 0.99789 | 0.99750 |
+| R_Z | H | Ohm | 723 | 617 | 828 | 844 |
+| R_Z | L | Ohm | 723 | 617 | 828 | 844 |
+| L_Z | H | uH | 27.4 | 23.7 | 37.3 | 29.5 |
+| L_Z | L | uH | 27.4 | 23.7 | 37.3 | 29.5 |
+| R_Z loss above the loop's crossover | H | Ohm | 2025 | 1572 | 2203 | 2397 |
+| R_Z loss above the loop's crossover | L | Ohm | 2024 | 1572 | 2203 | 2397 |
+| white input noise | H | pA/rtHz | 5.12 | 4.60 | 5.57 | 5.53 |
+| white input noise | L | pA/rtHz | 7.84 | 7.17 | 8.34 | 8.39 |
+| flicker corner | H | kHz | 11.7 | 15.8 | 9.1 | 9.3 |
+| flicker corner | L | kHz | 11.0 | 15.0 | 8.6 | 8.9 |
+| quiescent current | H | uA | 115.8 | 109.8 | 114.1 | 120.4 |
+| quiescent current | L | uA | 176.3 | 167.5 | 174.0 | 182.7 |
 
 <!-- end of model parameters -->
 
