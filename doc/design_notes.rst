@@ -106,12 +106,12 @@ The model bench fitted C_Y across the port, from y to vrefy, but subtracted its 
 Z offset from the Y amplifier
 -----------------------------
 
-Thirty mismatch samples at tt gave a Z offset of 31.4 mV sigma in range H on the extracted core, about three times the plan's estimate. The threshold-sensitivity run (review_offset_sensitivity) put 33 mV of its 34 mV root sum of squares in range H on the Y amplifier. Its input offset holds y away from vrefy and drives the offset over 10 kOhm through the mixer's source resistance into the conveyor, which appears 7.3 times larger at Z in range H. The input pair (20 um2 per device) gave 3.4 mV sigma and the top mirror (20 um2 at a gm/Id of 11) another 3.1 mV, referred to the input. The input devices are now 100 um2 (w=100 l=1 in eight fingers), the top mirror 160 um2 (w=40 l=4 in two fingers) at a gm/Id near 8, and the top cascodes twice as wide (w=40 l=0.5), which keeps the mirror at least 50 mV inside saturation at every corner. The amplifier's offset fell from 4.6 mV to 1.7 mV sigma, and the range-H offset to 16.8 mV sigma on the extracted core (-55.9 mV to 44.7 mV at 3 sigma). The larger pair runs deeper in weak inversion, which raised the loop crossover to about 4 MHz and lowered |Z_Y| to 72 Ohm at ss_hot (extracted). The gate capacitance of the longer mirror puts a pole-zero doublet near 9 MHz, so the phase margin of the regulated common gate fell from 83 deg to 68 deg (ff_hot, extracted). The input noise at ss_hot fell from 6.1 pA/rtHz to 5.1 pA/rtHz, because the larger devices carry less flicker noise.
+Thirty mismatch samples at tt gave a Z offset of 31.4 mV sigma in range H on the extracted core, about three times the first estimate. The threshold-sensitivity run (review_offset_sensitivity) put 33 mV of its 34 mV root sum of squares in range H on the Y amplifier. Its input offset holds y away from vrefy and drives the offset over 10 kOhm through the mixer's source resistance into the conveyor, which appears 7.3 times larger at Z in range H. The input pair (20 um2 per device) gave 3.4 mV sigma and the top mirror (20 um2 at a gm/Id of 11) another 3.1 mV, referred to the input. The input devices are now 100 um2 (w=100 l=1 in eight fingers), the top mirror 160 um2 (w=40 l=4 in two fingers) at a gm/Id near 8, and the top cascodes twice as wide (w=40 l=0.5), which keeps the mirror at least 50 mV inside saturation at every corner. The amplifier's offset fell from 4.6 mV to 1.7 mV sigma. The range-H offset of the committed design is 11.1 mV sigma on the extracted core (-35.1 mV to 31.5 mV at 3 sigma) and 14.2 mV sigma on the schematic. The larger pair runs deeper in weak inversion, which raised the loop crossover to about 4 MHz and lowered |Z_Y| to 72 Ohm at ss_hot (extracted). The gate capacitance of the longer mirror puts a pole-zero doublet near 9 MHz, so the phase margin of the regulated common gate fell from 83 deg to 68 deg (ff_hot, extracted). The input noise at ss_hot fell from 6.1 pA/rtHz to 5.1 pA/rtHz, because the larger devices carry less flicker noise.
 X window at the slow corners
 ----------------------------
 
 At ss_hot the high-resistance network swings X by about 0.37 V at 80 % of full scale, and the 3-sigma offset of 60 mV (0.75 uA at Y) adds to it. The M7 cascode then sat 31 mV inside triode at the plain peak, and the X sink 9 mV above its saturation voltage. With 0.75 uA injected at Y, THD in range H was -42.9 dBc with X moved up and -46.4 dBc with X moved down (schematic). The sink line ran at a saturation voltage of 0.28 V at ss_hot, which left the cascode under X no room, and pcasx gave M7 0.3 V, which left its cascode too little.
 
-Every nfet finger on the sink line is now 5 um by 8 um at the same 2.5 uA, so each unit keeps its current and its current mismatch while the sink saturation voltage falls to 0.20 V at ss_hot. The sink cascodes are 30 um wide in two fingers, and the ncas diode (1.4 um by 8 um) places every sink 43 mV to 49 mV above its saturation voltage at tt and the slow corners (35 mV at ff_hot). The M6 and M7 cascodes are 160 um wide in four fingers, with 0.09 V of saturation voltage at ss_hot, and the pcasx diode (2.6 um by 3 um) leaves M7 about 0.11 V above its saturation voltage at rest. With the peak plus the offset current, M7, its cascode, the X sink and its cascode each keep at least 33 mV at ss_hot and ss_cold in both ranges (review_headroom). THD with the offset injected is -47.4 dBc or better in both ranges at both slow corners (schematic).
+Every nfet finger on the sink line is now 5 um by 8 um at the same 2.5 uA, so each unit keeps its current and its current mismatch while the sink saturation voltage falls to 0.20 V at ss_hot. The sink cascodes are 30 um wide in two fingers, and the ncas diode (1.4 um by 8 um) places every sink 43 mV to 49 mV above its saturation voltage at tt and the slow corners (35 mV at ff_hot). The M6 and M7 cascodes are 160 um wide in four fingers, with 0.09 V of saturation voltage at ss_hot, and the pcasx diode (2.6 um by 3 um) leaves M7 about 0.11 V above its saturation voltage at rest. With the peak plus the offset current, M7, its cascode, the X sink and its cascode each keep at least 32 mV at ss_hot and ss_cold in both ranges (review_headroom). THD with the offset injected is -47.4 dBc or better in both ranges at both slow corners (thd_h_offset and thd_l_offset, extracted).
 
-M7 now runs closer to its saturation voltage, so its output resistance is lower and falls toward the top of the swing. r_x in range H is 13.6 MOhm at tt and 10.6 MOhm at ss_cold, and THD without offset at ss_cold moved from -51.8 dBc to -49.6 dBc in range H and from -53.1 dBc to -50.0 dBc in range L, with HD2 dominant. The wide cascodes add about 0.18 pF at X, which the range-H network capacitor gives back. The unit sinks and the folding sinks now have about 1.4 times their former gm, and their thermal noise raised the input noise at ss_hot from 6.07 pA/rtHz to 6.71 pA/rtHz (schematic). The model's range-H dynamic range fell from 55.6 dB to 54.6 dB at ss_hot on the extracted core, below the 55 dB stretch row.
+M7 now runs closer to its saturation voltage, so its output resistance is lower and falls toward the top of the swing. r_x in range H is 13.7 MOhm at tt and 10.5 MOhm at ss_cold, and THD without offset at ss_cold moved from -51.8 dBc to -49.6 dBc in range H and from -53.1 dBc to -50.0 dBc in range L, with HD2 dominant. The wide cascodes add about 0.18 pF at X, which the range-H network capacitor gives back. The unit sinks and the folding sinks now have about 1.4 times their former gm, and their thermal noise raised the input noise at ss_hot from 6.07 pA/rtHz to 6.71 pA/rtHz (schematic). The model's range-H dynamic range fell from 55.6 dB to 54.6 dB at ss_hot on the extracted core, below the 55 dB stretch row.

@@ -1,31 +1,37 @@
 Design review runs
 ==================
 
-Three testbenches in ``review/`` check the schematic of the conveyor against
-the planned figures of the architecture document (its headroom table and
-budgets) and against findings R1, R3, R4, R5 and R11 of the design review. Each is run at
-tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, high R and C) and ss_hot
-(1.62 V, 85 °C, high R and C). Every figure
-in this document comes from the schematic of the cells as committed with this
-document and was produced by
+Four testbenches in ``review/`` check the schematic of the conveyor against
+the design's own headroom targets and budgets and against findings R1, R3, R4,
+R5 and R11 of the design review. Each is run at tt (1.8 V, 27 °C), ss_cold
+(1.62 V, −40 °C, high R and C) and ss_hot (1.62 V, 85 °C, high R and C).
+Every figure in this document comes from the cells and the layout as committed
+with this document, except those labelled as the earlier design. The review
+figures were produced on the schematic by
+
+.. code-block:: sh
+
+   make review
+
+which runs
 
 .. code-block:: sh
 
    signoff sim signoff/bomvey.toml review_follower_sweep --corner tt --schematic
    signoff sim signoff/bomvey.toml review_headroom --corner tt --schematic
    signoff sim signoff/bomvey.toml review_mirror_pole --corner tt --schematic
+   signoff sim signoff/bomvey.toml review_offset_sensitivity --corner tt --schematic
 
-and the same three commands with ``--corner ss_cold`` and ``--corner ss_hot``.
-The ``review`` make target runs all nine and keeps each output in
-``build/review/<bench>_<corner>.txt``. All nine runs completed without an
-ngspice error. The tables hold tt and ss_cold, and the headroom and mirror
-pole tables hold ss_hot as well. The figures are from the runs after the sink
-line and the mirror cascodes were resized for the X window (design notes).
+and the same four commands with ``--corner ss_cold`` and ``--corner ss_hot``,
+and keeps each output in ``build/review/<bench>_<corner>.txt``. All twelve
+runs completed without an ngspice error. The follower sweep table holds tt
+and ss_cold, and the follower figures, headroom and mirror pole tables hold
+ss_hot as well. The later sections name their own command and view.
 
 Every deck drives the conveyor from the bench surroundings of the locked
 benches. Currents are taken into each port, so a mixer current of
-i_Y = −16 µA in range L gives M1 its largest current (about 60 µA, against
-28 µA to 29 µA at +16 µA). Vdsat is the BSIM4 operating-point value of the
+i_Y = −16 µA in range L gives M1 its largest current (about 61 µA, against
+28 µA to 30 µA at +16 µA). Vdsat is the BSIM4 operating-point value of the
 device named, and PMOS voltages are given as magnitudes.
 
 Follower sweep
@@ -51,42 +57,44 @@ and I17 are equal at every point.
    0           13.04    12.47    −0.42    −0.71    7.60     7.17     8.65     8.29
    +160        13.03    12.34    −0.79    −0.89    7.75     7.36     8.58     7.36
    +320        13.02    11.82    −1.16    −0.61    7.88     7.53     8.46     1.43
-   +450        12.96    12.62    −1.38    −1.60    7.99     7.65     7.99     0.046
+   +450        12.96    12.62    −1.38    −1.60    7.99     7.65     7.99     0.045
    ==========  =======  =======  =======  =======  =======  =======  =======  =======
 
-.. table:: Follower figures against the plan (review_follower_sweep, schematic)
+.. table:: Follower figures against target (review_follower_sweep, schematic)
 
-   ==========================================  ===========================  ==================  ==================
-   figure                                      plan                         tt                  ss_cold
-   ==========================================  ===========================  ==================  ==================
-   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.75 µA            11.38 µA
-   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.16 to +0.29 mV   −1.15 to −0.35 mV
-   ``n_pair_alive_from_v``                     about 0.69 V                 0.450 V or less     0.518 V
-   ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more      1.058 V
-   ``pair_overlap_mv``                         at least 50 mV (about 90)    900 mV or more      541 mV
-   ==========================================  ===========================  ==================  ==================
+   ==========================================  ===========================  ==================  ==================  ==================
+   figure                                      target                       tt                  ss_cold             ss_hot
+   ==========================================  ===========================  ==================  ==================  ==================
+   ``i16_min_ua``, ``i17_min_ua``              never off, floor 2 to 5 µA   12.75 µA            11.38 µA            12.17 µA
+   ``tracking_min_mv``, ``tracking_max_mv``                                 −1.16 to +0.29 mV   −1.15 to −0.35 mV   −1.22 to −0.15 mV
+   ``n_pair_alive_from_v``                     about 0.69 V                 0.450 V or less     0.518 V             0.417 V
+   ``p_pair_alive_to_v``                       about 0.78 V                 1.35 V or more      1.058 V             1.26 V or more
+   ``pair_overlap_mv``                         at least 50 mV (about 90)    900 mV or more      541 mV              843 mV or more
+   ==========================================  ===========================  ==================  ==================  ==================
 
 The tracking figures are the extremes of Z − X with X within ±320 mV of vmid.
 
 Neither output device turns off anywhere in the sweep. I16 and I17 stay at
 the balanced current set by the replica references (about 11.4 µA to
 13.1 µA), including the ss_cold points where one pair has dropped out, well
-above the planned floor. At ss_cold the N pair is alive from 0.518 V and the
-P pair up to 1.058 V, both beyond the planned 0.69 V and 0.78 V, and the two
-overlap by 541 mV, so the native N pair named as the fall-back is not needed.
-At tt both pairs are still alive at the ends of the sweep: the N pair holds
-4.39 µA of its 7.60 µA at −450 mV and the P pair 7.99 µA of its 8.65 µA at
-+450 mV. Both edges and the overlap at tt are therefore bounds.
+above the floor of the target. At ss_cold the N pair is alive from 0.518 V and
+the P pair up to 1.058 V, both beyond the 0.69 V and 0.78 V targets, and the
+two overlap by 541 mV, so the native N pair named as the fall-back is not
+needed. At tt both pairs are still alive at the ends of the sweep. The N pair
+holds 4.39 µA of its 7.60 µA at −450 mV and the P pair 7.99 µA of its 8.65 µA
+at +450 mV, so both edges and the overlap at tt are bounds. At ss_hot the P
+pair still holds 6.14 µA of its 8.58 µA at +450 mV, so its edge and the
+overlap are bounds there too.
 
 Headroom
 --------
 
 ``review/headroom.sp`` takes operating points of ``bomvey`` at rest and with a
 DC mixer current at the 80 % peaks (±4 µA in range H, ±16 µA in range L). With
-80 kΩ and 20 kΩ the peaks place X at +320 mV and −316 mV from vmid in range H
+80 kΩ and 20 kΩ the peaks place X at +318 mV and −319 mV from vmid in range H
 and at +319 mV and −320 mV in range L at tt. The high-R network moves them to
-+333 mV and −356 mV in range H and to +344 mV and −353 mV in range L at
-ss_cold, and to +365 mV and −370 mV in range H and +368 mV and −372 mV in
++337 mV and −353 mV in range H and to +345 mV and −352 mV in range L at
+ss_cold, and to +364 mV and −371 mV in range H and +368 mV and −372 mV in
 range L at ss_hot. The output resistance at X is taken on a separate ``core``
 instance with the network removed, rtap and ctap loaded with 1 fF, and X held
 at vdd/2 by a source with 1 V of AC, as r_x = 1/\|I(x)\| at 1 kHz. A figure
@@ -94,156 +102,175 @@ named without its h\_ or l\_ prefix is the worse of the two ranges, except
 that the ``ysink_...`` and ``fold_...`` figures are those of range H at rest.
 The range-L Y sink figures of the same run differ from them by less than 1 mV.
 
-.. table:: Headroom against the plan (review_headroom, schematic)
+.. table:: Headroom against target (review_headroom, schematic)
 
    =============================================  ======================================  ============  ======  =======  ======
-   row                                            figure                                  plan          tt      ss_cold  ss_hot
+   row                                            figure                                  target        tt      ss_cold  ss_hot
    =============================================  ======================================  ============  ======  =======  ======
-   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.203   0.255    0.155
+   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.202   0.255    0.155
    Y sink device, Vds − Vdsat                     ``ysink_device_margin_v``               positive      0.0431  0.0494   0.0441
-   Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.160   0.206    0.111
-   folding sinks, Vds − Vdsat                     ``fold_a_sink_margin_v``, ``fold_b_``   positive      0.0309  0.0330   0.0299
-   gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.172   1.233    1.156
-   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.472   1.371    1.271
-   gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.301   0.137    0.115
-   gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.355   0.184    0.176
+   Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.159   0.206    0.111
+   folding sinks, Vds − Vdsat                     ``fold_a_sink_margin_v``, ``fold_b_``   positive      0.0310  0.0329   0.0295
+   gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.171   1.234    1.156
+   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.456   1.357    1.256
+   gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.285   0.123    0.100
+   gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.339   0.169    0.160
    Vsg6 at the range-L peak                       ``l_peak_vsg6_v``                       1.02 V        0.641   0.819    0.628
-   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.707   0.351    0.540
+   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.707   0.350    0.540
    Vdsat1 at the range-L peak                     ``l_peak_vdsat1_v``                     about 0.1 V   0.068   0.054    0.082
-   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.639   0.297    0.458
-   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.338   0.290    0.178
-   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.331   0.273    0.167
+   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.639   0.296    0.458
+   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.340   0.286    0.179
+   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.332   0.271    0.167
    M7, Vsd − Vsdsat                               ``x_top_m7_margin_v``                   positive      0.073   0.062    0.069
-   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.257   0.211    0.098
-   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.336   0.259    0.145
-   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.332   0.261    0.142
+   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.259   0.209    0.097
+   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.334   0.263    0.144
+   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.331   0.262    0.142
    X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0440  0.0494   0.0439
-   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.288   0.210    0.098
-   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.465   0.377    0.315
-   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.476   0.373    0.315
+   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.287   0.213    0.098
+   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.465   0.376    0.315
+   Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.476   0.376    0.315
    resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029    0.153
    resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.386   0.071    0.309
    resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      355      207
-   capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.230   0.033    0.154
-   capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.387   0.067    0.308
-   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      292      163
-   r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          13.6    10.6     14.4
-   r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        4.56    3.50     4.79
+   capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.230   0.032    0.154
+   capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.386   0.068    0.308
+   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      295      163
+   r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          13.7    10.5     14.4
+   r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        4.56    3.49     4.79
    =============================================  ======================================  ============  ======  =======  ======
 
-The figures are in volts unless the row says otherwise. The plan column holds
-the estimated margin of the headroom table at ss_cold, the 50 mV drain margin
-below which the plan moves M1 to an isolated p-well or grows the mirror unit,
-and the 8 MΩ of r_x that the THD budget assumes. The switch rows hold the
-lower end of the planned overdrive range (0.06 V to 0.16 V).
+The figures are in volts unless the row says otherwise. The target column
+holds the margin targeted at ss_cold, the 50 mV drain margin below which M1
+would move to an isolated p-well or the mirror unit would grow, and the 8 MΩ
+of r_x that the THD budget assumes. The switch rows hold the lower end of the
+0.06 V to 0.16 V overdrive target.
 
-The drain of M1 keeps 0.297 V at the range-L peak at ss_cold, far above the
-50 mV threshold, so neither fall-back for M1 is needed. Vsg6 is 0.2 V lower
-than the plan assumed, mainly because the lvt PMOS threshold at ss_cold is
-lower than estimated (see below).
+The drain of M1 keeps 0.296 V at the range-L peak at ss_cold, far above the
+50 mV threshold, so neither fall-back for M1 is needed. Vsg6 is 0.2 V below
+its 1.02 V budget, mainly because the lvt PMOS threshold at ss_cold is lower
+than estimated (see below).
 
-The following margins are below the plan.
+The following margins are below target.
 
 * At ss_hot the Y sink has 0.155 V of headroom over both Vdsat, against
   0.2 V, because the sink Vdsat is 0.202 V there against 0.169 V at tt. The
   ncas line places sink_a at 0.213 V (tt), 0.182 V (ss_cold) and 0.246 V
   (ss_hot), so every sink device sits 43 mV to 49 mV above its Vdsat, and so
   do the X sink devices, which share the line.
-* At ss_hot the X top keeps 0.178 V in range H and 0.167 V in range L over
-  both Vsdsat, against the 0.26 V planned for ss_cold. The high-R network
+* At ss_hot the X top keeps 0.179 V in range H and 0.167 V in range L over
+  both Vsdsat, against the 0.26 V targeted at ss_cold. The high-R network
   swings X furthest at this corner, while the devices have their highest
   saturation voltages. M7 and the two cascodes still keep at least 62 mV at
   the plain 80 % peaks and the sinks at least 43 mV, and the next section
   adds the offset.
-* The folding sinks of the Y amplifier sit 30 mV to 33 mV above their Vdsat.
+* At ss_hot the gate of M1 reaches 1.156 V at the range-L peak, 0.100 V below
+  the 1.256 V output limit of the folded cascode, against the 0.12 V targeted
+  at ss_cold. At ss_cold it keeps 0.123 V. Range-L THD at ss_hot is −50.3 dBc
+  or better with the offset current in either direction (next section).
+* The folding sinks of the Y amplifier sit 29 mV to 36 mV above their Vdsat.
   Their drains (fold_a, fold_b) follow the ncas line through the folding
   cascodes, at 0.201 V (tt), 0.165 V (ss_cold) and 0.232 V (ss_hot).
 * At ss_cold the nfet of the resistor switch has 29 mV of overdrive and
-  that of the capacitor switch 33 mV, below the planned 0.06 V. Their pfets
-  have 71 mV and 67 mV. The on resistance reaches 355 Ω in series with the
-  26.7 kΩ and 292 Ω at X. The plan sizes these devices near a W/L of 100
-  and names no fall-back.
+  that of the capacitor switch 32 mV, below the 0.06 V target. Their pfets
+  have 71 mV and 68 mV. The on resistance reaches 355 Ω in series with the
+  26.7 kΩ and 295 Ω at X. The switches are sized near a W/L of 100.
 
 X window with the offset
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset at X is aimed at 60 mV at 3σ in range H, which is 0.75 µA of DC
+The offset at X is targeted at 60 mV at 3σ in range H, which is 0.75 µA of DC
 current at Y. The same run repeats each 80 % peak with that current added to
 it (i_Y = ±4.75 µA in range H, ±16.75 µA in range L) and taken from it
 (±3.25 µA, ±15.25 µA), and prints Vds − Vdsat of M7, its cascode, the X
 sink and its cascode of unit A in each case
 (``h_x_top_offset_m7_margin_v``, ``h_x_bottom_offset_sink_cascode_margin_v``
-and so on, with ``offset_against`` for the second case). The rule of the
-plan is at least 25 mV on every one of these devices at ss_hot and ss_cold.
-The run was made at every corner with
+and so on, with ``offset_against`` for the second case). The target is at
+least 25 mV on every one of these devices at ss_hot and ss_cold. The ff_hot
+column comes from
 
 .. code-block:: sh
 
    signoff sim signoff/bomvey.toml review_headroom --corner ff_hot --schematic
 
-and the ``review`` target for the other three corners.
+and the other three from the ``review`` target.
 
 .. table:: X-path margins at the 80 % peak plus the 0.75 µA offset (review_headroom, schematic, V)
 
    ============================  =================================================  ======  =======  ======  ======
    end, device                   figure                                             tt      ss_cold  ss_hot  ff_hot
    ============================  =================================================  ======  =======  ======  ======
-   range H, X at the top         ``h_x_top_offset_v``                               1.280   1.207    1.241   1.343
-   range H top, M7               ``h_x_top_offset_m7_margin_v``                     0.075   0.064    0.069   0.080
-   range H top, M7 cascode       ``h_x_top_offset_m7_cascode_margin_v``             0.199   0.159    0.037   0.262
-   range H, X at the bottom      ``h_x_bottom_offset_v``                            0.523   0.388    0.371   0.663
+   range H, X at the top         ``h_x_top_offset_v``                               1.278   1.211    1.241   1.335
+   range H top, M7               ``h_x_top_offset_m7_margin_v``                     0.075   0.064    0.069   0.081
+   range H top, M7 cascode       ``h_x_top_offset_m7_cascode_margin_v``             0.201   0.155    0.037   0.270
+   range H, X at the bottom      ``h_x_bottom_offset_v``                            0.521   0.392    0.370   0.655
    range H bottom, X sink        ``h_x_bottom_offset_sink_margin_v``                0.044   0.049    0.042   0.036
-   range H bottom, sink cascode  ``h_x_bottom_offset_sink_cascode_margin_v``        0.232   0.145    0.033   0.335
-   range L, X at the top         ``l_x_top_offset_v``                               1.236   1.171    1.196   1.295
-   range L top, M7               ``l_x_top_offset_m7_margin_v``                     0.071   0.061    0.067   0.076
-   range L top, M7 cascode       ``l_x_top_offset_m7_cascode_margin_v``             0.244   0.195    0.081   0.310
-   range L, X at the bottom      ``l_x_bottom_offset_v``                            0.564   0.439    0.419   0.692
+   range H bottom, sink cascode  ``h_x_bottom_offset_sink_cascode_margin_v``        0.230   0.149    0.032   0.327
+   range L, X at the top         ``l_x_top_offset_v``                               1.235   1.173    1.196   1.293
+   range L top, M7               ``l_x_top_offset_m7_margin_v``                     0.071   0.060    0.067   0.076
+   range L top, M7 cascode       ``l_x_top_offset_m7_cascode_margin_v``             0.244   0.194    0.081   0.312
+   range L, X at the bottom      ``l_x_bottom_offset_v``                            0.563   0.440    0.419   0.690
    range L bottom, X sink        ``l_x_bottom_offset_sink_margin_v``                0.044   0.049    0.044   0.036
-   range L bottom, sink cascode  ``l_x_bottom_offset_sink_cascode_margin_v``        0.273   0.195    0.081   0.364
+   range L bottom, sink cascode  ``l_x_bottom_offset_sink_cascode_margin_v``        0.272   0.196    0.081   0.362
    ============================  =================================================  ======  =======  ======  ======
 
-Every X-path device keeps at least 33 mV at ss_hot and ss_cold, and the
-least margins are those of the two cascodes at ss_hot (37 mV at the top and
-33 mV at the bottom in range H). M7 and the X sink hold their margin across
+Every X-path device keeps at least 32 mV at ss_hot and ss_cold, and the
+least margins are those of the two cascodes at ss_hot in range H (37 mV at
+the top and 32 mV at the bottom). M7 and the X sink hold their margin across
 the corners, because pcasx and ncas come from diodes of the same device types
 as they are. The X sink carries its 15 µA at every point of the swing, so its
 margin is the one that ncas sets at each corner. With the offset taken from
-the peak the cascodes gain about 0.13 V at ss_hot and M7 about 17 mV.
+the peak the cascodes gain about 0.13 V at ss_hot, and M7 gains 16 mV in
+range H.
 
-A scratch copy of ``thd_h`` and ``thd_l`` with a DC source of 0.75 µA added
-from vrefy into y (``Iinject vrefy y dc 0.75u``, which moves X down, and the
-opposite sign) gives the THD of each range with the offset in each direction,
-on the schematic (sch.) and on the extracted core (ext.). Every case meets the
-−45 dBc aim with at least 2.3 dB to spare.
+``thd_h_offset`` and ``thd_l_offset`` run the THD bench with a DC source of
+0.75 µA from vrefy into y (``inject`` = 0.75u, which moves X down) and out of
+y (``inject`` = −0.75u, X up). Both were run at every corner on the extracted
+core with
 
-.. table:: THD with 0.75 µA of DC current injected at Y (dBc)
+.. code-block:: sh
 
-   ======  =======  ==============  ==============  ==============  ==============
-   range   corner   X down, sch.    X up, sch.      X down, ext.    X up, ext.
-   ======  =======  ==============  ==============  ==============  ==============
-   H       ss_hot   −48.4           −47.6           −47.8           −47.5
-   H       ss_cold  −47.4           −49.4           −47.3           −49.5
-   L       ss_hot   −50.6           −50.4           −50.3           −50.2
-   L       ss_cold  −49.8           −50.0           −50.1           −50.2
-   ======  =======  ==============  ==============  ==============  ==============
+   signoff sim signoff/bomvey.toml thd_h_offset --corner ss_hot
 
-Before the sink line and the mirror cascodes were resized (design notes), the
-same schematic runs gave −46.4 dBc and −42.9 dBc in range H at ss_hot, with the
-M7 cascode and the X sink out of saturation at the offset peaks.
+and likewise for ``thd_l_offset`` and the other corners. Every case meets the
+−45 dBc target with at least 2.4 dB to spare, and the −40 dBc rows with at
+least 7.4 dB.
+
+.. table:: THD with 0.75 µA of DC current injected at Y (thd_h_offset, thd_l_offset, extracted core, dBc)
+
+   ======  =======  ========  ======
+   range   corner   X down    X up
+   ======  =======  ========  ======
+   H       tt       −52.6     −53.2
+   H       ss_cold  −47.4     −49.2
+   H       ss_hot   −48.1     −47.7
+   H       ff_hot   −52.0     −53.6
+   L       tt       −53.9     −53.8
+   L       ss_cold  −50.0     −50.1
+   L       ss_hot   −50.4     −50.3
+   L       ff_hot   −51.8     −52.3
+   ======  =======  ========  ======
+
+On the schematic (``--schematic``) ngspice stops on these decks and on
+``thd_h`` and ``thd_l``, because the deck parameter ``range`` has the name of
+the ``range`` subcircuit of the cells, so no schematic THD figure is given
+here. In the earlier design, before the sink line and the mirror cascodes were
+resized (design notes), the same injection on the schematic gave −46.4 dBc
+and −42.9 dBc in range H at ss_hot, with the M7 cascode and the X sink out of
+saturation at the offset peaks.
 
 Device thresholds
 ~~~~~~~~~~~~~~~~~
 
 The same run reads ``@m...[vth]`` of the devices in the circuit and of four
 reference devices (W = 7 µm, L = 8 µm, zero body bias, \|Vds\| = 0.1 V). The
-plan starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
-−40 °C.
+design's estimates start from the kit's ss values at 27 °C and add 70 mV to
+130 mV for −40 °C.
 
 .. table:: Thresholds in volts (review_headroom, schematic)
 
-   ===========================  ====================================  =====  =======  ===============
-   device                       figure                                tt     ss_cold  plan, ss 27 °C
-   ===========================  ====================================  =====  =======  ===============
+   ===========================  ====================================  =====  =======  ===================
+   device                       figure                                tt     ss_cold  estimate, ss 27 °C
+   ===========================  ====================================  =====  =======  ===================
    reference nfet_01v8          ``vth_nfet_01v8_ref_v``               0.526  0.610    0.56
    reference nfet_01v8_lvt      ``vth_nfet_01v8_lvt_ref_v``           0.428  0.503    0.45
    reference pfet_01v8          ``vth_pfet_01v8_ref_v``               1.056  1.165    1.08
@@ -252,20 +279,20 @@ plan starts from the kit's ss values at 27 °C and adds 70 mV to 130 mV for
    M6                           ``vth_m6_v``                          0.453  0.674
    M7 cascode                   ``vth_m7_cascode_v``                  0.541  0.743
    X sink unit                  ``vth_x_sink_v``                      0.526  0.613
-   Y amplifier input pair       ``vth_y_pair_v``                      0.630  0.775
-   follower N pair (MN1)        ``vth_mn1_v``                         0.584  0.638
-   follower P pair (MP1)        ``vth_mp1_v``                         0.535  0.715
+   Y amplifier input pair       ``vth_y_pair_v``                      0.647  0.791
+   follower N pair (MN1)        ``vth_mn1_v``                         0.583  0.639
+   follower P pair (MP1)        ``vth_mp1_v``                         0.536  0.714
    M16                          ``vth_m16_v``                         0.472  0.689
    M17                          ``vth_m17_v``                         0.489  0.569
-   ===========================  ====================================  =====  =======  ===============
+   ===========================  ====================================  =====  =======  ===================
 
 At ss_cold the nfet_01v8 and nfet_01v8_lvt references come out about 20 mV
-below the low end of the plan's cold estimate (0.63 V and 0.52 V), and the
+below the low end of the cold estimate (0.63 V and 0.52 V), and the
 pfet_01v8 reference lies inside it (1.15 V to 1.21 V). The pfet_01v8_lvt
-reference is 0.683 V, below even the plan's 27 °C figure and 0.13 V to 0.19 V
+reference is 0.683 V, below even the 27 °C estimate and 0.13 V to 0.19 V
 below its cold estimate. This device type sets M6, M7, M16 and the follower P
 pair, which is why Vsg6 and the P-pair range both come out better than
-planned.
+estimated.
 
 Mirror pole
 -----------
@@ -279,22 +306,24 @@ its value at 1 kHz.
 .. table:: Current gain from Y to X (review_mirror_pole, schematic)
 
    ===============================  ========  ===========  ===========  ===========
-   figure                           plan      tt           ss_cold      ss_hot
+   figure                           target    tt           ss_cold      ss_hot
    ===============================  ========  ===========  ===========  ===========
-   ``mirror_pole_h_hz``             5 MHz     5.41 MHz     7.11 MHz     5.08 MHz
-   ``mirror_pole_l_hz``             5 MHz     5.58 MHz     7.37 MHz     5.25 MHz
-   ``gain_1khz_h``                            1.0019       0.9998       1.0013
+   ``mirror_pole_h_hz``             5 MHz     5.52 MHz     7.28 MHz     5.19 MHz
+   ``mirror_pole_l_hz``             5 MHz     5.62 MHz     7.43 MHz     5.29 MHz
+   ``gain_1khz_h``                            1.0018       0.9998       1.0013
    ``gain_1khz_l``                            1.0019       0.9998       1.0013
    ``peaking_h_db``, ``_l_db``                0            0            0
    ===============================  ========  ===========  ===========  ===========
 
 The pole is above the 5 MHz of the THD budget at all three corners, lowest at
 ss_hot, and is nearly the same in both ranges, as the unit mirror intends. The
-response shows no peaking. The model bench fits a first-order pole to the same transfer on the
-extracted core at every corner (mirror_pole_h and mirror_pole_l, own rows of at
-least 3 MHz); that fit spans 10 kHz to 3 MHz and reads lower than the -3 dB
-point here, 4.0 MHz at tt and 3.3 MHz at ff_hot, because the cascode and
-Y-port poles above it add phase inside the band.
+response shows no peaking. The model bench fits a first-order pole to the same
+transfer on the extracted core (mirror_pole_h and mirror_pole_l, own rows of
+at least 3 MHz). That fit spans 10 kHz to 3 MHz and reads lower than the
+−3 dB point here, 3.98 MHz in range H at tt and 3.32 MHz at ff_hot
+(``signoff sim signoff/bomvey.toml model --corner tt``, and ``--corner
+ff_hot``), because the cascode and Y-port poles above it add phase inside the
+band.
 
 Follower under mismatch
 -----------------------
@@ -302,68 +331,113 @@ Follower under mismatch
 The output-stage current is read through an ammeter on vddz, the source of M16,
 so the same bench runs on the extracted core. ``make mismatch`` runs
 ``loop_follower`` with 300 fixed-seed samples at tt and at ss_cold on the
-extracted core and lists the samples (sample N runs with ngspice seed N) with the lowest current, the lowest phase
-margin and the highest current. The nominal currents without mismatch are
-13.0 µA at tt and 12.1 µA at ss_cold (12.4 µA on the schematic, which set the
-windows of the own rows).
+extracted core and lists the samples (sample N runs with ngspice seed N) with
+the lowest current, the lowest phase margin and the highest current. The
+nominal currents without mismatch are 13.0 µA at tt and 12.1 µA at ss_cold
+(12.4 µA on the schematic, which set the windows of the own rows).
 
 .. table:: Output-stage current and follower phase margin over 300 samples (make mismatch, extracted core)
 
-   =======  ===================  ===========================  ==================  =========================
-   Corner   Current (µA)         Lowest-current samples       Phase margin (deg)  Lowest-margin samples
-   =======  ===================  ===========================  ==================  =========================
-   tt       7.75 to 18.92        143 (7.75), 89, 74           64.9 to 85.8        143 (64.9), 89, 74
-   ss_cold  5.99 to 19.71        143 (5.99), 89, 74           69.3 to 92.3        143 (69.3), 89, 74
-   =======  ===================  ===========================  ==================  =========================
+   =======  ==============  ======================  =======================  ==================  ======================
+   Corner   Current (µA)    Lowest-current samples  Highest-current samples  Phase margin (deg)  Lowest-margin samples
+   =======  ==============  ======================  =======================  ==================  ======================
+   tt       8.20 to 18.62   278 (8.20), 159, 142    133 (18.62), 151, 34     68.5 to 88.2        278 (68.5), 93, 159
+   ss_cold  6.33 to 19.05   278 (6.33), 142, 159    133 (19.05), 151, 34     73.1 to 95.1        278 (73.1), 142, 93
+   =======  ==============  ======================  =======================  ==================  ======================
 
-This run followed the widening of the gate-line switch of mirror units B and C,
-which renumbers the extracted devices, so each seed draws its mismatch onto
-other devices than in the earlier run (8.92 µA to 19.27 µA at tt, 7.32 µA to
-19.83 µA at ss_cold). At tt every sample lies within ×0.60 to ×1.46 of the
-nominal current. At ss_cold one sample of 300 misses the window of the own row:
-sample 143 carries 5.99 µA, ×0.48 of the 12.4 µA that set the window, against
-the floor of 6.2 µA, and sample 89 carries 6.20 µA, on the floor. ``make
-mismatch`` therefore ends with an error and keeps its listing. The phase margin
-of sample 143 is 69.3 deg, so the hazard that the window stands for, too
-little margin at half the current, does not arise, and the follower is
-unchanged. The 30-sample rows in CI use seeds 1 to 30 and are met. The highest
-currents come from samples 24, 62 and 134 at both corners. The lowest margin
-belongs to the lowest currents, as R14 predicts, and stays above 64 deg.
+At tt every sample lies within ×0.63 to ×1.43 of the nominal current, inside
+the 6.5 µA to 26 µA window. At ss_cold the lowest sample, 278, carries
+6.33 µA, ×0.51 of the 12.4 µA that set the window and 0.13 µA above its
+6.2 µA floor, with 73.1 deg of phase margin. Every sample at each corner lies
+inside the window of its own corner, and the 30-sample rows in CI, which use
+seeds 1 to 30, are met (7.84 µA to 17.35 µA and at least 80.2 deg at
+ss_cold). ``make mismatch`` nevertheless ended with an error, because
+``signoff sim`` also checks the tt window of follower_current_tt against the
+ss_cold samples, and sample 278 lies below its 6.5 µA there. The lowest margin
+belongs to the lowest currents, as R14 predicts, and stays above 68 deg. Each
+layout change renumbers the extracted devices, so a seed draws its mismatch
+onto other devices from one layout to the next, and these sample numbers do
+not match those of earlier records.
 
 The case of exactly half the current is run on the schematic by
 ``review_follower_skew``, which shifts the threshold of one input device of the
 n pair (BSIM4 ``delvto``) from −30 mV to +40 mV in 10 mV steps and measures the
-loop at each step with X at mid-rail.
+loop at each step with X at mid-rail. It was run with
+
+.. code-block:: sh
+
+   signoff sim signoff/bomvey.toml review_follower_skew --corner tt --schematic
+
+and the same with ``--corner ss_cold``.
 
 .. table:: Follower margin against an offset between the OTAs (review_follower_skew, schematic, 32 um nulling resistors)
 
    ===========  ==============================  ==============================
    Shift (mV)   tt: current (µA), margin (deg)  ss_cold: current (µA), margin
    ===========  ==============================  ==============================
-   −20          20.9, 98.3                      22.4, 105.0
-   0            13.0, 88.6                      12.4, 98.4
-   +20          7.2, 73.1                       5.8, 78.1
-   +30          5.0, 62.0                       3.7, 61.5
-   +40          3.3, 47.5                       2.1, 38.0
+   −20          20.9, 98.3                      22.5, 105.1
+   0            13.0, 88.7                      12.5, 98.5
+   +20          7.2, 73.3                       5.8, 78.2
+   +30          5.1, 62.3                       3.7, 61.6
+   +40          3.4, 47.9                       2.1, 38.4
    ===========  ==============================  ==============================
 
 With 8 um nulling resistors the margin at ss_cold and +20 mV (5.8 µA) was
 45.3 deg, and the extracted core lost another 7 to 10 deg (see the design
 notes).
 
+Range-H THD under mismatch at ss_hot
+------------------------------------
+
+``make mismatch`` also runs ``thd_h`` with 300 fixed-seed samples at ss_hot on
+the extracted core (``signoff sim signoff/bomvey.toml thd_h --corner ss_hot
+--samples 300``), where the high-R network swings X furthest. The spread below
+is taken from ``thd_dbc`` in the post.log of every sample. The nominal corner
+reads −49.7 dBc.
+
+.. table:: thd_dbc over 300 samples, range H, ss_hot (make mismatch, extracted core)
+
+   ============  ===========
+   statistic     dBc
+   ============  ===========
+   lowest        −51.4
+   highest       −47.0
+   mean          −49.5
+   σ             0.65 dB
+   ============  ===========
+
+.. table:: Five worst samples (make mismatch, extracted core)
+
+   ======  =========  ==========  ==========
+   sample  THD (dBc)  HD2 (dBc)   HD3 (dBc)
+   ======  =========  ==========  ==========
+   282     −47.0      −47.4       −59.7
+   97      −47.6      −47.9       −62.4
+   163     −47.8      −48.3       −60.8
+   199     −48.0      −48.3       −62.4
+   242     −48.1      −48.4       −62.9
+   ======  =========  ==========  ==========
+
+Every sample meets the −40 dBc row of thd_h_mismatch, the worst by 7.0 dB, and
+HD2 dominates in each of the five worst. Samples 1 to 30, which are the
+samples of the 30-sample row in CI, read −50.5 dBc to −48.3 dBc (σ 0.60 dB).
+
 Start-up
 --------
 
 ``startup`` ramps the supply from 0 V in 5 µs and in 1 ms, in each range,
 with the mixer signal at 80 % of full scale, and prints the time after the end
-of the ramp from which Z stays within 5 mV of X, and the largest |Z − X| over
+of the ramp from which Z stays within 5 mV of X, and the largest \|Z − X\| over
 the last two periods. The own row startup_settle holds the time to 10 µs at
-every corner. On the extracted core the worst time is given in the README's
-table. The tracking error over the last two periods is 3.2 mV at tt,
-3.6 mV at ss_cold, 4.4 mV at ss_hot and 2.6 mV at ff_hot (extracted core),
-which is the 100 kHz tracking error of the follower loop at full swing. The
-5 mV band therefore leaves little room at ss_hot. With the 1 ms ramp, Z is already within 5 mV of X
-before the ramp ends in every case.
+every corner. On the extracted core
+(``signoff sim signoff/bomvey.toml startup --corner tt`` and the other three
+corners) the worst time is 1.70 µs at tt, 2.53 µs at ss_cold, 2.16 µs at
+ss_hot and 1.03 µs at ff_hot, each in range L with the 5 µs ramp. The
+tracking error over the last two periods is 3.2 mV at tt, 3.6 mV at ss_cold,
+4.4 mV at ss_hot and 2.6 mV at ff_hot, which is the 100 kHz tracking error of
+the follower loop at full swing. The 5 mV band therefore leaves little room at
+ss_hot. With the 1 ms ramp, Z is already within 5 mV of X before the ramp ends
+in every case.
 
 Crossings
 ---------
@@ -372,63 +446,66 @@ Crossings
 short bench for each block, on the extracted core, at the crossings that the
 specification's ranges allow. Each row holds the specification's limit, or the
 own row's limit for pole_switch and startup_settle. All nine rows were met at
-all four crossings, so no block was changed. The table is from the run after
-the sink line and the mirror cascodes were resized for the X window (design
-notes).
+all four crossings.
 
 .. table:: Crossings (make crossings, extracted core)
 
    ====================  ============================  ===========================  ===================================  ====================================
    Figure                ss, −40 °C, 1.98 V, high R C   ff, 85 °C, 1.62 V, low R C   ss, 27 °C, 1.8 V, low R C            ff, 27 °C, 1.8 V, high R C
    ====================  ============================  ===========================  ===================================  ====================================
-   \|Z_Y\| (Ohm)         49.4                          79.2                         58.2                                 72.5
-   pm_ycg (deg)          82.3                          82.2                         81.7                                 83.1
-   beta error (%)        0.078                         0.110                        0.043                                0.159
-   buffer (MHz)          21.6                          14.7                         17.5                                 14.3
-   pm_follower (deg)     84.7                          70.1                         69.4                                 84.8
-   pole_switch (%)       0.30                          0.76                         0.09                                 0.24
-   thd_h (dBc)           −53.6                         −50.9                        −53.5                                −52.1
-   thd_l (dBc)           −54.7                         −50.9                        −54.8                                −52.4
-   startup_settle (µs)   1.63                          1.59                         1.50                                 1.70
+   \|Z_Y\| (Ohm)         40.5                          60.6                         46.3                                 57.1
+   pm_ycg (deg)          70.7                          67.4                         68.3                                 70.2
+   beta error (%)        0.109                         0.165                        0.086                                0.196
+   buffer (MHz)          16.9                          14.1                         16.8                                 13.0
+   pm_follower (deg)     88.4                          72.5                         72.4                                 87.7
+   pole_switch (%)       0.34                          0.66                         0.01                                 0.19
+   thd_h (dBc)           −53.8                         −51.5                        −53.9                                −52.5
+   thd_l (dBc)           −54.7                         −51.1                        −55.0                                −52.6
+   startup_settle (µs)   1.73                          1.70                         1.61                                 1.81
    ====================  ============================  ===========================  ===================================  ====================================
 
 The margins of R18 (sink devices 43 mV to 49 mV above their saturation
-voltage, 0.155 V across the Y sink at ss_hot, 29 mV to 33 mV of overdrive on
+voltage, 0.155 V across the Y sink at ss_hot, 29 mV to 32 mV of overdrive on
 the nfet halves of the range switches at ss_cold) break no row at these
-crossings, at the four locked corners, or in the 30-sample THD run at ss_cold
-(thd_h_mismatch). The fast and hot corner at 1.62 V is the worst crossing for
-THD in both ranges (−50.9 dBc in each). Start-up takes 1.5 µs to 1.7 µs at the
-crossings, against 0.6 µs to 0.9 µs before the resize.
+crossings, or in the 30-sample THD run at ss_cold (next section). The fast and
+hot corner at 1.62 V is the worst crossing for THD in both ranges (−51.5 dBc
+and −51.1 dBc) and for pm_ycg (67.4 deg). Start-up takes 1.6 µs to 1.8 µs at
+the crossings.
 
 Offset of Z
 -----------
 
 ``offset`` prints Z − vmid from an operating point in each range with no
-signal. Over 30 fixed-seed samples at tt on the extracted core
-(``signoff sim signoff/bomvey.toml offset --corner tt --samples 30``):
+signal. It was run with 30 fixed-seed samples at tt on both views with
 
-.. table:: DC offset of Z from vmid (offset, 30 samples, tt, extracted core)
+.. code-block:: sh
 
-   =======  =========  =========  ===================
-   Range    Mean (mV)  σ (mV)     Mean ± 3σ (mV)
-   =======  =========  =========  ===================
-   H        2.3        31.5       −92.1 to 96.7
-   L        −0.6       9.1        −27.9 to 26.8
-   =======  =========  =========  ===================
+   signoff sim signoff/bomvey.toml offset --corner tt --samples 30 -j 4
+   signoff sim signoff/bomvey.toml offset --corner tt --samples 30 -j 4 --schematic
 
-The range-H figure is three times the plan's estimate of 30 mV at 3σ. It is
-the mismatch between the mirror output current and the X sink current
-(σ about 0.4 µA of 15 µA) times the 80 kOhm gain resistor. At ss_cold it
-takes up to 0.1 V of the 0.27 V left between the top of the X swing and the
-limits of M7 and its cascode, and the 30-sample THD run there (thd_h_mismatch,
-extracted core) stays at −43.8 dBc or better. At ss_hot, where the swing is
-largest, 30 samples of thd_h on the extracted core read −50.5 dBc to −46.0 dBc
-(σ 0.96 dB) with
-``signoff sim signoff/bomvey.toml thd_h --corner ss_hot --samples 30``.
-The table is from a run after the sink line and the mirror cascodes were
-resized for the X window. That change renumbers the extracted devices, so each
-seed now draws its mismatch onto other devices than before, and the samples
-are not the same samples as in earlier runs.
+and the statistics below are taken from ``z_offset_h_mv`` and
+``z_offset_l_mv`` in the run.log of every sample. The earlier design rows
+are the Y amplifier with input devices of 20 µm² (w=20 l=1), before it was
+sized for a low offset.
+
+.. table:: DC offset of Z from vmid in mV, 30 samples at tt (offset)
+
+   =========  ===============  ======  ====  ===============  ======  ====  ===============
+   View       Design           H mean  H σ   H mean ± 3σ      L mean  L σ   L mean ± 3σ
+   =========  ===============  ======  ====  ===============  ======  ====  ===============
+   schematic  earlier design   6.8     32.9  −92.0 to 105.6   0.9     8.7   −25.1 to 27.0
+   schematic  as committed     0.6     14.2  −42.0 to 43.3    0.3     4.9   −14.3 to 14.9
+   extracted  earlier design   5.8     31.4  −88.4 to 100.0   −0.7    8.9   −27.3 to 25.9
+   extracted  as committed     −1.8    11.1  −35.1 to 31.5    −1.1    3.8   −12.6 to 10.3
+   =========  ===============  ======  ====  ===============  ======  ====  ===============
+
+The range-H offset meets the ±60 mV target at 3σ (row offset_h) on both views.
+Its worst sample reads −32.5 mV on the extracted core and +33.9 mV on the
+schematic. The X window above holds 0.75 µA of offset current (60 mV at X) in
+both directions. At ss_cold, 30 samples of ``thd_h`` on the extracted core
+(``signoff sim signoff/bomvey.toml thd_h --corner ss_cold``) read −51.4 dBc
+to −45.2 dBc (σ 1.65 dB), the worst being sample 14. The spread at ss_hot is
+given in the section above.
 
 Offset sensitivity
 ------------------
@@ -446,58 +523,52 @@ nfet_01v8 draw by the size terms of its model (by at most 12 % here), and the
 deck applies them too. Every finger of M6 and M7 is an instance with a draw of
 its own and is shifted alone. The deck prints every device, the root sum of
 squares (RSS) of each group and the RSS of all devices, which is the σ of the
-offset as long as the shifts add linearly. It is run with
+offset as long as the shifts add linearly. The ``review`` target runs it at
+all three corners, and the table holds tt. The RSS of all devices is 17.0 mV
+in range H and 6.2 mV in range L at ss_cold, and 16.7 mV and 5.7 mV at ss_hot.
 
-.. code-block:: sh
-
-   signoff sim signoff/bomvey.toml review_offset_sensitivity --corner tt --schematic
-
-"Before" is the Y amplifier with input devices of 20 µm² (w=20 l=1) and a
-top mirror of w=20 l=1. "After" is the amplifier as committed with this
-document, whose sizes the design notes give.
+"Before" is the earlier design, with Y amplifier input devices of 20 µm²
+(w=20 l=1), a top mirror of w=20 l=1, and the sink line and the sink and
+mirror cascodes at their sizes before the X window was resized. "Now" is the
+design as committed with this document, whose sizes the design notes give.
 
 .. table:: Contribution to Z − vmid in mV, RSS of each group (review_offset_sensitivity, schematic, tt)
 
-   ===========================  ===============  ========  =======  ========  =======
-   Group                        Devices          H before  H after  L before  L after
-   ===========================  ===============  ========  =======  ========  =======
-   Y amplifier input pair       XMY1, XMY2       24.65     11.26    6.20      2.83
-   Y amplifier top mirror       XMY7, XMY8       21.93     4.40     5.51      1.11
-   Y amplifier top cascodes     XMY9, XMY10      1.42      0.40     0.36      0.10
-   Y amplifier folded cascodes  XMY5, XMY6       1.21      1.07     0.30      0.27
-   Y amplifier folding sinks    XMY3, XMY4       3.36      2.65     0.85      0.67
-   Y amplifier tail             XMYT             0.03      0.00     0.00      0.00
-   M6 and M7, unit A            XM6a1 to XM7a4   6.30      6.29     1.58      1.58
-   M6 and M7, units B and C     XM6b1 to XM7c4   0.00      0.00     2.23      2.23
-   M6 and M7 cascodes           XM6Ca to XM7Cc   0.20      0.20     0.09      0.09
-   Y sink units                 XMS1 to XMS3     2.42      2.42     1.05      1.05
-   Y sink cascodes              XMSC1 to XMSC3   0.53      0.53     0.23      0.23
-   X sink units                 XMX1 to XMX3     2.43      2.43     1.06      1.06
-   X sink cascodes              XMXC1 to XMXC3   0.50      0.50     0.22      0.22
-   follower n pair              XMN1, XMN2       1.02      1.02     1.02      1.02
-   follower p pair              XMP1, XMP2       1.24      1.24     1.24      1.24
-   follower n-pair load         XMN3, XMN4       1.24      1.24     1.24      1.24
-   follower p-pair load         XMP3, XMP4       1.87      1.87     1.87      1.87
-   RSS of all devices                            34.10     14.63    9.34      5.21
-   ===========================  ===============  ========  =======  ========  =======
+   ===========================  ===============  ========  =====  ========  =====
+   Group                        Devices          H before  H now  L before  L now
+   ===========================  ===============  ========  =====  ========  =====
+   Y amplifier input pair       XMY1, XMY2       24.65     11.25  6.20      2.83
+   Y amplifier top mirror       XMY7, XMY8       21.93     4.43   5.51      1.11
+   Y amplifier top cascodes     XMY9, XMY10      1.42      0.39   0.36      0.10
+   Y amplifier folded cascodes  XMY5, XMY6       1.21      1.32   0.30      0.33
+   Y amplifier folding sinks    XMY3, XMY4       3.36      2.68   0.85      0.67
+   Y amplifier tail             XMYT             0.03      0.00   0.00      0.00
+   M6 and M7, unit A            XM6a1 to XM7a4   6.30      6.22   1.58      1.56
+   M6 and M7, units B and C     XM6b1 to XM7c4   0.00      0.00   2.23      2.21
+   M6 and M7 cascodes           XM6Ca to XM7Cc   0.20      0.23   0.09      0.10
+   Y sink units                 XMS1 to XMS3     2.42      2.57   1.05      1.12
+   Y sink cascodes              XMSC1 to XMSC3   0.53      0.25   0.23      0.11
+   X sink units                 XMX1 to XMX3     2.43      2.58   1.06      1.12
+   X sink cascodes              XMXC1 to XMXC3   0.50      0.24   0.22      0.10
+   follower n pair              XMN1, XMN2       1.02      1.02   1.02      1.02
+   follower p pair              XMP1, XMP2       1.24      1.24   1.24      1.24
+   follower n-pair load         XMN3, XMN4       1.24      1.24   1.24      1.24
+   follower p-pair load         XMP3, XMP4       1.87      1.87   1.87      1.87
+   RSS of all devices                            34.10     14.66  9.34      5.22
+   ===========================  ===============  ========  =====  ========  =====
 
-Before the change the Y amplifier gave 33.2 mV of the 34.1 mV in range H,
+In the earlier design the Y amplifier gave 33.2 mV of the 34.1 mV in range H,
 its input pair and top mirror about equally. A shift at the input pair moves
-Z by 7.3 mV per mV in range H (7.2 mV before), so the amplifier's offset referred to its
-input was 4.6 mV σ before and is 1.7 mV σ after, of which the pair gives
-1.54 mV. The folding sinks and folded cascodes fell with no change of their
-own, because the larger pair has more transconductance to refer them to.
-Every group outside the Y amplifier gives 7.7 mV in range H, unchanged. The
-RSS totals agree with the 30-sample runs below within the scatter of a
-30-sample σ (about 13 %).
+Z by 7.3 mV per mV in range H (7.2 mV before), so the amplifier's offset
+referred to its input was 4.6 mV σ before and is 1.7 mV σ now, of which the
+pair gives 1.54 mV. The folding sinks fell from 3.36 mV to 2.68 mV, because
+they are twice as wide on the new sink line and the larger pair refers them to
+more transconductance. The folded cascodes, whose size is unchanged, rose from
+1.21 mV to 1.32 mV. Every group outside the Y amplifier gives 7.7 mV in range
+H together, as before. Within them the sink cascodes now give half their
+former share and the sink units slightly more.
 
-.. table:: DC offset of Z from vmid in mV, 30 samples at tt (offset)
-
-   =========  ===========  ======  ====  ===============  ======  ====  ===============
-   View       Y amplifier  H mean  H σ   H mean ± 3σ      L mean  L σ   L mean ± 3σ
-   =========  ===========  ======  ====  ===============  ======  ====  ===============
-   schematic  before       6.8     32.9  −92.0 to 105.6   0.9     8.7   −25.1 to 27.0
-   schematic  after        −0.9    14.3  −43.7 to 42.0    −0.9    4.9   −15.5 to 13.8
-   extracted  before       5.8     31.4  −88.4 to 100.0   −0.7    8.9   −27.3 to 25.9
-   extracted  after        −5.6    16.8  −55.9 to 44.7    −2.7    5.4   −19.0 to 13.6
-   =========  ===========  ======  ====  ===============  ======  ====  ===============
+The schematic run of 30 samples agrees with the RSS totals within the scatter
+of a 30-sample σ (about 13 %). The extracted run reads about a quarter lower in
+both ranges, near two standard errors of such a σ. Its seeds draw onto the
+devices of the extraction, so its samples are not those of the schematic run.
