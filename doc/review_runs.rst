@@ -250,10 +250,9 @@ least 7.4 dB.
    L       ff_hot   −51.8     −52.3
    ======  =======  ========  ======
 
-On the schematic (``--schematic``) ngspice stops on these decks and on
-``thd_h`` and ``thd_l``, because the deck parameter ``range`` has the name of
-the ``range`` subcircuit of the cells, so no schematic THD figure is given
-here. In the earlier design, before the sink line and the mirror cascodes were
+On the schematic (the same benches with ``--schematic``, run by
+``make results``) the worst cases are −47.7 dBc in range H and −49.9 dBc in
+range L, both at ss_cold with X moved down. In the earlier design, before the sink line and the mirror cascodes were
 resized (design notes), the same injection on the schematic gave −46.4 dBc
 and −42.9 dBc in range H at ss_hot, with the M7 cascode and the X sink out of
 saturation at the offset peaks.

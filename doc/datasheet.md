@@ -58,6 +58,8 @@ Limits are the specification's, or the project's own where the row says so. tt i
 | Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 73.0 deg | |
 | Output-stage quiescent current | through vddz, X at mid-rail | | 13.0 uA | 12.1 uA (ss_cold) |
 | Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 9.4 uA to 17.3 uA | 7.8 uA to 17.4 uA (ss_cold) |
+| Output-stage quiescent current, 300 mismatch samples | range of the samples (make mismatch) | | 8.2 uA to 18.6 uA | 6.3 uA to 19.1 uA (ss_cold) |
+| THD at Z, range H, 300 mismatch samples | ss_hot (make mismatch) | | | -51.4 to -47.0 dBc (ss_hot) |
 | Start-up | from the end of a 5 us or 1 ms supply ramp until Z stays within 5 mV of X | at most 10 us (own) | 1.70 us | 2.53 us (ss_cold) |
 | Range change with the signal present | peak of X - vmid after the change (function bench) | | 0.32 V | 0.37 V (ss_hot, the signal peak) |
 | Range change with the signal present | one-period mean of X within 4 mV of its final value | | 1 us | 1.5 us (ff_hot) |
@@ -86,7 +88,7 @@ These figures are from the runs of `make datasheet` on the extracted core at tt,
 | Quiescent current | model bench, from a transient, tt | 115.8 uA | 176.3 uA |
 | Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 31.4 dB, 17.0 dB | 39.1 dB, 24.9 dB |
 
-The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic). The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lower in range H than in range L. One of the 300 mismatch samples at ss_cold carries less than half the nominal output-stage current (5.99 uA against 12.4 uA) and keeps 69.3 deg of margin.
+The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic). The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lower in range H than in range L. Over 300 mismatch samples (make mismatch, extracted) the output-stage current spans 8.2 uA to 18.6 uA at tt and 6.3 uA to 19.1 uA at ss_cold, with at least 68.5 deg of follower margin, and range-H THD at ss_hot spans -51.4 dBc to -47.0 dBc (doc/review_runs.rst).
 
 ## Noise breakdown
 
