@@ -3,14 +3,15 @@ dc current gain with x clamped to vmid, range H
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
-Vrange range_source 0 {vdd}
-Rrange range_source range_h 1k
+Vrange_h range_h_source 0 {vdd}
+Vrange_m range_m_source 0 0
+Ven en_source 0 {vdd}
 
 Imixer vrefy y dc 0
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xdut vdd 0 y x z vrefy vmid ibias range_h bomvey
+Xdut vdd 0 y x z vrefy vmid ibias range_h range_m en bomvey
 Cz z 0 2p
 
 * x clamp, current leaving x through the ammeter

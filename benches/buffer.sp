@@ -4,14 +4,15 @@ voltage-buffer bandwidth from x to z into 2 pF, x at mid-rail and at both ends o
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
-Vrange range_source 0 {vdd}
-Rrange range_source range_h 1k
+Vrange_h range_h_source 0 {vdd}
+Vrange_m range_m_source 0 0
+Ven en_source 0 {vdd}
 
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h rtap ctap core
-Xnetwork x vmid rtap ctap 0 network
+Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h range_m en rtap_m ctap_m rtap_l ctap_l core
+Xnetwork x vmid rtap_m ctap_m rtap_l ctap_l 0 network
 Cz z 0 2p
 
 * x driven through 100 Ohm

@@ -4,8 +4,9 @@ follower loop gain, broken at zsense, with x at mid-rail and at both ends of the
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
-Vrange range_source 0 {vdd}
-Rrange range_source range_h 1k
+Vrange_h range_h_source 0 {vdd}
+Vrange_m range_m_source 0 0
+Ven en_source 0 {vdd}
 
 * dc input moves x across the swing, range H
 Imixer vrefy y dc 0
@@ -14,8 +15,8 @@ Cmixer y vrefy 1p
 
 * output-stage current through an ammeter on the source of M16
 Vddz vdd vddz 0
-Xcore vdd vddz 0 y y x z zsense vrefy vmid ibias range_h rtap ctap core
-Xnetwork x vmid rtap ctap 0 network
+Xcore vdd vddz 0 y y x z zsense vrefy vmid ibias range_h range_m en rtap_m ctap_m rtap_l ctap_l core
+Xnetwork x vmid rtap_m ctap_m rtap_l ctap_l 0 network
 Cz z 0 2p
 
 * tian probe: series voltage and shunt current at zsense

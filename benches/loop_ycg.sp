@@ -1,17 +1,18 @@
-regulated common gate loop gain, broken at ysense, in both ranges
+regulated common gate loop gain, broken at ysense, in each range
 .include cells/core.spice
 .include cells/network.spice
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
-Vrange range_source 0 {vdd}
-Rrange range_source range_h 1k
+Vrange_h range_h_source 0 {pick_range_h*vdd}
+Vrange_m range_m_source 0 {pick_range_m*vdd}
+Ven en_source 0 {vdd}
 
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xcore vdd vdd 0 y ysense x z z vrefy vmid ibias range_h rtap ctap core
-Xnetwork x vmid rtap ctap 0 network
+Xcore vdd vdd 0 y ysense x z z vrefy vmid ibias range_h range_m en rtap_m ctap_m rtap_l ctap_l core
+Xnetwork x vmid rtap_m ctap_m rtap_l ctap_l 0 network
 Cz z 0 2p
 
 * tian probe: series voltage and shunt current at ysense
@@ -20,12 +21,11 @@ Iprobe 0 ysense dc 0 ac 0
 
 .control
 set num_threads=1
-save v(ysense) i(vprobe) v(vdd)
+save v(ysense) i(vprobe)
 set appendwrite
-op
-let supply = v(vdd)
-foreach level $&supply 0
-  alter Vrange dc = $level
+foreach pick 0 1 2
+  alterparam pick = $pick
+  reset
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 40 1k 1g

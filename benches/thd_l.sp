@@ -1,6 +1,6 @@
 thd at z, range L, 100 kHz at 80 % of full scale
 .include cells/bomvey.spice
 
-.param range_high=0 peak=16u f0=100k settle=30u inject=0
 .include benches/thd.spice
+.param pick=2 peak={0.8*pick_full_scale} f0=100k settle=30u inject=0
 .end

@@ -2,6 +2,6 @@ thd at z, range L, 100 kHz at 80 % of full scale, with the dc current at y that 
 .include cells/bomvey.spice
 
 * inject comes from the row
-.param range_high=0 peak=16u f0=100k settle=30u
 .include benches/thd.spice
+.param pick=2 peak={0.8*pick_full_scale} f0=100k settle=30u
 .end

@@ -3,8 +3,9 @@ y-port impedance at 100 kHz, range H
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
-Vrange range_source 0 {vdd}
-Rrange range_source range_h 1k
+Vrange_h range_h_source 0 {vdd}
+Vrange_m range_m_source 0 0
+Ven en_source 0 {vdd}
 
 * mixer model with a unit ac test current, the port current taken through an ammeter
 Imixer vrefy y dc 0 ac 1
@@ -12,7 +13,7 @@ Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
 Vport y port 0
-Xdut vdd 0 port x z vrefy vmid ibias range_h bomvey
+Xdut vdd 0 port x z vrefy vmid ibias range_h range_m en bomvey
 Cz z 0 2p
 
 .control

@@ -1,6 +1,7 @@
 * bias lines from the 1 uA input
 * nfet sinks on nsink are built of 2.5 uA fingers (w=5 l=8), pfet sources on pb of 2 uA fingers (w=2 l=2)
-.subckt bias vdd vss ibias range_h range_l nsink nsink_l ncas ncas_l pb pcas pcasx pcasx_l ntail ptail
+.subckt bias vdd vss ibias on_a en_b on_m on_m_b on_l on_l_b nsink nsink_b nsink_c ncas ncas_b ncas_c
++ pb pcas pcasx pcasx_b pcasx_c ntail ptail
 
 * input diode and its copies
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, long for matching against its copies
@@ -28,18 +29,39 @@ XMB24 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 XMB10 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vov near 0.25 V leaves the y amplifier tops 0.2 V of vsd
 XMB11 pcasx pcasx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=3 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ leaves M7 about 0.1 V above its vsdsat at rest and at least 60 mV at the top of the x window
 
-* range-switched sink line
-XMB12 nsink_l range_l nsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only, no dc current
-XMB13 nsink_l range_h nsink vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the gate-line switch
-XMB14 nsink_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the extra units off in range H
+* power-down: the input current taken to vss, so the diode and its copies turn off together
+* and no pull below fights a live copy; every line then sits on the rail that turns it off
+* regular devices at l=0.5, because they set the leakage while powered down
+XMQ0 ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the 1 uA with ibias near 10 mV
+XMQ1 pb on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lines to vdd
+XMQ2 pcas on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ3 pcasx on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ4 ptail on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ5 nsink en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lines to vss
+XMQ6 ncas en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ7 ntail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* range-switched cascode lines
-* the cascodes of units B and C are driven hard off in range H, because an off unit whose cascode
-* is merely starved leaves a floating node that loads x with a voltage-dependent capacitance
-XMB15 ncas_l range_l ncas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only
-XMB16 ncas_l range_h ncas vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the gate-line switch
-XMB17 ncas_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascodes off in range H
-XMB18 pcasx_l range_l pcasx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only
-XMB19 pcasx_l range_h pcasx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half, carries pcasx near vdd where the nfet is off
-XMB20 pcasx_l range_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascodes off in range H
+* unit B lines, on in ranges M and L
+* the cascodes of an off unit are driven hard off, because an off unit whose cascode is merely
+* starved leaves a floating node that loads x with a voltage-dependent capacitance
+XMB12 nsink_b on_m nsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate line only, no dc current
+XMB13 nsink_b on_m_b nsink vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the gate-line switch
+XMB14 nsink_b on_m_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the unit off
+XMB15 ncas_b on_m ncas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB16 ncas_b on_m_b ncas vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB17 ncas_b on_m_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB18 pcasx_b on_m pcasx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB19 pcasx_b on_m_b pcasx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries pcasx near vdd, where the nfet is off
+XMB20 pcasx_b on_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* unit C lines, on in range L
+XMB25 nsink_c on_l nsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB26 nsink_c on_l_b nsink vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB27 nsink_c on_l_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB28 ncas_c on_l ncas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB29 ncas_c on_l_b ncas vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB30 ncas_c on_l_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB31 pcasx_c on_l pcasx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB32 pcasx_c on_l_b pcasx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB33 pcasx_c on_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

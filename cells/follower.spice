@@ -1,5 +1,5 @@
 * class-AB follower from x to z
-.subckt follower vdd vddz vss x zsense z nsink pb ntail ptail
+.subckt follower vdd vddz vss x zsense z on_a en_b nsink pb ntail ptail
 
 * n pair, works over the top of the swing
 XMN1 gate_n x tail_n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion at 4 uA, gm near 110 uS, wide for a low vgs at the bottom of the swing
@@ -28,6 +28,10 @@ XRP gate_p ref_p vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kOhm
 * output devices
 XM16 z gate_n vddz vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA balanced, near weak inversion for gm
 XM17 z gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA balanced
+
+* output gates held off while powered down, so z is left high-impedance
+XMQN gate_n on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular and l=0.5 for its leakage, a few fF on gate_n
+XMQP gate_p en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * miller compensation with nulling resistors
 XRZN z comp_n vss sky130_fd_pr__res_high_po w=0.69 l=32 $ about four times 1/gm16, so the left half-plane zero holds the margin at half the current with the drawn wiring

@@ -1,23 +1,68 @@
-* range select: range_h high is 80 kOhm and 2 pF, low is 20 kOhm and 8 pF
-.subckt range vdd vss range_h range_l drain gate_l vmid rtap x ctap
+* range decoder, power-down of the mirror gate lines, and the network switches
+* range H: range_h high; range M: range_h low, range_m high; range L: both low
+.subckt range vdd vss range_h range_m en on_a en_b on_m on_m_b on_l on_l_b nsink drain gate_b gate_c
++ vmid x rtap_m ctap_m rtap_l ctap_l
 
-* inverter
-XMI1 range_l range_h vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives switch gates only
-XMI2 range_l range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet width for a balanced threshold
+* decoder, on_a = en, on_m = en.!range_h, on_l = en.!range_h.!range_m
+* regular devices at l=0.5 throughout, because the decoder sets the power-down leakage
+XMD1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the en pin sees this inverter alone
+XMD2 en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 on_a en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the power-down pull-up gates
+XMD4 on_a en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5 range_h_b range_h vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD6 range_h_b range_h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD7 range_m_b range_m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD8 range_m_b range_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gates of mirror units B and C
-XMG1 gate_l range_l drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate line near 0.85 V, so the lvt nfet carries it at ss cold; about 0.2 kOhm against 16 pF of unit B and C gates
-XMG2 gate_l range_h drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular pfet, since an lvt one leaks into the diode line in range H at ff hot
-XMG3 gate_l range_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds units B and C off in range H
+* nand2 for on_m
+XMD9 on_m_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD10 on_m_b range_h_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD11 on_m_b en stack_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, twice the inverter width
+XMD12 stack_m range_h_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD13 on_m on_m_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the section M and unit B switch gates
+XMD14 on_m on_m_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* resistor switch at the vmid end
-XMR1 rtap range_l vmid vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ w/l 200, about 350 Ohm in series with 26.7 kOhm at ss cold
-XMR2 rtap range_h vmid vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ helps at fast corners only
+* nand3 for on_l
+XMD15 on_l_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD16 on_l_b range_h_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD17 on_l_b range_m_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD18 on_l_b en stack_l1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series, three times the inverter width
+XMD19 stack_l1 range_h_b stack_l2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD20 stack_l2 range_m_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD21 on_l on_l_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the section L and unit C switch gates
+XMD22 on_l on_l_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* capacitor switch at x
-XMC1 x range_l ctap vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ zero with 6 pF stays above 10 MHz across the x swing
-XMC2 x range_h ctap vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ pfet half carries the top of the x swing, where the nfet is off at ss cold
+* weak pull-down on range_m, so an open pin selects range L as in the two-range design
+* the series nfet on en stops the current while powered down with range_m driven high
+XMP1 range_m nsink pull vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one fifth of a sink finger, 0.5 uA from a pin held high
+XMP2 pull on_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ctap held at vmid in range H
-XMK1 ctap range_h vmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only keeps the 6 pF charged to vmid
+* diode line of the mirror held at vdd while powered down
+XMK1 drain on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 keeps its leakage into the diode line under 1 nA at ff hot
+
+* gates of mirror units B and C, regular devices at l=0.5 because the switch of an off unit
+* has 0.9 V across it and its leakage into the diode line moves x
+* the nfet carries the line near 0.8 V with little overdrive at ss cold, so it is wide
+XMG1 gate_b on_m drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.5 kOhm against 10 pF of unit gates at ss cold
+XMG2 gate_b on_m_b drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half, conducts at ff hot
+XMG3 gate_b on_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds unit B off
+XMG4 gate_c on_l drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMG5 gate_c on_l_b drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG6 gate_c on_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds unit C off
+
+* section M: resistor switch at the vmid end, capacitor switch at x, clamp of the off capacitor
+* the capacitor switch is sized for linearity at 1 MHz at ss cold, where the channel charge of a
+* wide nfet that turns off in the upper half of the swing adds more distortion than its resistance saves
+XMRM1 rtap_m on_m vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.3 kOhm in series with 80 kOhm at ss cold
+XMRM2 rtap_m on_m_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ helps at fast corners only
+XMCM1 x on_m ctap_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, as section L
+XMCM2 x on_m_b ctap_m vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ half of section L for half the capacitance
+XMKM ctap_m on_m_b vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only keeps the capacitor at vmid
+
+* section L
+XMRL1 rtap_l on_l vmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.3 kOhm in series with 40 kOhm at ss cold
+XMRL2 rtap_l on_l_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCL1 x on_l ctap_l vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the bottom of the swing, where it has 0.45 V of overdrive at ss cold
+XMCL2 x on_l_b ctap_l vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ carries the middle and top of the x swing at ss cold
+XMKL ctap_l on_l_b vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends range

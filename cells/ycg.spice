@@ -1,5 +1,5 @@
 * regulated common gate at y
-.subckt ycg vdd vss y ysense vrefy drain nsink nsink_l ncas ncas_l pb pcas
+.subckt ycg vdd vss y ysense vrefy drain en_b nsink nsink_b nsink_c ncas ncas_b ncas_c pb pcas
 
 * common gate
 XM1a drain g1 y vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ w/l 160 in all, weak inversion up to 61 uA keeps vds near 0.1 V
@@ -27,12 +27,15 @@ XMY10 g1 pcas top_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=1
 * compensation at the gate of M1
 XCY g1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, loop crossover near 4.2 MHz
 
-* cascoded y sink, one unit in range H, three in range L
+* gate of M1 held at vss while powered down
+XMQ1 g1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular and l=0.5 for its leakage, a few fF on g1
+
+* cascoded y sink, one unit in range H, two in range M, three in range L
 XMS1 sink_a nsink vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15 uA unit, same as the x sink
-XMS2 sink_b nsink_l vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMS3 sink_c nsink_l vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMS2 sink_b nsink_b vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMS3 sink_c nsink_c vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * the cascodes give the y and x sinks equal vds, so their currents match at every corner
 XMSC1 y ncas sink_a vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 0.2 V of vds at y against 0.09 V vdsat
-XMSC2 y ncas_l sink_b vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMSC3 y ncas_l sink_c vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMSC2 y ncas_b sink_b vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMSC3 y ncas_c sink_c vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends ycg

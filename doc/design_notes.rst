@@ -116,3 +116,8 @@ At ss_hot the high-resistance network swings X by about 0.37 V at 80 % of full s
 Every nfet finger on the sink line is now 5 um by 8 um at the same 2.5 uA, so each unit keeps its current and its current mismatch while the sink saturation voltage falls to 0.20 V at ss_hot. The sink cascodes are 30 um wide in two fingers, and the ncas diode (1.4 um by 8 um) places every sink 43 mV to 49 mV above its saturation voltage at tt and the slow corners (35 mV at ff_hot). The M6 and M7 cascodes are 160 um wide in four fingers, with 0.09 V of saturation voltage at ss_hot, and the pcasx diode (2.6 um by 3 um) leaves M7 about 0.11 V above its saturation voltage at rest. With the peak plus the offset current, M7, its cascode, the X sink and its cascode each keep at least 32 mV at ss_hot and ss_cold in both ranges (review_headroom). THD with the offset injected is -47.4 dBc or better in both ranges at both slow corners (thd_h_offset and thd_l_offset, extracted).
 
 M7 now runs closer to its saturation voltage, so its output resistance is lower and falls toward the top of the swing. r_x in range H is 13.7 MOhm at tt and 10.5 MOhm at ss_cold, and THD without offset at ss_cold moved from -51.8 dBc to -49.6 dBc in range H and from -53.1 dBc to -50.0 dBc in range L, with HD2 dominant. The wide cascodes add about 0.18 pF at X, which the range-H network capacitor gives back. The unit sinks and the folding sinks now have about 1.4 times their former gm, and their thermal noise adds about 0.6 pA/rtHz at ss_hot. With the resized Y amplifier of the previous note the input noise is 5.7 pA/rtHz at ss_hot on the extracted core (6.1 pA/rtHz before both changes), and the model's range-H dynamic range is 55.9 dB there.
+
+Range-L distortion at 1 MHz from the capacitor switches
+-------------------------------------------------------
+
+The thermometer network puts a transmission gate of lvt devices between X and each section capacitor. Sized as the two-range switch was (nfet w=40 and pfet w=80 per 4 pF), the switches of range L gave -38.3 dBc of THD at 1 MHz at ss_cold (HD2 -38.6 dBc), against -41.0 dBc with linear resistors in their place. Widening both devices made it worse (-36.4 dBc at twice the width, -32.8 dBc at four times), so the loss was not the switch resistance. At ss_cold the nfet runs out of overdrive in the upper half of the X swing while the pfet has none below mid-rail, so the channel charge of each device joins and leaves X with the signal. The nfet now carries only the bottom of the swing and is 2 um wide for section L (1 um for section M), and the pfet is 60 um for section L (30 um for section M). Range L then reads -41.2 dBc at ss_cold and range M -42.8 dBc, and neither range is worse at tt, ss_hot or ff_hot. The sweep of both widths is recorded in doc/review_runs.rst.

@@ -16,6 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from bomvey_measure import ranges
 from bomvey_measure.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,7 +96,7 @@ def thd_amplitude(records, corners):
     for corner, style in zip(corners, ("-", "--")):
         points = sweep_points(records, corner)
         for name, label in RANGES:
-            full = 5e-6 if name == "h" else 20e-6
+            full = ranges.read()[name]["full_scale"]
             chosen = [p for p in points if p["sweep"] == "amplitude" and p["range"] == name]
             axis.plot([100*float(p["amplitude_a"])/full for p in chosen],
                       [float(p["thd_dbc"]) for p in chosen], style, marker=".",

@@ -5,6 +5,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bomvey_measure import ranges  # noqa: E402
+
+FULL_SCALE = {name: row["full_scale"] for name, row in ranges.read().items()}
+
 
 def figures(path):
     text = path.read_text()
@@ -68,10 +73,10 @@ def main():
                      ["kHz", "H model", "H transistors", "L model", "L transistors"], rows)
         rows = []
         amplitudes = [p for p in points if p["sweep"] == "amplitude"]
-        for fraction in sorted({float(p["amplitude_a"])/(5e-6 if p["range"] == "h" else 20e-6)
+        for fraction in sorted({float(p["amplitude_a"])/FULL_SCALE[p["range"]]
                                 for p in amplitudes}):
             row = [f"{100*fraction:.0f}"]
-            for name, full in (("h", 5e-6), ("l", 20e-6)):
+            for name, full in (("h", FULL_SCALE["h"]), ("l", FULL_SCALE["l"])):
                 thd = next(float(p["thd_dbc"]) for p in amplitudes if p["range"] == name
                            and abs(float(p["amplitude_a"]) - fraction*full) < 1e-3*full)
                 row.append(f"{thd:.1f}")

@@ -12,13 +12,17 @@ Ibias vdd ibias 1u
 Ribias vdd ibias 10meg
 Vrange range_source 0 {vdd}
 Rrange range_source range_h 1k
+Vrange_m range_m_source 0 0
+Rrange_m range_m_source range_m 1k
+Ven en_source 0 {vdd}
+Ren en_source en 1k
 
 Imixer vrefy y dc 0
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h rtap ctap core
-Xnetwork x vmid rtap ctap 0 network
+Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h range_m en rtap_m ctap_m rtap_l ctap_l core
+Xnetwork x vmid rtap_m ctap_m rtap_l ctap_l 0 network
 Cz z 0 2p
 
 * x is stacked on the ideal mid-rail source, so the sweep runs in offsets from vdd/2

@@ -12,13 +12,17 @@ Ibias vdd ibias 1u
 Ribias vdd ibias 10meg
 Vrange range_source 0 {vdd}
 Rrange range_source range_h 1k
+Vrange_m range_m_source 0 0
+Rrange_m range_m_source range_m 1k
+Ven en_source 0 {vdd}
+Ren en_source en 1k
 
 * mixer held at a dc current
 Imixer vrefy y dc 0
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xdut vdd 0 y x z vrefy vmid ibias range_h bomvey
+Xdut vdd 0 y x z vrefy vmid ibias range_h range_m en bomvey
 Cz z 0 2p
 
 * core alone for the output resistance at x
@@ -30,13 +34,19 @@ Irx_bias vdd rx_ibias 1u
 Rrx_bias vdd rx_ibias 10meg
 Vrx_range rx_range_source 0 {vdd}
 Rrx_range rx_range_source rx_range_h 1k
+Vrx_range_m rx_range_m_source 0 0
+Rrx_range_m rx_range_m_source rx_range_m 1k
+Vrx_en rx_en_source 0 {vdd}
+Rrx_en rx_en_source rx_en 1k
 Rrx_mixer rx_y rx_vrefy 10k
 Crx_mixer rx_y rx_vrefy 1p
 Vrx_x rx_x 0 dc {vdd/2} ac 1
-Xrx vdd vdd 0 rx_y rx_y rx_x rx_z rx_z rx_vrefy rx_vmid rx_ibias rx_range_h rx_rtap rx_ctap core
+Xrx vdd vdd 0 rx_y rx_y rx_x rx_z rx_z rx_vrefy rx_vmid rx_ibias rx_range_h rx_range_m rx_en rx_rtap_m rx_ctap_m rx_rtap_l rx_ctap_l core
 Crx_z rx_z 0 2p
-Crx_rtap rx_rtap 0 1f
-Crx_ctap rx_ctap 0 1f
+Crx_rtap_m rx_rtap_m 0 1f
+Crx_ctap_m rx_ctap_m 0 1f
+Crx_rtap_l rx_rtap_l 0 1f
+Crx_ctap_l rx_ctap_l 0 1f
 
 * 7/8 um devices at zero body bias for the kit thresholds
 Vnref nref 0 0.1
@@ -187,12 +197,12 @@ let ysink_device_margin = v(xdut.xcore.xycg.sink_b)-@m.xdut.xcore.xycg.xms2.msky
 echo "l_ysink_margin_v = $&ysink_margin"
 echo "l_ysink_device_margin_v = $&ysink_device_margin"
 
-let vov_r1 = @m.xdut.xcore.xrange.xmr1.msky130_fd_pr__nfet_01v8_lvt[vgs]-@m.xdut.xcore.xrange.xmr1.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov_r2 = abs(@m.xdut.xcore.xrange.xmr2.msky130_fd_pr__pfet_01v8_lvt[vgs])-abs(@m.xdut.xcore.xrange.xmr2.msky130_fd_pr__pfet_01v8_lvt[vth])
-let r_on_r = 1/(@m.xdut.xcore.xrange.xmr1.msky130_fd_pr__nfet_01v8_lvt[gds]+@m.xdut.xcore.xrange.xmr2.msky130_fd_pr__pfet_01v8_lvt[gds])
-let vov_c1 = @m.xdut.xcore.xrange.xmc1.msky130_fd_pr__nfet_01v8_lvt[vgs]-@m.xdut.xcore.xrange.xmc1.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov_c2 = abs(@m.xdut.xcore.xrange.xmc2.msky130_fd_pr__pfet_01v8_lvt[vgs])-abs(@m.xdut.xcore.xrange.xmc2.msky130_fd_pr__pfet_01v8_lvt[vth])
-let r_on_c = 1/(@m.xdut.xcore.xrange.xmc1.msky130_fd_pr__nfet_01v8_lvt[gds]+@m.xdut.xcore.xrange.xmc2.msky130_fd_pr__pfet_01v8_lvt[gds])
+let vov_r1 = @m.xdut.xcore.xrange.xmrl1.msky130_fd_pr__nfet_01v8_lvt[vgs]-@m.xdut.xcore.xrange.xmrl1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov_r2 = abs(@m.xdut.xcore.xrange.xmrl2.msky130_fd_pr__pfet_01v8_lvt[vgs])-abs(@m.xdut.xcore.xrange.xmrl2.msky130_fd_pr__pfet_01v8_lvt[vth])
+let r_on_r = 1/(@m.xdut.xcore.xrange.xmrl1.msky130_fd_pr__nfet_01v8_lvt[gds]+@m.xdut.xcore.xrange.xmrl2.msky130_fd_pr__pfet_01v8_lvt[gds])
+let vov_c1 = @m.xdut.xcore.xrange.xmcl1.msky130_fd_pr__nfet_01v8_lvt[vgs]-@m.xdut.xcore.xrange.xmcl1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov_c2 = abs(@m.xdut.xcore.xrange.xmcl2.msky130_fd_pr__pfet_01v8_lvt[vgs])-abs(@m.xdut.xcore.xrange.xmcl2.msky130_fd_pr__pfet_01v8_lvt[vth])
+let r_on_c = 1/(@m.xdut.xcore.xrange.xmcl1.msky130_fd_pr__nfet_01v8_lvt[gds]+@m.xdut.xcore.xrange.xmcl2.msky130_fd_pr__pfet_01v8_lvt[gds])
 echo "switch_r_nfet_overdrive_v = $&vov_r1"
 echo "switch_r_pfet_overdrive_v = $&vov_r2"
 echo "switch_r_on_ohm = $&r_on_r"

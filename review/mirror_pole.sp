@@ -12,6 +12,10 @@ Ibias vdd ibias 1u
 Ribias vdd ibias 10meg
 Vrange range_source 0 {vdd}
 Rrange range_source range_h 1k
+Vrange_m range_m_source 0 0
+Rrange_m range_m_source range_m 1k
+Ven en_source 0 {vdd}
+Ren en_source en 1k
 
 * mixer, with an ammeter into the y port
 Imixer vrefy mixer dc 0 ac 1
@@ -20,10 +24,12 @@ Cmixer mixer vrefy 1p
 Vy mixer y 0
 
 * core alone, x clamped
-Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h rtap ctap core
+Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h range_m en rtap_m ctap_m rtap_l ctap_l core
 Cz z 0 2p
-Crtap rtap 0 1f
-Cctap ctap 0 1f
+Crtap_m rtap_m 0 1f
+Cctap_m ctap_m 0 1f
+Crtap_l rtap_l 0 1f
+Cctap_l ctap_l 0 1f
 Vx x_clamp 0 {vdd/2}
 Vamm_x x_clamp x 0
 

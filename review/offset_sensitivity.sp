@@ -3,13 +3,14 @@ offset of z from one-sigma threshold shifts of single matched devices, both rang
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
-Vrange range_source 0 {vdd}
-Rrange range_source range_h 1k
+Vrange range_h_source 0 {vdd}
+Vrange_m range_m_source 0 0
+Ven en_source 0 {vdd}
 
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xdut vdd 0 y x z vrefy vmid ibias range_h bomvey
+Xdut vdd 0 y x z vrefy vmid ibias range_h range_m en bomvey
 Cz z 0 2p
 
 .control

@@ -1,0 +1,7 @@
+thd at z, range M, 100 kHz at 80 % of full scale, with the dc current at y that a row sets
+.include cells/bomvey.spice
+
+* inject comes from the row
+.include benches/thd.spice
+.param pick=1 peak={0.8*pick_full_scale} f0=100k settle=30u
+.end
