@@ -13,7 +13,7 @@ GDS := build/gds/core.gds
 OSDI := build/model/bomvey.osdi
 LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard cells/*.spice)
 
-.PHONY: all venv gds model table test check signoff results review crossings mismatch model-records datasheet layout-trial clean
+.PHONY: all venv gds model table test check signoff results review crossings mismatch model-records datasheet clean
 
 all: gds model table
 
@@ -134,12 +134,6 @@ datasheet: model-records
 	PYTHONPATH=. python3 doc/plots.py $(RECORDS)
 	python3 doc/parameters.py $(RECORDS) $(CORNERS) doc/datasheet.md
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png 900
-
-# trial cell of the layout scheme
-layout-trial:
-	@mkdir -p build/gds
-	$(PYTHON_EXE) -m layout.trial.draw build/gds/layout_trial.gds
-	signoff run layout/trial/trial.toml
 
 clean:
 	rm -rf build

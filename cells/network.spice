@@ -3,7 +3,7 @@
 
 * always on, range H
 XRA x vmid vss sky130_fd_pr__res_high_po w=0.69 l=168.8 $ 80 kOhm
-XCA x vss sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6 $ 2 pF less the drawn capacitance of the core at x
+XCA x vss sky130_fd_pr__cap_mim_m3_1 w=24.05 l=24.05 $ 2 pF less the drawn capacitance of the core at x
 
 * section M, added in ranges M and L
 XRM x rtap_m vss sky130_fd_pr__res_high_po w=0.69 l=168.8 $ 80 kOhm, with the always-on part gives 40 kOhm
@@ -11,5 +11,5 @@ XCM ctap_m vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF less its switch and t
 
 * section L, added in range L
 XRL x rtap_l vss sky130_fd_pr__res_high_po w=0.69 l=83.8 $ 40 kOhm, with the rest gives 20 kOhm
-XCL ctap_l vss sky130_fd_pr__cap_mim_m3_1 w=43.5 l=43.5 $ 4 pF less its switch and tap
+XCL ctap_l vss sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5 $ 4 pF less its switch and tap
 .ends network

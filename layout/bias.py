@@ -14,10 +14,13 @@ def groups(net):
     vdd, vss = net("vdd"), net("vss")
     ibias, pb, pcas, pcasx, ptail = net("ibias"), net("pb"), net("pcas"), net("pcasx"), net("ptail")
     nsink, ncas, ntail = net("nsink"), net("ncas"), net("ntail")
-    nsink_l, ncas_l, pcasx_l = net("nsink_l"), net("ncas_l"), net("pcasx_l")
-    range_h, range_l = net("range_h"), net("range_l")
+    nsink_b, ncas_b, pcasx_b = net("nsink_b"), net("ncas_b"), net("pcasx_b")
+    nsink_c, ncas_c, pcasx_c = net("nsink_c"), net("ncas_c"), net("pcasx_c")
+    on_a, en_b = net("on_a"), net("en_b")
+    on_m, on_m_b, on_l, on_l_b = net("on_m"), net("on_m_b"), net("on_l"), net("on_l_b")
     return {
         "pfets": [
+            # lines
             strip("XMB21", [ntail, vdd], [pb]),
             strip("XMB6", [nsink, vdd], [pb]),
             strip("XMB4", [pb, vdd], [pb]),
@@ -25,12 +28,25 @@ def groups(net):
             strip("XMB24", [ptail, vdd], [ptail]),
             strip("XMB10", [pcas, vdd], [pcas]),
             strip("XMB11", [pcasx, vdd], [pcasx]),
-            strip("XMB13", [nsink, nsink_l], [range_h]),
-            strip("XMB16", [ncas, ncas_l], [range_h]),
-            strip("XMB19", [pcasx, pcasx_l], [range_h]),
-            strip("XMB20", [vdd, pcasx_l], [range_l]),
+
+            # power-down pull-ups
+            strip("XMQ1", [vdd, pb], [on_a]),
+            strip("XMQ2", [vdd, pcas], [on_a]),
+            strip("XMQ3", [vdd, pcasx], [on_a]),
+            strip("XMQ4", [vdd, ptail], [on_a]),
+
+            # unit B and unit C line switches
+            strip("XMB13", [nsink, nsink_b], [on_m_b]),
+            strip("XMB16", [ncas, ncas_b], [on_m_b]),
+            strip("XMB19", [pcasx, pcasx_b], [on_m_b]),
+            strip("XMB20", [vdd, pcasx_b], [on_m]),
+            strip("XMB26", [nsink, nsink_c], [on_l_b]),
+            strip("XMB29", [ncas, ncas_c], [on_l_b]),
+            strip("XMB32", [pcasx, pcasx_c], [on_l_b]),
+            strip("XMB33", [vdd, pcasx_c], [on_l]),
         ],
         "nfets": [
+            # lines
             strip("XMB1", [vss, pb, vss], [ibias] * 2),
             strip("XMB2", [vss, pcas, vss], [ibias] * 2),
             strip("XMB0", [vss, ibias], [ibias]),
@@ -39,10 +55,23 @@ def groups(net):
             strip("XMB8", [vss, nsink], [nsink]),
             strip("XMB9", [vss, ncas], [ncas]),
             strip("XMB23", [vss, ntail], [ntail]),
-            strip("XMB12", [nsink, nsink_l], [range_l]),
-            strip("XMB14", [vss, nsink_l], [range_h]),
-            strip("XMB15", [ncas, ncas_l], [range_l]),
-            strip("XMB17", [vss, ncas_l], [range_h]),
-            strip("XMB18", [pcasx, pcasx_l], [range_l]),
+
+            # power-down pull-downs
+            strip("XMQ0", [vss, ibias], [en_b]),
+            strip("XMQ5", [vss, nsink], [en_b]),
+            strip("XMQ6", [vss, ncas], [en_b]),
+            strip("XMQ7", [vss, ntail], [en_b]),
+
+            # unit B and unit C line switches
+            strip("XMB12", [nsink, nsink_b], [on_m]),
+            strip("XMB14", [vss, nsink_b], [on_m_b]),
+            strip("XMB15", [ncas, ncas_b], [on_m]),
+            strip("XMB17", [vss, ncas_b], [on_m_b]),
+            strip("XMB18", [pcasx, pcasx_b], [on_m]),
+            strip("XMB25", [nsink, nsink_c], [on_l]),
+            strip("XMB27", [vss, nsink_c], [on_l_b]),
+            strip("XMB28", [ncas, ncas_c], [on_l]),
+            strip("XMB30", [vss, ncas_c], [on_l_b]),
+            strip("XMB31", [pcasx, pcasx_c], [on_l]),
         ],
     }

@@ -4,8 +4,8 @@ from layout.spice import devices
 device = devices("cells/follower.spice", "follower")
 
 ROWS = [
-    ["reference_p", "tail_p", "pair_p", "load_n", "output_n"],
-    ["reference_n", "tail_n", "pair_n", "load_p", "output_p", "caps"],
+    ["reference_p", "tail_p", "pair_p", "load_n", "hold_n", "output_n"],
+    ["reference_n", "tail_n", "pair_n", "load_p", "hold_p", "output_p", "caps"],
     ["resistors"],
 ]
 
@@ -74,6 +74,8 @@ def groups(net):
                    dummy(device, "XMP3", vss)],
         "output_n": output_n,
         "output_p": output_p,
+        "hold_n": strips(device, "XMQN", ([vdd, gate_n], [net("on_a")])),
+        "hold_p": strips(device, "XMQP", ([vss, gate_p], [net("en_b")])),
         "reference_n": strips(device, "XMNS", ([ref_n, vss], [net("nsink")])),
         "reference_p": strips(device, "XMPS", ([ref_p, vdd], [net("pb")])),
         "resistors": [

@@ -3,27 +3,73 @@ from layout.spice import devices
 
 device = devices("cells/range.spice", "range")
 
-ROWS = [["pfets"], ["nfets"]]
+ROWS = [["switches_p", "decoder_p"], ["switches_n", "decoder_n"]]
 
 
-def strip(name, columns, gates):
-    return strips(device, name, (columns, gates))[0]
+def strip(names, columns, gates):
+    return strips(device, names, (columns, gates))[0]
+
+
+def fingers(name, outer, inner, gate):
+    """Every finger of one instance in a strip, columns alternating from `outer`."""
+    count = device[name].nf
+    return strip(name, [(outer, inner)[k % 2] for k in range(count + 1)], [gate] * count)
 
 
 def groups(net):
+    vdd, vss, x, vmid, drain = net("vdd"), net("vss"), net("x"), net("vmid"), net("drain")
+    en, range_h, range_m = net("en"), net("range_h"), net("range_m")
+    en_b, range_h_b, range_m_b = net("en_b"), net("range_h_b"), net("range_m_b")
+    on_a, on_m, on_m_b, on_l, on_l_b = net("on_a"), net("on_m"), net("on_m_b"), net("on_l"), net("on_l_b")
+    rtap_m, ctap_m, rtap_l, ctap_l = net("rtap_m"), net("ctap_m"), net("rtap_l"), net("ctap_l")
+    gate_b, gate_c = net("gate_b"), net("gate_c")
+
+    # the strips on x come first, next to the spine, so the x tracks stay short
     return {
-        "pfets": [
-            strip("XMI1", [net("vdd"), net("range_l")], [net("range_h")]),
-            strip("XMG3", [net("vdd"), net("gate_l")], [net("range_l")]),
-            strip("XMG2", [net("drain"), net("gate_l")], [net("range_h")]),
-            strip("XMR2", [net("vmid"), net("rtap")] * 2, [net("range_h")] * 3),
-            strip("XMC2", [net("ctap"), net("x")] * 3 + [net("ctap")], [net("range_h")] * 6),
+        "switches_p": [
+            fingers("XMCL2", ctap_l, x, on_l_b),
+            fingers("XMCM2", ctap_m, x, on_m_b),
+            fingers("XMRL2", vmid, rtap_l, on_l_b),
+            fingers("XMRM2", vmid, rtap_m, on_m_b),
+            strip("XMK1", [vdd, drain], [on_a]),
+            fingers("XMG2", drain, gate_b, on_m_b),
+            fingers("XMG3", vdd, gate_b, on_m),
+            fingers("XMG5", drain, gate_c, on_l_b),
+            fingers("XMG6", vdd, gate_c, on_l),
         ],
-        "nfets": [
-            strip("XMI2", [net("vss"), net("range_l")], [net("range_h")]),
-            strip("XMG1", [net("drain"), net("gate_l"), net("drain")], [net("range_l")] * 2),
-            strip("XMK1", [net("ctap"), net("vmid")], [net("range_h")]),
-            strip("XMR1", [net("vmid"), net("rtap")] * 2, [net("range_l")] * 3),
-            strip("XMC1", [net("ctap"), net("x")] * 2, [net("range_l")] * 3),
+        "switches_n": [
+            fingers("XMCL1", ctap_l, x, on_l),
+            fingers("XMCM1", ctap_m, x, on_m),
+            fingers("XMKL", ctap_l, vmid, on_l_b),
+            fingers("XMKM", ctap_m, vmid, on_m_b),
+            fingers("XMRL1", vmid, rtap_l, on_l),
+            fingers("XMRM1", vmid, rtap_m, on_m),
+            fingers("XMG1", drain, gate_b, on_m),
+            fingers("XMG4", drain, gate_c, on_l),
+        ],
+        "decoder_p": [
+            strip("XMD1", [vdd, en_b], [en]),
+            strip("XMD3", [vdd, on_a], [en_b]),
+            strip("XMD5", [vdd, range_h_b], [range_h]),
+            strip("XMD7", [vdd, range_m_b], [range_m]),
+            strip("XMD9 XMD10", [vdd, on_m_b, vdd], [en, range_h_b]),
+            strip("XMD13", [vdd, on_m], [on_m_b]),
+            strip("XMD15 XMD16 XMD17", [vdd, on_l_b, vdd, on_l_b], [en, range_h_b, range_m_b]),
+            strip("XMD21", [vdd, on_l], [on_l_b]),
+        ],
+        "decoder_n": [
+            strip("XMD2", [vss, en_b], [en]),
+            strip("XMD4", [vss, on_a], [en_b]),
+            strip("XMD6", [vss, range_h_b], [range_h]),
+            strip("XMD8", [vss, range_m_b], [range_m]),
+            strip("XMD11 XMD12", [on_m_b, net("stack_m"), vss], [en, range_h_b]),
+            strip("XMD14", [vss, on_m], [on_m_b]),
+            strip("XMD18 XMD19 XMD20", [on_l_b, net("stack_l1"), net("stack_l2"), vss],
+                  [en, range_h_b, range_m_b]),
+            strip("XMD22", [vss, on_l], [on_l_b]),
+
+            # pull-down on range_m
+            strip("XMP1", [range_m, net("pull")], [net("nsink")]),
+            strip("XMP2", [net("pull"), vss], [on_a]),
         ],
     }

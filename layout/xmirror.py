@@ -30,8 +30,8 @@ def groups(net):
     vdd = net("vdd")
     units = {
         "a": (net("top6_a"), net("top_a"), net("drain")),
-        "b": (net("top6_b"), net("top_b"), net("gate_l")),
-        "c": (net("top6_c"), net("top_c"), net("gate_l")),
+        "b": (net("top6_b"), net("top_b"), net("gate_b")),
+        "c": (net("top6_c"), net("top_c"), net("gate_c")),
     }
 
     # common centroid, unit A in the middle
@@ -54,23 +54,23 @@ def groups(net):
         "mirror": [dummy] + left + right + [dummy],
         # units c b a a b c, M6 and M7 alternating
         "cascodes": [
-            fingers("XM6Cc", net("top6_c"), net("drain"), net("pcasx_l")),
-            fingers("XM7Cb", net("top_b"), net("x"), net("pcasx_l")),
+            fingers("XM6Cc", net("top6_c"), net("drain"), net("pcasx_c")),
+            fingers("XM7Cb", net("top_b"), net("x"), net("pcasx_b")),
             fingers("XM6Ca", net("top6_a"), net("drain"), net("pcasx")),
             fingers("XM7Ca", net("top_a"), net("x"), net("pcasx")),
-            fingers("XM6Cb", net("top6_b"), net("drain"), net("pcasx_l")),
-            fingers("XM7Cc", net("top_c"), net("x"), net("pcasx_l")),
+            fingers("XM6Cb", net("top6_b"), net("drain"), net("pcasx_b")),
+            fingers("XM7Cc", net("top_c"), net("x"), net("pcasx_c")),
         ],
         # each sink unit is drawn as two mirrored strips, because six l=8 fingers in one strip
         # put the middle of the diffusion more than 15 um from the end taps (LU.2)
         "sinks": [
             *halves("XMX1", net("vss"), net("sink_a"), net("nsink")),
-            *halves("XMX2", net("vss"), net("sink_b"), net("nsink_l")),
-            *halves("XMX3", net("vss"), net("sink_c"), net("nsink_l")),
+            *halves("XMX2", net("vss"), net("sink_b"), net("nsink_b")),
+            *halves("XMX3", net("vss"), net("sink_c"), net("nsink_c")),
         ],
         "sink_cascodes": [
             strip("XMXC1", [net("sink_a"), net("x"), net("sink_a")], [net("ncas")] * 2),
-            strip("XMXC2", [net("sink_b"), net("x"), net("sink_b")], [net("ncas_l")] * 2),
-            strip("XMXC3", [net("sink_c"), net("x"), net("sink_c")], [net("ncas_l")] * 2),
+            strip("XMXC2", [net("sink_b"), net("x"), net("sink_b")], [net("ncas_b")] * 2),
+            strip("XMXC3", [net("sink_c"), net("x"), net("sink_c")], [net("ncas_c")] * 2),
         ],
     }

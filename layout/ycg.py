@@ -1,9 +1,9 @@
-from layout.devices import Mim, dummy, strips
+from layout.devices import Mim, Unit, dummy, strips
 from layout.spice import devices
 
 device = devices("cells/ycg.spice", "ycg")
 
-ROWS = [["top_mirror", "pair", "tail"], ["folding"], ["sinks"], ["m1", "sink_cascodes", "cap"]]
+ROWS = [["top_mirror", "pair", "tail"], ["folding"], ["sinks"], ["m1", "hold", "sink_cascodes", "cap"]]
 
 
 def groups(net):
@@ -11,15 +11,15 @@ def groups(net):
     fold_a, fold_b, tail = net("fold_a"), net("fold_b"), net("tail")
     top_a, top_b, mirror, g1 = net("top_a"), net("top_b"), net("mirror"), net("g1")
 
-    # sink units, two mirrored halves each, listed unit by unit
+    # sink units, two mirrored halves each, one unit per item
     # an l=8 strip keeps to three fingers, because LU.2 wants every n-diffusion
     # within 15 um of a p-tap and a strip has its taps only at the ends
     sinks = []
-    for name, sink, gate in (("XMS1", "sink_a", "nsink"), ("XMS2", "sink_b", "nsink_l"),
-                             ("XMS3", "sink_c", "nsink_l")):
+    for name, sink, gate in (("XMS1", "sink_a", "nsink"), ("XMS2", "sink_b", "nsink_b"),
+                             ("XMS3", "sink_c", "nsink_c")):
         sink, gate = net(sink), net(gate)
-        sinks += strips(device, name, ([vss, sink, vss, sink], [gate] * 3),
-                        ([sink, vss, sink, vss], [gate] * 3))
+        sinks.append(Unit(strips(device, name, ([vss, sink, vss, sink], [gate] * 3),
+                                 ([sink, vss, sink, vss], [gate] * 3))))
 
     # input pair in ABBA order, with shorted dummies of their own on the rail
     count = device["XMY1"].nf // 2
@@ -33,6 +33,7 @@ def groups(net):
 
     return {
         "m1": strips(device, "XM1a XM1b XM1c XM1d", ([net("y"), net("drain")] * 2 + [net("y")], [g1] * 4)),
+        "hold": strips(device, "XMQ1", ([vss, g1], [net("en_b")])),
         "pair": [pair_dummy, *strips(device, "XMY1 XMY2", (pair_columns, pair_gates)), pair_dummy],
         "tail": strips(device, "XMYT", ([vdd, tail] * 4 + [vdd], [net("pb")] * 8)),
         "top_mirror": [
@@ -49,7 +50,7 @@ def groups(net):
         "sinks": sinks,
         "sink_cascodes": [
             *strips(device, "XMSC1", ([net("sink_a"), net("y"), net("sink_a")], [net("ncas")] * 2)),
-            *strips(device, "XMSC2", ([net("sink_b"), net("y"), net("sink_b")], [net("ncas_l")] * 2)),
-            *strips(device, "XMSC3", ([net("sink_c"), net("y"), net("sink_c")], [net("ncas_l")] * 2)),
+            *strips(device, "XMSC2", ([net("sink_b"), net("y"), net("sink_b")], [net("ncas_b")] * 2)),
+            *strips(device, "XMSC3", ([net("sink_c"), net("y"), net("sink_c")], [net("ncas_c")] * 2)),
         ],
     }

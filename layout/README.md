@@ -2,7 +2,7 @@
 
 The layout of the conveyor is drawn by Python scripts with `klayout.db` from the SKY130 layers alone. No PCell, generator library or router is used. Every device sits in a row, every net leaves its device on a fixed met3 drop, and drops meet in a met2 channel under each row. A met3 spine at the left joins the channels. Wires are straight and cross only on different layers, so a new arrangement rarely needs a DRC iteration.
 
-The scripts run with the Python that carries `klayout.db` (`$PYTHON_EXE`, `/opt/eda/bin/python3` here) from the project root, for example `$PYTHON_EXE -m layout.trial.draw build/gds/layout_trial.gds`. GDS files go under `build/gds/` and are never committed.
+The scripts run with the Python that carries `klayout.db` (`$PYTHON_EXE`, `/opt/eda/bin/python3` here) from the project root, for example `$PYTHON_EXE -m layout.core build/gds/core.gds`. GDS files go under `build/gds/` and are never committed.
 
 ## Items
 
@@ -30,7 +30,7 @@ A block script builds its transistors with `strips(device, names, *layouts, dumm
 
 Each column of a strip is contacted over the whole finger width (licon, li, mcon and a met1 column). Above the diffusion lies the strap zone, with one met2 strap for each column net. Each column's met1 runs up to its own strap and lands with via1. Below the diffusion each finger has its own poly head with licon, li and mcon, and a met1 stub runs down to the gate strap of its net in the gate zone. Each net of the strip has one met3 drop at its own x, with via2 on every strap of that net, and the drop runs down to the net's track in the channel. A strip with more nets than drop positions is widened to the right.
 
-Dummies must have gate, source and drain on one net, because LVS drops only such devices. A dummy at the end of a strip is therefore tied to the rail only when the device next to it has its outer column on the rail (`columns=["vdd", "vdd", "tail", "vdd", "vdd"], gates=["vdd", "bias", "bias", "vdd"]`). Where the outer column of a matched strip is a signal net, as in the input pairs and loads of the Y amplifier and the follower, the dummies are one-finger strips of their own on the rail, made by `dummy(device, name, rail)`, so no dummy loads a signal net. The pair of the trial cell still ties its dummies to the neighbouring column's net.
+Dummies must have gate, source and drain on one net, because LVS drops only such devices. A dummy at the end of a strip is therefore tied to the rail only when the device next to it has its outer column on the rail (`columns=["vdd", "vdd", "tail", "vdd", "vdd"], gates=["vdd", "bias", "bias", "vdd"]`). Where the outer column of a matched strip is a signal net, as in the input pairs and loads of the Y amplifier and the follower, the dummies are one-finger strips of their own on the rail, made by `dummy(device, name, rail)`, so no dummy loads a signal net.
 
 ## Resistor and MIM
 
@@ -62,25 +62,22 @@ $PYTHON_EXE -m layout.block follower build/gds/blocks/follower.gds
 signoff run layout/blocks/block.toml -D cell=follower --only drc,lvs,pex
 ```
 
-`layout/core.py` maps each block's ports to the core nets by hand, names every other net after its block (`follower_gate_n`), and arranges the groups in six rows:
+`layout/core.py` maps each block's ports to the core nets by hand, names every other net after its block (`follower_gate_n`), and arranges the groups in seven rows:
 
 | Row | Contents | Matching |
 |---|---|---|
-| 1 | the 24 fingers of M6 and M7 with a dummy at each end, then their six cascodes | palindrome of single-finger strips, unit A at the centre, M6 and M7 alternating; cascodes in unit order c b a a b c |
-| 2 | follower M16 with its replica, n-pair load and p pair, p tail and reference; Y amplifier pair, tail and top mirror; bias and range pfets | each pair interdigitated in one strip with rail dummies of their own, each replica beside its output device |
-| 3 | follower M17 with its replica, p-pair load and n pair, n tail and reference; the two 0.8 pF Miller MIMs; the gain and nulling resistors | as row 2 |
-| 4 | M1, the folding sinks, the 3.2 pF compensation MIM, the sink cascodes | folding sinks in ABBA order; cascodes X_b Y_b X_a Y_a X_c Y_c |
-| 5 | the Y and X sink units, two halves each | X_b1 Y_b1 Y_b2 X_b2, X_a1 Y_a1 Y_a2 X_a2, X_c1 Y_c1 Y_c2 X_c2, so the Y and X units of each range share a centroid and unit A sits at the centre |
-| 6 | bias and range nfets | |
+| 1 | the 24 fingers of M6 and M7 with a dummy at each end, then their six cascodes | palindrome of single-finger strips, unit A at the centre, M6 and M7 alternating, units B and C on their own gate lines (`gate_b`, `gate_c`); cascodes in unit order c b a a b c, units B and C on `pcasx_b` and `pcasx_c` |
+| 2 | follower M16 with its replica and the `gate_n` pull-up XMQN, n-pair load and p pair, p tail and reference; Y amplifier pair, tail and top mirror; bias pfets (line sources and diodes, power-down pull-ups, unit B and unit C line switches) | each pair interdigitated in one strip with rail dummies of their own, each replica beside its output device |
+| 3 | follower M17 with its replica and the `gate_p` pull-down XMQP, p-pair load and n pair, n tail and reference; the two 0.8 pF Miller MIMs; the gain and nulling resistors | as row 2 |
+| 4 | M1 and the `g1` pull-down XMQ1, the folding sinks, the 3.2 pF compensation MIM, the sink cascodes | folding sinks in ABBA order; cascodes X_b Y_b X_a Y_a X_c Y_c, units B and C on `ncas_b` and `ncas_c` |
+| 5 | the Y and X sink units, two halves each | X_b1 Y_b1 Y_b2 X_b2, X_a1 Y_a1 Y_a2 X_a2, X_c1 Y_c1 Y_c2 X_c2, so the Y and X units of each range share a centroid and unit A sits at the centre; each Y unit is one `Unit` |
+| 6 | range nfets (section L and M switches and clamps, gate switches of units B and C, the decoder and the `range_m` pull-down), then bias nfets (line diodes, power-down pull-downs, unit B and unit C line switches) | none; the switches on `x` lie next to the spine |
+| 7 | range pfets (section L and M switches, the diode-line pull-up XMK1, gate switches of units B and C, the decoder) | as row 6 |
+
+The series stacks and parallel pfets of the decoder's NAND gates share one diffusion strip per gate. The switch strips of `range.py` and the cascodes of `xmirror.py` take their column pattern from the instance's finger count, so a resized switch is drawn with its new count.
 
 `make gds` writes `build/gds/core.gds`. `make datasheet` also writes `doc/core_layout.png` with `layout/plot.py`.
 
-## Trial cell
+## Sign-off
 
-`layout/trial/` holds a small cell that exercises every item: a pfet_01v8 with rail dummies, an interdigitated pfet_01v8_lvt pair around a shared tail with shorted dummies, pfet and nfet diodes up to w=35 l=5 and w=2.5 l=8 per finger, two nfet loads, an 8 um resistor, a 53 um resistor in two pieces, and MIMs of 20 x 20 and 40 x 40 um, in three rows. Its schematic is `layout/trial/layout_trial.spice` and its sign-off configuration `layout/trial/trial.toml`. The configuration has the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), and one operating-point row because the analog kind needs a specification row. It lies outside `signoff/`, so CI does not run it.
-
-```
-make layout-trial
-```
-
-draws the cell and runs `signoff run layout/trial/trial.toml`. DRC (Magic full rules and the kit's KLayout deck), LVS and extraction pass in a few seconds.
+`signoff run signoff/core.toml` checks the drawn core with Magic DRC, the kit's KLayout deck and netgen LVS, extracts it, runs its buffer row at every corner and plants `tests/faults/cascode_strap_on_neighbour.patch`, the source strap of the unit A M7 cascode drawn on the net of the M6 cascode beside it, which LVS must catch. The core draws every item of the scheme under this run, except a `Resistor` of more than one segment.
