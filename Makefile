@@ -1,6 +1,6 @@
 CONFIG := signoff/bomvey.toml
-BENCHES := function thd_h thd_l thd_h_offset thd_l_offset buffer zy noise beta power loop_ycg loop_follower startup pole offset model
-REVIEW := review_follower_sweep review_headroom review_mirror_pole review_offset_sensitivity
+BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_offset buffer zy noise beta power range_open powerdown_pins loop_ycg loop_follower startup pole offset model
+REVIEW := review_follower_sweep review_headroom review_mirror_pole review_offset_sensitivity review_powerdown_op
 REVIEW_CORNERS := tt ss_cold ss_hot
 
 # every script and post script runs in the project's own environment
@@ -69,8 +69,8 @@ review: venv
 
 # results table of the README: the extracted figures of the last make check beside a schematic
 # run of the same benches
-SCHEMATIC_BENCHES := function thd_h thd_l thd_h_offset thd_l_offset buffer zy noise beta power \
-	loop_ycg loop_follower startup pole offset
+SCHEMATIC_BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_offset buffer zy noise beta \
+	power range_open powerdown_pins loop_ycg loop_follower startup pole offset
 
 results: venv
 	@test -f build/signoff/bomvey/spec/values.csv || { echo "run make check first"; exit 1; }

@@ -1,114 +1,187 @@
-function from power-up, range L then H then L with the signal present
+function from power-up through every range change, signal present
 .include cells/bomvey.spice
 .include benches/fixture.spice
 
-* supply ramp, no operating point
+* range order L M H L H M L, then L to H with both pins rising together
+* every change falls on a peak of the signal, where x is furthest from vmid
+.param f0=100k first=42.5u span=40u window=30u
+.param change1={first} change2={first+span} change3={first+2*span} change4={first+3*span}
+.param change5={first+4*span} change6={first+5*span} change7={first+6*span}
+.param stop={first+7*span}
+
+* supply ramp from zero with no operating point, en tied to the supply
 Vdd vdd 0 pwl(0 0 5u {vdd})
+Ven en_source vdd 0
 
-* range_h through 1 kOhm with 1 ns edges
-Vrange range_source 0 pwl(0 0 100u 0 100.001u {vdd} 200u {vdd} 200.001u 0)
-Rrange range_source range_h 1k
+Vrange_h range_h_source 0 pwl(0 {l_range_h*vdd}
++ {change1} {l_range_h*vdd} {change1+1n} {m_range_h*vdd}
++ {change2} {m_range_h*vdd} {change2+1n} {h_range_h*vdd}
++ {change3} {h_range_h*vdd} {change3+1n} {l_range_h*vdd}
++ {change4} {l_range_h*vdd} {change4+1n} {h_range_h*vdd}
++ {change5} {h_range_h*vdd} {change5+1n} {m_range_h*vdd}
++ {change6} {m_range_h*vdd} {change6+1n} {l_range_h*vdd}
++ {change7} {l_range_h*vdd} {change7+1n} {h_range_h*vdd})
+Vrange_m range_m_source 0 pwl(0 {l_range_m*vdd}
++ {change1} {l_range_m*vdd} {change1+1n} {m_range_m*vdd}
++ {change2} {m_range_m*vdd} {change2+1n} {h_range_m*vdd}
++ {change3} {h_range_m*vdd} {change3+1n} {l_range_m*vdd}
++ {change4} {l_range_m*vdd} {change4+1n} {h_range_m*vdd}
++ {change5} {h_range_m*vdd} {change5+1n} {m_range_m*vdd}
++ {change6} {m_range_m*vdd} {change6+1n} {l_range_m*vdd}
++ {change7} {l_range_m*vdd} {change7+1n} {vdd})
 
-* mixer at 80 % of full scale, amplitude follows the range
-Vamp amplitude 0 pwl(0 16 100u 16 100.001u 4 200u 4 200.001u 16)
-Bmixer vrefy y i = v(amplitude)*1e-6*sin(2*pi*100e3*time)
+* mixer at 80 % of full scale, amplitude in uA following the range
+Vamplitude amplitude 0 pwl(0 {0.8e6*l_full_scale}
++ {change1} {0.8e6*l_full_scale} {change1+1n} {0.8e6*m_full_scale}
++ {change2} {0.8e6*m_full_scale} {change2+1n} {0.8e6*h_full_scale}
++ {change3} {0.8e6*h_full_scale} {change3+1n} {0.8e6*l_full_scale}
++ {change4} {0.8e6*l_full_scale} {change4+1n} {0.8e6*h_full_scale}
++ {change5} {0.8e6*h_full_scale} {change5+1n} {0.8e6*m_full_scale}
++ {change6} {0.8e6*m_full_scale} {change6+1n} {0.8e6*l_full_scale}
++ {change7} {0.8e6*l_full_scale} {change7+1n} {0.8e6*h_full_scale})
+Vcarrier carrier 0 sin(0 1 {f0})
+Vquadrature quadrature 0 sin(0 1 {f0} 0 0 90)
+Bmixer vrefy y i = v(amplitude)*1e-6*v(carrier)
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xdut vdd 0 y x z vrefy vmid ibias range_h bomvey
+Xdut vdd 0 y x z vrefy vmid ibias range_h range_m en bomvey
 Cz z 0 2p
 
-* second network, measured at the same corner
-Vref_mid ref_mid 0 {vdd/2}
-Vref_h ref_h_source 0 {vdd/2+0.1}
-Vamm_h ref_h_source ref_h_x 0
-Xref_h ref_h_x ref_mid ref_h_rtap ref_h_ctap 0 network
-Rref_h_rtap ref_h_rtap 0 1g
-Rref_h_ctap ref_h_ctap 0 1g
-Vref_l ref_l_source 0 {vdd/2+0.1}
-Vamm_l ref_l_source ref_l_x 0
-Xref_l ref_l_x ref_mid ref_mid ref_l_ctap 0 network
-Rref_l_ctap ref_l_ctap 0 1g
+* a network of its own for each range, taps tied as that range ties them, 0.1 V across
+Vnetwork_mid network_mid 0 {vdd/2}
+Vnetwork_drive network_drive 0 {vdd/2+0.1}
+Vnetwork_h network_drive network_h 0
+Xnetwork_h network_h network_mid rtap_h_m network_mid rtap_h_l network_mid 0 network
+Rrtap_h_m rtap_h_m 0 1g
+Rrtap_h_l rtap_h_l 0 1g
+Vnetwork_m network_drive network_m 0
+Xnetwork_m network_m network_mid network_mid network_m rtap_m_l network_mid 0 network
+Rrtap_m_l rtap_m_l 0 1g
+Vnetwork_l network_drive network_l 0
+Xnetwork_l network_l network_mid network_mid network_l network_mid network_l 0 network
+
+* table values and timing for the measurements
+.csparam nominal_h={h_resistance} nominal_m={m_resistance} nominal_l={l_resistance}
+.csparam period={1/f0} first={first} span={span} window={window} stop={stop}
 
 .control
 set num_threads=1
-save v(x) v(z) v(vmid) i(vamm_h) i(vamm_l)
-tran 20n 300u uic
-
-let vout = v(z)-v(vmid)
-let vin_sin = vout*sin(2*pi*100e3*time)
-let vin_cos = vout*cos(2*pi*100e3*time)
-
-* fundamental of z over five periods of each range
-meas tran l1_s integ vin_sin from=50u to=100u
-meas tran l1_c integ vin_cos from=50u to=100u
-meas tran h_s integ vin_sin from=150u to=200u
-meas tran h_c integ vin_cos from=150u to=200u
-meas tran l2_s integ vin_sin from=250u to=300u
-meas tran l2_c integ vin_cos from=250u to=300u
-let l1_ohm = 2*sqrt(l1_s^2+l1_c^2)/50u/16u
-let h_ohm = 2*sqrt(h_s^2+h_c^2)/50u/4u
-let l2_ohm = 2*sqrt(l2_s^2+l2_c^2)/50u/16u
+save v(x) v(z) v(vmid) v(amplitude) v(carrier) v(quadrature)
++ i(vnetwork_h) i(vnetwork_m) i(vnetwork_l)
+let step = 40n
+tran $&step $&stop uic
 
 * network resistance at this corner
-meas tran i_h avg i(vamm_h) from=50u to=300u
-meas tran i_l avg i(vamm_l) from=50u to=300u
-let r_h = 0.1/i_h
-let r_l = 0.1/i_l
+let bad = 1e99
+let current_h = bad
+let current_m = bad
+let current_l = bad
+meas tran current_h avg i(vnetwork_h) from=10u to=$&stop
+meas tran current_m avg i(vnetwork_m) from=10u to=$&stop
+meas tran current_l avg i(vnetwork_l) from=10u to=$&stop
+let valid = (current_h lt bad) and (current_m lt bad) and (current_l lt bad)
+let network_h = 0.1/current_h
+let network_m = 0.1/current_m
+let network_l = 0.1/current_l
 
-let gain_h = 100*abs(h_ohm/80k-1)
-let gain_l1 = 100*abs(l1_ohm/20k-1)
-let gain_l2 = 100*abs(l2_ohm/20k-1)
-let transfer_h = 100*abs(h_ohm/r_h-1)
-let transfer_l1 = 100*abs(l1_ohm/r_l-1)
-let transfer_l2 = 100*abs(l2_ohm/r_l-1)
-let gain_error = max(gain_h, max(gain_l1, gain_l2))
-let transfer_error = max(transfer_h, max(transfer_l1, transfer_l2))
-
-* x excursion and settling after each range change
+let vout = v(z)-v(vmid)
+let product_sin = vout*v(carrier)
+let product_cos = vout*v(quadrature)
 let vx = v(x)-v(vmid)
-meas tran lh_peak max vx from=100u to=120u
-meas tran lh_trough min vx from=100u to=120u
-meas tran hl_peak max vx from=200u to=220u
-meas tran hl_trough min vx from=200u to=220u
-let lh_excursion = max(abs(lh_peak), abs(lh_trough))
-let hl_excursion = max(abs(hl_peak), abs(hl_trough))
 
-* settling: the one-period mean of x enters and stays within 4 mV (1 % of full-scale swing) of
-* its mean over the last five periods of the new range
-foreach change 100e-6 200e-6
-  let start = $change + 50e-6
-  let stop = $change + 100e-6
-  meas tran steady avg vx from=$&start to=$&stop
-  let shift = 0
-  let settled = 0
-  while shift < 50e-6
-    let t1 = $change + shift
-    let t2 = t1 + 10e-6
-    meas tran window avg vx from=$&t1 to=$&t2
-    if abs(window - steady) > 4e-3
-      let settled = shift + 0.5e-6
-    end
-    let shift = shift + 0.5e-6
-  end
-  let settled_us = settled*1e6
-  if $change < 150e-6
-    let settle_to_h = settled_us
-  else
-    let settle_to_l = settled_us
+* fundamental at z over the last periods of each segment, x extremes over the segment
+set segments = ( start_l l_to_m m_to_h h_to_l l_to_h h_to_m m_to_l l_to_h_both )
+set ranges = ( l m h l h m l h )
+let ohms = vector(8)
+let highs = vector(8)
+let lows = vector(8)
+let gain_error = 0
+let transfer_error = 0
+let index = 0
+foreach segment $segments
+  let index = index + 1
+  set range = $ranges[$&index]
+  let begin = first + (index-2)*span
+  let end = first + (index-1)*span
+  let from = end - window
+  let in_phase = bad
+  let in_quadrature = bad
+  let level = bad
+  meas tran in_phase integ product_sin from=$&from to=$&end
+  meas tran in_quadrature integ product_cos from=$&from to=$&end
+  meas tran level avg v(amplitude) from=$&from to=$&end
+  let valid = valid and (in_phase lt bad) and (in_quadrature lt bad) and (level lt bad)
+  let ohm = 2*sqrt(in_phase^2+in_quadrature^2)/window/(level*1e-6)
+  let ohms[index-1] = ohm
+  let gain_error = max(gain_error, 100*abs(ohm/nominal_{$range}-1))
+  let transfer_error = max(transfer_error, 100*abs(ohm/network_{$range}-1))
+  if index gt 1
+    let high = bad
+    let low = bad
+    meas tran high max vx from=$&begin to=$&end
+    meas tran low min vx from=$&begin to=$&end
+    let valid = valid and (high lt bad) and (low lt bad)
+    let highs[index-1] = high
+    let lows[index-1] = low
   end
 end
 
-echo "gain_error_pct = $&gain_error"
-echo "transfer_error_pct = $&transfer_error"
-echo "range_h_ohm = $&h_ohm"
-echo "range_l_first_ohm = $&l1_ohm"
-echo "range_l_second_ohm = $&l2_ohm"
-echo "network_h_ohm = $&r_h"
-echo "network_l_ohm = $&r_l"
-echo "x_excursion_to_h_v = $&lh_excursion"
-echo "x_excursion_to_l_v = $&hl_excursion"
-echo "settling_to_h_us = $&settle_to_h"
-echo "settling_to_l_us = $&settle_to_l"
+* x has settled once it stays within 1 % of its steady swing about the last period of the
+* segment, compared sample by sample on a uniform grid, which works because every segment is
+* whole periods long
+set base = $curplot
+linearize vx
+set uniform = $curplot
+let samples = floor(period/step + 0.5)
+let count = floor(span/period + 0.5)
+let position = vector(samples) + 1
+let settles = vector(8)
+let index = 1
+while index lt 8
+  let begin = floor((first + (index-1)*span)/step + 0.5)
+  let finish = begin + count*samples
+  let reference = vx[finish-samples, finish-1]
+  let band = 0.01*(vecmax(reference) - vecmin(reference))
+  let settled = 0
+  let cycle = 0
+  while cycle lt count - 1
+    let offset = begin + cycle*samples
+    let deviation = abs(vx[offset, offset+samples-1] - reference)
+    let last = vecmax((deviation gt band)*position)
+    if last gt 0
+      let settled = cycle*samples + last
+    end
+    let cycle = cycle + 1
+  end
+  let settles[index] = 1e6*settled*step
+  let index = index + 1
+end
+setplot $base
+let settles = {$uniform}.settles
+
+if valid
+  echo "gain_error_pct = $&gain_error"
+  echo "transfer_error_pct = $&transfer_error"
+  echo "network_h_ohm = $&network_h"
+  echo "network_m_ohm = $&network_m"
+  echo "network_l_ohm = $&network_l"
+  let index = 0
+  foreach segment $segments
+    let value = ohms[index]
+    echo "transimpedance_ohm_$segment = $&value"
+    if index gt 0
+      let value = highs[index]
+      echo "x_high_v_$segment = $&value"
+      let value = lows[index]
+      echo "x_low_v_$segment = $&value"
+      let value = settles[index]
+      echo "settle_us_$segment = $&value"
+    end
+    let index = index + 1
+  end
+else
+  echo "function: a measurement failed, no figures"
+end
 .endc
 .end
