@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the conveyor was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, stability and benches at the worst corners, and a second reading against the specification added cases C1 to C5. A second round on mismatch, layout and the model added R12 to R18, and a third round on margin under mismatch, the third range and the I/Q pair added R19 to R24. Each finding below has a failing case, its severity, the fix taken and the test or run that covers it. Figures for R1 to R11 and C1 to C5 come from the schematic with estimated wire loads; figures from R12 on name their view. The minor points of the third round (a defined state for an open range_m pin, dummies on signal nets, sink units side by side, zero noise shares on the extraction) are listed after the table.
+The architecture of the conveyor was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, stability and benches at the worst corners, and a second reading against the specification added cases C1 to C5. A second round on mismatch, layout and the model added R12 to R18, a third round on margin under mismatch, the third range and the I/Q pair added R19 to R24, and a fourth round on the enable pin and the model added R25 to R28. Each finding below has a failing case, its severity, the fix taken and the test or run that covers it. Figures for R1 to R11 and C1 to C5 come from the schematic with estimated wire loads; figures from R12 on name their view. The minor points of the third round (a defined state for an open range_m pin, dummies on signal nets, sink units side by side, zero noise shares on the extraction) are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
    * - R21
      - Capacitors trimmed alike by the core's X capacitance would put the poles of the two added ranges above 1 MHz.
      - minor
-     - Not built yet. The third range and the drawn network are open items in signoff/pending, and the fix (only the always-on capacitor absorbs the X capacitance) comes with them.
-     - open: the row holding each range's channel pole at tt within 5 % of 1 MHz comes with the third range
+     - Only the always-on capacitor absorbs the capacitance that the core adds at X. Section M is 2 pF and section L 4 pF, each less its own switch and tap. On the extracted core at tt the channel poles are 1.000 MHz, 0.994 MHz and 0.998 MHz in ranges H, M and L.
+     - own row pole_typical (each range's pole within 5 % of 1 MHz at tt); pole_range_h, pole_range_m and pole_switch at every corner
    * - R22
      - A res_high_po drawn in segments reads about 0.52 kOhm high for each extra segment against a one-device schematic.
      - minor
@@ -155,7 +155,27 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
    * - R24
      - The function bench makes only three of the six range changes and never moves both range pins at once.
      - minor
-     - Not built yet. The bench gains every change when the third range is built (signoff/pending, range_m).
-     - open: the function bench with the full range sequence
+     - The function bench runs L, M, H, L, H, M, L and then L to H with both pins rising together, from a supply ramp with the signal present, and prints the highest and lowest X - vmid and the settling time after every change. Every change settles within 2.3 us (schematic, tt, ss_cold and ff_hot).
+     - function_typical and function at every corner
+   * - R25
+     - With en low and the bias input driven, the nfet copies of the bias diode keep sinking current that the power-down pull-ups must supply, 8.4 uA to 8.9 uA from vdd.
+     - serious
+     - An nfet from ibias to vss, gated by the complement of en, takes the bias current, so the diode and every copy turn off together. The current into vdd with en low is at most 0.065 uA (ff_hot, schematic).
+     - own row power_down at every corner; review_powerdown_op prints the current of each power-down switch
+   * - R26
+     - ntail, an nfet line, was listed among the lines pulled to vdd, which would turn the OTA_N tail fully on and draw 0.74 mA.
+     - serious
+     - Each line is pulled to the rail that turns its devices off: pb, pcas, pcasx and ptail to vdd, nsink, ncas and ntail to vss, the unit lines by their own range switches. Every line sits within 1 uV of its off rail with en low.
+     - own row power_down; review_powerdown_op prints every bias line against its off rail
+   * - R27
+     - The model's range-L HD2 at 1 MHz was about 2.5 dB low at ss_cold, and the documents blamed the missing HD3.
+     - minor
+     - The cause is the capacitor switch at X, whose channel charge joins and leaves X with the swing. The section switches of the thermometer were sized for linearity at 1 MHz at ss_cold (a 2 um nfet and a 60 um pfet for section L), which brings range L from -38.3 dBc to -41.2 dBc there on the schematic. The model bench prints HD2 and HD3 of both views in each range.
+     - model_thd_1mhz_h and model_thd_1mhz_l at every corner; the harmonic prints of the model bench
+   * - R28
+     - The THD tail under mismatch at ss_cold follows the output-stage current spread of the follower, and the worst of 300 samples reads -43.1 dBc in range H.
+     - minor
+     - Not done yet. The 30-sample rows hold at ss_cold with at least 5 dB to spare (-45.1 dBc worst on the extracted core in range H), and the narrower current spread is an open item.
+     - thd_h_mismatch, thd_m_mismatch and thd_l_mismatch (30 samples at ss_cold and ss_hot)
 
-Of the minor points, the dummies beside the input pairs and loads of the Y amplifier and the follower now stand apart on the rails (layout/ycg.py, layout/follower.py), and the noise bench prints a share only for a device group found in that run, so on the extracted core the breakdown comes from a run with ``--schematic`` (doc/datasheet.md). The open range_m pin belongs to the third range and is not built yet.
+Of the minor points, the dummies beside the input pairs and loads of the Y amplifier and the follower now stand apart on the rails (layout/ycg.py, layout/follower.py), and the noise bench prints a share only for a device group found in that run, so on the extracted core the breakdown comes from a run with ``--schematic`` (doc/datasheet.md). The open range_m pin has a weak pull-down, a fifth of a sink finger in series with an nfet gated by en, and the range_open row shows range L selected with the pin open at every corner.
