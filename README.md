@@ -1,6 +1,14 @@
 # Bomvey
 
-Bomvey is a second-generation voltage conveyor (VCII) on SKY130, used as a two-range transimpedance amplifier behind the passive mixer of a 2.4 GHz receiver. The mixer current enters the low-impedance Y port, which a regulated common gate holds at 0.45 V. A cascoded PMOS mirror copies the current to the high-impedance X port, where the gain resistor and the channel capacitor turn it into a voltage about mid-rail. A closed-loop class-AB follower with two auxiliary amplifiers copies X to the low-impedance Z port, which drives the ADC. The range pin selects 80 kOhm with 5 uA full scale (range H) or 20 kOhm with 20 uA full scale (range L), and keeps the channel pole near 1 MHz in both ranges.
+Bomvey is a second-generation voltage conveyor (VCII) on SKY130, used as a three-range transimpedance amplifier behind the passive mixer of a 2.4 GHz receiver. The mixer current enters the low-impedance Y port, which a regulated common gate holds at 0.45 V. A cascoded PMOS mirror copies the current to the high-impedance X port, where the gain resistor and the channel capacitor turn it into a voltage about mid-rail. A closed-loop class-AB follower with two auxiliary amplifiers copies X to the low-impedance Z port, which drives the ADC. The range pins select 80 kOhm with 5 uA full scale (range H), 40 kOhm with 10 uA (range M) or 20 kOhm with 20 uA (range L) in steps of 6 dB, and keep the channel pole at 1 MHz in every range. The network is a thermometer: an always-on 80 kOhm and capacitor, and sections M and L that each add a resistor switched at its vmid end, a capacitor switched at X and a 15 uA bias unit. A static decoder of en, range_h and range_m drives the sections and the units. With en low the conveyor is powered down: the bias input is shunted to vss, every bias line and output gate is held on the rail that turns it off, X rests at vmid and Z is left high-impedance.
+
+| Range | range_h | range_m | Gain resistance | Channel capacitance | Y and X bias | Full scale |
+|---|---|---|---|---|---|---|
+| H | 1 | either | 80 kOhm | 2 pF | 15 uA | 5 uA |
+| M | 0 | 1 | 40 kOhm | 4 pF | 30 uA | 10 uA |
+| L | 0 | 0 | 20 kOhm | 8 pF | 45 uA | 20 uA |
+
+The values are kept once, in `benches/ranges.spice`, which the decks include and `bomvey_measure/ranges.py` reads. An open range_m pin is pulled low, so range_h alone gives the two-range behaviour of H and L.
 
 ```
                  vdd                  vdd                                vdd
@@ -17,7 +25,7 @@ With currents taken into each port, i_X = beta i_Y and v_Z = alpha v_X, so V_Z -
 
 ## Results
 
-The core (every block but the gain network) is drawn by `layout/core.py` and signed off on its capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS and its buffer row (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core with the gain network as schematic, fits the Verilog-A model at every corner, and catches both planted circuit faults (SIGNOFF PASS). signoff labels these rows "met on the schematic", because one listed cell (the network) is simulated from its netlist. The core in every one of those runs is the extraction (`build/signoff/bomvey/netlists/core.spice`). `signoff/pending` lists the parts that are not built yet (the gain network's layout, the third range, the top cell and the I/Q pair) and the locked rows of their configurations, which do not exist yet. No row of `signoff/bomvey.toml` or `signoff/core.toml` stands in it.
+The core (every block but the gain network) is drawn by `layout/core.py` and signed off on its capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS and its buffer row (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core with the gain network as schematic, fits the Verilog-A model at every corner, and catches both planted circuit faults (SIGNOFF PASS). signoff labels these rows "met on the schematic", because one listed cell (the network) is simulated from its netlist. The core in every one of those runs is the extraction (`build/signoff/bomvey/netlists/core.spice`). `signoff/pending` lists the parts that are not built yet (the gain network's layout, the model in range M, the narrower follower current spread, the top cell and the I/Q pair) and the locked rows of their configurations, which do not exist yet. No row of `signoff/bomvey.toml` or `signoff/core.toml` stands in it.
 
 The model (`model/bomvey.va`, compiled by OpenVAF into `build/model`) is fitted at each corner by the `model` bench, which simulates the extracted core and the network through the decks in `model/decks`, fits every parameter with `bomvey_measure/fit.py`, and runs the fitted model through the same decks. The datasheet lists the fitted parameters at every corner.
 
@@ -57,11 +65,11 @@ The table below is written by `make results` (`doc/results.py`). Its extracted c
 | Fitted mirror pole in range L, as in range H | at least 3 MHz |  |  | 4.17 MHz | 3.46 MHz (ff_hot) |
 <!-- end of results -->
 
-The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model's range-L THD at 1 MHz sits 2.95 dB from the transistors' at ss_cold, inside its 3 dB row with little to spare, because the transistors carry a third harmonic near -48 dBc there that the model leaves out.
+The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core with range_m low and en high, so its rows judge ranges H and L, and it prints HD2 and HD3 of both views at 1 MHz. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 
-Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold and thd_h with 300 samples at ss_hot on the extracted core, `make review` runs the review decks on the schematic (headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD, recorded in `doc/model_records.rst`.
+Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold and thd_h with 300 samples at ss_hot on the extracted core, `make review` runs the review decks on the schematic (headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD, recorded in `doc/model_records.rst`.
 
 ## Use
 
@@ -84,18 +92,17 @@ Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`review/crossings.toml`) |
 | `make model-records` | the model fitted at every corner, and its THD against frequency and amplitude at tt and ss_hot (`doc/model_records.rst`) |
 | `make datasheet` | the model records, a psrr run and a 30-sample offset run at tt, then the datasheet curves, its model-parameter table and `doc/core_layout.png` |
-| `make layout-trial` | the trial cell of the layout scheme through `signoff run` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit per block: ycg, xmirror, follower, bias, range, core, network, bomvey |
-| benches/ | one ngspice deck per bench, with the shared bench surroundings in fixture.spice and the THD body in thd.spice, whose conditions each THD deck sets as parameters |
+| benches/ | one ngspice deck per bench, with the range table in ranges.spice, the shared bench surroundings in fixture.spice and the THD body in thd.spice, whose conditions each THD deck sets as parameters |
 | review/ | decks of the design-review runs, and the configuration of the crossings |
-| bomvey_measure/ | measurement code: raw-file reader, THD, loop gain, bandwidth, noise shares, worst case, model fits |
+| bomvey_measure/ | measurement code: raw-file reader, range table, THD, loop gain, bandwidth, noise shares, worst case, model fits |
 | model/ | the Verilog-A model, the model bench that fits it (bench.py, with its decks in model/decks) and the THD sweeps of the records (sweep.py) |
-| layout/ | the layout scheme (devices, rows and channels, SPICE sizes), one script per block, the core script, the plot and the trial cell |
+| layout/ | the layout scheme (devices, rows and channels, SPICE sizes), one script per block, the core script and the plot |
 | tests/ | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the conveyor and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet, design review table, review runs, model records, design notes, their generators and plots |
