@@ -260,3 +260,135 @@ def linear_shift(ratio, values):
 def _complex_residual(model, measured):
     relative = (model - measured)/np.abs(measured)
     return np.concatenate([relative.real, relative.imag])
+
+
+def ramp_halves(time, level, grid, *signals):
+    """The sweep rate and each signal at the grid levels, on the rising and on the
+    falling half of a sweep that rises to one peak and falls back."""
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    grid = np.asarray(grid, dtype=float)
+    if time.ndim != 1 or level.shape != time.shape or any(s.shape != time.shape for s in signals):
+        raise FitError("ramp: time, level and signals differ in shape")
+    if not all(np.all(np.isfinite(a)) for a in (time, level, grid, *signals)):
+        raise FitError("ramp: non-finite values")
+    if time.size < 8 or np.any(np.diff(time) < 0):
+        raise FitError("ramp: too few points, or time runs backwards")
+
+    # repeated time points (breakpoints) are kept once
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, level, signals = time[keep], level[keep], [s[keep] for s in signals]
+    rate = np.gradient(level, time)
+    peak = int(np.argmax(level))
+    halves = []
+    for part in (slice(0, peak + 1), slice(peak, None)):
+        swept, slope = level[part], rate[part]
+        inner = slice(1, -1)
+        order = np.argsort(swept[inner])
+        swept_sorted = swept[inner][order]
+        if (swept_sorted.size < 4 or grid.min() < swept_sorted[0]
+                or grid.max() > swept_sorted[-1]):
+            raise FitError("ramp: a half of the sweep does not span the grid")
+        if np.any(np.diff(np.sign(slope[inner])) != 0):
+            raise FitError("ramp: a half of the sweep is not monotonic")
+        halves.append([np.interp(grid, swept_sorted, values[part][inner][order])
+                       for values in (rate, *signals)])
+    return halves
+
+
+def ramp_capacitance(time, level, current, grid):
+    """C(v) and the dc current at the grid levels from the current into a node
+    swept up and back down: i = I(v) + C(v) dv/dt on both halves."""
+    (rate_up, up), (rate_down, down) = ramp_halves(time, level, grid, current)
+    if np.any(rate_up <= 0) or np.any(rate_down >= 0):
+        raise FitError("ramp: the sweep must rise and then fall")
+    capacitance = (up - down)/(rate_up - rate_down)
+    return capacitance, up - capacitance*rate_up
+
+
+def ramp_conductance(time, level, across, current, grid):
+    """g(v) at the grid levels of an element that carries i = g(v)*across +
+    c(v) dv/dt, swept up and back down with a small voltage across it."""
+    (rate_up, across_up, up), (rate_down, across_down, down) = ramp_halves(
+        time, level, grid, across, current)
+    determinant = across_up*rate_down - across_down*rate_up
+    if np.any(determinant == 0):
+        raise FitError("ramp: the voltage across the element gives no conductance")
+    return (up*rate_down - down*rate_up)/determinant
+
+
+def _softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def channel_conductance(level, conductance):
+    """gn, vn, sn, gp, vp, sp of the conductance of a transmission gate,
+    g(v) = gn*sn*ln(1 + e^((vn - v)/sn)) + gp*sp*ln(1 + e^((v - vp)/sp)):
+    the nfet half closes as v rises towards vn and the pfet half as v falls
+    towards vp, each linear in its overdrive above and exponential below."""
+    level = np.asarray(level, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if level.ndim != 1 or conductance.shape != level.shape or level.size < 6:
+        raise FitError("switch: needs six levels or more of equal shape")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(conductance))):
+        raise FitError("switch: non-finite values")
+    if np.any(conductance <= 0):
+        raise FitError("switch: a conductance is not positive")
+    if np.any(np.diff(level) <= 0):
+        raise FitError("switch: levels must rise")
+
+    # each half starts from a straight line through its own end of the sweep
+    count = max(3, level.size//4)
+    slope_n, zero_n = np.polyfit(level[:count], conductance[:count], 1)
+    slope_p, zero_p = np.polyfit(level[-count:], conductance[-count:], 1)
+    gn, gp = max(-slope_n, 1e-6), max(slope_p, 1e-6)
+    vn, vp = zero_n/gn, -zero_p/gp
+    spread = np.ptp(level)
+
+    def model(p):
+        gn, vn, sn, gp, vp, sp = p[0], p[1], np.exp(p[2]), p[3], p[4], np.exp(p[5])
+        return (np.exp(gn)*sn*_softplus((vn - level)/sn)
+                + np.exp(gp)*sp*_softplus((level - vp)/sp))
+
+    def error(p):
+        return model(p)/conductance - 1
+
+    # bounds keep the exponentials finite: the thresholds within a sweep's width of
+    # the sweep, the slopes between a tenth of a millivolt and half the sweep, and
+    # the gains within e^12 of their start
+    low, high = level[0] - spread, level[-1] + spread
+    floor, ceiling = np.log(1e-4), np.log(0.5*spread)
+    bounds = ([np.log(gn) - 12, low, floor, np.log(gp) - 12, low, floor],
+              [np.log(gn) + 12, high, ceiling, np.log(gp) + 12, high, ceiling])
+
+    # where a half conducts across the whole sweep its threshold is weakly held, so
+    # the fit starts from each end of the sweep as well and keeps the best
+    result = None
+    for start_n in (np.clip(vn, low, high), level[0], level[-1]):
+        for start_p in (np.clip(vp, low, high), level[0], level[-1]):
+            start = [np.log(gn), start_n, np.log(0.05*spread),
+                     np.log(gp), start_p, np.log(0.05*spread)]
+            trial = least_squares(error, start, bounds=bounds,
+                                  x_scale=[1, 0.1*spread, 1, 1, 0.1*spread, 1])
+            if trial.success and (result is None or trial.cost < result.cost):
+                result = trial
+    if result is None:
+        raise FitError("switch: no start converged")
+    worst = np.max(np.abs(result.fun))
+    if worst > 0.1:
+        raise FitError(f"switch: the fitted conductance misses a level by {100*worst:.0f}%")
+    gn, vn, sn, gp, vp, sp = result.x
+    return (float(np.exp(gn)), float(vn), float(np.exp(sn)),
+            float(np.exp(gp)), float(vp), float(np.exp(sp)))
+
+
+def capacitance(freq, admittance, f_max=None):
+    """C of an admittance sC, from its imaginary part alone."""
+    freq, admittance = _arrays(freq, admittance, 1, "capacitance")
+    freq, admittance = _band(freq, admittance, f_max)
+    if freq.size < 1:
+        raise FitError("capacitance: no point in the band")
+    omega = 2*np.pi*freq
+    return _positive("capacitance", float(np.sum(omega*admittance.imag)/np.sum(omega**2)),
+                     "capacitance")

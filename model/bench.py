@@ -7,26 +7,31 @@ from pathlib import Path
 
 import numpy as np
 
-from bomvey_measure import fit
+from bomvey_measure import fit, ranges
 from bomvey_measure.rawfile import RawFileError, read_raw
 from bomvey_measure.response import at_frequency
-from bomvey_measure.spectrum import thd_dbc
+from bomvey_measure.spectrum import harmonic_analysis
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 OSDI = ROOT / "build" / "model" / "bomvey.osdi"
 
 RANGES = ("h", "l")
-BIAS = {"h": 15e-6, "l": 45e-6}
-FULL_SCALE = {"h": 5e-6, "l": 20e-6}
+PICK = {"h": 0, "l": 2}
 LEVELS = (-0.8, 0.0, 0.8)
 
 # fit bands, chosen below the poles that each fitted form leaves out
 PORT_BAND = 30e6
 MIRROR_BAND = 3e6
+X_PORT_BAND = 1e6
 SHUNT_BAND = 10e6
 OUTPUT_BAND = 30e6
 NOISE_BAND = (1e3, 300e3)
+
+# switched sections, and the x levels where the swing fits are made
+SECTIONS = ("m", "l")
+SWING = np.linspace(-0.4, 0.4, 41)
+X_ORDER = 5
 
 
 # log lines that void a run: errors, ignored netlist lines, aborted analyses
@@ -82,37 +87,49 @@ def echoed(text, name):
     raise BenchError(f"no line '{name} = number' in the log")
 
 
+def table():
+    """Bias and full scale of the judged ranges, from benches/ranges.spice."""
+    rows = ranges.read()
+    missing = [name for name in RANGES if name not in rows]
+    if missing:
+        raise BenchError(f"the range table lacks {' '.join(missing)}")
+    return {name: rows[name] for name in RANGES}
+
+
 def transistor_dut(folder):
     (folder / "dut.spice").write_text(
-        ".subckt dut vdd vss y x z vrefy vmid ibias range_h\n"
-        "Xcore vdd vdd vss y y x z z vrefy vmid ibias range_h rtap ctap core\n"
-        "Xnetwork x vmid rtap ctap vss network\n"
+        ".subckt dut vdd vss y x z vrefy vmid ibias range_h range_m en\n"
+        "Xcore vdd vdd vss y y x z z vrefy vmid ibias range_h range_m en"
+        " rtap_m ctap_m rtap_l ctap_l core\n"
+        "Xnetwork x vmid rtap_m ctap_m rtap_l ctap_l vss network\n"
         ".ends dut\n")
 
 
 def model_dut(folder, params):
     card = " ".join(f"{key}={value:.6g}" for key, value in sorted(params.items()))
     (folder / "dut.spice").write_text(
-        ".subckt dut vdd vss y x z vrefy vmid ibias range_h\n"
+        ".subckt dut vdd vss y x z vrefy vmid ibias range_h range_m en\n"
         "N1 vdd vss y x z vrefy vmid ibias range_h conveyor\n"
         ".ends dut\n"
         f".model conveyor bomvey {card}\n")
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    # benches/fixture.spice includes its table by a path from the project root
+    (folder / ".spiceinit").write_text(f"set sourcepath = ( {ROOT} )\nosdi {OSDI}\n")
 
 
 def thd_run(folder, includes, suffix, range_name, f0, amplitude, supply=None):
+    """Harmonics of z at one range, frequency and amplitude."""
     params = dict(supply or {})
-    params.update({"range": 1 if range_name == "h" else 0, "f0": f0,
+    params.update({"pick": PICK[range_name], "f0": f0,
                    "amplitude": amplitude, "settle": max(3e-6, 2/f0)})
     run("thd", folder, includes, params, log=f"thd_{suffix}")
     (folder / "thd.raw").rename(folder / f"thd_{suffix}.raw")
     plot = raw(folder, f"thd_{suffix}.raw", 1)[0]
-    return thd_dbc(plot.scale.real, plot.vector("vout").real, f0, 10)
+    return harmonic_analysis(plot.scale.real, plot.vector("vout").real, f0, 10)
 
 
 # transistors
 
-def fit_transistors(folder, header, netlist):
+def fit_transistors(folder, header, netlist, rows):
     includes = (header, netlist)
     transistor_dut(folder)
     params = {}
@@ -122,7 +139,7 @@ def fit_transistors(folder, header, netlist):
     for name, plot in zip(RANGES, raw(folder, "core_dc.raw", 2)):
         current_in = plot.vector("i(vport)").real
         current_x = -plot.vector("i(vclamp)").real
-        transfer = fit.transfer_polynomial(current_in, current_x, BIAS[name])
+        transfer = fit.transfer_polynomial(current_in, current_x, rows[name]["bias"])
         sweep = plot.scale.real
         y_offset = plot.vector("v(port)").real - plot.vector("v(vrefy)").real
         z_offset = plot.vector("v(z)").real - plot.vector("v(vmid)").real
@@ -131,7 +148,7 @@ def fit_transistors(folder, header, netlist):
             f"k3_{name}": transfer["k3"], f"ix_{name}": -transfer["offset"],
             f"vy_{name}": float(np.interp(0, sweep, y_offset)),
             f"vz_{name}": float(np.interp(0, sweep, z_offset)),
-            f"ib_{name}": BIAS[name]})
+            f"ib_{name}": rows[name]["bias"]})
 
     # y port, mirror pole and x port at three bias currents
     run("core_ac", folder, includes)
@@ -154,11 +171,11 @@ def fit_transistors(folder, header, netlist):
             poles.append(pole)
 
             conductance, capacitance = fit.shunt(
-                freq, -at_x.vector("i(vclamp)"), SHUNT_BAND)
+                freq, -at_x.vector("i(vclamp)"), X_PORT_BAND)
             conductances.append(conductance)
             capacitances.append(capacitance)
 
-        shift = np.array(LEVELS)*FULL_SCALE[name]/BIAS[name]
+        shift = np.array(LEVELS)*rows[name]["full_scale"]/rows[name]["bias"]
         share = 1 - shift
         ly, ny = fit.power_law(share, [port[1] for port in ports])
         fm, km = fit.linear_shift(shift, poles)
@@ -186,12 +203,40 @@ def fit_transistors(folder, header, netlist):
                        f"tz_{name}": tz,
                        f"rz_{name}": rz, f"lz_{name}": lz, f"rq_{name}": rq})
 
-    # gain network alone
+    # gain network alone, its section capacitors apart
     run("network_ac", folder, includes)
-    for name, plot in zip(RANGES, raw(folder, "network_ac.raw", 2)):
-        conductance, capacitance = fit.shunt(
-            plot.scale.real, -plot.vector("i(vx)"), SHUNT_BAND)
+    plots = dict(zip(RANGES, raw(folder, "network_ac.raw", 2)))
+    for name, plot in plots.items():
+        conductance, capacitance = fit.shunt(plot.scale.real, -plot.vector("i(vx)"), SHUNT_BAND)
         params.update({f"rn_{name}": 1/conductance, f"cn_{name}": capacitance})
+    for section in SECTIONS:
+        params[f"cs_{section}"] = fit.capacitance(
+            plots["l"].scale.real, -plots["l"].vector(f"i(vctap_{section})"), SHUNT_BAND)
+
+    # charge at x and the section switches across the swing
+    run("x_swing", folder, includes)
+    for name, plot in zip(RANGES, raw(folder, "x_swing.raw", 2)):
+        time = plot.scale.real
+        x = plot.vector("v(x)").real
+        vmid = plot.vector("v(vmid)").real
+        current = -plot.vector("i(vclamp)").real
+        if name == "l":
+            # the taps move with x, so their charge counts at x; each channel
+            # conducts at the mean level of its two ends
+            for section in SECTIONS:
+                tap = plot.vector(f"v(ctap_{section})").real
+                channel = plot.vector(f"i(vtap_{section})").real
+                current = current - channel
+                conductance = fit.ramp_conductance(
+                    time, 0.5*(x + tap) - vmid, x - tap, channel, SWING)
+                fitted = fit.channel_conductance(SWING, conductance)
+                params.update({f"{key}_{section}": value for key, value
+                               in zip(("gn", "vn", "sn", "gp", "vp", "sp"), fitted)})
+        capacitance, _ = fit.ramp_capacitance(time, x - vmid, current, SWING)
+        terms = np.polynomial.polynomial.polyfit(SWING, capacitance, X_ORDER)
+        params.update({f"cx{order}_{name}": float(terms[order])
+                       for order in range(1, X_ORDER + 1)})
+    params["xspan"] = float(SWING[-1])
 
     # input noise
     run("noise", folder, includes)
@@ -234,17 +279,16 @@ def integrated_noise(freq, density, low, high):
     return math.sqrt(np.trapezoid(density[keep]**2, freq[keep]))
 
 
-def dynamic_range(folder, spectra, supply):
+def dynamic_range(folder, spectra, supply, full):
     noise = integrated_noise(*spectra["h"], 10e3, 1e6)
     limit = -40.0
-    full = FULL_SCALE["h"]
-    if thd_run(folder, (), "dr_full", "h", 100e3, full, supply) <= limit:
+    if thd_run(folder, (), "dr_full", "h", 100e3, full, supply).thd_dbc <= limit:
         largest = full
     else:
         low, high = 0.0, full
         for step in range(8):
             middle = 0.5*(low + high)
-            if thd_run(folder, (), f"dr_{step}", "h", 100e3, middle, supply) <= limit:
+            if thd_run(folder, (), f"dr_{step}", "h", 100e3, middle, supply).thd_dbc <= limit:
                 low = middle
             else:
                 high = middle
@@ -252,6 +296,37 @@ def dynamic_range(folder, spectra, supply):
     if largest <= 0:
         raise BenchError("no input amplitude meets -40 dBc at 100 kHz")
     return 20*math.log10(largest/math.sqrt(2)/noise), largest, noise
+
+
+def network_capacitance(params, name):
+    """The network's capacitance at x, with the sections that the range switches on."""
+    sections = SECTIONS if name == "l" else ()
+    return params[f"cn_{name}"] + sum(params[f"cs_{section}"] for section in sections)
+
+
+def x_capacitance_span(params, name):
+    """How far the capacitance at x moves across the fitted swing."""
+    terms = [params[f"cx_{name}"]] + [params[f"cx{order}_{name}"]
+                                      for order in range(1, X_ORDER + 1)]
+    capacitance = np.polynomial.polynomial.polyval(SWING, terms)
+    return float(np.ptp(capacitance))
+
+
+def switch_resistance(params, section, level):
+    """Channel resistance of a section's capacitor switch with x at a level from vmid."""
+    gn, vn, sn, gp, vp, sp = (params[f"{key}_{section}"]
+                              for key in ("gn", "vn", "sn", "gp", "vp", "sp"))
+    level = np.asarray(level, dtype=float)
+    return 1/(gn*sn*np.logaddexp(0, (vn - level)/sn) + gp*sp*np.logaddexp(0, (level - vp)/sp))
+
+
+def switched(params, section):
+    """The section figures that the datasheet quotes."""
+    resistance = switch_resistance(params, section, SWING)
+    return {f"section_capacitance_{section}_pf": params[f"cs_{section}"]*1e12,
+            f"switch_resistance_{section}_ohm": float(switch_resistance(params, section, 0.0)),
+            f"switch_resistance_{section}_highest_ohm": float(resistance.max()),
+            f"switch_resistance_{section}_lowest_ohm": float(resistance.min())}
 
 
 def quoted(params, name):
@@ -271,7 +346,8 @@ def quoted(params, name):
         f"x_resistance_{name}_mohm": params[f"rx_{name}"]/1e6,
         f"x_capacitance_{name}_pf": params[f"cx_{name}"]*1e12,
         f"network_resistance_{name}_kohm": params[f"rn_{name}"]/1e3,
-        f"network_capacitance_{name}_pf": params[f"cn_{name}"]*1e12,
+        f"network_capacitance_{name}_pf": network_capacitance(params, name)*1e12,
+        f"x_capacitance_span_{name}_pf": x_capacitance_span(params, name)*1e12,
         f"buffer_gain_{name}": params[f"alpha_{name}"],
         f"z_resistance_{name}_ohm": params[f"rz_{name}"],
         f"z_inductance_{name}_uh": params[f"lz_{name}"]*1e6,
@@ -288,13 +364,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     if not OSDI.exists():
         raise BenchError(f"{OSDI} is missing; run make model")
+    rows = table()
 
     transistors = folder / "transistors"
     behaviour = folder / "model"
     transistors.mkdir(exist_ok=True)
     behaviour.mkdir(exist_ok=True)
 
-    params = fit_transistors(transistors, header, netlist)
+    params = fit_transistors(transistors, header, netlist, rows)
     (folder / "params.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
 
     # transistors and model through the same decks
@@ -315,20 +392,28 @@ def main():
     figures["transimpedance_error_db"] = abs(figures.pop("transimpedance_error_h_db"))
 
     for name in RANGES:
-        amplitude = 0.8*FULL_SCALE[name]
-        measured_thd = thd_run(transistors, (header, netlist), f"1mhz_{name}", name, 1e6, amplitude)
-        modelled_thd = thd_run(behaviour, (), f"1mhz_{name}", name, 1e6, amplitude, supply)
-        figures[f"thd_1mhz_{name}_transistors_dbc"] = measured_thd
-        figures[f"thd_1mhz_{name}_model_dbc"] = modelled_thd
-        figures[f"thd_1mhz_{name}_difference_db"] = modelled_thd - measured_thd
+        amplitude = 0.8*rows[name]["full_scale"]
+        views = {
+            "transistors": thd_run(transistors, (header, netlist), f"1mhz_{name}", name,
+                                   1e6, amplitude),
+            "model": thd_run(behaviour, (), f"1mhz_{name}", name, 1e6, amplitude, supply)}
+        for view, harmonics in views.items():
+            figures[f"thd_1mhz_{name}_{view}_dbc"] = harmonics.thd_dbc
+            figures[f"thd_1mhz_{name}_{view}_hd2_dbc"] = harmonics.dbc[0]
+            figures[f"thd_1mhz_{name}_{view}_hd3_dbc"] = harmonics.dbc[1]
+        figures[f"thd_1mhz_{name}_difference_db"] = (views["model"].thd_dbc
+                                                     - views["transistors"].thd_dbc)
 
     spectra = noise_spectra(behaviour)
-    figures["dynamic_range_db"], largest, noise = dynamic_range(behaviour, spectra, supply)
+    figures["dynamic_range_db"], largest, noise = dynamic_range(
+        behaviour, spectra, supply, rows["h"]["full_scale"])
     figures["dynamic_range_input_ua"] = largest*1e6
     figures["noise_10k_1m_na"] = noise*1e9
 
     for name in RANGES:
         figures.update(quoted(params, name))
+    for section in SECTIONS:
+        figures.update(switched(params, section))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
@@ -336,6 +421,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, RawFileError, fit.FitError, ValueError, KeyError, OSError) as err:
+    except (BenchError, RawFileError, ranges.RangeTableError, fit.FitError, ValueError,
+            KeyError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         sys.exit(1)

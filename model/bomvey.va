@@ -1,6 +1,7 @@
-// Behavioural model of the conveyor with its gain network. Every parameter
-// comes in two, _h for range H and _l for range L, and the range pin blends
-// the two sets.
+// Behavioural model of the conveyor with its gain network. Most parameters
+// come in two, _h for range H and _l for range L, and the range pin blends
+// the two sets. The parameters of the switched network sections carry the
+// section's letter instead (_m, _l); both sections are on in range L.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -10,7 +11,7 @@
 module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h);
     inout vdd, vss, y, x, z, vrefy, vmid, ibias, range_h;
     electrical vdd, vss, y, x, z, vrefy, vmid, ibias, range_h;
-    electrical gate, mirror, follow, slope, drive, zl;
+    electrical gate, mirror, follow, slope, drive, zl, tap_m, tap_l;
     branch (zl, z) zloop, zopen;
 
     // y port
@@ -33,10 +34,20 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h);
     parameter real rx_h = 10e6 from (0:inf), rx_l = 3e6 from (0:inf);
     parameter real nx_h = 1, nx_l = 1;
     parameter real cx_h = 0.2e-12 from [0:inf), cx_l = 0.2e-12 from [0:inf);
+    parameter real cx1_h = 0, cx1_l = 0, cx2_h = 0, cx2_l = 0, cx3_h = 0, cx3_l = 0;
+    parameter real cx4_h = 0, cx4_l = 0, cx5_h = 0, cx5_l = 0;
+    parameter real xspan = 0.4 from (0:inf);
 
     // gain network
     parameter real rn_h = 80e3 from (0:inf), rn_l = 20e3 from (0:inf);
-    parameter real cn_h = 2e-12 from [0:inf), cn_l = 8e-12 from [0:inf);
+    parameter real cn_h = 2e-12 from [0:inf), cn_l = 2e-12 from [0:inf);
+
+    // switched sections M and L, on in range L
+    parameter real cs_m = 2e-12 from [0:inf), cs_l = 4e-12 from [0:inf);
+    parameter real gn_m = 2e-3 from (0:inf), vn_m = 0, sn_m = 0.05 from (0:inf);
+    parameter real gp_m = 2e-3 from (0:inf), vp_m = 0, sp_m = 0.05 from (0:inf);
+    parameter real gn_l = 4e-3 from (0:inf), vn_l = 0, sn_l = 0.05 from (0:inf);
+    parameter real gp_l = 4e-3 from (0:inf), vp_l = 0, sp_l = 0.05 from (0:inf);
 
     // buffer
     parameter real alpha_h = 1, alpha_l = 1;
@@ -54,12 +65,40 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h);
     parameter real iq_h = 100e-6, iq_l = 150e-6;
     parameter real vbias = 0.7 from (0:inf);
 
-    real w, ib, i, ny, overdrive, m1, m7, gain_x, transfer, pole, tb, k2, k3;
+    real w, ib, i, ny, overdrive, m1, m7, gain_x, transfer, pole, tb, k2, k3, swing;
+    real channel_m, channel_l;
 
     analog function real floor_soft;
         input value;
         real value;
         floor_soft = 0.5*(value + sqrt(value*value + 1e-8));
+    endfunction
+
+    // ln(1 + e^x) without overflow
+    analog function real softplus;
+        input value;
+        real value;
+        softplus = max(value, 0.0) + ln(1.0 + exp(-abs(value)));
+    endfunction
+
+    // charge of the capacitance c1 v + c2 v^2 + ... + c5 v^5, which keeps its edge
+    // value outside the fitted span so that the polynomial cannot run away
+    analog function real swing_charge;
+        input v, span, c1, c2, c3, c4, c5;
+        real v, span, c1, c2, c3, c4, c5, held;
+        begin
+            held = min(max(v, -span), span);
+            swing_charge = held*held*(c1/2 + held*(c2/3 + held*(c3/4 + held*(c4/5 + held*c5/6))))
+                           + (v - held)*held*(c1 + held*(c2 + held*(c3 + held*(c4 + held*c5))));
+        end
+    endfunction
+
+    // transmission-gate conductance at channel level v: each half is linear in its
+    // overdrive in strong inversion and exponential below threshold
+    analog function real gate_conductance;
+        input v, gn, vn, sn, gp, vp, sp;
+        real v, gn, vn, sn, gp, vp, sp;
+        gate_conductance = gn*sn*softplus((vn - v)/sn) + gp*sp*softplus((v - vp)/sp);
     endfunction
 
     analog begin
@@ -98,11 +137,32 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h);
         gain_x = pow(m7, `pick(nx_h, nx_l));
         I(x, vss) <+ 1e-6*V(mirror) - `pick(ix_h, ix_l);
         I(x, vmid) <+ V(x, vmid)*gain_x/`pick(rx_h, rx_l);
-        I(x, vss) <+ ddt(`pick(cx_h, cx_l)*V(x, vss));
 
-        // gain network
+        // junction and channel charge at x moves with the swing; the polynomial holds
+        // the change of capacitance away from vmid, so the small-signal value stays cx
+        swing = V(x, vmid);
+        I(x, vss) <+ ddt(`pick(cx_h, cx_l)*V(x, vss)
+                         + swing_charge(swing, xspan, `pick(cx1_h, cx1_l), `pick(cx2_h, cx2_l),
+                                        `pick(cx3_h, cx3_l), `pick(cx4_h, cx4_l),
+                                        `pick(cx5_h, cx5_l)));
+
+        // gain network, the part at x that no capacitor switch carries
         I(x, vmid) <+ V(x, vmid)*`pick(1.0/rn_h, 1.0/rn_l);
         I(x, vss) <+ ddt(`pick(cn_h, cn_l)*V(x, vss));
+
+        // section capacitors behind their switches; the channel conductance follows the
+        // mean level of its two ends. An off section's capacitor is held at vmid through
+        // 1 kOhm, which only keeps the node defined, since nothing flows there in range H.
+        channel_m = gate_conductance(0.5*(V(x, vmid) + V(tap_m, vmid)),
+                                     gn_m, vn_m, sn_m, gp_m, vp_m, sp_m);
+        channel_l = gate_conductance(0.5*(V(x, vmid) + V(tap_l, vmid)),
+                                     gn_l, vn_l, sn_l, gp_l, vp_l, sp_l);
+        I(x, tap_m) <+ (1.0 - w)*channel_m*V(x, tap_m);
+        I(x, tap_l) <+ (1.0 - w)*channel_l*V(x, tap_l);
+        I(tap_m, vmid) <+ w*1e-3*V(tap_m, vmid);
+        I(tap_l, vmid) <+ w*1e-3*V(tap_l, vmid);
+        I(tap_m, vss) <+ ddt(cs_m*V(tap_m, vss));
+        I(tap_l, vss) <+ ddt(cs_l*V(tap_l, vss));
 
         // buffer, alpha(1 + s*tz)/(1 + s*tb + s^2*tb*tc); the zero is the
         // feedforward through the Miller capacitors. Its output impedance is

@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from bomvey_measure import fit
+from bomvey_measure import fit, ranges
 from bomvey_measure.rawfile import RawFileError
 from model import bench
 
@@ -20,25 +20,30 @@ def supply(run_folder):
 
 
 def sweep(run_folder, vdd):
-    """Model THD against frequency at 80% of full scale, and against input
-    amplitude at 100 kHz, in both ranges, from the parameters fitted in
+    """Model THD, HD2 and HD3 against frequency at 80% of full scale, and against
+    input amplitude at 100 kHz, in ranges H and L, from the parameters fitted in
     run_folder."""
     params = json.loads((run_folder / "params.json").read_text())
+    table = bench.table()
     folder = run_folder / "sweep"
     folder.mkdir(exist_ok=True)
     bench.model_dut(folder, params)
     supply = {"vdd": vdd}
     rows = []
     for name in bench.RANGES:
-        full = bench.FULL_SCALE[name]
+        full = table[name]["full_scale"]
         for f0 in FREQUENCIES:
-            thd = bench.thd_run(folder, (), f"{name}_{f0:.0f}", name, f0, 0.8*full, supply)
-            rows.append(("frequency", name, f0, 0.8*full, thd))
+            harmonics = bench.thd_run(folder, (), f"{name}_{f0:.0f}", name, f0, 0.8*full, supply)
+            rows.append(("frequency", name, f0, 0.8*full, *figures(harmonics)))
         for fraction in FRACTIONS:
-            thd = bench.thd_run(folder, (), f"{name}_{fraction:.1f}fs", name, 100e3,
-                                fraction*full, supply)
-            rows.append(("amplitude", name, 100e3, fraction*full, thd))
+            harmonics = bench.thd_run(folder, (), f"{name}_{fraction:.1f}fs", name, 100e3,
+                                      fraction*full, supply)
+            rows.append(("amplitude", name, 100e3, fraction*full, *figures(harmonics)))
     return rows
+
+
+def figures(harmonics):
+    return harmonics.thd_dbc, harmonics.dbc[0], harmonics.dbc[1]
 
 
 def main(argv=None):
@@ -51,16 +56,19 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = sweep(args.run_folder, supply(args.run_folder))
-    except (bench.BenchError, RawFileError, fit.FitError, ValueError, OSError) as err:
+    except (bench.BenchError, RawFileError, ranges.RangeTableError, fit.FitError, ValueError,
+            OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)
     with open(args.output, "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["sweep", "range", "frequency_hz", "amplitude_a", "thd_dbc"])
+        writer.writerow(["sweep", "range", "frequency_hz", "amplitude_a", "thd_dbc",
+                         "hd2_dbc", "hd3_dbc"])
         writer.writerows(rows)
-    for kind, name, f0, amplitude, thd in rows:
-        print(f"{kind:9s} range {name}  {f0/1e3:7.0f} kHz  {amplitude*1e6:5.1f} uA  {thd:7.2f} dBc")
+    for kind, name, f0, amplitude, thd, hd2, hd3 in rows:
+        print(f"{kind:9s} range {name}  {f0/1e3:7.0f} kHz  {amplitude*1e6:5.1f} uA  "
+              f"{thd:7.2f} dBc  HD2 {hd2:7.2f}  HD3 {hd3:7.2f}")
     return 0
 
 

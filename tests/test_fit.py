@@ -124,3 +124,95 @@ def test_garbled_noise_and_transfer_fail():
         fit.transfer_polynomial(np.arange(10.0), np.arange(9.0), 15e-6)
     with pytest.raises(fit.FitError):
         fit.power_law([1.0, 1.0], [2.0, 3.0])
+
+
+def triangle(rise, fall, low=-0.5, high=0.5, count=2001):
+    """Time and level of a sweep from low up to high in rise seconds and back in fall."""
+    time = np.concatenate([np.linspace(0, rise, count),
+                           rise + np.linspace(0, fall, count)[1:]])
+    level = np.where(time <= rise, low + (high - low)*time/rise,
+                     high - (high - low)*(time - rise)/fall)
+    return time, level
+
+
+GRID = np.linspace(-0.4, 0.4, 17)
+
+
+@pytest.mark.parametrize("rise, fall", [(5e-6, 5e-6), (5e-6, 2e-6), (2e-6, 5e-6)])
+def test_ramp_capacitance_recovers_charge_and_dc_current(rise, fall):
+    time, level = triangle(rise, fall)
+    rate = np.gradient(level, time)
+    capacitance = 0.5e-12*(1 + 0.3*level + 0.8*level**2)
+    dc = 1e-6*level + 2e-7*level**3
+    fitted, leak = fit.ramp_capacitance(time, level, dc + capacitance*rate, GRID)
+    assert fitted == pytest.approx(0.5e-12*(1 + 0.3*GRID + 0.8*GRID**2), rel=1e-3)
+    assert leak == pytest.approx(1e-6*GRID + 2e-7*GRID**3, rel=1e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(5e-6, 5e-6), (5e-6, 2e-6), (2e-6, 5e-6)])
+def test_ramp_conductance_removes_the_displacement_current(rise, fall):
+    time, level = triangle(rise, fall)
+    rate = np.gradient(level, time)
+    across = 5e-3*(1 + 0.2*level)
+    conductance = 1e-3*(1 + level + 2*level**2)
+    current = conductance*across + 0.3e-12*(1 - level)*rate
+    fitted = fit.ramp_conductance(time, level, across, current, GRID)
+    assert fitted == pytest.approx(1e-3*(1 + GRID + 2*GRID**2), rel=1e-3)
+
+
+def test_ramp_fits_need_a_sweep_that_rises_falls_and_spans_the_grid():
+    time, level = triangle(5e-6, 5e-6)
+    current = np.ones(time.shape)*1e-9
+    with pytest.raises(fit.FitError):
+        fit.ramp_capacitance(time, level, current, np.linspace(-0.6, 0.4, 11))
+    rising = time <= 5e-6
+    with pytest.raises(fit.FitError):
+        fit.ramp_capacitance(time[rising], level[rising], current[rising], GRID)
+    with pytest.raises(fit.FitError):
+        fit.ramp_capacitance(time, -level, current, GRID)
+    with pytest.raises(fit.FitError):
+        fit.ramp_capacitance(time, level, current[:-1], GRID)
+    garbled = current.copy()
+    garbled[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.ramp_conductance(time, level, np.full(time.shape, 5e-3), garbled, GRID)
+    with pytest.raises(fit.FitError):
+        fit.ramp_conductance(time, level, np.zeros(time.shape), current, GRID)
+
+
+def gate(level, gn, vn, sn, gp, vp, sp):
+    return gn*sn*np.logaddexp(0, (vn - level)/sn) + gp*sp*np.logaddexp(0, (level - vp)/sp)
+
+
+@pytest.mark.parametrize("halves", [
+    (4e-3, 0.016, 0.038, 18.5e-3, -0.040, 0.035),
+    (18.5e-3, 0.040, 0.035, 4e-3, -0.016, 0.038),
+    (3.2e-3, 0.126, 0.040, 13.7e-3, -0.313, 0.061),
+])
+def test_channel_conductance_recovers_both_halves(halves):
+    level = np.linspace(-0.4, 0.4, 41)
+    fitted = fit.channel_conductance(level, gate(level, *halves))
+    assert fitted == pytest.approx(halves, rel=1e-3, abs=1e-5)
+
+
+def test_channel_conductance_rejects_garbled_input():
+    level = np.linspace(-0.4, 0.4, 41)
+    good = gate(level, 4e-3, 0.016, 0.038, 18.5e-3, -0.040, 0.035)
+    with pytest.raises(fit.FitError):
+        fit.channel_conductance(level, -good)
+    with pytest.raises(fit.FitError):
+        fit.channel_conductance(level[::-1], good)
+    with pytest.raises(fit.FitError):
+        fit.channel_conductance(level[:-1], good)
+    with pytest.raises(fit.FitError):
+        fit.channel_conductance(level, np.where(level > 0, np.nan, good))
+    with pytest.raises(fit.FitError):
+        fit.channel_conductance(level, good*(1 + 0.5*np.sin(40*level)))
+
+
+def test_capacitance_from_the_imaginary_part():
+    assert fit.capacitance(FREQ, 1e-9 + S*4.07e-12, f_max=10e6) == pytest.approx(4.07e-12, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.capacitance(FREQ, -S*4.07e-12)
+    with pytest.raises(fit.FitError):
+        fit.capacitance(FREQ, S*4.07e-12, f_max=1e3)

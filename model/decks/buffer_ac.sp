@@ -1,16 +1,17 @@
-follower from x to z, unloaded gain and output impedance, both ranges
+follower from x to z, unloaded gain and output impedance, ranges H and L
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
-Vrange range_source 0 {range*vdd}
-Rrange range_source range_h 1k
-.param range=1 drive_x=1 drive_z=0
+Vrange_h range_h_source 0 {pick_range_h*vdd}
+Vrange_m range_m_source 0 {pick_range_m*vdd}
+Ven en_source 0 {vdd}
+.param drive_x=1 drive_z=0
 
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
-Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h rtap ctap core
-Xnetwork x vmid rtap ctap 0 network
+Xcore vdd vdd 0 y y x z z vrefy vmid ibias range_h range_m en rtap_m ctap_m rtap_l ctap_l core
+Xnetwork x vmid rtap_m ctap_m rtap_l ctap_l 0 network
 Vx x 0 dc {vdd/2} ac {drive_x}
 Iz 0 z dc 0 ac {drive_z}
 
@@ -19,8 +20,8 @@ Iz 0 z dc 0 ac {drive_z}
 set num_threads=1
 save v(x) v(z)
 set appendwrite
-foreach range 1 0
-  alterparam range=$range
+foreach pick 0 2
+  alterparam pick=$pick
   alterparam drive_x=1
   alterparam drive_z=0
   reset

@@ -1,24 +1,28 @@
-admittance of the gain network at x in each range, switches closed by hand
-.param range=1
+admittance of the gain network at x and at the section capacitors, ranges H and L
+.param on=0
 
-Vx x 0 dc {vdd/2} ac 1
 Vmid vmid 0 {vdd/2}
+Vx x 0 dc {vdd/2} ac 1
 
-Xnetwork x vmid rtap ctap 0 network
-* range H: rtap open, ctap clamped to vmid; range L: rtap to vmid, ctap to x
-Rtap rtap vmid {1e12*range+1e-3*(1-range)}
-Rctap_mid ctap vmid {1e-3*range+1e12*(1-range)}
-Rctap_x ctap x {1e12*range+1e-3*(1-range)}
+Xnetwork x vmid rtap_m ctap_m rtap_l ctap_l 0 network
 
+* an on section has its resistor tap at vmid and its capacitor tap moving with x, an off
+* section has its resistor tap open and its capacitor tap held at vmid
+Rrtap_m rtap_m vmid {on ? 1m : 1t}
+Rrtap_l rtap_l vmid {on ? 1m : 1t}
+Vctap_m ctap_m 0 dc {vdd/2} ac {on}
+Vctap_l ctap_l 0 dc {vdd/2} ac {on}
+
+* plots in order: range H, range L
 .control
 set num_threads=1
-save i(vx)
+save i(vx) i(vctap_m) i(vctap_l)
 set appendwrite
 ac dec 10 10k 100meg
-write network_ac.raw i(vx)
-alterparam range=0
+write network_ac.raw i(vx) i(vctap_m) i(vctap_l)
+alterparam on=1
 reset
 ac dec 10 10k 100meg
-write network_ac.raw i(vx)
+write network_ac.raw i(vx) i(vctap_m) i(vctap_l)
 .endc
 .end

@@ -1,16 +1,17 @@
-quiescent supply current in each range, from a transient
+quiescent supply current in ranges L and H, from a transient
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
 Vsupply vdd supply 0
-Vrange range_source 0 pwl(0 0 30u 0 30.001u {vdd})
-Rrange range_source range_h 1k
+Vrange_h range_h_source 0 pwl(0 {l_range_h*vdd} 30u {l_range_h*vdd} 30.001u {h_range_h*vdd})
+Vrange_m range_m_source 0 {l_range_m*vdd}
+Ven en_source 0 {vdd}
 
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
 .include dut.spice
-Xdut supply 0 y x z vrefy vmid ibias range_h dut
+Xdut supply 0 y x z vrefy vmid ibias range_h range_m en dut
 Cz z 0 2p
 
 .control

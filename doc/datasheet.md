@@ -1,6 +1,6 @@
 # Bomvey datasheet
 
-Bomvey is a two-range transimpedance amplifier built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core is drawn, and the figures on this page come from its capacitance-only extraction with the gain network as schematic, unless a row names the model. The performance table is from `signoff run signoff/bomvey.toml` (the `make check` run); the other figures, the model parameters and the curves are from `make datasheet`, which runs the same benches through `signoff sim` on the same extraction.
+Bomvey is a three-range transimpedance amplifier with a power-down mode, built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core is drawn, and the figures on this page come from its capacitance-only extraction with the gain network as schematic, unless a row names the model. The performance table is from `signoff run signoff/bomvey.toml` (the `make check` run); the other figures, the model parameters and the curves are from `make datasheet`, which runs the same benches through `signoff sim` on the same extraction.
 
 ## Ports
 
@@ -15,19 +15,25 @@ Bomvey is a two-range transimpedance amplifier built as a second-generation volt
 | vmid | input | mid-rail, returns the gain resistor |
 | ibias | current input | 1 uA into an NMOS diode |
 | range_h | logic input | high selects range H |
+| range_m | logic input | with range_h low, high selects range M and low selects range L; pulled low when left open |
+| en | logic input | high enables the conveyor, low powers it down |
 
 ## Ranges
 
-The range pin switches the gain resistor, the channel capacitor and the bias of the Y sink, the X sink and the mirror together, so both ranges keep the channel pole near 1 MHz and the same 0.32 V swing at Z. A range change with the signal present settles within about 1 us.
+The range pins switch sections of a thermometer network and bias units of 15 uA together, so every range keeps the channel pole at 1 MHz and the same 0.32 V swing at Z. Each step of 6 dB in gain adds a resistor switched at its vmid end, a capacitor switched at X and one unit of the Y sink, the X sink and the mirror. A range change with the signal present settles within 2.3 us.
 
-| | range H | range L |
-|---|---|---|
-| range_h | 1 | 0 |
-| Gain resistor | 80 kOhm | 20 kOhm |
-| Channel capacitance at X, drawn wiring included | 2 pF | 8 pF |
-| Bias of the Y sink, the X sink and the mirror | 15 uA | 45 uA |
-| Full scale, 80 % peak | 5 uA, 4 uA | 20 uA, 16 uA |
-| Z swing at 80 % | 0.32 V peak about mid-rail | 0.32 V peak |
+| | range H | range M | range L |
+|---|---|---|---|
+| range_h, range_m | 1, either | 0, 1 | 0, 0 |
+| Gain resistance | 80 kOhm | 40 kOhm (80 ∥ 80 kOhm) | 20 kOhm (80 ∥ 80 ∥ 40 kOhm) |
+| Channel capacitance at X, drawn wiring included | 2 pF | 4 pF | 8 pF |
+| Bias of the Y sink, the X sink and the mirror | 15 uA | 30 uA | 45 uA |
+| Full scale, 80 % peak | 5 uA, 4 uA | 10 uA, 8 uA | 20 uA, 16 uA |
+| Z swing at 80 % | 0.32 V peak about mid-rail | 0.32 V peak | 0.32 V peak |
+
+## Power-down
+
+With en low the bias input is shunted to vss, every bias line is held on the rail that turns its devices off, the gate of M1 and the output gates are held off, X rests at vmid through the always-on 80 kOhm and Z is left high-impedance. A range pin that changes while en is low changes nothing until en rises. When en rises with the supply present, X first falls toward vss, because the X sink wakes before the mirror, and then settles onto its waveform.
 
 ## Performance
 
