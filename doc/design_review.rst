@@ -155,12 +155,12 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
    * - R24
      - The function bench makes only three of the six range changes and never moves both range pins at once.
      - minor
-     - The function bench runs L, M, H, L, H, M, L and then L to H with both pins rising together, from a supply ramp with the signal present, and prints the highest and lowest X - vmid and the settling time after every change. Every change settles within 2.3 us (schematic, tt, ss_cold and ff_hot).
+     - The function bench runs L, M, H, L, H, M, L and then L to H with both pins rising together, from a supply ramp with the signal present, and prints the highest and lowest X - vmid and the settling time after every change. Every change settles within 2.6 us on the extracted core at every corner.
      - function_typical and function at every corner
    * - R25
      - With en low and the bias input driven, the nfet copies of the bias diode keep sinking current that the power-down pull-ups must supply, 8.4 uA to 8.9 uA from vdd.
      - serious
-     - An nfet from ibias to vss, gated by the complement of en, takes the bias current, so the diode and every copy turn off together. The current into vdd with en low is at most 0.065 uA (ff_hot, schematic).
+     - An nfet from ibias to vss, gated by the complement of en, takes the bias current, so the diode and every copy turn off together. The current into vdd with en low is at most 0.065 uA (ff_hot, extracted core).
      - own row power_down at every corner; review_powerdown_op prints the current of each power-down switch
    * - R26
      - ntail, an nfet line, was listed among the lines pulled to vdd, which would turn the OTA_N tail fully on and draw 0.74 mA.

@@ -5,8 +5,11 @@ Four testbenches in ``review/`` check the schematic of the conveyor against
 the design's own headroom targets and budgets and against findings R1, R3, R4,
 R5 and R11 of the design review. Each is run at tt (1.8 V, 27 °C), ss_cold
 (1.62 V, −40 °C, high R and C) and ss_hot (1.62 V, 85 °C, high R and C).
-Every figure in this document comes from the cells and the layout as committed
-with this document, except those labelled as the earlier design. The review
+The sections from "Follower sweep" to "Range-H THD under mismatch at ss_hot" were
+run on the two-range design, before range M, the enable pin and the thermometer
+network were added, and have not been run again on the cells committed with this
+document. Their figures are records of that earlier design. The section
+"Capacitor switches of the thermometer" was run on the current cells. The review
 figures were produced on the schematic by
 
 .. code-block:: sh
@@ -571,3 +574,45 @@ The schematic run of 30 samples agrees with the RSS totals within the scatter
 of a 30-sample σ (about 13 %). The extracted run reads about a quarter lower in
 both ranges, near two standard errors of such a σ. Its seeds draw onto the
 devices of the extraction, so its samples are not those of the schematic run.
+
+Capacitor switches of the thermometer
+-------------------------------------
+
+The capacitor switch of each network section sits at X and carries the section
+capacitor's current across the whole X swing. Its widths were swept on the
+schematic at ss_cold with THD at Z at 1 MHz and 80 % of full scale (the THD body
+of ``benches/thd.spice`` in ranges M and L, through ``signoff sim --schematic``).
+The widths are multiples of an nfet of 40 µm (nf 4) and a pfet of 80 µm (nf 8)
+for section L, and half of each for section M, both at the kit's shortest
+length.
+
+.. table:: THD in dBc at 1 MHz, ss_cold, schematic
+
+   ====  ====  =================  =======
+   nfet  pfet  range L            range M
+   ====  ====  =================  =======
+   1     1     −38.3              −40.2
+   2     2     −36.4              −38.6
+   4     4     −32.8              −35.4
+   0.5   0.5   −38.1              −40.0
+   1     0.25  −36.6              −38.7
+   1     0     −17.7              −21.7
+   0.5   1     −38.3              −40.2
+   0.25  1     −38.7              −40.5
+   0.1   1     −40.1              −41.8
+   0.1   0.75  −40.4              −42.0
+   0.1   0.5   −39.8              −41.4
+   0.05  1     −40.8              −42.6
+   0.05  0.75  −41.2              −42.8
+   ====  ====  =================  =======
+
+Linear resistors of 75 Ω (section L) and 150 Ω (section M) in place of the
+switches give −41.0 dBc in range L (HD2 −41.4 dBc, HD3 −52.9 dBc). Wider
+switches are worse, so the loss is the channel charge of devices that turn on
+and off within the swing, not their resistance. The chosen sizes (nfet 0.05,
+pfet 0.75: 2 µm and 60 µm for section L) read −41.2 dBc in range L (HD2
+−44.1 dBc, HD3 −47.5 dBc) and −42.8 dBc in range M. Against the first sizes
+they read, in range L, −40.4 dBc against −39.2 dBc at tt, −40.9 dBc against
+−38.1 dBc at ss_hot and −36.9 dBc against −36.7 dBc at ff_hot, and in range M
+−41.8, −40.9 and −38.8 dBc against −40.8, −38.7 and −38.6 dBc.
+

@@ -20,7 +20,7 @@ Bomvey is a three-range transimpedance amplifier with a power-down mode, built a
 
 ## Ranges
 
-The range pins switch sections of a thermometer network and bias units of 15 uA together, so every range keeps the channel pole at 1 MHz and the same 0.32 V swing at Z. Each step of 6 dB in gain adds a resistor switched at its vmid end, a capacitor switched at X and one unit of the Y sink, the X sink and the mirror. A range change with the signal present settles within 2.3 us.
+The range pins switch sections of a thermometer network and bias units of 15 uA together, so every range keeps the channel pole at 1 MHz and the same 0.32 V swing at Z. Each step of 6 dB in gain adds a resistor switched at its vmid end, a capacitor switched at X and one unit of the Y sink, the X sink and the mirror. A range change with the signal present settles within 2.6 us at every corner.
 
 | | range H | range M | range L |
 |---|---|---|---|
@@ -41,46 +41,50 @@ Limits are the specification's, or the project's own where the row says so. tt i
 
 | Figure | Condition | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| Transimpedance error | against 80 kOhm and 20 kOhm, from power-up, worse range | at most 5 % (tt) | 1.18 % | |
-| Transimpedance error | against the network's own resistance, worse range | at most 10 % | 1.13 % | 1.55 % (ss_hot) |
-| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.2 dBc | -49.7 dBc (ss_hot) |
-| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.9 dBc | -50.2 dBc (ss_cold) |
-| THD at Z, range H, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -52.6 dBc | -47.4 dBc (ss_cold) |
-| THD at Z, range L, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -53.8 dBc | -50.0 dBc (ss_cold) |
-| THD at Z, range H, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_hot and ss_cold | at most -40 dBc (own) | | -50.5 to -48.3 dBc (ss_hot), -51.4 to -45.2 dBc (ss_cold) |
-| THD at Z, range L, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_hot and ss_cold | at most -40 dBc (own) | | -51.8 to -48.7 dBc (ss_hot), -52.8 to -45.0 dBc (ss_cold) |
-| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -38.2 dBc, -37.8 dBc | -36.8 dBc, -36.1 dBc (ff_hot) |
-| Channel pole | range H, range L, X at mid-rail (pole bench) | | 0.992 MHz, 1.002 MHz | 0.788 MHz, 0.785 MHz (ss_hot) |
-| Channel pole shift | X 0.15 V above mid-rail, worse range | at most 5 % (own) | 0.18 % | 0.86 % (ss_cold) |
-| Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 14.8 MHz | 8.4 MHz (ss_cold) |
+| Transimpedance error | against 80, 40 and 20 kOhm, from power-up, worst range | at most 5 % (tt) | 1.16 % | |
+| Transimpedance error | against the network's own resistance, worst range | at most 10 % | 1.04 % | 1.46 % (ss_hot) |
+| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.4 dBc | -49.7 dBc (ss_cold) |
+| THD at Z, range M | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc (own) | -55.8 dBc | -50.5 dBc (ss_cold) |
+| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -54.9 dBc | -50.2 dBc (ss_cold) |
+| THD at Z, range H, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -52.8 dBc | -47.4 dBc (ss_cold) |
+| THD at Z, range M, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -55.3 dBc | -50.0 dBc (ss_cold) |
+| THD at Z, range L, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -54.7 dBc | -50.0 dBc (ss_cold) |
+| THD at Z, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_cold and ss_hot, worst sample | at most -40 dBc (own) | | -45.1 dBc (H), -45.3 dBc (M), -45.1 dBc (L), all at ss_cold |
+| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -38.1 dBc, -39.7 dBc | -36.8 dBc (ss_hot), -36.4 dBc (ff_hot) |
+| Channel pole | ranges H, M and L, X at mid-rail (pole bench) | within 5 % of 1 MHz (own, tt) | 1.000, 0.994, 0.998 MHz | 0.792, 0.780, 0.782 MHz (ss_hot) |
+| Channel pole shift | X 0.15 V above mid-rail, worst range | at most 5 % (own) | 0.26 % | 0.72 % (ff_hot) |
+| Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 14.9 MHz | 8.5 MHz (ss_cold) |
 | Y-port impedance | 100 kHz, range H | at most 500 Ohm | 51.5 Ohm | 73.0 Ohm (ss_hot) |
 | Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.72 pA/rtHz (ss_hot) |
-| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -1.14 % to 1.40 % | |
-| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -35.1 mV to 31.5 mV | |
-| Quiescent power, range H | from a transient | at most 0.25 mW (tt) | 0.208 mW | |
-| Quiescent power, range L | from a transient | at most 0.5 mW (tt) | 0.317 mW | |
-| Phase margin, regulated common gate | worse range | at least 45 deg | 69.4 deg | 66.7 deg (ff_hot) |
-| Phase margin, follower | worst X position | at least 45 deg | 80.8 deg | 73.4 deg (ff_hot) |
-| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 73.0 deg | |
-| Output-stage quiescent current | through vddz, X at mid-rail | | 13.0 uA | 12.1 uA (ss_cold) |
-| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 9.4 uA to 17.3 uA | 7.8 uA to 17.4 uA (ss_cold) |
-| Output-stage quiescent current, 300 mismatch samples | range of the samples (make mismatch) | | 8.2 uA to 18.6 uA | 6.3 uA to 19.1 uA (ss_cold) |
-| THD at Z, range H, 300 mismatch samples | ss_hot (make mismatch) | | | -51.4 to -47.0 dBc (ss_hot) |
-| Start-up | from the end of a 5 us or 1 ms supply ramp until Z stays within 5 mV of X | at most 10 us (own) | 1.70 us | 2.53 us (ss_cold) |
-| Range change with the signal present | peak of X - vmid after the change (function bench) | | 0.32 V | 0.37 V (ss_hot, the signal peak) |
-| Range change with the signal present | one-period mean of X within 4 mV of its final value | | 1 us | 1.5 us (ff_hot) |
-| Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.001 dB | 0.004 dB (ff_hot) |
-| Model against transistors | range-L transimpedance at 100 kHz (model bench) | | -0.027 dB | -0.087 dB (ss_cold) |
-| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.18 dB | -0.51 dB (ss_hot) |
-| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | -0.60 dB | -2.95 dB (ss_cold) |
-| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 3.98 MHz, 4.17 MHz | 3.32 MHz, 3.46 MHz (ff_hot) |
+| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.92 % to 1.16 % | |
+| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -47.4 mV to 55.2 mV | |
+| Quiescent power, ranges H, M and L | from a transient | at most 0.25, 0.5 (own) and 0.5 mW (tt) | 0.208, 0.263, 0.317 mW | |
+| Current into vdd with en low | bias input driven, worst of the four range-pin states (power bench) | at most 1 uA (own) | 0.0026 uA | 0.065 uA (ff_hot) |
+| Current into vdd while the range pins move with en low | powerdown_pins bench, pin edges included | at most 1 uA (own) | 0.022 uA | 0.092 uA (ff_hot) |
+| Movement of X while the range pins move with en low | | at most 3 mV (own) | 0.33 mV | 0.37 mV (ff_hot) |
+| Range seen after en rises | error against range M, set while en was low | at most 5 % (own) | 1.0 % | 1.3 % (ss_hot) |
+| Range L with range_m open | dc transimpedance against the range-L network | at most 5 % (own) | 0.29 % | |
+| Phase margin, regulated common gate | worst range | at least 45 deg | 69.4 deg | 66.7 deg (ff_hot) |
+| Phase margin, follower | worst X position | at least 45 deg | 80.4 deg | 73.0 deg (ff_hot) |
+| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 67.7 deg | |
+| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 8.0 uA to 16.0 uA | 6.4 uA to 15.8 uA (ss_cold) |
+| Start-up and wake-up | from a 5 us or 1 ms supply ramp or en rising until Z stays within 5 mV of X and X within 1 % of its swing, every range | at most 10 us (own) | 4.40 us | 4.72 us (ss_hot) |
+| Range change with the signal present | highest and lowest X - vmid after any change (function bench) | | 0.317 V, -0.327 V | 0.365 V, -0.374 V (ss_hot) |
+| Range change with the signal present | X within 1 % of its swing, slowest change (H to L) | | 2.32 us | 2.52 us (ss_hot) |
+| Wake-up | lowest X - vmid after en rises | | -0.80 V (range H) | -0.83 V (ff_hot, range H) |
+| Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.0002 dB | 0.005 dB (ff_hot) |
+| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.50 dB | -0.65 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | 0.38 dB | -1.05 dB (ss_cold) |
+| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 3.98 MHz, 4.10 MHz | 3.32 MHz, 3.44 MHz (ff_hot) |
 | Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.6 dB | 55.9 dB (ss_hot) |
 
-At 1 MHz the second harmonic from the moving mirror pole dominates, with the Y port's rising impedance adding to it. The third harmonic stays well below the second except in range L at ss_cold, where it is -47.9 dBc on the transistors against -66 dBc in the model, and the transistors read 2.95 dB worse than the model, close to the 3 dB of the own row. The model takes the mirror as one first-order pole that moves with the signal and r_X as a function of the M7 current alone, so it leaves out a third-order term that the transistors show at that corner. Widening the gate-line switch of units B and C to twice its width did not change the transistors' figure.
+At 1 MHz the second harmonic from the moving mirror pole dominates in range H, with the Y port's rising impedance adding to it. In range L the capacitor switches of sections M and L add to it, because their channel charge joins and leaves X with the swing, and at ss_cold they also raise the third harmonic (-47.4 dBc on the transistors against -52.7 dBc in the model, where HD2 agrees within 0.7 dB). The model carries each section's switch as a conductance that follows X, fitted from small-signal runs at several X levels, and it matches the transistors' THD at 1 MHz within 1.05 dB in both ranges at every corner.
 
-The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise (5.23 nA rms at tt, 5.66 nA rms at ss_hot).
+The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise.
 
 ## Port impedances, offset, supply
+
+The figures of this section, the noise breakdown, the model parameters and the curves come from `make datasheet` run on the two-range design, before range M, the enable pin and the thermometer network were added. They have not been run again on the current core and stand as records of that design.
 
 These figures are from the runs of `make datasheet` on the extracted core at tt, and from the model's parameters fitted to it where the row says so.
 
