@@ -69,7 +69,7 @@ The model rows exist only on the extracted core, since the model bench fits the 
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 
-Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold and thd_h with 300 samples at ss_hot on the extracted core, `make review` runs the review decks on the schematic (headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD, recorded in `doc/model_records.rst`.
+Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold and thd_h with 300 samples at ss_hot on the extracted core, `make review` runs the review decks on the schematic (headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD, recorded in `doc/model_records.rst`. The review runs other than the capacitor-switch record, the 300-sample records, the crossings, the model records and the datasheet sections after its performance table come from the two-range design and have not been run again on the three-range core.
 
 ## Use
 
