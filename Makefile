@@ -74,7 +74,10 @@ SCHEMATIC_BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_
 
 results: venv
 	@test -f build/signoff/bomvey/spec/values.csv || { echo "run make check first"; exit 1; }
-	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --out build/schematic > build/schematic.txt 2>&1 || { cat build/schematic.txt; exit 1; }
+	@# a row missed on the schematic is still a figure for the table, but a row that gave no value is not
+	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --out build/schematic > build/schematic.txt 2>&1 || \
+		{ grep -q "^row .*, missed on the schematic" build/schematic.txt && ! grep -q "not measured" build/schematic.txt; } || \
+		{ cat build/schematic.txt; exit 1; }
 	python3 doc/results.py $(CONFIG) build/signoff/bomvey/spec/values.csv build/schematic/spec/values.csv README.md
 
 # 300-sample mismatch runs: the follower loop at tt and ss_cold, with the worst samples by current

@@ -34,38 +34,49 @@ The table below is written by `make results` (`doc/results.py`). Its extracted c
 <!-- results, written by doc/results.py -->
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|---|
-| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.03 % |  | 1.18 % |  |
-| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 0.98 % | 1.34 % (ss_hot) | 1.13 % | 1.55 % (ss_hot) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -54.1 dBc | -49.7 dBc (ss_cold) | -53.2 dBc | -49.7 dBc (ss_hot) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -54.4 dBc | -50 dBc (ss_cold) | -53.9 dBc | -50.2 dBc (ss_cold) |
-| Voltage-buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 13.2 MHz | 7.94 MHz (ss_cold) | 14.8 MHz | 8.42 MHz (ss_cold) |
-| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 48.1 Ohm | 66.8 Ohm (ss_hot) | 51.5 Ohm | 73 Ohm (ss_hot) |
+| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.05 % |  | 1.16 % |  |
+| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 0.953 % | 1.29 % (ss_hot) | 1.04 % | 1.46 % (ss_hot) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -54.2 dBc | -49.7 dBc (ss_cold) | -53.4 dBc | -49.7 dBc (ss_cold) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -55.4 dBc | -50 dBc (ss_cold) | -54.9 dBc | -50.2 dBc (ss_cold) |
+| Voltage-buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 13.2 MHz | 7.94 MHz (ss_cold) | 14.9 MHz | 8.47 MHz (ss_cold) |
+| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 48.1 Ohm | 66.9 Ohm (ss_hot) | 51.5 Ohm | 73 Ohm (ss_hot) |
 | Input-referred current noise at 100 kHz, range H, source resistance excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.71 pA/rtHz (ss_hot) | 5.31 pA/rtHz | 5.72 pA/rtHz (ss_hot) |
-| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -0.822 to 1.02 % |  | -1.14 to 1.4 % |  |
+| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -0.703 to 1.17 % |  | -0.921 to 1.16 % |  |
 | Quiescent power, range H | at most 0.25 mW | 0.208 mW |  | 0.208 mW |  |
 | Quiescent power, range L | at most 0.5 mW | 0.317 mW |  | 0.317 mW |  |
-| Phase margin of the regulated common gate loop, worst range | at least 45 deg | 70.2 deg | 67.5 deg (ff_hot) | 69.4 deg | 66.7 deg (ff_hot) |
-| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 88.4 deg | 79.9 deg (ff_hot) | 80.8 deg | 73.4 deg (ff_hot) |
-| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB |  |  | 0.000626 dB | 0.00449 dB (ff_hot) |
+| Phase margin of the regulated common gate loop, worst range | at least 45 deg | 70.2 deg | 67.4 deg (ff_hot) | 69.4 deg | 66.7 deg (ff_hot) |
+| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 88.4 deg | 79.8 deg (ff_hot) | 80.4 deg | 73 deg (ff_hot) |
+| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB |  |  | 0.000156 dB | 0.00476 dB (ff_hot) |
 | Range-H dynamic range from 10 kHz to 1 MHz, from the model | at least 55 dB (stretch) |  |  | 56.6 dB | 55.9 dB (ss_hot) |
-| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the capacitor switch stays closed across the swing | at most 5 % | 0.18 % | 0.894 % (ss_cold) | 0.154 % | 0.861 % (ss_cold) |
-| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.183 % | 0.66 % (ff_hot) | 0.18 % | 0.518 % (ff_hot) |
-| Time after a 5 us or 1 ms supply ramp until z stays within 5 mV of x, both ranges, signal present | at most 10 us | 1.57 us | 2.37 us (ss_cold) | 1.7 us | 2.53 us (ss_cold) |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 9.05 to 16 uA |  | 9.41 to 17.3 uA |  |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 7.64 to 16.2 uA (ss_cold) |  | 7.84 to 17.4 uA (ss_cold) |
-| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 78.9 to 93.1 deg | 78.9 to 93.1 deg (tt) | 73 to 86.9 deg | 73 to 86.9 deg (tt) |
-| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -52.6 to -44.9 dBc (ss_cold) |  | -51.4 to -45.2 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -53.6 to -45.3 dBc (ss_cold) |  | -52.8 to -45 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -53.6 dBc | -47.7 dBc (ss_cold) | -52.6 dBc | -47.4 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -54.3 dBc | -49.9 dBc (ss_cold) | -53.8 dBc | -50 dBc (ss_cold) |
-| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -42 to 43.3 mV |  | -35.1 to 31.5 mV |  |
-| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.184 dB | -0.51 dB (ss_hot) |
-| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.597 dB | -2.95 dB (ss_cold) |
+| Quiescent power, range M | at most 0.5 mW | 0.263 mW |  | 0.263 mW |  |
+| Current into vdd with en low and the bias input driven, worst of the four range-pin states | at most 1 uA | 0.00234 uA | 0.0645 uA (ff_hot) | 0.0026 uA | 0.0652 uA (ff_hot) |
+| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the capacitor switches stay closed across the swing | at most 5 % | 0.279 % | 0.753 % (ff_hot) | 0.256 % | 0.721 % (ff_hot) |
+| Range-M channel pole with x 0.15 V above mid-rail against mid-rail, so the section-M switch stays closed and the off section L loads x with no voltage-dependent capacitance | at most 5 % | 0.147 % | 0.544 % (ff_hot) | 0.137 % | 0.503 % (ff_hot) |
+| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.117 % | 0.582 % (ff_hot) | 0.137 % | 0.482 % (ff_hot) |
+| Channel pole of each range against 1 MHz, worst range, typical | at most 5 % | 16.7 % |  | 0.581 % |  |
+| Time after a 5 us or 1 ms supply ramp or after en rises until z stays within 5 mV of x and x within 1% of its steady swing, every range, signal present | at most 10 us | 3.92 us | 4.24 us (ss_hot) | 4.4 us | 4.72 us (ss_hot) |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 8.04 to 18.1 uA |  | 8.01 to 16 uA |  |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 6.41 to 19.1 uA (ss_cold) |  | 6.37 to 15.8 uA (ss_cold) |
+| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 75.1 to 95.6 deg | 75.1 to 95.6 deg (tt) | 67.7 to 85.3 deg | 67.7 to 85.3 deg (tt) |
+| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -51.8 to -42.6 dBc (ss_cold) |  | -51.9 to -45.1 dBc (ss_cold) |
+| THD at z, 100 kHz, 2 pF, 80% of full scale, range M | at most -40 dBc | -56.3 dBc | -50.2 dBc (ss_cold) | -55.8 dBc | -50.5 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range M, every one of 30 mismatch samples | at most -40 dBc |  | -53.5 to -44.4 dBc (ss_cold) |  | -54.1 to -45.3 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -52.4 to -44.4 dBc (ss_cold) |  | -53.4 to -45.1 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -53.7 dBc | -47.7 dBc (ss_cold) | -52.8 dBc | -47.4 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range M, with 0.75 uA of dc current into and out of y | at most -40 dBc | -55.7 dBc | -49.9 dBc (ss_cold) | -55.3 dBc | -50 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -55.2 dBc | -49.8 dBc (ss_cold) | -54.7 dBc | -50 dBc (ss_cold) |
+| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -53.2 to 58.5 mV |  | -47.4 to 55.2 mV |  |
+| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.502 dB | -0.649 dB (ss_hot) |
+| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.382 dB | -1.05 dB (ss_cold) |
 | Fitted mirror pole in range H; at three times the 1 MHz channel pole the channel's -3 dB frequency stays within 9% of the network's | at least 3 MHz |  |  | 3.98 MHz | 3.32 MHz (ff_hot) |
-| Fitted mirror pole in range L, as in range H | at least 3 MHz |  |  | 4.17 MHz | 3.46 MHz (ff_hot) |
+| Fitted mirror pole in range L, as in range H | at least 3 MHz |  |  | 4.1 MHz | 3.44 MHz (ff_hot) |
+| DC transimpedance with range_m open and range_h low against the gain network's own range-L resistance (range M would read 100%) | at most 5 % | 0.291 % | 0.291 % (tt) | 0.292 % | 0.292 % (tt) |
+| Current into vdd while the range pins change with en low, worst state, within the power-down limit | at most 1 uA | 0.00734 uA | 0.0762 uA (ff_hot) | 0.0221 uA | 0.0924 uA (ff_hot) |
+| Largest movement of x while the range pins change with en low | at most 3 mV | 0.0488 mV | 0.0716 mV (ff_hot) | 0.329 mV | 0.374 mV (ff_hot) |
+| Transimpedance after en rises, with the pins set to M while powered down, against the gain network's own range-M resistance (ranges H and L would read 100% and 50%) | at most 5 % | 0.95 % | 1.19 % (ss_hot) | 1 % | 1.26 % (ss_hot) |
 <!-- end of results -->
 
-The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core with range_m low and en high, so its rows judge ranges H and L, and it prints HD2 and HD3 of both views at 1 MHz. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.
+The schematic misses the channel-pole row at tt (16.7 %), because the always-on capacitor is trimmed for the capacitance that the drawn core adds at X and the schematic carries no wire loads; on the extraction the poles of ranges H, M and L are 1.000 MHz, 0.994 MHz and 0.998 MHz. The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core with range_m low and en high, so its rows judge ranges H and L, and it prints HD2 and HD3 of both views at 1 MHz. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 
@@ -82,7 +93,7 @@ make          # the core's GDS and the compiled model, then the typical-corner c
 make check    # the tests, then signoff run on each configuration in signoff/
 ```
 
-Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS in `build/gds/core.gds` and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 8 minutes on 8 cores). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench prints a share only for a device group that it finds in that run. Its groups follow schematic device names, so on the extracted core every core device falls in `extracted_core` and the breakdown comes from a `--schematic` run; the total is valid on both.
+Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS in `build/gds/core.gds` and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 21 minutes on 8 cores). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench prints a share only for a device group that it finds in that run. Its groups follow schematic device names, so on the extracted core every core device falls in `extracted_core` and the breakdown comes from a `--schematic` run; the total is valid on both.
 
 | Target | Runs |
 |---|---|
