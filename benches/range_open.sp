@@ -20,18 +20,7 @@ Cmixer y vrefy 1p
 Xdut vdd 0 y x z vrefy vmid ibias range_h range_m en bomvey
 Cz z 0 2p
 
-* a network of its own for each range, taps tied as that range ties them, 0.1 V across
-Vnetwork_mid network_mid 0 {vdd/2}
-Vnetwork_drive network_drive 0 {vdd/2+0.1}
-Vnetwork_h network_drive network_h 0
-Xnetwork_h network_h network_mid rtap_h_m network_mid rtap_h_l network_mid 0 network
-Rrtap_h_m rtap_h_m 0 1g
-Rrtap_h_l rtap_h_l 0 1g
-Vnetwork_m network_drive network_m 0
-Xnetwork_m network_m network_mid network_mid network_m rtap_m_l network_mid 0 network
-Rrtap_m_l rtap_m_l 0 1g
-Vnetwork_l network_drive network_l 0
-Xnetwork_l network_l network_mid network_mid network_l network_mid network_l 0 network
+.include benches/networks.spice
 
 .csparam probe={probe}
 

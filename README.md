@@ -109,7 +109,7 @@ Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit per block: ycg, xmirror, follower, bias, range, core, network, bomvey |
-| benches/ | one ngspice deck per bench, with the range table in ranges.spice, the shared bench surroundings in fixture.spice and the THD body in thd.spice, whose conditions each THD deck sets as parameters |
+| benches/ | one ngspice deck per bench, with the range table in ranges.spice, the reference networks of the function benches in networks.spice, the shared bench surroundings in fixture.spice and the THD body in thd.spice, whose conditions each THD deck sets as parameters |
 | review/ | decks of the design-review runs, and the configuration of the crossings |
 | bomvey_measure/ | measurement code: raw-file reader, range table, THD, loop gain, bandwidth, noise shares, worst case, model fits |
 | model/ | the Verilog-A model, the model bench that fits it (bench.py, with its decks in model/decks) and the THD sweeps of the records (sweep.py) |
