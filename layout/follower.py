@@ -38,12 +38,12 @@ def groups(net):
         dummy(device, "XMN1", vss),
     ]
 
-    # common centroid, ABBAABBAABBA
+    # common centroid, ABBA six times
     pair_p = [
         dummy(device, "XMP1", vdd),
         *strips(device, "XMP1 XMP2", (
-            [gate_p] + [tail_p, mirror_p, tail_p, gate_p] * 3,
-            [x, zsense, zsense, x] * 3,
+            [gate_p] + [tail_p, mirror_p, tail_p, gate_p] * 6,
+            [x, zsense, zsense, x] * 6,
         )),
         dummy(device, "XMP1", vdd),
     ]
@@ -67,10 +67,10 @@ def groups(net):
         "tail_n": strips(device, "XMNT", ([tail_n, vss, tail_n, vss], [net("ntail")] * 3)),
         "tail_p": strips(device, "XMPT", ([vdd, tail_p, vdd, tail_p, vdd], [net("ptail")] * 4)),
         "load_n": [dummy(device, "XMN3", vdd),
-                   *strips(device, "XMN3 XMN4", ([mirror_n, vdd, gate_n], [mirror_n, mirror_n])),
+                   *strips(device, "XMN3 XMN4", ([mirror_n, vdd, gate_n, vdd, mirror_n], [mirror_n] * 4)),
                    dummy(device, "XMN3", vdd)],
         "load_p": [dummy(device, "XMP3", vss),
-                   *strips(device, "XMP3 XMP4", ([mirror_p, vss, gate_p], [mirror_p, mirror_p])),
+                   *strips(device, "XMP3 XMP4", ([mirror_p, vss, gate_p, vss, mirror_p], [mirror_p] * 4)),
                    dummy(device, "XMP3", vss)],
         "output_n": output_n,
         "output_p": output_p,
