@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-GDS := build/gds/core.gds
+GDS := build/gds/core.gds build/gds/network.gds
 OSDI := build/model/bomvey.osdi
 LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard cells/*.spice)
 
@@ -27,9 +27,10 @@ $(VENV)/ready: pyproject.toml
 
 gds: $(GDS)
 
-$(GDS): $(LAYOUT_SOURCES)
+# each leaf cell has its own script, layout/CELL.py
+build/gds/%.gds: $(LAYOUT_SOURCES)
 	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) -m layout.core $@
+	$(PYTHON_EXE) -m layout.$* $@
 
 model: $(OSDI)
 
@@ -136,7 +137,8 @@ datasheet: model-records
 	signoff sim $(CONFIG) offset --corner tt --samples 30 > $(RECORDS)/offset_tt.txt 2>&1 || { cat $(RECORDS)/offset_tt.txt; exit 1; }
 	PYTHONPATH=. python3 doc/plots.py $(RECORDS)
 	python3 doc/parameters.py $(RECORDS) $(CORNERS) doc/datasheet.md
-	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png 900
+	$(PYTHON_EXE) layout/plot.py build/gds/core.gds doc/core_layout.png 900
+	$(PYTHON_EXE) layout/plot.py build/gds/network.gds doc/network_layout.png 600
 
 clean:
 	rm -rf build

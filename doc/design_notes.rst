@@ -121,3 +121,18 @@ Range-L distortion at 1 MHz from the capacitor switches
 -------------------------------------------------------
 
 The thermometer network puts a transmission gate of lvt devices between X and each section capacitor. Sized as the two-range switch was (nfet w=40 and pfet w=80 per 4 pF), the switches of range L gave -38.3 dBc of THD at 1 MHz at ss_cold (HD2 -38.6 dBc), against -41.0 dBc with linear resistors in their place. Widening both devices made it worse (-36.4 dBc at twice the width, -32.8 dBc at four times), so the loss was not the switch resistance. At ss_cold the nfet runs out of overdrive in the upper half of the X swing while the pfet has none below mid-rail, so the channel charge of each device joins and leaves X with the signal. The nfet now carries only the bottom of the swing and is 2 um wide for section L (1 um for section M), and the pfet is 60 um for section L (30 um for section M). Range L then reads -41.2 dBc at ss_cold and range M -42.8 dBc, and neither range is worse at tt, ss_hot or ff_hot. The sweep of both widths is recorded in doc/review_runs.rst.
+
+Network resistance 2.3 % high
+-----------------------------
+
+The first drawing of the network read 81.84 kOhm, 40.92 kOhm and 20.46 kOhm at tt (network bench, extracted network), although its LVS matched. Its segments were 20.605 um long, sized for 0.46 kOhm/um of body, the sheet resistance of the res_high_po model in the kit's libs.tech/ngspice (317 Ohm/sq), where a chain of eight read 80.01 kOhm. signoff simulates with the kit's combined models, whose res_high_po has 325 Ohm/sq, or 0.472 kOhm/um at w = 0.69 um. The segments are now sized from R = N(0.41 kOhm + 0.472 kOhm/um (l + 0.247 um)), and a chain of eight 20.115 um segments reads 79.995 kOhm in those models. Magic extracts each segment as res_high_po_0p69, which the combined models map onto res_high_po at w = 0.69 um, so the schematic and the extraction run on the same model. The extracted network now reads 79.995 kOhm, 39.998 kOhm and 19.999 kOhm.
+
+Channel pole on the drawn network
+---------------------------------
+
+With the drawn network in place of its schematic, the poles at tt fell to 0.952 MHz, 0.954 MHz and 0.960 MHz in ranges H, M and L (pole bench, extracted core and network). Beyond the devices themselves, the extraction puts 63.5 fF on x, about 60 fF on the resistor joints and on rtap_m and rtap_l, 87 fF on ctap_m and 162 fF on ctap_l. The tap capacitance reaches x only in the ranges that switch its section on, so the always-on capacitor alone could not bring all three poles to 1 MHz. Each capacitor is trimmed by its own share: XCA from 24.05 um to 23 um square (99 fF less), XCM from 31 um to 30.25 um (92 fF less) and XCL from 42.5 um to 41.655 um (142 fF less). The poles are now 0.9995 MHz, 1.0004 MHz and 1.0005 MHz, and function_typical reads 1.20 % at tt (both runs on the extracted core and network).
+
+Trimming the always-on capacitor
+--------------------------------
+
+XCA takes up what the core and the network's wiring add at x, so it is trimmed again whenever the core's X capacitance moves. Run pole at tt on signoff/bomvey.toml and read the range-H pole f_H in MHz; the new side of XCA is sqrt(w^2 - 1000 um^2 (1 - f_H)), from 2 fF/um^2 and 2 pF in range H, and a second pole run confirms it. XCM and XCL carry only their own switch and tap, so they stay unless the network's layout changes, and `signoff extract signoff/network.toml network` shows the capacitance on x and on each tap.

@@ -140,13 +140,13 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
    * - R21
      - Capacitors trimmed alike by the core's X capacitance would put the poles of the two added ranges above 1 MHz.
      - minor
-     - Only the always-on capacitor absorbs the capacitance that the core adds at X. Section M is 2 pF and section L 4 pF, each less its own switch and tap. On the extracted core at tt the channel poles are 1.000 MHz, 0.994 MHz and 0.998 MHz in ranges H, M and L.
-     - own row pole_typical (each range's pole within 5 % of 1 MHz at tt); pole_range_h, pole_range_m and pole_switch at every corner
+     - Only the always-on capacitor absorbs the capacitance that the core and the network's own wiring add at X. Section M is 2 pF and section L 4 pF, each less its own switch and tap, the drawn tap wiring included. With the core and the network both extracted, the channel poles at tt are 0.9995 MHz, 1.0004 MHz and 1.0005 MHz in ranges H, M and L.
+     - own row pole_typical (each range's pole within 5 % of 1 MHz at tt), 0.055 % in the pole run at tt on the extracted core and network; pole_range_h, pole_range_m and pole_switch at every corner
    * - R22
      - A res_high_po drawn in segments reads about 0.52 kOhm high for each extra segment against a one-device schematic.
      - minor
-     - Not built yet. The network is still simulated from its schematic (signoff/pending, network_layout); its segments will be listed as series devices of the drawn length.
-     - open: the locked network_resistance_typical row in the network's own configuration
+     - The schematic lists every resistor as its drawn segments of 20.115 um, eight for each 80 kOhm and four for the 40 kOhm, so schematic and layout carry the same heads. The extracted network reads 79.995 kOhm, 39.998 kOhm and 19.999 kOhm at tt, and the capacitors were trimmed afterwards (R21).
+     - the locked row network_resistance_typical in signoff/network.toml (0.006 % at tt, extracted network), with LVS and the planted fault network_segment_strapped there; function_typical (1.20 % at tt, extracted core and network)
    * - R23
      - The I/Q phase row would carry a systematic term from the shared vmid feed and a bias-chain term of about 0.27 deg sigma.
      - minor

@@ -432,3 +432,153 @@ class Mim(Item):
 
         bottom_drop = left
         return [(self.top, drop_x, bottom + 1300), (self.bottom, bottom_drop, bottom)], None
+
+
+class ResistorRow(Item):
+    """Equal res_high_po segments standing side by side, each w by l um, with a p tap on
+    `body` at each end of the row. segments[k] = (bottom, top) gives the nets of the k-th
+    segment's two heads from the left. The heads of one net at one end of the row share a
+    met2 strap, a net strapped at both ends is joined on met3, and the nets in `ends` drop
+    to the channel; the body is the substrate."""
+
+    HEAD_LENGTH = 2080    # poly beyond the marker: 2.0 um contact slot and 0.08 um
+    PITCH = 2000          # segment to segment
+    TAP_GAP = 2000        # tap to poly
+    STRAP_GAP = 700       # poly end to the first strap
+    CLEARANCE = 1000      # between two straps on one track
+
+    def __init__(self, w, l, segments, ends, body="vss"):
+        self.w = nm(w)
+        self.l = nm(l)
+        self.segments = list(segments)
+        self.body = body
+        self.nets = unique(list(ends) + [body])
+
+        # met3 columns: the drops, then the nets strapped at both ends that do not drop
+        bottoms = [bottom for bottom, _ in self.segments] + [body, body]
+        tops = [top for _, top in self.segments]
+        joined = [net for net in unique(bottoms) if net in tops and net not in self.nets]
+        self.column_x = {net: DROP_START + i * DROP_PITCH for i, net in enumerate(self.nets + joined)}
+
+        # horizontal: columns, left tap, segments, right tap
+        self.tap_x = [max(self.column_x.values()) + DROP_WIDTH // 2 + 1000]
+        first = self.tap_x[0] + TAP + self.TAP_GAP + self.w // 2
+        self.segment_x = [first + k * self.PITCH for k in range(len(self.segments))]
+        self.tap_x.append(self.segment_x[-1] + self.w - self.w // 2 + self.TAP_GAP)
+        self.width = self.tap_x[1] + TAP + MARGIN
+
+        # heads by end of the row, the taps with the bottom heads
+        heads = {"bottom": [(x, bottom) for x, (bottom, _) in zip(self.segment_x, self.segments)]
+                 + [(x + TAP // 2, body) for x in self.tap_x],
+                 "top": [(x, top) for x, (_, top) in zip(self.segment_x, self.segments)]}
+        self.straps = {end: self.tracks(heads[end]) for end in heads}
+
+        # vertical: bottom straps, body, top straps
+        count = max([track for _, _, track in self.straps["bottom"].values()] + [-1]) + 1
+        self.body_bottom = 600 + STRAP_PITCH * max(count - 1, 0) + self.STRAP_GAP + self.HEAD_LENGTH
+        self.body_top = self.body_bottom + self.l
+        count = max([track for _, _, track in self.straps["top"].values()] + [-1]) + 1
+        self.height = self.body_top + self.HEAD_LENGTH + self.STRAP_GAP + STRAP_PITCH * count + 600
+
+    def tracks(self, heads):
+        """One strap per net, {net: (xs, span, track)}, packed onto as few tracks as their
+        spans allow."""
+        xs = {}
+        for x, net in heads:
+            xs.setdefault(net, []).append(x)
+        spans = {net: xs[net] + ([self.column_x[net]] if net in self.column_x else []) for net in xs}
+        straps = {}
+        track_ends = []
+        for net in sorted(xs, key=lambda net: min(spans[net])):
+            left, right = min(spans[net]), max(spans[net])
+            track = next((i for i, end in enumerate(track_ends) if end + self.CLEARANCE <= left), len(track_ends))
+            if track == len(track_ends):
+                track_ends.append(right)
+            else:
+                track_ends[track] = right
+            straps[net] = (xs[net], (left, right), track)
+        return straps
+
+    def strap_y(self, end, track):
+        if end == "bottom":
+            return self.body_bottom - self.HEAD_LENGTH - self.STRAP_GAP - STRAP_PITCH * track
+        return self.body_top + self.HEAD_LENGTH + self.STRAP_GAP + STRAP_PITCH * track
+
+    def draw(self, canvas, x, y):
+        bottom = y + self.body_bottom
+        top = y + self.body_top
+        left = x + self.segment_x[0] - self.w // 2
+        right = x + self.segment_x[-1] + self.w - self.w // 2
+
+        # implants and resistor marker layers around the whole row
+        canvas.box("rpm", left - 290, bottom - self.HEAD_LENGTH - 200, right + 290, top + self.HEAD_LENGTH + 200)
+        canvas.box("psdm", left - 490, bottom - self.HEAD_LENGTH - 400, right + 490, top + self.HEAD_LENGTH + 400)
+        canvas.box("npc", left - 95, bottom - self.HEAD_LENGTH - 95, right + 95, top + self.HEAD_LENGTH + 95)
+
+        for center in self.segment_x:
+            low = x + center - self.w // 2
+            high = low + self.w
+            center += x
+            canvas.box("poly", low, bottom - self.HEAD_LENGTH, high, top + self.HEAD_LENGTH)
+            canvas.box("polyres", low, bottom, high, top)
+
+            # contact heads: one 0.19 x 2.0 um licon slot each
+            canvas.box("licon", center - 95, bottom - 2000, center + 95, bottom)
+            canvas.box("licon", center - 95, top, center + 95, top + 2000)
+            for outer, inner in ((bottom - self.HEAD_LENGTH, bottom + 80), (top + self.HEAD_LENGTH, top - 80)):
+                canvas.box("li", low, outer, high, inner)
+                middle = (outer + inner) // 2 // 5 * 5
+                for i in range(-2, 3):
+                    canvas.cut("mcon", center, middle + i * 360, 170)
+            canvas.box("met1", center - 295, bottom - 2050, center + 295, bottom + 55)
+            canvas.box("met1", center - 295, top - 55, center + 295, top + 2050)
+
+        # substrate taps, met1 down to the level of the bottom heads
+        for tap_x in self.tap_x:
+            center = x + tap_x + TAP // 2
+            canvas.box("tap", x + tap_x, bottom, x + tap_x + TAP, top)
+            canvas.box("psdm", x + tap_x - 250, bottom - 250, x + tap_x + TAP + 250, top + 250)
+            contact_column(canvas, center, bottom, top)
+            canvas.box("met1", center - METAL1 // 2, bottom - 2050, center + METAL1 // 2, top)
+
+        # risers from the heads to their straps, and the straps
+        strap_ys = {}
+        for end, straps in self.straps.items():
+            head, outward = (bottom - 2050, -200) if end == "bottom" else (top + 2050, 200)
+            for net, (xs, (low, high), track) in straps.items():
+                strap_y = y + self.strap_y(end, track)
+                for head_x in xs:
+                    canvas.box("met1", x + head_x - METAL1 // 2, strap_y + outward,
+                               x + head_x + METAL1 // 2, head)
+                    via1(canvas, x + head_x, strap_y)
+                canvas.box("met2", x + low - STRAP_WIDTH // 2, strap_y - STRAP_WIDTH // 2,
+                           x + high + STRAP_WIDTH // 2, strap_y + STRAP_WIDTH // 2)
+                strap_ys.setdefault(net, []).append(strap_y)
+
+        # met3 columns on every strap of their net; the drops continue into the channel
+        drops = []
+        for net, column_x in self.column_x.items():
+            column_x += x
+            ys = strap_ys[net]
+            for strap_y in ys:
+                via2(canvas, column_x, strap_y)
+            if net in self.nets:
+                drops.append((net, column_x, max(ys) + 300))
+            else:
+                canvas.box("met3", column_x - DROP_WIDTH // 2, min(ys) - 300,
+                           column_x + DROP_WIDTH // 2, max(ys) + 300)
+        return drops, None
+
+
+def resistor_row(device, names, segments, ends, body="vss"):
+    """A ResistorRow of the named res_high_po instances, which must have one size; the row
+    must hold one segment for each of them besides the dummies, whose heads are both on body."""
+    names = names.split()
+    sizes = {(round(device[name].w, 3), round(device[name].l, 3)) for name in names}
+    if len(sizes) > 1:
+        listed = ", ".join(f"{name} {device[name].w:g}/{device[name].l:g}" for name in names)
+        raise ValueError(f"segments sharing a row differ in size: {listed}")
+    drawn = sum(1 for pair in segments if tuple(pair) != (body, body))
+    if drawn != len(names):
+        raise ValueError(f"{' '.join(names)}: {len(names)} segments in the netlist, {drawn} drawn")
+    return ResistorRow(w=device[names[0]].w, l=device[names[0]].l, segments=segments, ends=ends, body=body)

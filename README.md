@@ -25,7 +25,7 @@ With currents taken into each port, i_X = beta i_Y and v_Z = alpha v_X, so V_Z -
 
 ## Results
 
-The core (every block but the gain network) is drawn by `layout/core.py` and signed off on its capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS and its buffer row (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core with the gain network as schematic, fits the Verilog-A model at every corner, and catches both planted circuit faults (SIGNOFF PASS). signoff labels these rows "met on the schematic", because one listed cell (the network) is simulated from its netlist. The core in every one of those runs is the extraction (`build/signoff/bomvey/netlists/core.spice`). `signoff/pending` lists the parts that are not built yet (the gain network's layout, the model in range M, the narrower follower current spread, the top cell and the I/Q pair) and the locked rows of their configurations, which do not exist yet. No row of `signoff/bomvey.toml` or `signoff/core.toml` stands in it.
+The core is drawn by `layout/core.py` and the gain network by `layout/network.py`, and both are signed off on their capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS and its buffer row (SIGNOFF PASS). `signoff run signoff/network.toml` passes the same checks, its resistance row (0.006 % at tt) and its planted layout fault (SIGNOFF PASS). The last whole run of `signoff run signoff/bomvey.toml` simulated every row on the extracted core with the gain network as schematic, fitted the Verilog-A model at every corner, and caught both planted circuit faults (SIGNOFF PASS). signoff labelled those rows "met on the schematic", because the network was then simulated from its netlist, and the table below comes from that run. signoff/bomvey.toml now lists the drawn network too. On the extracted core and network only the function, pole, noise and model benches have been run, at tt, where function_typical reads 1.20 %, pole_typical 0.055 %, noise_h 5.31 pA/rtHz and every model row holds. `signoff/pending` lists the parts that are not built yet (the model in range M, the narrower follower current spread, the top cell and the I/Q pair) and the locked rows of their configurations, which do not exist yet. No row of `signoff/bomvey.toml`, `signoff/core.toml` or `signoff/network.toml` stands in it.
 
 The model (`model/bomvey.va`, compiled by OpenVAF into `build/model`) is fitted at each corner by the `model` bench, which simulates the extracted core and the network through the decks in `model/decks`, fits every parameter with `bomvey_measure/fit.py`, and runs the fitted model through the same decks. The datasheet lists the fitted parameters at every corner.
 
@@ -102,7 +102,7 @@ Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib
 | `make mismatch` | the follower loop with 300 samples at tt and ss_cold and thd_h with 300 samples at ss_hot on the extracted core, with the worst samples |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`review/crossings.toml`) |
 | `make model-records` | the model fitted at every corner, and its THD against frequency and amplitude at tt and ss_hot (`doc/model_records.rst`) |
-| `make datasheet` | the model records, a psrr run and a 30-sample offset run at tt, then the datasheet curves, its model-parameter table and `doc/core_layout.png` |
+| `make datasheet` | the model records, a psrr run and a 30-sample offset run at tt, then the datasheet curves, its model-parameter table, `doc/core_layout.png` and `doc/network_layout.png` |
 
 ## Files
 
@@ -115,5 +115,5 @@ Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib
 | model/ | the Verilog-A model, the model bench that fits it (bench.py, with its decks in model/decks) and the THD sweeps of the records (sweep.py) |
 | layout/ | the layout scheme (devices, rows and channels, SPICE sizes), one script per block, the core script and the plot |
 | tests/ | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| signoff/ | the sign-off configurations of the conveyor and of the drawn core, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the conveyor, the drawn core and the drawn network, the locked limits and the pending list |
 | doc/ | datasheet, design review table, review runs, model records, design notes, their generators and plots |

@@ -1,6 +1,6 @@
 # Bomvey datasheet
 
-Bomvey is a three-range transimpedance amplifier with a power-down mode, built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core is drawn, and the figures on this page come from its capacitance-only extraction with the gain network as schematic, unless a row names the model. The performance table is from `signoff run signoff/bomvey.toml` (the `make check` run); the other figures, the model parameters and the curves are from `make datasheet`, which runs the same benches through `signoff sim` on the same extraction.
+Bomvey is a three-range transimpedance amplifier with a power-down mode, built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core and the gain network are drawn. The figures on this page come from the core's capacitance-only extraction with the gain network as schematic, unless a row names the model, and have not been run again with the drawn network. The performance table is from `signoff run signoff/bomvey.toml` (the `make check` run); the other figures, the model parameters and the curves are from `make datasheet`, which runs the same benches through `signoff sim` on the same extraction.
 
 ## Ports
 
@@ -182,4 +182,6 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 
 ![Layout of the core, 0.10 mm2, from layout/core.py](core_layout.png)
 
-The curves are written by `doc/plots.py` and the layout plot by `layout/plot.py`, both through `make datasheet`. The THD sweeps behind the second and third curves are tabled in model_records.rst.
+![Layout of the gain network, 100.2 um by 85.6 um (0.0086 mm2), from layout/network.py](network_layout.png)
+
+The gain network is a drawn leaf of its own. Its resistors are rows of 20.115 um res_high_po segments, the always-on and section-M resistors interleaved segment by segment, and its capacitors are MIMs with the top plate toward X. The curves are written by `doc/plots.py` and the layout plots by `layout/plot.py`, all through `make datasheet`. The THD sweeps behind the second and third curves are tabled in model_records.rst.

@@ -11,6 +11,7 @@ The scripts run with the Python that carries `klayout.db` (`$PYTHON_EXE`, `/opt/
 | `Strip` | `kind, w, l, columns, gates, body=None` | One diffusion strip of one kind (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt`) with fingers of width `w` and length `l`. `gates[k]` lies between `columns[k]` and `columns[k + 1]`. A body tap is placed at each end on `body` (`vss` for nfets, `vdd` for pfets). |
 | `Resistor` | `w, l, a, b, segments=1` | A horizontal `res_high_po` from `a` to `b` in `segments` straight pieces joined by met1. The marker lengths add up to `l` exactly. The body is the substrate. |
 | `Mim` | `w, l, top, bottom` | A `cap_mim_m3_1` with its met3 bottom plate on `bottom` and its met4 top plate on `top`. |
+| `ResistorRow` | `w, l, segments, ends, body="vss"` | Equal upright `res_high_po` segments side by side, `segments[k]` giving the nets of the bottom and top heads of the k-th from the left, with a p tap on `body` at each end of the row. The nets in `ends` drop to the channel. |
 | `Unit` | `strips, gap=1.0` | Strips of one device side by side, placed by a row as one item (a sink unit split to keep every diffusion within 15 um of a tap). |
 | `Row` | `items, gap=1.0` | Items placed left to right with their bottom edges aligned. A row of pfet strips gets one n-well over all of them, and pfet strips may not share a row with anything else. |
 | `Floorplan` | `name, rows, ports, row_gap=2.0` | Rows from the top down, the channel under each row, the spine and the port labels. `draw(path)` writes one flat top cell. |
@@ -35,6 +36,8 @@ Dummies must have gate, source and drain on one net, because LVS drops only such
 ## Resistor and MIM
 
 A resistor head is a 0.19 x 2.0 um licon slot in poly that extends 0.08 um beyond it, with li and met1 over the slot. The poly resistor marker (66/13) spans exactly the body between the slots, which is the length that Magic extracts. The rpm, npc and psdm layers cover the whole chain. Each end rises on met1 to its strap like a column.
+
+A `ResistorRow` stands its segments upright on a 2 um pitch, with the same heads turned by 90 degrees. The heads of one net at one end of the row rise on met1 to a met2 strap of their own, and the straps at each end are packed onto as few tracks as their spans allow. A net strapped at both ends, such as the body under the dummies, is joined by a met3 column at the left, and the nets in `ends` continue on that column into the channel. A segment with both heads on the body is a dummy, which LVS drops. `resistor_row(device, names, segments, ends)` takes the size from the named instances and stops with an error if they differ in size or if the row does not hold one segment for each of them besides the dummies.
 
 The MIM top plate is met4 through a via3 array on a 1 um pitch. It leaves to the right on met4 and comes down through via3 onto a met3 drop 2 um from the bottom plate. The bottom plate continues down as its own met3 drop.
 
@@ -76,8 +79,12 @@ signoff run layout/blocks/block.toml -D cell=follower --only drc,lvs,pex
 
 The series stacks and parallel pfets of the decoder's NAND gates share one diffusion strip per gate. The switch strips of `range.py` and the cascodes of `xmirror.py` take their column pattern from the instance's finger count, so a resized switch is drawn with its new count.
 
-`make gds` writes `build/gds/core.gds`. `make datasheet` also writes `doc/core_layout.png` with `layout/plot.py`.
+## Network
+
+`layout/network.py` draws the gain network as a leaf of its own, in two rows. The first holds the always-on and section-M resistors in one `ResistorRow`, interleaved segment by segment (A M A M and so on) between two dummies, then section L in a row of its own with its dummies, then the always-on MIM. The second row holds the MIMs of sections M and L. Each resistor is a chain of the segments that cells/network.spice lists as XRA1 to XRA8, XRM1 to XRM8 and XRL1 to XRL4, with its joints written in the script. Every other segment is turned over, so the joints fall alternately at the bottom and the top of the row. Every top plate faces x or its section tap and every bottom plate is on vss.
+
+`make gds` writes `build/gds/core.gds` and `build/gds/network.gds`. `make datasheet` also writes `doc/core_layout.png` and `doc/network_layout.png` with `layout/plot.py`.
 
 ## Sign-off
 
-`signoff run signoff/core.toml` checks the drawn core with Magic DRC, the kit's KLayout deck and netgen LVS, extracts it, runs its buffer row at every corner and plants `tests/faults/cascode_strap_on_neighbour.patch`, the source strap of the unit A M7 cascode drawn on the net of the M6 cascode beside it, which LVS must catch. The core draws every item of the scheme under this run, except a `Resistor` of more than one segment.
+`signoff run signoff/core.toml` checks the drawn core with Magic DRC, the kit's KLayout deck and netgen LVS, extracts it, runs its buffer row at every corner and plants `tests/faults/cascode_strap_on_neighbour.patch`, the source strap of the unit A M7 cascode drawn on the net of the M6 cascode beside it, which LVS must catch. The core draws every item of the scheme under this run, except a `Resistor` of more than one segment. `signoff run signoff/network.toml` checks the network the same way with its resistance row at tt and plants `tests/faults/network_segment_strapped.patch`, a joint of the always-on resistor typed as its neighbour, which straps one segment across and which LVS must catch.
