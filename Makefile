@@ -124,7 +124,7 @@ model-records: venv gds model
 	done
 	@for corner in $(RECORD_CORNERS); do \
 		python3 -m model.sweep $(RECORDS)/$$corner --output $(RECORDS)/sweep_$$corner.csv > /dev/null || exit 1; \
-		for bench in thd_h thd_l; do \
+		for bench in thd_h thd_m thd_l; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner > $(RECORDS)/$${bench}_$$corner.txt 2>&1 || { cat $(RECORDS)/$${bench}_$$corner.txt; exit 1; }; \
 		done; \
 	done

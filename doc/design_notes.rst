@@ -121,3 +121,8 @@ Range-L distortion at 1 MHz from the capacitor switches
 -------------------------------------------------------
 
 The thermometer network puts a transmission gate of lvt devices between X and each section capacitor. Sized as the two-range switch was (nfet w=40 and pfet w=80 per 4 pF), the switches of range L gave -38.3 dBc of THD at 1 MHz at ss_cold (HD2 -38.6 dBc), against -41.0 dBc with linear resistors in their place. Widening both devices made it worse (-36.4 dBc at twice the width, -32.8 dBc at four times), so the loss was not the switch resistance. At ss_cold the nfet runs out of overdrive in the upper half of the X swing while the pfet has none below mid-rail, so the channel charge of each device joins and leaves X with the signal. The nfet now carries only the bottom of the swing and is 2 um wide for section L (1 um for section M), and the pfet is 60 um for section L (30 um for section M). Range L then reads -41.2 dBc at ss_cold and range M -42.8 dBc, and neither range is worse at tt, ss_hot or ff_hot. The sweep of both widths is recorded in doc/review_runs.rst.
+
+Model between logic levels
+--------------------------
+
+With range_h held at half the supply, a test of the Verilog-A model read 5.0 kOhm of transimpedance, where a blend of the range-H and range-L network conductances gives 32 kOhm. The decoded weights put each section switch half on and its 1 kOhm clamp to vmid half on as well, so the pair joins X to vmid through a few kOhm. The core's switches and clamps are partly on together in the same way while a pin crosses its threshold, so the model keeps this behaviour. The test checks the blend on the supply current and the Z resistance instead, which no section carries.

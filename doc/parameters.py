@@ -44,7 +44,7 @@ def main():
     lines = [BEGIN, "", "| Parameter | Range | Unit | " + " | ".join(corners) + " |",
              "|---|---|---|" + "---|"*len(corners)]
     for key, label, unit, form in QUOTED:
-        for name, title in (("h", "H"), ("l", "L")):
+        for name, title in (("h", "H"), ("m", "M"), ("l", "L")):
             values = [form.format(runs[corner][key.format(name)]) for corner in corners]
             lines.append(f"| {label} | {title} | {unit} | " + " | ".join(values) + " |")
     lines += ["", END]

@@ -21,8 +21,8 @@ from bomvey_measure.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
-RANGES = (("h", "range H"), ("l", "range L"))
-COLOURS = {"h": "tab:blue", "l": "tab:orange"}
+RANGES = (("h", "range H"), ("m", "range M"), ("l", "range L"))
+COLOURS = {"h": "tab:blue", "m": "tab:green", "l": "tab:orange"}
 
 
 def axes(title, xlabel, ylabel):
@@ -50,8 +50,8 @@ def plots(path, count):
 
 def transimpedance(run):
     figure, axis = axes("Transimpedance, tt", "frequency (Hz)", "|V(z)/I(mixer)| (dB Ohm)")
-    measured = plots(run / "transistors" / "transfer.raw", 2)
-    modelled = plots(run / "model" / "transfer.raw", 2)
+    measured = plots(run / "transistors" / "transfer.raw", len(RANGES))
+    modelled = plots(run / "model" / "transfer.raw", len(RANGES))
     for (name, label), transistors, model in zip(RANGES, measured, modelled):
         for plot, style, view in ((transistors, "-", "extracted"), (model, "--", "model")):
             gain = np.abs(plot.vector("v(z)") - plot.vector("v(vmid)"))
@@ -107,8 +107,8 @@ def thd_amplitude(records, corners):
 
 def noise(run):
     figure, axis = axes("Input-referred current noise, tt", "frequency (Hz)", "pA/rtHz")
-    measured = plots(run / "transistors" / "noise.raw", 4)[0::2]
-    modelled = plots(run / "model" / "noise.raw", 4)[0::2]
+    measured = plots(run / "transistors" / "noise.raw", 2*len(RANGES))[0::2]
+    modelled = plots(run / "model" / "noise.raw", 2*len(RANGES))[0::2]
     for (name, label), transistors, model in zip(RANGES, measured, modelled):
         for plot, style, view in ((transistors, "-", "extracted"), (model, "--", "model")):
             axis.loglog(plot.scale.real, 1e12*plot.vector("inoise_spectrum").real, style,
@@ -119,9 +119,10 @@ def noise(run):
 
 def y_port(run):
     figure, axis = axes("Y-port impedance, tt", "frequency (Hz)", "|Z_Y| (Ohm)")
-    measured = plots(run / "transistors" / "core_ac.raw", 12)
+    # six plots a range, of which the third is the y drive at zero bias shift
+    measured = plots(run / "transistors" / "core_ac.raw", 6*len(RANGES))
     params = json.loads((run / "params.json").read_text())
-    for (name, label), plot in zip(RANGES, (measured[2], measured[8])):
+    for (name, label), plot in zip(RANGES, measured[2::6]):
         frequency = plot.scale.real
         impedance = (plot.vector("v(port)") - plot.vector("v(vrefy)"))/plot.vector("i(vport)")
         axis.loglog(frequency, np.abs(impedance), color=COLOURS[name], label=f"{label}, extracted")

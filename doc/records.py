@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bomvey_measure import ranges  # noqa: E402
 
 FULL_SCALE = {name: row["full_scale"] for name, row in ranges.read().items()}
+RANGES = ("h", "m", "l")
 
 
 def figures(path):
@@ -44,8 +45,9 @@ def main():
            "leaves in ``build/model-records``. At each corner the model bench fits the Verilog-A",
            "model to the extracted core and the schematic network, and ``model/sweep.py`` runs",
            "the fitted model at 80% of full scale from 10 kHz to 1 MHz and at 100 kHz from 10% to",
-           "120% of full scale. The transistor figures are from the extracted core: the thd_h and",
-           "thd_l benches at 100 kHz and the model bench's own transistor run at 1 MHz.",
+           "120% of full scale, in ranges H, M and L. The transistor figures are from the extracted",
+           "core: the thd_h, thd_m and thd_l benches at 100 kHz and the model bench's own",
+           "transistor run at 1 MHz.",
            "The model leaves out the follower's distortion and the swing limits at x and z, which",
            "matter most at 100 kHz and at the slow, hot corner, so the tables give both views there.",
            "The own rows compare the two at 1 MHz, where the mirror and the Y port dominate.",
@@ -58,7 +60,7 @@ def main():
         frequencies = sorted({float(p["frequency_hz"]) for p in points if p["sweep"] == "frequency"})
         for f0 in frequencies:
             row = [f"{f0/1e3:g}"]
-            for name in ("h", "l"):
+            for name in RANGES:
                 thd = next(float(p["thd_dbc"]) for p in points if p["sweep"] == "frequency"
                            and p["range"] == name and float(p["frequency_hz"]) == f0)
                 row.append(f"{thd:.1f}")
@@ -69,20 +71,22 @@ def main():
                 else:
                     row.append("")
             rows.append(row)
-        out += table(f"THD in dBc at 80% of full scale, {corner}",
-                     ["kHz", "H model", "H transistors", "L model", "L transistors"], rows)
+        header = ["kHz"] + [f"{name.upper()} {view}" for name in RANGES
+                            for view in ("model", "transistors")]
+        out += table(f"THD in dBc at 80% of full scale, {corner}", header, rows)
         rows = []
         amplitudes = [p for p in points if p["sweep"] == "amplitude"]
-        for fraction in sorted({float(p["amplitude_a"])/FULL_SCALE[p["range"]]
+        for fraction in sorted({round(float(p["amplitude_a"])/FULL_SCALE[p["range"]], 6)
                                 for p in amplitudes}):
             row = [f"{100*fraction:.0f}"]
-            for name, full in (("h", FULL_SCALE["h"]), ("l", FULL_SCALE["l"])):
+            for name in RANGES:
+                full = FULL_SCALE[name]
                 thd = next(float(p["thd_dbc"]) for p in amplitudes if p["range"] == name
                            and abs(float(p["amplitude_a"]) - fraction*full) < 1e-3*full)
                 row.append(f"{thd:.1f}")
             rows.append(row)
         out += table(f"Model THD in dBc at 100 kHz against amplitude, {corner}",
-                     ["% of full scale", "range H", "range L"], rows)
+                     ["% of full scale"] + [f"range {name.upper()}" for name in RANGES], rows)
         out += [f"The model's dynamic range at {corner} is {model['dynamic_range_db']:.1f} dB, "
                 f"with {model['dynamic_range_input_ua']:.2g} uA peak as the largest input within "
                 f"-40 dBc and {model['noise_10k_1m_na']:.2f} nA rms of input noise from 10 kHz to "

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 OSDI = ROOT / "build" / "model" / "bomvey.osdi"
 
-RANGES = ("h", "l")
-PICK = {"h": 0, "l": 2}
+RANGES = ("h", "m", "l")
+PICK = {"h": 0, "m": 1, "l": 2}
 LEVELS = (-0.8, 0.0, 0.8)
 
 # fit bands, chosen below the poles that each fitted form leaves out
@@ -28,8 +28,10 @@ SHUNT_BAND = 10e6
 OUTPUT_BAND = 30e6
 NOISE_BAND = (1e3, 300e3)
 
-# switched sections, and the x levels where the swing fits are made
+# switched sections, the sections that each range switches on, and the x levels where
+# the swing fits are made
 SECTIONS = ("m", "l")
+SWITCHED_ON = {"h": (), "m": ("m",), "l": ("m", "l")}
 SWING = np.linspace(-0.4, 0.4, 41)
 X_ORDER = 5
 
@@ -109,7 +111,7 @@ def model_dut(folder, params):
     card = " ".join(f"{key}={value:.6g}" for key, value in sorted(params.items()))
     (folder / "dut.spice").write_text(
         ".subckt dut vdd vss y x z vrefy vmid ibias range_h range_m en\n"
-        "N1 vdd vss y x z vrefy vmid ibias range_h conveyor\n"
+        "N1 vdd vss y x z vrefy vmid ibias range_h range_m en conveyor\n"
         ".ends dut\n"
         f".model conveyor bomvey {card}\n")
     # benches/fixture.spice includes its table by a path from the project root
@@ -136,7 +138,7 @@ def fit_transistors(folder, header, netlist, rows):
 
     # static transfer, offsets
     run("core_dc", folder, includes)
-    for name, plot in zip(RANGES, raw(folder, "core_dc.raw", 2)):
+    for name, plot in zip(RANGES, raw(folder, "core_dc.raw", len(RANGES))):
         current_in = plot.vector("i(vport)").real
         current_x = -plot.vector("i(vclamp)").real
         transfer = fit.transfer_polynomial(current_in, current_x, rows[name]["bias"])
@@ -152,7 +154,7 @@ def fit_transistors(folder, header, netlist, rows):
 
     # y port, mirror pole and x port at three bias currents
     run("core_ac", folder, includes)
-    plots = iter(raw(folder, "core_ac.raw", 12))
+    plots = iter(raw(folder, "core_ac.raw", 2*len(LEVELS)*len(RANGES)))
     for name in RANGES:
         ports, poles, conductances, capacitances = [], [], [], []
         for level in LEVELS:
@@ -190,7 +192,7 @@ def fit_transistors(folder, header, netlist, rows):
 
     # buffer
     run("buffer_ac", folder, includes)
-    plots = iter(raw(folder, "buffer_ac.raw", 4))
+    plots = iter(raw(folder, "buffer_ac.raw", 2*len(RANGES)))
     for name in RANGES:
         driven, loaded = next(plots), next(plots)
         freq = driven.scale.real
@@ -205,7 +207,7 @@ def fit_transistors(folder, header, netlist, rows):
 
     # gain network alone, its section capacitors apart
     run("network_ac", folder, includes)
-    plots = dict(zip(RANGES, raw(folder, "network_ac.raw", 2)))
+    plots = dict(zip(RANGES, raw(folder, "network_ac.raw", len(RANGES))))
     for name, plot in plots.items():
         conductance, capacitance = fit.shunt(plot.scale.real, -plot.vector("i(vx)"), SHUNT_BAND)
         params.update({f"rn_{name}": 1/conductance, f"cn_{name}": capacitance})
@@ -215,25 +217,26 @@ def fit_transistors(folder, header, netlist, rows):
 
     # charge at x and the section switches across the swing
     run("x_swing", folder, includes)
-    for name, plot in zip(RANGES, raw(folder, "x_swing.raw", 2)):
+    for name, plot in zip(RANGES, raw(folder, "x_swing.raw", len(RANGES))):
         time = plot.scale.real
         x = plot.vector("v(x)").real
         vmid = plot.vector("v(vmid)").real
         current = -plot.vector("i(vclamp)").real
-        if name == "l":
-            # the taps move with x, so their charge counts at x; each channel
-            # conducts at the mean level of its two ends
-            for section in SECTIONS:
-                tap = plot.vector(f"v(ctap_{section})").real
-                channel = plot.vector(f"i(vtap_{section})").real
-                current = current - channel
+
+        # an on section's tap moves with x, so its charge counts at x; each channel
+        # conducts at the mean level of its two ends, and is fitted in range L, where
+        # both sections are on with the gate drive of range M
+        channels = []
+        for section in SWITCHED_ON[name]:
+            tap = plot.vector(f"v(ctap_{section})").real
+            channels.append(plot.vector(f"i(vtap_{section})").real)
+            if name == "l":
                 conductance = fit.ramp_conductance(
-                    time, 0.5*(x + tap) - vmid, x - tap, channel, SWING)
+                    time, 0.5*(x + tap) - vmid, x - tap, channels[-1], SWING)
                 fitted = fit.channel_conductance(SWING, conductance)
                 params.update({f"{key}_{section}": value for key, value
                                in zip(("gn", "vn", "sn", "gp", "vp", "sp"), fitted)})
-        capacitance, _ = fit.ramp_capacitance(time, x - vmid, current, SWING)
-        terms = np.polynomial.polynomial.polyfit(SWING, capacitance, X_ORDER)
+        terms = swing_capacitance(time, x - vmid, current, channels)
         params.update({f"cx{order}_{name}": float(terms[order])
                        for order in range(1, X_ORDER + 1)})
     params["xspan"] = float(SWING[-1])
@@ -248,12 +251,20 @@ def fit_transistors(folder, header, netlist, rows):
 
     # quiescent current
     text = run("power", folder, includes)
-    params.update({"iq_h": echoed(text, "quiescent_h"), "iq_l": echoed(text, "quiescent_l")})
+    params.update({f"iq_{name}": echoed(text, f"quiescent_{name}") for name in RANGES})
     return params
 
 
+def swing_capacitance(time, swing, current, channels=()):
+    """Polynomial terms of the capacitance at x over SWING, from the current into x
+    less the channel currents of the sections that are on."""
+    charging = np.asarray(current, dtype=float) - sum(np.asarray(c, dtype=float) for c in channels)
+    capacitance, _ = fit.ramp_capacitance(time, swing, charging, SWING)
+    return np.polynomial.polynomial.polyfit(SWING, capacitance, X_ORDER)
+
+
 def noise_spectra(folder):
-    plots = raw(folder, "noise.raw", 4)
+    plots = raw(folder, "noise.raw", 2*len(RANGES))
     spectra = {}
     for name, plot in zip(RANGES, plots[0::2]):
         spectra[name] = (plot.scale.real, plot.vector("inoise_spectrum").real)
@@ -262,7 +273,7 @@ def noise_spectra(folder):
 
 def transimpedance(folder):
     result = {}
-    for name, plot in zip(RANGES, raw(folder, "transfer.raw", 2)):
+    for name, plot in zip(RANGES, raw(folder, "transfer.raw", len(RANGES))):
         freq = plot.scale.real
         result[name] = (freq, plot.vector("v(z)") - plot.vector("v(vmid)"))
     return result
@@ -300,8 +311,7 @@ def dynamic_range(folder, spectra, supply, full):
 
 def network_capacitance(params, name):
     """The network's capacitance at x, with the sections that the range switches on."""
-    sections = SECTIONS if name == "l" else ()
-    return params[f"cn_{name}"] + sum(params[f"cs_{section}"] for section in sections)
+    return params[f"cn_{name}"] + sum(params[f"cs_{section}"] for section in SWITCHED_ON[name])
 
 
 def x_capacitance_span(params, name):

@@ -21,7 +21,7 @@ def supply(run_folder):
 
 def sweep(run_folder, vdd):
     """Model THD, HD2 and HD3 against frequency at 80% of full scale, and against
-    input amplitude at 100 kHz, in ranges H and L, from the parameters fitted in
+    input amplitude at 100 kHz, in every range, from the parameters fitted in
     run_folder."""
     params = json.loads((run_folder / "params.json").read_text())
     table = bench.table()

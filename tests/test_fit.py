@@ -188,6 +188,7 @@ def gate(level, gn, vn, sn, gp, vp, sp):
     (4e-3, 0.016, 0.038, 18.5e-3, -0.040, 0.035),
     (18.5e-3, 0.040, 0.035, 4e-3, -0.016, 0.038),
     (3.2e-3, 0.126, 0.040, 13.7e-3, -0.313, 0.061),
+    (1.6e-3, 0.109, 0.044, 6.9e-3, -0.312, 0.061),
 ])
 def test_channel_conductance_recovers_both_halves(halves):
     level = np.linspace(-0.4, 0.4, 41)

@@ -1,4 +1,4 @@
-follower from x to z, unloaded gain and output impedance, ranges H and L
+follower from x to z, unloaded gain and output impedance, ranges H, M and L
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
@@ -15,12 +15,12 @@ Xnetwork x vmid rtap_m ctap_m rtap_l ctap_l 0 network
 Vx x 0 dc {vdd/2} ac {drive_x}
 Iz 0 z dc 0 ac {drive_z}
 
-* plots in order: for range H then L, x driven then current into z
+* plots in order: for range H, M then L, x driven then current into z
 .control
 set num_threads=1
 save v(x) v(z)
 set appendwrite
-foreach pick 0 2
+foreach pick 0 1 2
   alterparam pick=$pick
   alterparam drive_x=1
   alterparam drive_z=0

@@ -1,4 +1,4 @@
-y port, mirror and x port of the core at three bias currents, x held at vmid, ranges H and L
+y port, mirror and x port of the core at three bias currents, x held at vmid, ranges H, M and L
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
@@ -21,12 +21,12 @@ Rctap_m ctap_m vmid 1g
 Rrtap_l rtap_l vmid 1g
 Rctap_l ctap_l vmid 1g
 
-* plots in order: for range H then L, for level -0.8, 0, 0.8, drive at y then at x
+* plots in order: for range H, M then L, for level -0.8, 0, 0.8, drive at y then at x
 .control
 set num_threads=1
 save i(vport) i(vclamp) v(port) v(vrefy)
 set appendwrite
-foreach pick 0 2
+foreach pick 0 1 2
   foreach level -0.8 0 0.8
     alterparam pick=$pick
     alterparam level=$level

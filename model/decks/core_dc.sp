@@ -1,4 +1,4 @@
-dc current transfer of the core with x clamped to vmid, ranges H and L
+dc current transfer of the core with x clamped to vmid, ranges H, M and L
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
@@ -29,6 +29,10 @@ reset
 dc Imixer -5u 5u 0.25u
 write core_dc.raw i(vport) i(vclamp) v(port) v(vrefy) v(z) v(vmid)
 set appendwrite
+alterparam pick=1
+reset
+dc Imixer -10u 10u 0.5u
+write core_dc.raw i(vport) i(vclamp) v(port) v(vrefy) v(z) v(vmid)
 alterparam pick=2
 reset
 dc Imixer -20u 20u 1u

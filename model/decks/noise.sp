@@ -1,4 +1,4 @@
-input-referred current noise spectrum in ranges H and L, source resistance excluded
+input-referred current noise spectrum in ranges H, M and L, source resistance excluded
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
@@ -22,12 +22,19 @@ setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
 setplot noise2
 write noise.raw inoise_total onoise_total
-alterparam pick=2
+alterparam pick=1
 reset
 noise v(z,vmid) Imixer dec 10 1k 10meg
 setplot noise3
 write noise.raw inoise_spectrum onoise_spectrum
 setplot noise4
+write noise.raw inoise_total onoise_total
+alterparam pick=2
+reset
+noise v(z,vmid) Imixer dec 10 1k 10meg
+setplot noise5
+write noise.raw inoise_spectrum onoise_spectrum
+setplot noise6
 write noise.raw inoise_total onoise_total
 .endc
 .end

@@ -1,4 +1,4 @@
-transimpedance from the mixer current to z in ranges H and L
+transimpedance from the mixer current to z in ranges H, M and L
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
@@ -18,6 +18,10 @@ Cz z 0 2p
 set num_threads=1
 save v(z) v(vmid) v(y) v(x)
 set appendwrite
+ac dec 20 1k 100meg
+write transfer.raw v(z) v(vmid) v(y) v(x)
+alterparam pick=1
+reset
 ac dec 20 1k 100meg
 write transfer.raw v(z) v(vmid) v(y) v(x)
 alterparam pick=2

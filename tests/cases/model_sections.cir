@@ -1,15 +1,18 @@
-* model admittance at x: switched sections and swing capacitance, ranges L and H
+* model admittance at x: switched sections and swing capacitance, ranges L, M and H
 Vdd vdd 0 1.8
 Vrefy vrefy 0 0.45
 Vmid vmid 0 0.9
 Ibias vdd ibias 1u
 Vrange range_h 0 0
+Vrange_m range_m 0 0
+Ven en 0 1.8
 Rmixer y vrefy 10k
 Vx x vmid dc 0.1 ac 1
-N1 vdd 0 y x z vrefy vmid ibias range_h conveyor
+N1 vdd 0 y x z vrefy vmid ibias range_h range_m en conveyor
 Cz z 0 2p
-.model conveyor bomvey rx_h=1e12 rx_l=1e12 rn_h=80k rn_l=20k cx_h=0.4p cx_l=0.5p cn_h=1.5p cn_l=1p
-+ cx1_h=-0.2p cx1_l=1p cx2_l=2p cx3_l=-3p cx4_l=4p cx5_l=-5p xspan=0.4
+.model conveyor bomvey rx_h=1e12 rx_m=1e12 rx_l=1e12 rn_h=80k rn_m=40k rn_l=20k
++ cx_h=0.4p cx_m=0.45p cx_l=0.5p cn_h=1.5p cn_m=1.2p cn_l=1p
++ cx1_h=-0.2p cx1_m=0.5p cx1_l=1p cx2_l=2p cx3_l=-3p cx4_l=4p cx5_l=-5p xspan=0.4
 + cs_m=2p cs_l=4p gn_m=2m vn_m=0.02 sn_m=0.04 gp_m=9m vp_m=-0.04 sp_m=0.035
 + gn_l=4m vn_l=0.02 sn_l=0.04 gp_l=18m vp_l=-0.04 sp_l=0.035
 .control
@@ -32,6 +35,15 @@ let susceptance = imag(-i(vx))
 echo "conductance_l_05 = $&conductance"
 echo "susceptance_l_05 = $&susceptance"
 alter vx dc = 0.1
+alter vrange_m dc = 1.8
+ac lin 1 10k 10k
+let capacitance = imag(-i(vx))/(2*pi*10e3)
+echo "capacitance_m_01 = $&capacitance"
+ac lin 1 10meg 10meg
+let conductance = real(-i(vx))
+let susceptance = imag(-i(vx))
+echo "conductance_m_01 = $&conductance"
+echo "susceptance_m_01 = $&susceptance"
 alter vrange dc = 1.8
 ac lin 1 10k 10k
 let capacitance = imag(-i(vx))/(2*pi*10e3)
@@ -41,5 +53,12 @@ let conductance = real(-i(vx))
 let susceptance = imag(-i(vx))
 echo "conductance_h_01 = $&conductance"
 echo "susceptance_h_01 = $&susceptance"
+alter vrange dc = 0
+alter ven dc = 0
+ac lin 1 10k 10k
+let capacitance = imag(-i(vx))/(2*pi*10e3)
+echo "capacitance_off_01 = $&capacitance"
+let conductance = real(-i(vx))
+echo "conductance_off_01 = $&conductance"
 .endc
 .end

@@ -76,7 +76,7 @@ The table below is written by `make results` (`doc/results.py`). Its extracted c
 | Transimpedance after en rises, with the pins set to M while powered down, against the gain network's own range-M resistance (ranges H and L would read 100% and 50%) | at most 5 % | 0.95 % | 1.19 % (ss_hot) | 1 % | 1.26 % (ss_hot) |
 <!-- end of results -->
 
-The schematic misses the channel-pole row at tt (16.7 %), because the always-on capacitor is trimmed for the capacitance that the drawn core adds at X and the schematic carries no wire loads; on the extraction the poles of ranges H, M and L are 1.000 MHz, 0.994 MHz and 0.998 MHz. The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core with range_m low and en high, so its rows judge ranges H and L, and it prints HD2 and HD3 of both views at 1 MHz. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.
+The schematic misses the channel-pole row at tt (16.7 %), because the always-on capacitor is trimmed for the capacitance that the drawn core adds at X and the schematic carries no wire loads; on the extraction the poles of ranges H, M and L are 1.000 MHz, 0.994 MHz and 0.998 MHz. The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core in ranges H, M and L with en high, so its rows judge all three ranges, and it prints HD2 and HD3 of both views at 1 MHz in each. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 

@@ -75,16 +75,18 @@ Limits are the specification's, or the project's own where the row says so. tt i
 | Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.0002 dB | 0.005 dB (ff_hot) |
 | Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.50 dB | -0.65 dB (ss_hot) |
 | Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | 0.38 dB | -1.05 dB (ss_cold) |
+| Model THD at 1 MHz against the transistors' | range M, model minus transistors (`signoff sim` of the model bench at each corner) | within 3 dB (own) | -0.11 dB | -0.92 dB (ss_hot) |
 | Fitted mirror pole | range H, range L | at least 3 MHz (own) | 3.98 MHz, 4.10 MHz | 3.32 MHz, 3.44 MHz (ff_hot) |
+| Fitted mirror pole | range M (`signoff sim` of the model bench at each corner) | at least 3 MHz (own) | 4.09 MHz | 3.43 MHz (ff_hot) |
 | Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.6 dB | 55.9 dB (ss_hot) |
 
-At 1 MHz the second harmonic from the moving mirror pole dominates in range H, with the Y port's rising impedance adding to it. In range L the capacitor switches of sections M and L add to it, because their channel charge joins and leaves X with the swing, and at ss_cold they also raise the third harmonic (-47.4 dBc on the transistors against -52.7 dBc in the model, where HD2 agrees within 0.7 dB). The model carries each section's switch as a conductance that follows X, fitted from small-signal runs at several X levels, and it matches the transistors' THD at 1 MHz within 1.05 dB in both ranges at every corner.
+At 1 MHz the second harmonic from the moving mirror pole dominates in range H, with the Y port's rising impedance adding to it. In range L the capacitor switches of sections M and L add to it, because their channel charge joins and leaves X with the swing, and at ss_cold they also raise the third harmonic (-47.4 dBc on the transistors against -52.7 dBc in the model, where HD2 agrees within 0.7 dB). The model carries each section's switch as a conductance that follows X, fitted from small-signal runs at several X levels, and it matches the transistors' THD at 1 MHz within 1.05 dB in both ranges at every corner. Range M, which has section M alone, behaves like range L. At ss_cold its HD3 reads -50.0 dBc on the transistors against -55.5 dBc in the model, with HD2 0.7 dB apart, and the model's THD at 1 MHz stays within 0.92 dB of the transistors' at every corner (`signoff sim` of the model bench at each corner, extracted core).
 
 The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise.
 
 ## Port impedances, offset, supply
 
-The figures of this section, the noise breakdown, the model parameters and the curves come from `make datasheet` run on the two-range design, before range M, the enable pin and the thermometer network were added. They have not been run again on the current core and stand as records of that design.
+The figures of this section, the noise breakdown and the curves come from `make datasheet` run on the two-range design, before range M, the enable pin and the thermometer network were added. They have not been run again on the current core and stand as records of that design.
 
 These figures are from the runs of `make datasheet` on the extracted core at tt, and from the model's parameters fitted to it where the row says so.
 
@@ -117,53 +119,74 @@ The share of each device group in the output noise power at 100 kHz in range H c
 
 ## Model parameters
 
-The Verilog-A model (model/bomvey.va) is fitted at each corner by the model bench, from the extracted core and the schematic network. Its Y port is M1 as a transconductor whose gm follows its own current, driven by the Y amplifier, so small-signal it is R_Y + sL_Y in parallel with 1/gm1. The current transfer is beta0 i (1 + k2 i/IB + k3 (i/IB)^2) through a first-order mirror pole that moves by k_m i/IB, r_X follows the current through M7, and the buffer is alpha (1 + s tz)/(1 + s t1 + s^2 t1 t2) with the Z-port impedance below. The input noise is S_w (1 + f_c/f) at Y. The table is written by `doc/parameters.py` from the runs of `make datasheet`.
+The Verilog-A model (model/bomvey.va) is fitted at each corner by the model bench, from the extracted core and the schematic network. Its Y port is M1 as a transconductor whose gm follows its own current, driven by the Y amplifier, so small-signal it is R_Y + sL_Y in parallel with 1/gm1. The current transfer is beta0 i (1 + k2 i/IB + k3 (i/IB)^2) through a first-order mirror pole that moves by k_m i/IB, r_X follows the current through M7, and the buffer is alpha (1 + s tz)/(1 + s t1 + s^2 t1 t2) with the Z-port impedance below. The input noise is S_w (1 + f_c/f) at Y. Each range has its own parameter set, and the sets are blended by weights decoded from range_h, range_m and en as the core decodes them. With en low the model draws no supply current, the Y port takes no signal current and Z is left high-impedance. The table is written by `doc/parameters.py`, normally from the runs of `make datasheet`. The table below was written from the model bench run at each corner on the current core (`signoff sim signoff/bomvey.toml model --corner C`, extracted core and schematic network).
 
 <!-- model parameters, written by doc/parameters.py -->
 
 | Parameter | Range | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| beta0 | H |  | 1.0018 | 0.9998 | 1.0013 | 1.0033 |
+| beta0 | H |  | 1.0018 | 0.9998 | 1.0013 | 1.0034 |
+| beta0 | M |  | 1.0018 | 0.9998 | 1.0013 | 1.0034 |
 | beta0 | L |  | 1.0018 | 0.9998 | 1.0013 | 1.0034 |
-| k2, quadratic term of beta | H |  | -1.30e-03 | 5.38e-04 | -8.30e-04 | -3.30e-03 |
-| k2, quadratic term of beta | L |  | -1.27e-03 | 5.81e-04 | -7.98e-04 | -3.30e-03 |
-| k3, cubic term of beta | H |  | 3.76e-04 | -4.09e-04 | 1.61e-04 | 6.57e-04 |
-| k3, cubic term of beta | L |  | 3.48e-04 | -4.36e-04 | 1.31e-04 | 5.87e-04 |
+| k2, quadratic term of beta | H |  | -1.30e-03 | 5.38e-04 | -8.30e-04 | -3.31e-03 |
+| k2, quadratic term of beta | M |  | -1.29e-03 | 5.54e-04 | -8.19e-04 | -3.29e-03 |
+| k2, quadratic term of beta | L |  | -1.27e-03 | 5.81e-04 | -7.98e-04 | -3.31e-03 |
+| k3, cubic term of beta | H |  | 3.76e-04 | -4.09e-04 | 1.61e-04 | 6.80e-04 |
+| k3, cubic term of beta | M |  | 3.66e-04 | -4.23e-04 | 1.51e-04 | 6.68e-04 |
+| k3, cubic term of beta | L |  | 3.48e-04 | -4.36e-04 | 1.31e-04 | 5.95e-04 |
 | mirror pole | H | MHz | 3.98 | 5.24 | 3.68 | 3.32 |
-| mirror pole | L | MHz | 4.17 | 5.54 | 3.86 | 3.46 |
-| k_m, mirror pole shift per i/IB | H |  | -0.421 | -0.424 | -0.454 | -0.431 |
-| k_m, mirror pole shift per i/IB | L |  | -0.410 | -0.411 | -0.443 | -0.427 |
+| mirror pole | M | MHz | 4.09 | 5.45 | 3.75 | 3.43 |
+| mirror pole | L | MHz | 4.10 | 5.46 | 3.76 | 3.44 |
+| k_m, mirror pole shift per i/IB | H |  | -0.421 | -0.423 | -0.454 | -0.430 |
+| k_m, mirror pole shift per i/IB | M |  | -0.394 | -0.417 | -0.433 | -0.420 |
+| k_m, mirror pole shift per i/IB | L |  | -0.397 | -0.423 | -0.433 | -0.426 |
 | R_Y | H | Ohm | 4.30 | 5.94 | 6.62 | 4.15 |
-| R_Y | L | Ohm | 1.74 | 2.71 | 3.07 | 1.61 |
+| R_Y | M | Ohm | 2.40 | 3.54 | 3.95 | 2.25 |
+| R_Y | L | Ohm | 1.74 | 2.71 | 3.06 | 1.61 |
 | L_Y | H | uH | 83.2 | 74.9 | 117.9 | 88.1 |
-| L_Y | L | uH | 32.5 | 29.8 | 45.2 | 33.8 |
-| 1/gm1 | H | Ohm | 3156 | 2832 | 3524 | 3527 |
-| 1/gm1 | L | Ohm | 1242 | 1131 | 1359 | 1359 |
-| C_Y | H | pF | 1.062 | 1.055 | 0.969 | 1.066 |
-| C_Y | L | pF | 1.949 | 1.870 | 1.706 | 1.968 |
+| L_Y | M | uH | 45.5 | 41.3 | 63.8 | 47.6 |
+| L_Y | L | uH | 32.7 | 29.9 | 45.5 | 33.9 |
+| 1/gm1 | H | Ohm | 3159 | 2834 | 3528 | 3531 |
+| 1/gm1 | M | Ohm | 1731 | 1576 | 1907 | 1915 |
+| 1/gm1 | L | Ohm | 1246 | 1141 | 1361 | 1365 |
+| C_Y | H | pF | 1.064 | 1.057 | 0.970 | 1.068 |
+| C_Y | M | pF | 1.567 | 1.537 | 1.376 | 1.563 |
+| C_Y | L | pF | 2.025 | 1.955 | 1.758 | 1.993 |
 | exponent of gm1 on the M1 current | H |  | 0.882 | 0.907 | 0.907 | 0.864 |
-| exponent of gm1 on the M1 current | L |  | 0.795 | 0.820 | 0.819 | 0.786 |
-| r_X | H | MOhm | 13.10 | 10.31 | 14.04 | 14.67 |
-| r_X | L | MOhm | 4.20 | 3.32 | 4.45 | 4.66 |
-| C_X | H | pF | 0.674 | 0.696 | 0.709 | 0.652 |
-| C_X | L | pF | 1.123 | 1.041 | 1.132 | 1.107 |
+| exponent of gm1 on the M1 current | M |  | 0.832 | 0.862 | 0.856 | 0.824 |
+| exponent of gm1 on the M1 current | L |  | 0.790 | 0.824 | 0.814 | 0.785 |
+| r_X | H | MOhm | 13.11 | 10.31 | 14.04 | 14.62 |
+| r_X | M | MOhm | 6.51 | 5.12 | 6.93 | 7.23 |
+| r_X | L | MOhm | 4.18 | 3.30 | 4.43 | 4.63 |
+| C_X | H | pF | 0.606 | 0.628 | 0.638 | 0.581 |
+| C_X | M | pF | 0.710 | 0.686 | 0.737 | 0.693 |
+| C_X | L | pF | 0.934 | 0.800 | 0.949 | 0.933 |
 | gain resistance | H | kOhm | 80.03 | 87.13 | 92.66 | 71.64 |
-| gain resistance | L | kOhm | 20.00 | 21.78 | 23.15 | 17.90 |
-| network capacitance | H | pF | 1.139 | 1.281 | 1.281 | 1.004 |
-| network capacitance | L | pF | 6.659 | 7.458 | 7.458 | 5.900 |
+| gain resistance | M | kOhm | 40.01 | 43.56 | 46.33 | 35.82 |
+| gain resistance | L | kOhm | 20.00 | 21.78 | 23.16 | 17.90 |
+| network capacitance | H | pF | 1.196 | 1.346 | 1.346 | 1.054 |
+| network capacitance | M | pF | 3.131 | 3.516 | 3.516 | 2.766 |
+| network capacitance | L | pF | 6.766 | 7.587 | 7.587 | 5.987 |
 | alpha | H |  | 0.99767 | 0.99790 | 0.99789 | 0.99750 |
+| alpha | M |  | 0.99767 | 0.99790 | 0.99789 | 0.99750 |
 | alpha | L |  | 0.99767 | 0.99790 | 0.99789 | 0.99750 |
 | R_Z | H | Ohm | 723 | 617 | 828 | 844 |
+| R_Z | M | Ohm | 723 | 617 | 828 | 844 |
 | R_Z | L | Ohm | 723 | 617 | 828 | 844 |
-| L_Z | H | uH | 27.4 | 23.7 | 37.3 | 29.5 |
-| L_Z | L | uH | 27.4 | 23.7 | 37.3 | 29.5 |
-| R_Z loss above the loop's crossover | H | Ohm | 2025 | 1572 | 2203 | 2397 |
-| R_Z loss above the loop's crossover | L | Ohm | 2024 | 1572 | 2203 | 2397 |
-| white input noise | H | pA/rtHz | 5.12 | 4.60 | 5.57 | 5.53 |
+| L_Z | H | uH | 27.5 | 23.7 | 37.5 | 29.7 |
+| L_Z | M | uH | 27.5 | 23.7 | 37.5 | 29.7 |
+| L_Z | L | uH | 27.5 | 23.7 | 37.5 | 29.7 |
+| R_Z loss above the loop's crossover | H | Ohm | 2053 | 1595 | 2234 | 2429 |
+| R_Z loss above the loop's crossover | M | Ohm | 2053 | 1595 | 2234 | 2429 |
+| R_Z loss above the loop's crossover | L | Ohm | 2053 | 1595 | 2234 | 2429 |
+| white input noise | H | pA/rtHz | 5.12 | 4.60 | 5.57 | 5.52 |
+| white input noise | M | pA/rtHz | 6.59 | 6.00 | 7.06 | 7.06 |
 | white input noise | L | pA/rtHz | 7.84 | 7.17 | 8.34 | 8.39 |
 | flicker corner | H | kHz | 11.7 | 15.8 | 9.1 | 9.3 |
-| flicker corner | L | kHz | 11.0 | 15.0 | 8.6 | 8.9 |
-| quiescent current | H | uA | 115.8 | 109.8 | 114.1 | 120.4 |
+| flicker corner | M | kHz | 11.1 | 15.0 | 8.7 | 8.8 |
+| flicker corner | L | kHz | 11.0 | 14.9 | 8.6 | 8.9 |
+| quiescent current | H | uA | 115.8 | 109.8 | 114.0 | 120.3 |
+| quiescent current | M | uA | 146.0 | 138.7 | 144.0 | 151.5 |
 | quiescent current | L | uA | 176.3 | 167.5 | 174.0 | 182.7 |
 
 <!-- end of model parameters -->
