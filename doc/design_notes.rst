@@ -136,3 +136,8 @@ Trimming the always-on capacitor
 --------------------------------
 
 XCA takes up what the core and the network's wiring add at x, so it is trimmed again whenever the core's X capacitance moves. Run pole at tt on signoff/bomvey.toml and read the range-H pole f_H in MHz; the new side of XCA is sqrt(w^2 - 1000 um^2 (1 - f_H)), from 2 fF/um^2 and 2 pF in range H, and a second pole run confirms it. XCM and XCL carry only their own switch and tap, so they stay unless the network's layout changes, and `signoff extract signoff/network.toml network` shows the capacitance on x and on each tap.
+
+Model between logic levels
+--------------------------
+
+With range_h held at half the supply, a test of the Verilog-A model read 5.0 kOhm of transimpedance, where a blend of the range-H and range-L network conductances gives 32 kOhm. The decoded weights put each section switch half on and its 1 kOhm clamp to vmid half on as well, so the pair joins X to vmid through a few kOhm. The core's switches and clamps are partly on together in the same way while a pin crosses its threshold, so the model keeps this behaviour. The test checks the blend on the supply current and the Z resistance instead, which no section carries.
