@@ -82,29 +82,39 @@ results: venv
 	python3 doc/results.py $(CONFIG) build/signoff/bomvey/spec/values.csv build/schematic/spec/values.csv README.md
 
 # 300-sample mismatch runs: the follower loop at tt and ss_cold, with the worst samples by current
-# and margin, and thd in range H at ss_hot, with the worst samples by thd; a missed row still
-# leaves its listing and makes the target fail
+# and margin; thd in range H at ss_hot, and in ranges H and L at ss_cold, each with its worst
+# samples by thd beside the output-stage current of the same sample (equal seeds draw equally in
+# loop_follower and thd); a missed row still leaves its listing and makes the target fail
 SAMPLE_FIGURE = grep -H "^$(1) = " $(2)/*/*.log | sed 's|.*/\([a-z_]*sample_[0-9]*\)/.*= *|\1 |' | sort -g -k2
+LOOP_RUNS := build/signoff/bomvey.sim.loop_follower/spec/loop_follower
 
 mismatch: venv gds
 	@mkdir -p build/mismatch
 	@status=0; for corner in tt ss_cold; do \
 		out=build/mismatch/loop_follower_$$corner.txt; \
 		signoff sim $(CONFIG) loop_follower --corner $$corner --samples 300 > $$out 2>&1 || status=1; \
-		runs=build/signoff/bomvey.sim.loop_follower/spec/loop_follower; \
 		for figure in output_current_ua phase_margin_deg; do \
 			echo "lowest $$figure at $$corner:" >> $$out; \
-			$(call SAMPLE_FIGURE,$$figure,$$runs) | grep "^$${corner}_" | head -n 5 >> $$out; \
+			$(call SAMPLE_FIGURE,$$figure,$(LOOP_RUNS)) | grep "^$${corner}_" | head -n 5 >> $$out; \
 		done; \
 		echo "highest output_current_ua at $$corner:" >> $$out; \
-		$(call SAMPLE_FIGURE,output_current_ua,$$runs) | grep "^$${corner}_" | tail -n 5 >> $$out; \
+		$(call SAMPLE_FIGURE,output_current_ua,$(LOOP_RUNS)) | grep "^$${corner}_" | tail -n 5 >> $$out; \
 		cat $$out; \
 	done; \
-	out=build/mismatch/thd_h_ss_hot.txt; \
-	signoff sim $(CONFIG) thd_h --corner ss_hot --samples 300 > $$out 2>&1 || status=1; \
-	echo "highest thd_dbc at ss_hot:" >> $$out; \
-	$(call SAMPLE_FIGURE,thd_dbc,build/signoff/bomvey.sim.thd_h/spec/thd_h) | grep "^ss_hot_sample" | tail -n 5 >> $$out; \
-	cat $$out; exit $$status
+	$(call SAMPLE_FIGURE,output_current_ua,$(LOOP_RUNS)) | grep "^ss_cold_" | sort -k1,1 > build/mismatch/current_ss_cold.txt; \
+	for run in thd_h:ss_hot thd_h:ss_cold thd_l:ss_cold; do \
+		bench=$${run%:*}; corner=$${run#*:}; out=build/mismatch/$${bench}_$$corner.txt; \
+		signoff sim $(CONFIG) $$bench --corner $$corner --samples 300 > $$out 2>&1 || status=1; \
+		echo "highest thd_dbc at $$corner, with hd2, hd3 and the output-stage current at ss_cold:" >> $$out; \
+		runs=build/signoff/bomvey.sim.$$bench/spec/$$bench; \
+		$(call SAMPLE_FIGURE,thd_dbc,$$runs) | grep "^$${corner}_sample" | tail -n 8 | while read sample thd; do \
+			hd2=$$(sed -n 's/^thd_dbc_h2_dbc = //p' $$runs/$$sample/post.log); \
+			hd3=$$(sed -n 's/^thd_dbc_h3_dbc = //p' $$runs/$$sample/post.log); \
+			current=$$(awk -v sample=ss_cold_sample_$${sample##*_} '$$1 == sample {print $$2}' build/mismatch/current_ss_cold.txt); \
+			echo "$$sample thd $$thd hd2 $$hd2 hd3 $$hd3 current_ua $${current:-none}"; \
+		done >> $$out; \
+		cat $$out; \
+	done; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: venv gds
