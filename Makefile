@@ -1,6 +1,6 @@
 CONFIG := signoff/bomvey.toml
 BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_offset buffer zy noise beta power range_open powerdown_pins loop_ycg loop_follower startup pole offset model
-REVIEW := review_follower_sweep review_headroom review_mirror_pole review_offset_sensitivity review_powerdown_op
+REVIEW := review_current_sensitivity review_follower_sweep review_headroom review_mirror_pole review_offset_sensitivity review_powerdown_op
 REVIEW_CORNERS := tt ss_cold ss_hot
 
 # every script and post script runs in the project's own environment
@@ -136,7 +136,7 @@ model-records: venv gds model
 	@for corner in $(RECORD_CORNERS); do \
 		python3 -m model.sweep $(RECORDS)/$$corner --output $(RECORDS)/sweep_$$corner.csv > /dev/null || exit 1; \
 		for bench in thd_h thd_m thd_l; do \
-			signoff sim $(CONFIG) $$bench --corner $$corner > $(RECORDS)/$${bench}_$$corner.txt 2>&1 || { cat $(RECORDS)/$${bench}_$$corner.txt; exit 1; }; \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 > $(RECORDS)/$${bench}_$$corner.txt 2>&1 || { cat $(RECORDS)/$${bench}_$$corner.txt; exit 1; }; \
 		done; \
 	done
 	python3 doc/records.py $(RECORDS) $(RECORD_CORNERS) > doc/model_records.rst

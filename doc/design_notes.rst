@@ -41,7 +41,7 @@ The Y sink sat at 0.45 V of drain voltage and the X sink bottom at 0.25 V, so IB
 Follower bandwidth at ss_cold
 -----------------------------
 
-At ss_cold one pair drops out near each end of the swing, so only one path drives Z there and the buffer bandwidth was 5.2 MHz against the 5 MHz limit. The OTA tails were raised from 5 uA and 6 uA to 7.5 uA and 8 uA, the gain resistors lowered to 25 kOhm to keep 10 dB, and the Miller capacitors lowered from 1 pF to 0.8 pF. The worst bandwidth is now 8.5 MHz and the worst phase margin 60 deg (ff_hot).
+At ss_cold one pair drops out near each end of the swing, so only one path drives Z there and the buffer bandwidth was 5.2 MHz against the 5 MHz limit. The OTA tails were raised from 5 uA and 6 uA to 7.5 uA and 8 uA, the gain resistors lowered to 25 kOhm to keep 10 dB, and the Miller capacitors lowered from 1 pF to 0.8 pF. The bandwidth then rose to 8.5 MHz at worst. The gain resistors were later halved again for the current spread (see the last note), and the bandwidth figures of that note are the current ones.
 
 Range-H distortion from the off units
 -------------------------------------
@@ -130,7 +130,7 @@ The first drawing of the network read 81.84 kOhm, 40.92 kOhm and 20.46 kOhm at t
 Channel pole on the drawn network
 ---------------------------------
 
-With the drawn network in place of its schematic, the poles at tt fell to 0.952 MHz, 0.954 MHz and 0.960 MHz in ranges H, M and L (pole bench, extracted core and network). Beyond the devices themselves, the extraction puts 63.5 fF on x, about 60 fF on the resistor joints and on rtap_m and rtap_l, 87 fF on ctap_m and 162 fF on ctap_l. The tap capacitance reaches x only in the ranges that switch its section on, so the always-on capacitor alone could not bring all three poles to 1 MHz. Each capacitor is trimmed by its own share: XCA from 24.05 um to 23 um square (99 fF less), XCM from 31 um to 30.25 um (92 fF less) and XCL from 42.5 um to 41.655 um (142 fF less). The poles are now 0.9995 MHz, 1.0004 MHz and 1.0005 MHz, and function_typical reads 1.20 % at tt (both runs on the extracted core and network).
+With the drawn network in place of its schematic, the poles at tt fell to 0.952 MHz, 0.954 MHz and 0.960 MHz in ranges H, M and L (pole bench, extracted core and network). Beyond the devices themselves, the extraction puts 63.5 fF on x, about 60 fF on the resistor joints and on rtap_m and rtap_l, 87 fF on ctap_m and 162 fF on ctap_l. The tap capacitance reaches x only in the ranges that switch its section on, so the always-on capacitor alone could not bring all three poles to 1 MHz. Each capacitor is trimmed by its own share: XCA from 24.05 um to 23 um square (99 fF less), XCM from 31 um to 30.25 um (92 fF less) and XCL from 42.5 um to 41.655 um (142 fF less). The poles then read 0.9995 MHz, 1.0004 MHz and 1.0005 MHz, and function_typical 1.20 % at tt (both runs on the extracted core and network). The larger follower p pair of the last note added about 46 fF at x, so XCA was trimmed again to 22.49 um by the method below, and the poles at tt are 0.9995 MHz, 1.0021 MHz and 1.0031 MHz (pole, extracted core and network).
 
 Trimming the always-on capacitor
 --------------------------------
@@ -141,3 +141,11 @@ Model between logic levels
 --------------------------
 
 With range_h held at half the supply, a test of the Verilog-A model read 5.0 kOhm of transimpedance, where a blend of the range-H and range-L network conductances gives 32 kOhm. The decoded weights put each section switch half on and its 1 kOhm clamp to vmid half on as well, so the pair joins X to vmid through a few kOhm. The core's switches and clamps are partly on together in the same way while a pin crosses its threshold, so the model keeps this behaviour. The test checks the blend on the supply current and the Z resistance instead, which no section carries.
+
+Output-stage current spread under mismatch
+------------------------------------------
+
+At ss_cold the follower's output-stage current spread from 6.4 uA to 19.1 uA over 30 mismatch samples (3.15 uA sigma, schematic), and the THD tail under mismatch followed it (R28). The offset between the two OTAs moves the balanced current, and the OTA gain carries that offset onto the gates of M16 and M17. A threshold shift of one sigma on each follower device in turn (review_current_sensitivity, schematic, ss_cold) put 2.52 uA of root sum of squares on the current. The small OTA mirrors gave most of it, because the lvt pfet has the kit's largest threshold spread for its area. The p load (2 um by 1 um nfets) gave 1.74 uA, the n load (4 um by 1 um lvt pfets) 1.08 uA, the p pair 1.09 uA and the n pair 0.83 uA.
+
+The loads are now 36 um2 (n, w=12 l=3) and 32 um2 (p, w=8 l=4) at the old w/l, the p pair is twice as wide (w=120), and the gain resistors are 12.5 kOhm. The lower OTA gain lets less of every OTA offset reach the output gates, while the crossover of the Miller loop stays set by the pair's gm over the Miller capacitor. The reference sinks are 12 % wider to bring the balanced current back to 12.5 uA at ss_cold. The same run now gives 1.13 uA, and 30 samples give 10.5 uA to 15.4 uA (1.32 uA sigma, extracted core, ss_cold). The worst of 30 THD samples at ss_cold moved from -45.1 dBc to -46.7 dBc in range H and from -45.1 dBc to -47.1 dBc in range L (extracted core), and the worst HD3 from about -45 dBc to -51.7 dBc, so HD2 now sets the tail. The longer loads put a pole-zero doublet into each OTA, which takes the worst follower margin from 73.0 deg to 62.5 deg (ff_hot, extracted core). The buffer bandwidth at ss_cold rose from 8.47 MHz to 10.9 MHz (extracted core).
+

@@ -20,7 +20,7 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
    * - R2
      - With 20 dB of OTA gain the follower quiescent current moved by a factor of 10 at 3 sigma of offset.
      - serious
-     - OTA gain held near 10 dB by a 25 kOhm load resistor on each OTA output. The OTA output current is bounded by its tail, so the gate cannot leave the tail times the resistor.
+     - OTA gain held near 8 dB by a 12.5 kOhm load resistor on each OTA output (first 25 kOhm, halved for R28). The OTA output current is bounded by its tail, so the gate cannot leave the tail times the resistor and the replica's 1/gm.
      - own rows follower_current_tt, follower_current_ss_cold and pm_follower_mismatch (30 samples at tt and ss_cold on the extracted core); make mismatch (300 samples, doc/review_runs.rst)
    * - R3
      - A single 300 um2 mirror could not meet the beta row, and sizing it for beta left M1 no drain voltage in range L.
@@ -140,12 +140,12 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
    * - R21
      - Capacitors trimmed alike by the core's X capacitance would put the poles of the two added ranges above 1 MHz.
      - minor
-     - Only the always-on capacitor absorbs the capacitance that the core and the network's own wiring add at X. Section M is 2 pF and section L 4 pF, each less its own switch and tap, the drawn tap wiring included. With the core and the network both extracted, the channel poles at tt are 0.9995 MHz, 1.0004 MHz and 1.0005 MHz in ranges H, M and L.
-     - own row pole_typical (each range's pole within 5 % of 1 MHz at tt), 0.055 % in the pole run at tt on the extracted core and network; pole_range_h, pole_range_m and pole_switch at every corner
+     - Only the always-on capacitor absorbs the capacitance that the core and the network's own wiring add at X. Section M is 2 pF and section L 4 pF, each less its own switch and tap, the drawn tap wiring included. With the core and the network both extracted, the channel poles at tt are 0.9995 MHz, 1.0021 MHz and 1.0031 MHz in ranges H, M and L.
+     - own row pole_typical (each range's pole within 5 % of 1 MHz at tt), 0.31 % in the pole run at tt on the extracted core and network; pole_range_h, pole_range_m and pole_switch at every corner
    * - R22
      - A res_high_po drawn in segments reads about 0.52 kOhm high for each extra segment against a one-device schematic.
      - minor
-     - The schematic lists every resistor as its drawn segments of 20.115 um, eight for each 80 kOhm and four for the 40 kOhm, so schematic and layout carry the same heads. The extracted network reads 79.995 kOhm, 39.998 kOhm and 19.999 kOhm at tt, and the capacitors were trimmed afterwards (R21).
+     - The schematic lists every resistor as its drawn segments of 20.115 um, eight for each 80 kOhm and four for the 40 kOhm, so schematic and layout carry the same heads. The segment length comes from R = N (0.41 kOhm + 0.472 kOhm/um (l + 0.247 um)), because the kit's combined models, which signoff simulates, have 325 Ohm/sq where the plan's 0.46 kOhm/um holds only for the models in libs.tech/ngspice. The extracted network reads 79.995 kOhm, 39.998 kOhm and 19.999 kOhm at tt, and the capacitors were trimmed afterwards (R21).
      - the locked row network_resistance_typical in signoff/network.toml (0.006 % at tt, extracted network), with LVS and the planted fault network_segment_strapped there; function_typical (1.20 % at tt, extracted core and network)
    * - R23
      - The I/Q phase row would carry a systematic term from the shared vmid feed and a bias-chain term of about 0.27 deg sigma.
@@ -171,7 +171,7 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
      - The model's range-L HD2 at 1 MHz was about 2.5 dB low at ss_cold, and the documents blamed the missing HD3.
      - minor
      - The cause is the capacitor switch at X, whose channel charge joins and leaves X with the swing. The section switches of the thermometer were sized for linearity at 1 MHz at ss_cold (a 2 um nfet and a 60 um pfet for section L), which brings range L from -38.3 dBc to -41.2 dBc there on the schematic. The model bench prints HD2 and HD3 of both views in each range.
-     - model_thd_1mhz_h and model_thd_1mhz_l at every corner; the harmonic prints of the model bench
+     - model_thd_1mhz_h, model_thd_1mhz_m and model_thd_1mhz_l at every corner; the harmonic prints of the model bench
    * - R28
      - The THD tail under mismatch at ss_cold follows the output-stage current spread of the follower, and the worst of 300 samples reads -43.1 dBc in range H.
      - minor
