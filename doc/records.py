@@ -43,7 +43,7 @@ def main():
            "",
            "This page is written by ``doc/records.py`` from the files that ``make model-records``",
            "leaves in ``build/model-records``. At each corner the model bench fits the Verilog-A",
-           "model to the extracted core and the schematic network, and ``model/sweep.py`` runs",
+           "model to the extracted core and network, and ``model/sweep.py`` runs",
            "the fitted model at 80% of full scale from 10 kHz to 1 MHz and at 100 kHz from 10% to",
            "120% of full scale, in ranges H, M and L. The transistor figures are from the extracted",
            "core: the thd_h, thd_m and thd_l benches at 100 kHz and the model bench's own",

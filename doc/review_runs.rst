@@ -5,11 +5,13 @@ Four testbenches in ``review/`` check the schematic of the conveyor against
 the design's own headroom targets and budgets and against findings R1, R3, R4,
 R5 and R11 of the design review. Each is run at tt (1.8 V, 27 °C), ss_cold
 (1.62 V, −40 °C, high R and C) and ss_hot (1.62 V, 85 °C, high R and C).
-The sections from "Follower sweep" to "Range-H THD under mismatch at ss_hot" were
+The sections from "Follower sweep" to "Mirror pole" and from "Start-up" on were
 run on the two-range design, before range M, the enable pin and the thermometer
 network were added, and have not been run again on the cells committed with this
-document. Their figures are records of that earlier design. The section
-"Capacitor switches of the thermometer" was run on the current cells. The review
+document. Their figures are records of that earlier design. The sections
+"Follower under mismatch", "Output-stage current sensitivity", "THD under
+mismatch" and "Capacitor switches of the thermometer" were run on the current
+cells. The review
 figures were produced on the schematic by
 
 .. code-block:: sh
@@ -335,94 +337,100 @@ so the same bench runs on the extracted core. ``make mismatch`` runs
 ``loop_follower`` with 300 fixed-seed samples at tt and at ss_cold on the
 extracted core and lists the samples (sample N runs with ngspice seed N) with
 the lowest current, the lowest phase margin and the highest current. The
-nominal currents without mismatch are 13.0 µA at tt and 12.1 µA at ss_cold
-(12.4 µA on the schematic, which set the windows of the own rows).
+nominal currents without mismatch are 13.3 µA at tt and 12.2 µA at ss_cold
+(extracted core). The windows of the own rows were set from the 13.0 µA and
+12.4 µA of the first schematic and are unchanged.
 
 .. table:: Output-stage current and follower phase margin over 300 samples (make mismatch, extracted core)
 
    =======  ==============  ======================  =======================  ==================  ======================
    Corner   Current (µA)    Lowest-current samples  Highest-current samples  Phase margin (deg)  Lowest-margin samples
    =======  ==============  ======================  =======================  ==================  ======================
-   tt       8.20 to 18.62   278 (8.20), 159, 142    133 (18.62), 151, 34     68.5 to 88.2        278 (68.5), 93, 159
-   ss_cold  6.33 to 19.05   278 (6.33), 142, 159    133 (19.05), 151, 34     73.1 to 95.1        278 (73.1), 142, 93
+   tt       10.47 to 16.25  39 (10.47), 55, 63      275 (16.25), 25, 200     64.7 to 73.2        55 (64.7), 39, 198
+   ss_cold  8.98 to 15.62   39 (8.98), 55, 63       275 (15.62), 25, 200     72.7 to 82.2        55 (72.7), 39, 198
    =======  ==============  ======================  =======================  ==================  ======================
 
-At tt every sample lies within ×0.63 to ×1.43 of the nominal current, inside
-the 6.5 µA to 26 µA window. At ss_cold the lowest sample, 278, carries
-6.33 µA, ×0.51 of the 12.4 µA that set the window and 0.13 µA above its
-6.2 µA floor, with 73.1 deg of phase margin. Every sample at each corner lies
-inside the window of its own corner, and the 30-sample rows in CI, which use
-seeds 1 to 30, are met (7.84 µA to 17.35 µA and at least 80.2 deg at
-ss_cold). ``make mismatch`` nevertheless ended with an error, because
-``signoff sim`` also checks the tt window of follower_current_tt against the
-ss_cold samples, and sample 278 lies below its 6.5 µA there. The lowest margin
-belongs to the lowest currents, as R14 predicts, and stays above 68 deg. Each
-layout change renumbers the extracted devices, so a seed draws its mismatch
-onto other devices from one layout to the next, and these sample numbers do
-not match those of earlier records.
+The current has 1.09 µA σ at tt and 1.23 µA σ at ss_cold, against 6.3 µA to
+19.1 µA at ss_cold before the OTA loads and the p pair were enlarged (design
+notes). Every sample lies within ×0.74 to ×1.28 of the nominal current at
+ss_cold, well inside both windows, and the lowest margin belongs to the lowest
+currents, as R14 predicts. Each layout change renumbers the extracted devices,
+so a seed draws its mismatch onto other devices from one layout to the next,
+and these sample numbers do not match those of earlier records.
 
-The case of exactly half the current is run on the schematic by
-``review_follower_skew``, which shifts the threshold of one input device of the
-n pair (BSIM4 ``delvto``) from −30 mV to +40 mV in 10 mV steps and measures the
-loop at each step with X at mid-rail. It was run with
+Output-stage current sensitivity
+--------------------------------
+
+``review_current_sensitivity`` shifts the threshold of each follower device
+in turn by its own σ (the kit's matching coefficient over the square root of
+its area) and prints the change of the output-stage current, by group and as
+a root sum of squares. It runs on the schematic, because the extracted core
+renumbers its devices, with X at mid-rail in range H.
 
 .. code-block:: sh
 
-   signoff sim signoff/bomvey.toml review_follower_skew --corner tt --schematic
+   signoff sim signoff/bomvey.toml review_current_sensitivity --corner ss_cold --schematic
 
-and the same with ``--corner ss_cold``.
+.. table:: One-σ contributions to the output-stage current (review_current_sensitivity, schematic, µA)
 
-.. table:: Follower margin against an offset between the OTAs (review_follower_skew, schematic, 32 um nulling resistors)
+   =============================  ==================  =======  =======  =======
+   Group                          ss_cold, earlier    tt       ss_cold  ss_hot
+   =============================  ==================  =======  =======  =======
+   n pair (XMN1, XMN2)            0.83                0.56     0.65     0.50
+   p pair (XMP1, XMP2)            1.09                0.52     0.61     0.46
+   n load (XMN3, XMN4)            1.08                0.22     0.27     0.21
+   p load (XMP3, XMP4)            1.74                0.25     0.33     0.22
+   n replica (XMNR)               0.26                0.25     0.28     0.23
+   p replica (XMPR)               0.38                0.34     0.38     0.29
+   output devices M16, M17        0.25                0.22     0.25     0.20
+   root sum of squares            2.52 (20.2 %)       0.97     1.13     0.86
+   nominal current                12.47               13.33    12.53    13.10
+   =============================  ==================  =======  =======  =======
 
-   ===========  ==============================  ==============================
-   Shift (mV)   tt: current (µA), margin (deg)  ss_cold: current (µA), margin
-   ===========  ==============================  ==============================
-   −20          20.9, 98.3                      22.5, 105.1
-   0            13.0, 88.7                      12.5, 98.5
-   +20          7.2, 73.3                       5.8, 78.2
-   +30          5.1, 62.3                       3.7, 61.6
-   +40          3.4, 47.9                       2.1, 38.4
-   ===========  ==============================  ==============================
+The earlier column is the follower before the change (4 um by 1 um and 2 um by
+1 um loads, a 60 um p pair, 25 kOhm gain resistors), run with the same deck on
+those cells. At tt the earlier follower gave 2.00 µA (15.3 %). The tails and
+reference sinks add less than 0.14 µA each.
 
-With 8 um nulling resistors the margin at ss_cold and +20 mV (5.8 µA) was
-45.3 deg, and the extracted core lost another 7 to 10 deg (see the design
-notes).
+THD under mismatch
+------------------
 
-Range-H THD under mismatch at ss_hot
-------------------------------------
+``make mismatch`` also runs ``thd_h`` with 300 fixed-seed samples at ss_hot,
+and ``thd_h`` and ``thd_l`` with 300 samples at ss_cold, on the extracted
+core, and lists the worst samples with HD2, HD3 and the output-stage current
+of the same seed in the ss_cold run of ``loop_follower``.
 
-``make mismatch`` also runs ``thd_h`` with 300 fixed-seed samples at ss_hot on
-the extracted core (``signoff sim signoff/bomvey.toml thd_h --corner ss_hot
---samples 300``), where the high-R network swings X furthest. The spread below
-is taken from ``thd_dbc`` in the post.log of every sample. The nominal corner
-reads −49.7 dBc.
+.. table:: thd_dbc over 300 samples (make mismatch, extracted core)
 
-.. table:: thd_dbc over 300 samples, range H, ss_hot (make mismatch, extracted core)
+   =================  ==============  ======  ==================================
+   Bench and corner   Range (dBc)     σ (dB)  Earlier follower, worst (dBc)
+   =================  ==============  ======  ==================================
+   thd_h, ss_hot      −51.9 to −48.6  0.55    −47.0
+   thd_h, ss_cold     −56.1 to −44.9  1.76    −43.1
+   thd_l, ss_cold     −57.0 to −45.1  2.31    −43.8
+   =================  ==============  ======  ==================================
 
-   ============  ===========
-   statistic     dBc
-   ============  ===========
-   lowest        −51.4
-   highest       −47.0
-   mean          −49.5
-   σ             0.65 dB
-   ============  ===========
+.. table:: Worst samples at ss_cold (make mismatch, extracted core)
 
-.. table:: Five worst samples (make mismatch, extracted core)
+   ======  ======================  ======================  ========  ========
+   Sample  thd_h: THD, HD2, HD3    thd_l: THD, HD2, HD3    Current   Z offset
+   ======  ======================  ======================  ========  ========
+   221     −44.9, −45.4, −55.5     −45.7, −46.4, −55.9     12.66 µA  10.6 mV
+   123     −45.5, −46.0, −58.3     −45.1, −45.8, −57.2     11.70 µA  0.3 mV
+   195     −46.0, −48.4, −49.9     −46.3, −49.3, −49.8     9.80 µA   −4.3 mV
+   106     −46.7, −47.2, −58.2     −46.3, −47.0, −58.0     14.52 µA  −23.1 mV
+   14      −46.7, −47.3, −57.1     −47.7, −48.4, −57.3     12.50 µA  17.0 mV
+   ======  ======================  ======================  ========  ========
 
-   ======  =========  ==========  ==========
-   sample  THD (dBc)  HD2 (dBc)   HD3 (dBc)
-   ======  =========  ==========  ==========
-   282     −47.0      −47.4       −59.7
-   97      −47.6      −47.9       −62.4
-   163     −47.8      −48.3       −60.8
-   199     −48.0      −48.3       −62.4
-   242     −48.1      −48.4       −62.9
-   ======  =========  ==========  ==========
-
-Every sample meets the −40 dBc row of thd_h_mismatch, the worst by 7.0 dB, and
-HD2 dominates in each of the five worst. Samples 1 to 30, which are the
-samples of the 30-sample row in CI, read −50.5 dBc to −48.3 dBc (σ 0.60 dB).
+The Z offset is range H's, from ``signoff sim signoff/bomvey.toml offset
+--corner ss_cold --samples 300`` on the same seeds (−57.9 mV to 36.6 mV over
+the 300). With the narrower current spread the third harmonic no longer sets
+the tail. The worst HD3 at ss_cold is −48.5 dBc in range H (sample 63, 9.43 µA)
+and −48.0 dBc in range L, where the earlier follower reached about −45 dBc,
+and the two listed samples with HD3 above −50 dBc (63 and 195) carry 9.4 µA and 9.8 µA, the lowest currents of the listing.
+The worst samples now carry HD2 near −46 dBc with currents and Z offsets near
+nominal, so their second harmonic has another cause, which these runs do not
+identify. Seven of the eight worst seeds are the same in both ranges.
 
 Start-up
 --------

@@ -80,7 +80,7 @@ The schematic misses the channel-pole row at tt (16.7 %), because the always-on 
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 
-Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold and thd_h with 300 samples at ss_hot on the extracted core, `make review` runs the review decks on the schematic (headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD, recorded in `doc/model_records.rst`. The review runs other than the capacitor-switch record, the 300-sample records, the crossings, the model records and the datasheet sections after its performance table come from the two-range design and have not been run again on the three-range core.
+Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold, thd_h with 300 samples at ss_hot, and thd_h and thd_l with 300 samples at ss_cold on the extracted core and network, and lists the worst THD samples with the output-stage current of the same seed. `make review` runs the review decks on the schematic (output-stage current sensitivity, headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD in every range, recorded in `doc/model_records.rst`, and `make datasheet` writes the datasheet's curves, parameter table and layout plots. The 300-sample records, the current-sensitivity record, the capacitor-switch record, the model records and the datasheet were run on the current cells. The other review runs and the crossings come from the two-range design and have not been run again.
 
 ## Use
 
@@ -99,7 +99,7 @@ Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib
 |---|---|
 | `make results` | the schematic run of every bench with a row, then the results table of this page beside the last `make check` |
 | `make review` | the design-review decks at tt, ss_cold and ss_hot on the schematic (`doc/review_runs.rst`) |
-| `make mismatch` | the follower loop with 300 samples at tt and ss_cold and thd_h with 300 samples at ss_hot on the extracted core, with the worst samples |
+| `make mismatch` | the follower loop with 300 samples at tt and ss_cold, thd_h with 300 samples at ss_hot and thd_h and thd_l with 300 samples at ss_cold on the extracted core, with the worst samples |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`review/crossings.toml`) |
 | `make model-records` | the model fitted at every corner, and its THD against frequency and amplitude at tt and ss_hot (`doc/model_records.rst`) |
 | `make datasheet` | the model records, a psrr run and a 30-sample offset run at tt, then the datasheet curves, its model-parameter table, `doc/core_layout.png` and `doc/network_layout.png` |

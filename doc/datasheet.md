@@ -1,6 +1,6 @@
 # Bomvey datasheet
 
-Bomvey is a three-range transimpedance amplifier with a power-down mode, built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core and the gain network are drawn. The figures on this page come from the core's capacitance-only extraction with the gain network as schematic, unless a row names the model, and have not been run again with the drawn network. The performance table is from `signoff run signoff/bomvey.toml` (the `make check` run); the other figures, the model parameters and the curves are from `make datasheet`, which runs the same benches through `signoff sim` on the same extraction.
+Bomvey is a three-range transimpedance amplifier with a power-down mode, built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core and the gain network are drawn. The figures on this page come from the capacitance-only extraction of the core and the network, unless a row names the model or the schematic. The performance table is from `signoff run signoff/bomvey.toml` (the `make check` run); the other figures, the model parameters and the curves are from `make datasheet`, which runs the same benches through `signoff sim` on the same extraction.
 
 ## Ports
 
@@ -86,21 +86,20 @@ The dynamic range is 20 log10 of the largest range-H input, up to full scale, wh
 
 ## Port impedances, offset, supply
 
-The figures of this section, the noise breakdown and the curves come from `make datasheet` run on the two-range design, before range M, the enable pin and the thermometer network were added. They have not been run again on the current core and stand as records of that design.
+These figures come from the runs of `make datasheet` on the extracted core and network at tt, and from the model's parameters fitted to them where the row says so. The curves below come from the same run.
 
-These figures are from the runs of `make datasheet` on the extracted core at tt, and from the model's parameters fitted to it where the row says so.
+| Figure | Condition | Range H | Range M | Range L |
+|---|---|---|---|---|
+| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.3 Ohm, 83 uH, 3.16 kOhm, 1.07 pF | 2.4 Ohm, 46 uH, 1.73 kOhm, 1.57 pF | 1.7 Ohm, 33 uH, 1.25 kOhm, 2.03 pF |
+| Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 880 Ohm, 30.5 uH, 2.65 kOhm | same | same |
+| X port with the network removed | r_X in parallel with C_X, model fit, tt | 13.1 MOhm, 0.66 pF | 6.5 MOhm, 0.77 pF | 4.2 MOhm, 0.99 pF |
+| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -39.9 mV to 49.5 mV | -27.4 mV to 34.1 mV | -15.8 mV to 19.9 mV |
+| Quiescent current | model bench, from a transient, tt | 116.6 uA | 146.9 uA | 177.1 uA |
+| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 30.2 dB, 17.4 dB | 34.6 dB, 24.3 dB | 38.1 dB, 30.0 dB |
 
-| Figure | Condition | Range H | Range L |
-|---|---|---|---|
-| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.3 Ohm, 83 uH, 3.16 kOhm, 1.06 pF | 1.7 Ohm, 33 uH, 1.24 kOhm, 1.95 pF |
-| \|Z_Y\| at 100 kHz | zy bench, tt | 51.5 Ohm | |
-| Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 723 Ohm, 27.4 uH, 2.02 kOhm | same |
-| X port with the network removed | r_X in parallel with C_X, model fit, tt | 13.1 MOhm, 0.67 pF | 4.2 MOhm, 1.12 pF |
-| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -35 mV to 32 mV | -13 mV to 10 mV |
-| Quiescent current | model bench, from a transient, tt | 115.8 uA | 176.3 uA |
-| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 31.4 dB, 17.0 dB | 39.1 dB, 24.9 dB |
+The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic, run on the two-range design). The closed-loop output resistance of Z is near 0.9 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It rose from 0.7 kOhm when the OTA gain resistors were halved for the output-stage current spread. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lowest in range H.
 
-The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic). The closed-loop output resistance of Z is near 0.7 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lower in range H than in range L. Over 300 mismatch samples (make mismatch, extracted) the output-stage current spans 8.2 uA to 18.6 uA at tt and 6.3 uA to 19.1 uA at ss_cold, with at least 68.5 deg of follower margin, and range-H THD at ss_hot spans -51.4 dBc to -47.0 dBc (doc/review_runs.rst).
+Over 300 mismatch samples (make mismatch, extracted core and network) the output-stage current spans 10.5 uA to 16.2 uA at tt and 9.0 uA to 15.6 uA at ss_cold, with at least 64.7 deg of follower margin. THD at 100 kHz spans -51.9 dBc to -48.6 dBc in range H at ss_hot, and -56.1 dBc to -44.9 dBc in range H and -57.0 dBc to -45.1 dBc in range L at ss_cold. The worst samples at ss_cold carry HD2 near -46 dBc with the output-stage current and the Z offset near nominal (doc/review_runs.rst).
 
 ## Noise breakdown
 
@@ -115,11 +114,11 @@ The share of each device group in the output noise power at 100 kHz in range H c
 | Mirror M6, M7 and cascodes | 14.8 % | 15.8 % | 14.6 % | 14.1 % |
 | Bias lines | 1.0 % | 0.6 % | 1.1 % | 1.5 % |
 | Gain network | 0.7 % | 0.6 % | 0.7 % | 0.9 % |
-| Follower | 0.3 % | 0.2 % | 0.2 % | 0.4 % |
+| Follower | 0.2 % | 0.2 % | 0.2 % | 0.3 % |
 
 ## Model parameters
 
-The Verilog-A model (model/bomvey.va) is fitted at each corner by the model bench, from the extracted core and the schematic network. Its Y port is M1 as a transconductor whose gm follows its own current, driven by the Y amplifier, so small-signal it is R_Y + sL_Y in parallel with 1/gm1. The current transfer is beta0 i (1 + k2 i/IB + k3 (i/IB)^2) through a first-order mirror pole that moves by k_m i/IB, r_X follows the current through M7, and the buffer is alpha (1 + s tz)/(1 + s t1 + s^2 t1 t2) with the Z-port impedance below. The input noise is S_w (1 + f_c/f) at Y. Each range has its own parameter set, and the sets are blended by weights decoded from range_h, range_m and en as the core decodes them. With en low the model draws no supply current, the Y port takes no signal current and Z is left high-impedance. The table is written by `doc/parameters.py`, normally from the runs of `make datasheet`. The table below was written from the model bench run at each corner on the current core (`signoff sim signoff/bomvey.toml model --corner C`, extracted core and schematic network).
+The Verilog-A model (model/bomvey.va) is fitted at each corner by the model bench, from the extracted core and network. Its Y port is M1 as a transconductor whose gm follows its own current, driven by the Y amplifier, so small-signal it is R_Y + sL_Y in parallel with 1/gm1. The current transfer is beta0 i (1 + k2 i/IB + k3 (i/IB)^2) through a first-order mirror pole that moves by k_m i/IB, r_X follows the current through M7, and the buffer is alpha (1 + s tz)/(1 + s t1 + s^2 t1 t2) with the Z-port impedance below. The input noise is S_w (1 + f_c/f) at Y. Each range has its own parameter set, and the sets are blended by weights decoded from range_h, range_m and en as the core decodes them. With en low the model draws no supply current, the Y port takes no signal current and Z is left high-impedance. The table is written by `doc/parameters.py`, normally from the runs of `make datasheet`. The table below is from the `make datasheet` run on the extracted core and network.
 
 <!-- model parameters, written by doc/parameters.py -->
 
@@ -136,75 +135,75 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 | k3, cubic term of beta | L |  | 3.48e-04 | -4.36e-04 | 1.31e-04 | 5.95e-04 |
 | mirror pole | H | MHz | 3.98 | 5.24 | 3.68 | 3.32 |
 | mirror pole | M | MHz | 4.09 | 5.45 | 3.75 | 3.43 |
-| mirror pole | L | MHz | 4.10 | 5.46 | 3.76 | 3.44 |
+| mirror pole | L | MHz | 4.10 | 5.46 | 3.75 | 3.44 |
 | k_m, mirror pole shift per i/IB | H |  | -0.421 | -0.423 | -0.454 | -0.430 |
-| k_m, mirror pole shift per i/IB | M |  | -0.394 | -0.417 | -0.433 | -0.420 |
-| k_m, mirror pole shift per i/IB | L |  | -0.397 | -0.423 | -0.433 | -0.426 |
+| k_m, mirror pole shift per i/IB | M |  | -0.394 | -0.416 | -0.433 | -0.420 |
+| k_m, mirror pole shift per i/IB | L |  | -0.397 | -0.423 | -0.432 | -0.426 |
 | R_Y | H | Ohm | 4.30 | 5.94 | 6.62 | 4.15 |
-| R_Y | M | Ohm | 2.40 | 3.54 | 3.95 | 2.25 |
+| R_Y | M | Ohm | 2.39 | 3.54 | 3.95 | 2.25 |
 | R_Y | L | Ohm | 1.74 | 2.71 | 3.06 | 1.61 |
-| L_Y | H | uH | 83.2 | 74.9 | 117.9 | 88.1 |
-| L_Y | M | uH | 45.5 | 41.3 | 63.8 | 47.6 |
-| L_Y | L | uH | 32.7 | 29.9 | 45.5 | 33.9 |
-| 1/gm1 | H | Ohm | 3159 | 2834 | 3528 | 3531 |
+| L_Y | H | uH | 83.3 | 75.0 | 118.0 | 88.2 |
+| L_Y | M | uH | 45.6 | 41.4 | 63.9 | 47.7 |
+| L_Y | L | uH | 32.7 | 29.9 | 45.6 | 33.9 |
+| 1/gm1 | H | Ohm | 3159 | 2835 | 3528 | 3531 |
 | 1/gm1 | M | Ohm | 1731 | 1576 | 1907 | 1915 |
-| 1/gm1 | L | Ohm | 1246 | 1141 | 1361 | 1365 |
-| C_Y | H | pF | 1.064 | 1.057 | 0.970 | 1.068 |
-| C_Y | M | pF | 1.567 | 1.537 | 1.376 | 1.563 |
-| C_Y | L | pF | 2.025 | 1.955 | 1.758 | 1.993 |
+| 1/gm1 | L | Ohm | 1246 | 1141 | 1361 | 1364 |
+| C_Y | H | pF | 1.069 | 1.061 | 0.974 | 1.072 |
+| C_Y | M | pF | 1.571 | 1.542 | 1.380 | 1.567 |
+| C_Y | L | pF | 2.029 | 1.960 | 1.762 | 1.997 |
 | exponent of gm1 on the M1 current | H |  | 0.882 | 0.907 | 0.907 | 0.864 |
 | exponent of gm1 on the M1 current | M |  | 0.832 | 0.862 | 0.856 | 0.824 |
 | exponent of gm1 on the M1 current | L |  | 0.790 | 0.824 | 0.814 | 0.785 |
-| r_X | H | MOhm | 13.11 | 10.31 | 14.04 | 14.62 |
+| r_X | H | MOhm | 13.11 | 10.31 | 14.05 | 14.62 |
 | r_X | M | MOhm | 6.51 | 5.12 | 6.93 | 7.23 |
 | r_X | L | MOhm | 4.18 | 3.30 | 4.43 | 4.63 |
-| C_X | H | pF | 0.606 | 0.628 | 0.638 | 0.581 |
-| C_X | M | pF | 0.710 | 0.686 | 0.737 | 0.693 |
-| C_X | L | pF | 0.934 | 0.800 | 0.949 | 0.933 |
-| gain resistance | H | kOhm | 80.03 | 87.13 | 92.66 | 71.64 |
-| gain resistance | M | kOhm | 40.01 | 43.56 | 46.33 | 35.82 |
-| gain resistance | L | kOhm | 20.00 | 21.78 | 23.16 | 17.90 |
-| network capacitance | H | pF | 1.196 | 1.346 | 1.346 | 1.054 |
-| network capacitance | M | pF | 3.131 | 3.516 | 3.516 | 2.766 |
-| network capacitance | L | pF | 6.766 | 7.587 | 7.587 | 5.987 |
-| alpha | H |  | 0.99767 | 0.99790 | 0.99789 | 0.99750 |
-| alpha | M |  | 0.99767 | 0.99790 | 0.99789 | 0.99750 |
-| alpha | L |  | 0.99767 | 0.99790 | 0.99789 | 0.99750 |
-| R_Z | H | Ohm | 723 | 617 | 828 | 844 |
-| R_Z | M | Ohm | 723 | 617 | 828 | 844 |
-| R_Z | L | Ohm | 723 | 617 | 828 | 844 |
-| L_Z | H | uH | 27.5 | 23.7 | 37.5 | 29.7 |
-| L_Z | M | uH | 27.5 | 23.7 | 37.5 | 29.7 |
-| L_Z | L | uH | 27.5 | 23.7 | 37.5 | 29.7 |
-| R_Z loss above the loop's crossover | H | Ohm | 2053 | 1595 | 2234 | 2429 |
-| R_Z loss above the loop's crossover | M | Ohm | 2053 | 1595 | 2234 | 2429 |
-| R_Z loss above the loop's crossover | L | Ohm | 2053 | 1595 | 2234 | 2429 |
-| white input noise | H | pA/rtHz | 5.12 | 4.60 | 5.57 | 5.52 |
-| white input noise | M | pA/rtHz | 6.59 | 6.00 | 7.06 | 7.06 |
-| white input noise | L | pA/rtHz | 7.84 | 7.17 | 8.34 | 8.39 |
-| flicker corner | H | kHz | 11.7 | 15.8 | 9.1 | 9.3 |
-| flicker corner | M | kHz | 11.1 | 15.0 | 8.7 | 8.8 |
-| flicker corner | L | kHz | 11.0 | 14.9 | 8.6 | 8.9 |
-| quiescent current | H | uA | 115.8 | 109.8 | 114.0 | 120.3 |
-| quiescent current | M | uA | 146.0 | 138.7 | 144.0 | 151.5 |
-| quiescent current | L | uA | 176.3 | 167.5 | 174.0 | 182.7 |
+| C_X | H | pF | 0.663 | 0.689 | 0.696 | 0.634 |
+| C_X | M | pF | 0.766 | 0.747 | 0.794 | 0.746 |
+| C_X | L | pF | 0.991 | 0.861 | 1.007 | 0.986 |
+| gain resistance | H | kOhm | 80.00 | 87.16 | 92.49 | 71.58 |
+| gain resistance | M | kOhm | 40.00 | 43.58 | 46.25 | 35.79 |
+| gain resistance | L | kOhm | 20.00 | 21.79 | 23.12 | 17.90 |
+| network capacitance | H | pF | 1.149 | 1.281 | 1.281 | 1.023 |
+| network capacitance | M | pF | 3.056 | 3.412 | 3.412 | 2.719 |
+| network capacitance | L | pF | 6.698 | 7.473 | 7.473 | 5.963 |
+| alpha | H |  | 0.99614 | 0.99609 | 0.99615 | 0.99610 |
+| alpha | M |  | 0.99614 | 0.99609 | 0.99615 | 0.99610 |
+| alpha | L |  | 0.99614 | 0.99609 | 0.99615 | 0.99610 |
+| R_Z | H | Ohm | 880 | 790 | 1021 | 986 |
+| R_Z | M | Ohm | 880 | 790 | 1021 | 986 |
+| R_Z | L | Ohm | 880 | 790 | 1021 | 986 |
+| L_Z | H | uH | 30.5 | 24.7 | 40.7 | 34.9 |
+| L_Z | M | uH | 30.5 | 24.7 | 40.8 | 34.9 |
+| L_Z | L | uH | 30.5 | 24.7 | 40.8 | 34.9 |
+| R_Z loss above the loop's crossover | H | Ohm | 2648 | 2123 | 2884 | 3037 |
+| R_Z loss above the loop's crossover | M | Ohm | 2648 | 2123 | 2884 | 3037 |
+| R_Z loss above the loop's crossover | L | Ohm | 2648 | 2123 | 2884 | 3037 |
+| white input noise | H | pA/rtHz | 5.12 | 4.60 | 5.57 | 5.53 |
+| white input noise | M | pA/rtHz | 6.60 | 6.01 | 7.07 | 7.07 |
+| white input noise | L | pA/rtHz | 7.87 | 7.18 | 8.36 | 8.43 |
+| flicker corner | H | kHz | 11.6 | 15.7 | 9.1 | 9.2 |
+| flicker corner | M | kHz | 10.8 | 14.9 | 8.5 | 8.5 |
+| flicker corner | L | kHz | 10.5 | 14.4 | 8.2 | 8.2 |
+| quiescent current | H | uA | 116.6 | 110.5 | 114.8 | 121.2 |
+| quiescent current | M | uA | 146.9 | 139.3 | 144.8 | 152.4 |
+| quiescent current | L | uA | 177.1 | 168.2 | 174.8 | 183.6 |
 
 <!-- end of model parameters -->
 
 ## Curves
 
-![Transimpedance from the mixer current to Z in both ranges at tt, extracted core and model](transimpedance.png)
+![Transimpedance from the mixer current to Z in each range at tt, extracted core and model](transimpedance.png)
 
 ![THD against frequency at 80 % of full scale, model at tt and ss_hot, with the extracted core's figures at 100 kHz and 1 MHz](thd_frequency.png)
 
 ![Model THD at 100 kHz against input amplitude, tt and ss_hot](thd_amplitude.png)
 
-![Input-referred current noise in both ranges at tt, extracted core and model](noise.png)
+![Input-referred current noise in each range at tt, extracted core and model](noise.png)
 
-![Y-port impedance in both ranges at tt, extracted core and model](zy.png)
+![Y-port impedance in each range at tt, extracted core and model](zy.png)
 
-![Layout of the core, 0.10 mm2, from layout/core.py](core_layout.png)
+![Layout of the core, 413.85 um by 317.25 um (0.131 mm2), from layout/core.py](core_layout.png)
 
-![Layout of the gain network, 100.2 um by 85.6 um (0.0086 mm2), from layout/network.py](network_layout.png)
+![Layout of the gain network, 99.67 um by 85.63 um (0.0085 mm2), from layout/network.py](network_layout.png)
 
 The gain network is a drawn leaf of its own. Its resistors are rows of 20.115 um res_high_po segments, the always-on and section-M resistors interleaved segment by segment, and its capacitors are MIMs with the top plate toward X. The curves are written by `doc/plots.py` and the layout plots by `layout/plot.py`, all through `make datasheet`. The THD sweeps behind the second and third curves are tabled in model_records.rst.
