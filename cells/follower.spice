@@ -12,7 +12,7 @@ XMN4 gate_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 nf=2 ad=3.48 a
 XMP1 gate_p x tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion at 4 uA, wide for a low vsg at the top of the swing and for the offset that moves the output-stage current
 XMP2 mirror_p zsense tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMPT tail_p ptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 uA tail with vsdsat near 0.1 V
-XMP3 mirror_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w/l near that of M17; 32 um2 for the output-stage current spread
+XMP3 mirror_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=8.25 l=4 nf=2 ad=2.39 as=2.39 pd=17.08 ps=17.08 $ w/l near that of M17; 32 um2 for the output-stage current spread, and 3 % wider than XMP4 to cancel the systematic offset that the long loads give z
 XMP4 gate_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * balanced-current references

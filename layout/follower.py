@@ -61,6 +61,9 @@ def groups(net):
         *strips(device, "XMNR", ([vdd, vdd, ref_n, ref_n], [vdd, ref_n, ref_n]), dummies=2),
     ]
 
+    # XMP3 is wider than XMP4, so its two fingers are strips of their own on either side of it
+    diode_p = strips(device, "XMP3", ([mirror_p, vss], [mirror_p]), ([vss, mirror_p], [mirror_p]))
+
     return {
         "pair_n": pair_n,
         "pair_p": pair_p,
@@ -69,9 +72,9 @@ def groups(net):
         "load_n": [dummy(device, "XMN3", vdd),
                    *strips(device, "XMN3 XMN4", ([mirror_n, vdd, gate_n, vdd, mirror_n], [mirror_n] * 4)),
                    dummy(device, "XMN3", vdd)],
-        "load_p": [dummy(device, "XMP3", vss),
-                   *strips(device, "XMP3 XMP4", ([mirror_p, vss, gate_p, vss, mirror_p], [mirror_p] * 4)),
-                   dummy(device, "XMP3", vss)],
+        "load_p": [dummy(device, "XMP3", vss), diode_p[0],
+                   *strips(device, "XMP4", ([vss, gate_p, vss], [mirror_p] * 2)),
+                   diode_p[1], dummy(device, "XMP3", vss)],
         "output_n": output_n,
         "output_p": output_p,
         "hold_n": strips(device, "XMQN", ([vdd, gate_n], [net("on_a")])),
