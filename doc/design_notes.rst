@@ -147,5 +147,10 @@ Output-stage current spread under mismatch
 
 At ss_cold the follower's output-stage current spread from 6.4 uA to 19.1 uA over 30 mismatch samples (3.15 uA sigma, schematic), and the THD tail under mismatch followed it (R28). The offset between the two OTAs moves the balanced current, and the OTA gain carries that offset onto the gates of M16 and M17. A threshold shift of one sigma on each follower device in turn (review_current_sensitivity, schematic, ss_cold) put 2.52 uA of root sum of squares on the current. The small OTA mirrors gave most of it, because the lvt pfet has the kit's largest threshold spread for its area. The p load (2 um by 1 um nfets) gave 1.74 uA, the n load (4 um by 1 um lvt pfets) 1.08 uA, the p pair 1.09 uA and the n pair 0.83 uA.
 
-The loads are now 36 um2 (n, w=12 l=3) and 32 um2 (p, w=8 l=4) at the old w/l, the p pair is twice as wide (w=120), and the gain resistors are 12.5 kOhm. The lower OTA gain lets less of every OTA offset reach the output gates, while the crossover of the Miller loop stays set by the pair's gm over the Miller capacitor. The reference sinks are 12 % wider to bring the balanced current back to 12.5 uA at ss_cold. The same run now gives 1.13 uA, and 30 samples give 10.5 uA to 15.4 uA (1.32 uA sigma, extracted core, ss_cold). The worst of 30 THD samples at ss_cold moved from -45.1 dBc to -46.7 dBc in range H and from -45.1 dBc to -47.1 dBc in range L (extracted core), and the worst HD3 from about -45 dBc to -51.7 dBc, so HD2 now sets the tail. The longer loads put a pole-zero doublet into each OTA, which takes the worst follower margin from 73.0 deg to 62.5 deg (ff_hot, extracted core). The buffer bandwidth at ss_cold rose from 8.47 MHz to 10.9 MHz (extracted core).
+The loads are now 36 um2 (n, w=12 l=3) and 32 um2 (p, w=8 l=4, with the diode 3 % wider as the next note gives) at the old w/l, the p pair is twice as wide (w=120), and the gain resistors are 12.5 kOhm. The lower OTA gain lets less of every OTA offset reach the output gates, while the crossover of the Miller loop stays set by the pair's gm over the Miller capacitor. The reference sinks are 12 % wider to bring the balanced current back to 12.5 uA at ss_cold. Before that 3 % trim the same run gave 1.13 uA, and 30 samples gave 10.5 uA to 15.4 uA (1.32 uA sigma, extracted core, ss_cold). The worst of 30 THD samples at ss_cold moved from -45.1 dBc to -46.7 dBc in range H and from -45.1 dBc to -47.1 dBc in range L (extracted core), and the worst HD3 from about -45 dBc to -51.7 dBc, so HD2 now sets the tail. The longer loads put a pole-zero doublet into each OTA, which takes the worst follower margin from 73.0 deg to 62.5 deg (ff_hot, extracted core). The buffer bandwidth at ss_cold rose from 8.47 MHz to 10.9 MHz (extracted core).
+
+Z tracking error after the follower change
+------------------------------------------
+
+The first whole sign-off run after the change above failed startup_settle at ss_hot (36.5 us against 10 us, extracted core and network), because Z never came within 5 mV of X. The tracking error at 100 kHz and full swing was 5.3 mV, up from 4.4 mV. The loop gain at 300 kHz had moved by only 0.17 dB (loop_follower, schematic, ss_hot), so the rise was a systematic offset of Z from X. The long loads (3 um and 4 um) sit at a threshold of their own against M16 and M17, which are 1 um long, and the halved OTA gain passes more of the resulting mismatch of drain voltages to Z. Z sat 0.96 mV above X at mid-rail and 2.4 mV above it at the bottom of the swing (schematic, ss_hot), where the error of a sine at its steepest adds to the offset at mid-rail. The diode XMP3 of the p load is now 3 % wider than XMP4, which brings Z within 0.2 mV of X at mid-rail at tt, ss_cold and ss_hot and within 0.8 mV at ff_hot (schematic). A 5 % step overshot (4.46 mV of tracking error against 4.03 mV at 3 %, schematic, ss_hot). The tracking error is now 4.39 mV at ss_hot and 3.16 mV at tt, and startup_settle reads 4.72 us and 4.40 us (extracted core and network). XMP3 is drawn as two one-finger strips on either side of XMP4, because fingers of unequal width cannot share a strip.
 

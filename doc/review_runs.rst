@@ -376,15 +376,15 @@ renumbers its devices, with X at mid-rail in range H.
    =============================  ==================  =======  =======  =======
    Group                          ss_cold, earlier    tt       ss_cold  ss_hot
    =============================  ==================  =======  =======  =======
-   n pair (XMN1, XMN2)            0.83                0.56     0.65     0.50
-   p pair (XMP1, XMP2)            1.09                0.52     0.61     0.46
-   n load (XMN3, XMN4)            1.08                0.22     0.27     0.21
+   n pair (XMN1, XMN2)            0.83                0.57     0.66     0.50
+   p pair (XMP1, XMP2)            1.09                0.53     0.62     0.47
+   n load (XMN3, XMN4)            1.08                0.22     0.28     0.21
    p load (XMP3, XMP4)            1.74                0.25     0.33     0.22
-   n replica (XMNR)               0.26                0.25     0.28     0.23
-   p replica (XMPR)               0.38                0.34     0.38     0.29
-   output devices M16, M17        0.25                0.22     0.25     0.20
-   root sum of squares            2.52 (20.2 %)       0.97     1.13     0.86
-   nominal current                12.47               13.33    12.53    13.10
+   n replica (XMNR)               0.26                0.26     0.29     0.24
+   p replica (XMPR)               0.38                0.35     0.40     0.30
+   output devices M16, M17        0.25                0.23     0.26     0.20
+   root sum of squares            2.52 (20.2 %)       0.98     1.15     0.87
+   nominal current                12.47               13.81    13.08    13.56
    =============================  ==================  =======  =======  =======
 
 The earlier column is the follower before the change (4 um by 1 um and 2 um by
