@@ -173,9 +173,9 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
      - The cause is the capacitor switch at X, whose channel charge joins and leaves X with the swing. The section switches of the thermometer were sized for linearity at 1 MHz at ss_cold (a 2 um nfet and a 60 um pfet for section L), which brings range L from -38.3 dBc to -41.2 dBc there on the schematic. The model bench prints HD2 and HD3 of both views in each range.
      - model_thd_1mhz_h, model_thd_1mhz_m and model_thd_1mhz_l at every corner; the harmonic prints of the model bench
    * - R28
-     - The THD tail under mismatch at ss_cold follows the output-stage current spread of the follower, and the worst of 300 samples reads -43.1 dBc in range H.
+     - The THD tail under mismatch at ss_cold follows the output-stage current spread of the follower, and the worst of 300 samples read -43.1 dBc in range H.
      - minor
-     - The OTA loads of the follower are four and eight times larger, the p pair twice as wide and the OTA gain resistors half as long, so one sigma of threshold on each follower device moves the current by 1.15 uA where it moved 2.52 uA (review_current_sensitivity, schematic, ss_cold). Over 300 samples at ss_cold the current spans 9.0 uA to 15.6 uA (6.3 uA to 19.1 uA before), and THD spans -56.1 dBc to -44.9 dBc in range H and -57.0 dBc to -45.1 dBc in range L (extracted core and network). HD3 is at most -48.5 dBc. The worst samples now carry HD2 near -46 dBc with the current and the Z offset near nominal, so the aim of -46 dBc is not reached and that second-harmonic tail stays open in signoff/pending (thd_tail_hd2).
+     - The OTA loads of the follower are four and eight times larger, the p pair twice as wide and the OTA gain resistors half as long, so one sigma of threshold on each follower device moves the current by 1.15 uA where it moved 2.52 uA (review_current_sensitivity, schematic, ss_cold). The p-load diode is 3 % wider than its mirror, which cancels the systematic Z offset of the long loads. Over 300 samples at ss_cold the current spans 9.4 uA to 16.1 uA (6.3 uA to 19.1 uA before), and THD spans -55.7 dBc to -46.4 dBc in range H and -57.3 dBc to -47.3 dBc in range L (make mismatch, extracted core and network). HD3 is at most -48.1 dBc, in the sample of lowest current.
      - thd_h_mismatch, thd_m_mismatch and thd_l_mismatch (30 samples at ss_cold and ss_hot); follower_current_tt, follower_current_ss_cold and pm_follower_mismatch; review_current_sensitivity; make mismatch (300 samples of loop_follower at tt and ss_cold, of thd_h at ss_hot and of thd_h and thd_l at ss_cold, doc/review_runs.rst)
 
 Of the minor points, the dummies beside the input pairs and loads of the Y amplifier and the follower now stand apart on the rails (layout/ycg.py, layout/follower.py), and the noise bench prints a share only for a device group found in that run, so on the extracted core the breakdown comes from a run with ``--schematic`` (doc/datasheet.md). The open range_m pin has a weak pull-down, a fifth of a sink finger in series with an nfet gated by en, and the range_open row shows range L selected with the pin open at every corner.

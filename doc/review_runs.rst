@@ -337,8 +337,8 @@ so the same bench runs on the extracted core. ``make mismatch`` runs
 ``loop_follower`` with 300 fixed-seed samples at tt and at ss_cold on the
 extracted core and lists the samples (sample N runs with ngspice seed N) with
 the lowest current, the lowest phase margin and the highest current. The
-nominal currents without mismatch are 13.3 µA at tt and 12.2 µA at ss_cold
-(extracted core). The windows of the own rows were set from the 13.0 µA and
+nominal currents without mismatch are 13.8 µA at tt and 12.7 µA at ss_cold
+(extracted core and network). The windows of the own rows were set from the 13.0 µA and
 12.4 µA of the first schematic and are unchanged.
 
 .. table:: Output-stage current and follower phase margin over 300 samples (make mismatch, extracted core)
@@ -346,13 +346,13 @@ nominal currents without mismatch are 13.3 µA at tt and 12.2 µA at ss_cold
    =======  ==============  ======================  =======================  ==================  ======================
    Corner   Current (µA)    Lowest-current samples  Highest-current samples  Phase margin (deg)  Lowest-margin samples
    =======  ==============  ======================  =======================  ==================  ======================
-   tt       10.47 to 16.25  39 (10.47), 55, 63      275 (16.25), 25, 200     64.7 to 73.2        55 (64.7), 39, 198
-   ss_cold  8.98 to 15.62   39 (8.98), 55, 63       275 (15.62), 25, 200     72.7 to 82.2        55 (72.7), 39, 198
+   tt       10.88 to 16.71  218 (10.88), 249, 256   200 (16.71), 158, 19     65.9 to 74.6        218 (65.9), 256, 51
+   ss_cold  9.43 to 16.07   218 (9.43), 256, 249    200 (16.07), 158, 19     74.2 to 82.9        218 (74.2), 256, 51
    =======  ==============  ======================  =======================  ==================  ======================
 
-The current has 1.09 µA σ at tt and 1.23 µA σ at ss_cold, against 6.3 µA to
+The current has 1.00 µA σ at tt and 1.14 µA σ at ss_cold, against 6.3 µA to
 19.1 µA at ss_cold before the OTA loads and the p pair were enlarged (design
-notes). Every sample lies within ×0.74 to ×1.28 of the nominal current at
+notes). Every sample lies within ×0.74 to ×1.26 of the nominal current at
 ss_cold, well inside both windows, and the lowest margin belongs to the lowest
 currents, as R14 predicts. Each layout change renumbers the extracted devices,
 so a seed draws its mismatch onto other devices from one layout to the next,
@@ -397,7 +397,7 @@ THD under mismatch
 
 ``make mismatch`` also runs ``thd_h`` with 300 fixed-seed samples at ss_hot,
 and ``thd_h`` and ``thd_l`` with 300 samples at ss_cold, on the extracted
-core, and lists the worst samples with HD2, HD3 and the output-stage current
+core and network, and lists the worst samples with HD2, HD3 and the output-stage current
 of the same seed in the ss_cold run of ``loop_follower``.
 
 .. table:: thd_dbc over 300 samples (make mismatch, extracted core)
@@ -405,32 +405,34 @@ of the same seed in the ss_cold run of ``loop_follower``.
    =================  ==============  ======  ==================================
    Bench and corner   Range (dBc)     σ (dB)  Earlier follower, worst (dBc)
    =================  ==============  ======  ==================================
-   thd_h, ss_hot      −51.9 to −48.6  0.55    −47.0
-   thd_h, ss_cold     −56.1 to −44.9  1.76    −43.1
-   thd_l, ss_cold     −57.0 to −45.1  2.31    −43.8
+   thd_h, ss_hot      −52.1 to −48.6  0.62    −47.0
+   thd_h, ss_cold     −55.7 to −46.4  1.70    −43.1
+   thd_l, ss_cold     −57.3 to −47.3  2.15    −43.8
    =================  ==============  ======  ==================================
 
 .. table:: Worst samples at ss_cold (make mismatch, extracted core)
 
-   ======  ======================  ======================  ========  ========
-   Sample  thd_h: THD, HD2, HD3    thd_l: THD, HD2, HD3    Current   Z offset
-   ======  ======================  ======================  ========  ========
-   221     −44.9, −45.4, −55.5     −45.7, −46.4, −55.9     12.66 µA  10.6 mV
-   123     −45.5, −46.0, −58.3     −45.1, −45.8, −57.2     11.70 µA  0.3 mV
-   195     −46.0, −48.4, −49.9     −46.3, −49.3, −49.8     9.80 µA   −4.3 mV
-   106     −46.7, −47.2, −58.2     −46.3, −47.0, −58.0     14.52 µA  −23.1 mV
-   14      −46.7, −47.3, −57.1     −47.7, −48.4, −57.3     12.50 µA  17.0 mV
-   ======  ======================  ======================  ========  ========
+   ======  ======================  ======================  ========
+   Sample  thd_h: THD, HD2, HD3    thd_l: THD, HD2, HD3    Current
+   ======  ======================  ======================  ========
+   151     −46.4, −47.1, −55.2     better than −48.3       12.23 µA
+   200     −46.4, −47.7, −52.7     −47.5, −49.6, −52.5     16.07 µA
+   117     −47.0, −48.0, −54.4     −48.5, −50.2, −54.3     11.38 µA
+   204     −47.0, −47.9, −55.3     −48.5, −49.8, −55.5     11.91 µA
+   218     −47.2, −54.3, −48.5     −47.6, −61.9, −48.1     9.43 µA
+   99      −47.2, −48.1, −55.4     −47.3, −48.4, −54.9     15.07 µA
+   ======  ======================  ======================  ========
 
-The Z offset is range H's, from ``signoff sim signoff/bomvey.toml offset
---corner ss_cold --samples 300`` on the same seeds (−57.9 mV to 36.6 mV over
-the 300). With the narrower current spread the third harmonic no longer sets
-the tail. The worst HD3 at ss_cold is −48.5 dBc in range H (sample 63, 9.43 µA)
-and −48.0 dBc in range L, where the earlier follower reached about −45 dBc,
-and the two listed samples with HD3 above −50 dBc (63 and 195) carry 9.4 µA and 9.8 µA, the lowest currents of the listing.
-The worst samples now carry HD2 near −46 dBc with currents and Z offsets near
-nominal, so their second harmonic has another cause, which these runs do not
-identify. Seven of the eight worst seeds are the same in both ranges.
+With the narrower current spread the third harmonic no longer sets the tail.
+The worst HD3 in the listings is −48.5 dBc in range H and −48.1 dBc in range
+L, both in sample 218, which carries the lowest current of the 300 (9.43 µA),
+where the earlier follower reached about −45 dBc. The other worst samples
+carry HD2 near −47 dBc to −48 dBc at currents across the window. An earlier
+run of the same change, before XMP3 was made 3 % wider, read −44.9 dBc in
+range H and −45.1 dBc in range L at worst, with HD2 near −46 dBc in samples of
+nominal current and nominal Z offset. The systematic Z offset that the trim
+removed therefore also carried part of the second harmonic of the tail. Five
+of the six listed seeds are among the eight worst of both ranges.
 
 Start-up
 --------

@@ -25,7 +25,7 @@ With currents taken into each port, i_X = beta i_Y and v_Z = alpha v_X, so V_Z -
 
 ## Results
 
-The core is drawn by `layout/core.py` and the gain network by `layout/network.py`, and both are signed off on their capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS and its buffer row (SIGNOFF PASS). `signoff run signoff/network.toml` passes the same checks, its resistance row (0.006 % at tt) and its planted layout fault (SIGNOFF PASS). The last whole run of `signoff run signoff/bomvey.toml` simulated every row on the extracted core with the gain network as schematic, fitted the Verilog-A model at every corner, and caught both planted circuit faults (SIGNOFF PASS). signoff labelled those rows "met on the schematic", because the network was then simulated from its netlist, and the table below comes from that run. signoff/bomvey.toml now lists the drawn network too. On the extracted core and network only the function, pole, noise and model benches have been run, at tt, where function_typical reads 1.20 %, pole_typical 0.055 %, noise_h 5.31 pA/rtHz and every model row holds. `signoff/pending` lists the parts that are not built yet (the model in range M, the narrower follower current spread, the top cell and the I/Q pair) and the locked rows of their configurations, which do not exist yet. No row of `signoff/bomvey.toml`, `signoff/core.toml` or `signoff/network.toml` stands in it.
+The core is drawn by `layout/core.py` and the gain network by `layout/network.py`, and both are signed off on their capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS, its buffer row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/network.toml` passes the same checks, its resistance row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core and network, fits the Verilog-A model at every corner and catches both planted circuit faults (SIGNOFF PASS), and the table below comes from that run. `signoff/pending` lists the parts that are not built yet (the top cell and the I/Q pair) and the locked rows of their configurations, which do not exist yet. No row of `signoff/bomvey.toml`, `signoff/core.toml` or `signoff/network.toml` stands in it.
 
 The model (`model/bomvey.va`, compiled by OpenVAF into `build/model`) is fitted at each corner by the `model` bench, which simulates the extracted core and the network through the decks in `model/decks`, fits every parameter with `bomvey_measure/fit.py`, and runs the fitted model through the same decks. The datasheet lists the fitted parameters at every corner.
 
@@ -34,46 +34,48 @@ The table below is written by `make results` (`doc/results.py`). Its extracted c
 <!-- results, written by doc/results.py -->
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|---|
-| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.05 % |  | 1.16 % |  |
-| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 0.953 % | 1.29 % (ss_hot) | 1.04 % | 1.46 % (ss_hot) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -54.2 dBc | -49.7 dBc (ss_cold) | -53.4 dBc | -49.7 dBc (ss_cold) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -55.4 dBc | -50 dBc (ss_cold) | -54.9 dBc | -50.2 dBc (ss_cold) |
-| Voltage-buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 13.2 MHz | 7.94 MHz (ss_cold) | 14.9 MHz | 8.47 MHz (ss_cold) |
-| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 48.1 Ohm | 66.9 Ohm (ss_hot) | 51.5 Ohm | 73 Ohm (ss_hot) |
-| Input-referred current noise at 100 kHz, range H, source resistance excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.71 pA/rtHz (ss_hot) | 5.31 pA/rtHz | 5.72 pA/rtHz (ss_hot) |
-| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -0.703 to 1.17 % |  | -0.921 to 1.16 % |  |
-| Quiescent power, range H | at most 0.25 mW | 0.208 mW |  | 0.208 mW |  |
-| Quiescent power, range L | at most 0.5 mW | 0.317 mW |  | 0.317 mW |  |
-| Phase margin of the regulated common gate loop, worst range | at least 45 deg | 70.2 deg | 67.4 deg (ff_hot) | 69.4 deg | 66.7 deg (ff_hot) |
-| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 88.4 deg | 79.8 deg (ff_hot) | 80.4 deg | 73 deg (ff_hot) |
-| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB |  |  | 0.000156 dB | 0.00476 dB (ff_hot) |
+| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.21 % |  | 1.37 % |  |
+| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 1.07 % | 1.55 % (ss_cold) | 1.2 % | 1.76 % (ss_cold) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -54.8 dBc | -51.5 dBc (ss_hot) | -53.9 dBc | -50.7 dBc (ss_hot) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -55.9 dBc | -52.8 dBc (ff_hot) | -55.3 dBc | -52.3 dBc (ff_hot) |
+| Voltage-buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 14.5 MHz | 9.91 MHz (ss_cold) | 15.2 MHz | 10.6 MHz (ss_cold) |
+| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 48.1 Ohm | 66.9 Ohm (ss_hot) | 51.5 Ohm | 73.1 Ohm (ss_hot) |
+| Input-referred current noise at 100 kHz, range H, source resistance excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.71 pA/rtHz (ss_hot) | 5.31 pA/rtHz | 5.71 pA/rtHz (ss_hot) |
+| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -0.703 to 1.17 % |  | -0.779 to 1.3 % |  |
+| Quiescent power, range H | at most 0.25 mW | 0.211 mW |  | 0.211 mW |  |
+| Quiescent power, range L | at most 0.5 mW | 0.32 mW |  | 0.32 mW |  |
+| Phase margin of the regulated common gate loop, worst range | at least 45 deg | 70.2 deg | 67.4 deg (ff_hot) | 69.3 deg | 66.7 deg (ff_hot) |
+| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 77.2 deg | 69 deg (ff_hot) | 70.5 deg | 63.1 deg (ff_hot) |
+| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB |  |  | 0.000355 dB | 0.0047 dB (ff_hot) |
 | Range-H dynamic range from 10 kHz to 1 MHz, from the model | at least 55 dB (stretch) |  |  | 56.6 dB | 55.9 dB (ss_hot) |
-| Quiescent power, range M | at most 0.5 mW | 0.263 mW |  | 0.263 mW |  |
-| Current into vdd with en low and the bias input driven, worst of the four range-pin states | at most 1 uA | 0.00234 uA | 0.0645 uA (ff_hot) | 0.0026 uA | 0.0652 uA (ff_hot) |
-| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the capacitor switches stay closed across the swing | at most 5 % | 0.279 % | 0.753 % (ff_hot) | 0.256 % | 0.721 % (ff_hot) |
-| Range-M channel pole with x 0.15 V above mid-rail against mid-rail, so the section-M switch stays closed and the off section L loads x with no voltage-dependent capacitance | at most 5 % | 0.147 % | 0.544 % (ff_hot) | 0.137 % | 0.503 % (ff_hot) |
-| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.117 % | 0.582 % (ff_hot) | 0.137 % | 0.482 % (ff_hot) |
-| Channel pole of each range against 1 MHz, worst range, typical | at most 5 % | 16.7 % |  | 0.581 % |  |
-| Time after a 5 us or 1 ms supply ramp or after en rises until z stays within 5 mV of x and x within 1% of its steady swing, every range, signal present | at most 10 us | 3.92 us | 4.24 us (ss_hot) | 4.4 us | 4.72 us (ss_hot) |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 8.04 to 18.1 uA |  | 8.01 to 16 uA |  |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 6.41 to 19.1 uA (ss_cold) |  | 6.37 to 15.8 uA (ss_cold) |
-| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 75.1 to 95.6 deg | 75.1 to 95.6 deg (tt) | 67.7 to 85.3 deg | 67.7 to 85.3 deg (tt) |
-| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -51.8 to -42.6 dBc (ss_cold) |  | -51.9 to -45.1 dBc (ss_cold) |
-| THD at z, 100 kHz, 2 pF, 80% of full scale, range M | at most -40 dBc | -56.3 dBc | -50.2 dBc (ss_cold) | -55.8 dBc | -50.5 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range M, every one of 30 mismatch samples | at most -40 dBc |  | -53.5 to -44.4 dBc (ss_cold) |  | -54.1 to -45.3 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -52.4 to -44.4 dBc (ss_cold) |  | -53.4 to -45.1 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -53.7 dBc | -47.7 dBc (ss_cold) | -52.8 dBc | -47.4 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range M, with 0.75 uA of dc current into and out of y | at most -40 dBc | -55.7 dBc | -49.9 dBc (ss_cold) | -55.3 dBc | -50 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -55.2 dBc | -49.8 dBc (ss_cold) | -54.7 dBc | -50 dBc (ss_cold) |
-| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -53.2 to 58.5 mV |  | -47.4 to 55.2 mV |  |
-| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.502 dB | -0.649 dB (ss_hot) |
-| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.382 dB | -1.05 dB (ss_cold) |
+| Quiescent power, range M | at most 0.5 mW | 0.265 mW |  | 0.265 mW |  |
+| Current into vdd with en low and the bias input driven, worst of the four range-pin states | at most 1 uA | 0.00236 uA | 0.0643 uA (ff_hot) | 0.00265 uA | 0.0651 uA (ff_hot) |
+| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the capacitor switches stay closed across the swing | at most 5 % | 0.27 % | 0.79 % (ff_hot) | 0.235 % | 0.702 % (ff_hot) |
+| Range-M channel pole with x 0.15 V above mid-rail against mid-rail, so the section-M switch stays closed and the off section L loads x with no voltage-dependent capacitance | at most 5 % | 0.106 % | 0.544 % (ff_hot) | 0.0899 % | 0.467 % (ff_hot) |
+| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.0274 % | 0.566 % (ff_hot) | 0.037 % | 0.402 % (ff_hot) |
+| Channel pole of each range against 1 MHz, worst range, typical | at most 5 % | 23.9 % |  | 0.268 % |  |
+| Time after a 5 us or 1 ms supply ramp or after en rises until z stays within 5 mV of x and x within 1% of its steady swing, every range, signal present | at most 10 us | 3.92 us | 4.2 us (ss_hot) | 4.4 us | 4.72 us (ss_hot) |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 11.9 to 15.9 uA |  | 12 to 16.3 uA |  |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 10.9 to 15.5 uA (ss_cold) |  | 10.7 to 15.6 uA (ss_cold) |
+| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 74.5 to 80 deg | 74.5 to 80 deg (tt) | 68 to 73.8 deg | 68 to 73.8 deg (tt) |
+| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -53.9 to -47.8 dBc (ss_cold) |  | -52.9 to -47.7 dBc (ss_cold) |
+| THD at z, 100 kHz, 2 pF, 80% of full scale, range M | at most -40 dBc | -56.9 dBc | -53.3 dBc (ss_cold) | -56.3 dBc | -53.1 dBc (ss_hot) |
+| THD at z, 100 kHz, 80% of full scale, range M, every one of 30 mismatch samples | at most -40 dBc |  | -56.5 to -49 dBc (ss_cold) |  | -55.3 to -48.4 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -56.8 to -48.5 dBc (ss_cold) |  | -55.4 to -48.3 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -54.4 dBc | -47.8 dBc (ss_hot) | -53.3 dBc | -47.7 dBc (ss_hot) |
+| THD at z, 100 kHz, 80% of full scale, range M, with 0.75 uA of dc current into and out of y | at most -40 dBc | -56.3 dBc | -51.2 dBc (ss_hot) | -55.8 dBc | -51.2 dBc (ss_hot) |
+| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -55.6 dBc | -52.2 dBc (ss_hot) | -55.1 dBc | -52 dBc (ss_hot) |
+| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -52.3 to 57.9 mV |  | -35.9 to 38 mV |  |
+| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.45 dB | -0.499 dB (ss_hot) |
+| Model THD at 1 MHz, 80% of full scale, range M, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.0462 dB | -0.632 dB (ff_hot) |
+| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.515 dB | 1.25 dB (ss_hot) |
 | Fitted mirror pole in range H; at three times the 1 MHz channel pole the channel's -3 dB frequency stays within 9% of the network's | at least 3 MHz |  |  | 3.98 MHz | 3.32 MHz (ff_hot) |
+| Fitted mirror pole in range M, as in range H | at least 3 MHz |  |  | 4.09 MHz | 3.43 MHz (ff_hot) |
 | Fitted mirror pole in range L, as in range H | at least 3 MHz |  |  | 4.1 MHz | 3.44 MHz (ff_hot) |
-| DC transimpedance with range_m open and range_h low against the gain network's own range-L resistance (range M would read 100%) | at most 5 % | 0.291 % | 0.291 % (tt) | 0.292 % | 0.292 % (tt) |
-| Current into vdd while the range pins change with en low, worst state, within the power-down limit | at most 1 uA | 0.00734 uA | 0.0762 uA (ff_hot) | 0.0221 uA | 0.0924 uA (ff_hot) |
-| Largest movement of x while the range pins change with en low | at most 3 mV | 0.0488 mV | 0.0716 mV (ff_hot) | 0.329 mV | 0.374 mV (ff_hot) |
-| Transimpedance after en rises, with the pins set to M while powered down, against the gain network's own range-M resistance (ranges H and L would read 100% and 50%) | at most 5 % | 0.95 % | 1.19 % (ss_hot) | 1 % | 1.26 % (ss_hot) |
+| DC transimpedance with range_m open and range_h low against the gain network's own range-L resistance (range M would read 100%) | at most 5 % | 0.452 % | 0.452 % (tt) | 0.452 % | 0.452 % (tt) |
+| Current into vdd while the range pins change with en low, worst state, within the power-down limit | at most 1 uA | 0.00745 uA | 0.076 uA (ff_hot) | 0.0223 uA | 0.0922 uA (ff_hot) |
+| Largest movement of x while the range pins change with en low | at most 3 mV | 0.0505 mV | 0.073 mV (ff_hot) | 0.332 mV | 0.376 mV (ff_hot) |
+| Transimpedance after en rises, with the pins set to M while powered down, against the gain network's own range-M resistance (ranges H and L would read 100% and 50%) | at most 5 % | 1.07 % | 1.34 % (ss_hot) | 1.15 % | 1.46 % (ss_hot) |
 <!-- end of results -->
 
 The schematic misses the channel-pole row at tt (16.7 %), because the always-on capacitor is trimmed for the capacitance that the drawn core adds at X and the schematic carries no wire loads; on the extraction the poles of ranges H, M and L are 1.000 MHz, 0.994 MHz and 0.998 MHz. The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core in ranges H, M and L with en high, so its rows judge all three ranges, and it prints HD2 and HD3 of both views at 1 MHz in each. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.

@@ -37,50 +37,50 @@ With en low the bias input is shunted to vss, every bias line is held on the rai
 
 ## Performance
 
-Limits are the specification's, or the project's own where the row says so. tt is 1.8 V and 27 C. The worst of ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C) is given with its corner. Every row of this table is from `make check` on the extracted core unless it names another run.
+Limits are the specification's, or the project's own where the row says so. tt is 1.8 V and 27 C. The worst of ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C) is given with its corner. Every row of this table is from a whole `signoff run signoff/bomvey.toml` (the CI run of `make check`) on the extracted core and network unless it names another run.
 
 | Figure | Condition | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| Transimpedance error | against 80, 40 and 20 kOhm, from power-up, worst range | at most 5 % (tt) | 1.16 % | |
-| Transimpedance error | against the network's own resistance, worst range | at most 10 % | 1.04 % | 1.46 % (ss_hot) |
-| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.4 dBc | -49.7 dBc (ss_cold) |
-| THD at Z, range M | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc (own) | -55.8 dBc | -50.5 dBc (ss_cold) |
-| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -54.9 dBc | -50.2 dBc (ss_cold) |
-| THD at Z, range H, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -52.8 dBc | -47.4 dBc (ss_cold) |
-| THD at Z, range M, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -55.3 dBc | -50.0 dBc (ss_cold) |
-| THD at Z, range L, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -54.7 dBc | -50.0 dBc (ss_cold) |
-| THD at Z, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_cold and ss_hot, worst sample | at most -40 dBc (own) | | -45.1 dBc (H), -45.3 dBc (M), -45.1 dBc (L), all at ss_cold |
+| Transimpedance error | against 80, 40 and 20 kOhm, from power-up, worst range | at most 5 % (tt) | 1.37 % | |
+| Transimpedance error | against the network's own resistance, worst range | at most 10 % | 1.20 % | 1.76 % (ss_cold) |
+| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.9 dBc | -50.8 dBc (ss_hot) |
+| THD at Z, range M | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc (own) | -56.3 dBc | -53.1 dBc (ss_hot) |
+| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -55.3 dBc | -52.3 dBc (ff_hot) |
+| THD at Z, range H, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -53.3 dBc | -47.7 dBc (ss_hot) |
+| THD at Z, range M, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -55.8 dBc | -51.2 dBc (ss_hot) |
+| THD at Z, range L, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -55.1 dBc | -52.0 dBc (ss_hot) |
+| THD at Z, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_cold and ss_hot, worst sample | at most -40 dBc (own) | | -47.7 dBc (H), -48.4 dBc (M), -48.3 dBc (L), all at ss_cold |
 | THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -38.1 dBc, -39.7 dBc | -36.8 dBc (ss_hot), -36.4 dBc (ff_hot) |
-| Channel pole | ranges H, M and L, X at mid-rail (pole bench) | within 5 % of 1 MHz (own, tt) | 1.000, 0.994, 0.998 MHz | 0.792, 0.780, 0.782 MHz (ss_hot) |
-| Channel pole shift | X 0.15 V above mid-rail, worst range | at most 5 % (own) | 0.26 % | 0.72 % (ff_hot) |
-| Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 14.9 MHz | 8.5 MHz (ss_cold) |
+| Channel pole | ranges H, M and L, X at mid-rail (pole bench) | within 5 % of 1 MHz (own, tt) | 0.999, 1.002, 1.003 MHz | 0.798, 0.791, 0.790 MHz (ss_hot) |
+| Channel pole shift | X 0.15 V above mid-rail, worst range | at most 5 % (own) | 0.24 % | 0.70 % (ff_hot) |
+| Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 15.2 MHz | 10.6 MHz (ss_cold) |
 | Y-port impedance | 100 kHz, range H | at most 500 Ohm | 51.5 Ohm | 73.0 Ohm (ss_hot) |
 | Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.72 pA/rtHz (ss_hot) |
-| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.92 % to 1.16 % | |
-| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -47.4 mV to 55.2 mV | |
-| Quiescent power, ranges H, M and L | from a transient | at most 0.25, 0.5 (own) and 0.5 mW (tt) | 0.208, 0.263, 0.317 mW | |
+| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.78 % to 1.31 % | |
+| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -35.9 mV to 38.0 mV | |
+| Quiescent power, ranges H, M and L | from a transient | at most 0.25, 0.5 (own) and 0.5 mW (tt) | 0.211, 0.265, 0.320 mW | |
 | Current into vdd with en low | bias input driven, worst of the four range-pin states (power bench) | at most 1 uA (own) | 0.0026 uA | 0.065 uA (ff_hot) |
 | Current into vdd while the range pins move with en low | powerdown_pins bench, pin edges included | at most 1 uA (own) | 0.022 uA | 0.092 uA (ff_hot) |
 | Movement of X while the range pins move with en low | | at most 3 mV (own) | 0.33 mV | 0.37 mV (ff_hot) |
-| Range seen after en rises | error against range M, set while en was low | at most 5 % (own) | 1.0 % | 1.3 % (ss_hot) |
-| Range L with range_m open | dc transimpedance against the range-L network | at most 5 % (own) | 0.29 % | |
+| Range seen after en rises | error against range M, set while en was low | at most 5 % (own) | 1.2 % | 1.5 % (ss_hot) |
+| Range L with range_m open | dc transimpedance against the range-L network | at most 5 % (own) | 0.45 % | |
 | Phase margin, regulated common gate | worst range | at least 45 deg | 69.4 deg | 66.7 deg (ff_hot) |
-| Phase margin, follower | worst X position | at least 45 deg | 80.4 deg | 73.0 deg (ff_hot) |
-| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 67.7 deg | |
-| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 8.0 uA to 16.0 uA | 6.4 uA to 15.8 uA (ss_cold) |
+| Phase margin, follower | worst X position | at least 45 deg | 70.5 deg | 63.1 deg (ff_hot) |
+| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 68.0 deg | |
+| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 12.0 uA to 16.3 uA | 10.7 uA to 15.6 uA (ss_cold) |
 | Start-up and wake-up | from a 5 us or 1 ms supply ramp or en rising until Z stays within 5 mV of X and X within 1 % of its swing, every range | at most 10 us (own) | 4.40 us | 4.72 us (ss_hot) |
 | Range change with the signal present | highest and lowest X - vmid after any change (function bench) | | 0.317 V, -0.327 V | 0.365 V, -0.374 V (ss_hot) |
 | Range change with the signal present | X within 1 % of its swing, slowest change (H to L) | | 2.32 us | 2.52 us (ss_hot) |
 | Wake-up | lowest X - vmid after en rises | | -0.80 V (range H) | -0.83 V (ff_hot, range H) |
-| Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.0002 dB | 0.005 dB (ff_hot) |
-| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.50 dB | -0.65 dB (ss_hot) |
-| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | 0.38 dB | -1.05 dB (ss_cold) |
-| Model THD at 1 MHz against the transistors' | range M, model minus transistors (`signoff sim` of the model bench at each corner) | within 3 dB (own) | -0.11 dB | -0.92 dB (ss_hot) |
+| Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.0004 dB | 0.005 dB (ff_hot) |
+| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.45 dB | -0.50 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | 0.51 dB | 1.25 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range M, model minus transistors | within 3 dB (own) | 0.05 dB | -0.63 dB (ff_hot) |
 | Fitted mirror pole | range H, range L | at least 3 MHz (own) | 3.98 MHz, 4.10 MHz | 3.32 MHz, 3.44 MHz (ff_hot) |
-| Fitted mirror pole | range M (`signoff sim` of the model bench at each corner) | at least 3 MHz (own) | 4.09 MHz | 3.43 MHz (ff_hot) |
+| Fitted mirror pole | range M | at least 3 MHz (own) | 4.09 MHz | 3.43 MHz (ff_hot) |
 | Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.6 dB | 55.9 dB (ss_hot) |
 
-At 1 MHz the second harmonic from the moving mirror pole dominates in range H, with the Y port's rising impedance adding to it. In range L the capacitor switches of sections M and L add to it, because their channel charge joins and leaves X with the swing, and at ss_cold they also raise the third harmonic (-47.4 dBc on the transistors against -52.7 dBc in the model, where HD2 agrees within 0.7 dB). The model carries each section's switch as a conductance that follows X, fitted from small-signal runs at several X levels, and it matches the transistors' THD at 1 MHz within 1.05 dB in both ranges at every corner. Range M, which has section M alone, behaves like range L. At ss_cold its HD3 reads -50.0 dBc on the transistors against -55.5 dBc in the model, with HD2 0.7 dB apart, and the model's THD at 1 MHz stays within 0.92 dB of the transistors' at every corner (`signoff sim` of the model bench at each corner, extracted core).
+At 1 MHz the second harmonic from the moving mirror pole dominates in range H, with the Y port's rising impedance adding to it. In range L the capacitor switches of sections M and L add to it, because their channel charge joins and leaves X with the swing, and at ss_cold they also raise the third harmonic (-49.4 dBc on the transistors against -52.4 dBc in the model, where HD2 agrees within 0.5 dB). The model carries each section's switch as a conductance that follows X, fitted from small-signal runs at several X levels, and it matches the transistors' THD at 1 MHz within 1.25 dB in every range at every corner. Range M, which has section M alone, behaves like range L. At ss_cold its HD3 reads -52.7 dBc on the transistors against -55.3 dBc in the model, with HD2 0.5 dB apart, and the model's THD at 1 MHz stays within 0.63 dB of the transistors' at every corner.
 
 The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise.
 
@@ -99,7 +99,7 @@ These figures come from the runs of `make datasheet` on the extracted core and n
 
 The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic, run on the two-range design). The closed-loop output resistance of Z is near 0.9 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It rose from 0.7 kOhm when the OTA gain resistors were halved for the output-stage current spread. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lowest in range H.
 
-Over 300 mismatch samples (make mismatch, extracted core and network) the output-stage current spans 10.5 uA to 16.2 uA at tt and 9.0 uA to 15.6 uA at ss_cold, with at least 64.7 deg of follower margin. THD at 100 kHz spans -51.9 dBc to -48.6 dBc in range H at ss_hot, and -56.1 dBc to -44.9 dBc in range H and -57.0 dBc to -45.1 dBc in range L at ss_cold. The worst samples at ss_cold carry HD2 near -46 dBc with the output-stage current and the Z offset near nominal (doc/review_runs.rst).
+Over 300 mismatch samples (make mismatch, extracted core and network) the output-stage current spans 10.9 uA to 16.7 uA at tt and 9.4 uA to 16.1 uA at ss_cold, with at least 65.9 deg of follower margin. THD at 100 kHz spans -52.1 dBc to -48.6 dBc in range H at ss_hot, and -55.7 dBc to -46.4 dBc in range H and -57.3 dBc to -47.3 dBc in range L at ss_cold (doc/review_runs.rst). The table and the curves of this section and the model parameters come from the `make datasheet` run made before the p-load diode XMP3 was made 3 % wider; the 300-sample figures and the performance table come from runs after it.
 
 ## Noise breakdown
 
