@@ -19,14 +19,14 @@ XMP4 gate_p mirror_p vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as
 * each gate is tied through the gain resistor to a scaled replica of its output device, so a pair
 * that leaves its input range hands its output device back to the balanced current
 XMNR ref_n ref_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one quarter of M16
-XMNS ref_n nsink vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=8 ad=1.62 as=1.62 pd=11.78 ps=11.78 $ 2.8 uA, for a balanced current near 12 uA at ss cold
+XMNS ref_n nsink vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=8 ad=1.62 as=1.62 pd=11.78 ps=11.78 $ 2.8 uA, for a balanced current near 13 uA at ss cold
 XRN gate_n ref_n vss sky130_fd_pr__res_high_po w=0.69 l=26.5 $ 12.5 kOhm, OTA gain near 8 dB; a lower gain lets less OTA offset reach the output-stage current, and the miller loop keeps its crossover
 XMPR ref_p ref_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one fifth of M17
-XMPS ref_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=2 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ 2.25 uA
+XMPS ref_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=2 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ 2.25 uA, scaled with XMNS
 XRP gate_p ref_p vss sky130_fd_pr__res_high_po w=0.69 l=26.5 $ 12.5 kOhm
 
 * output devices
-XM16 z gate_n vddz vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 12 uA balanced, near weak inversion for gm
+XM16 z gate_n vddz vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 13 uA balanced, near weak inversion for gm
 XM17 z gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output gates held off while powered down, so z is left high-impedance
