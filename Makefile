@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-GDS := build/gds/core.gds build/gds/network.gds
+GDS := build/gds/core.gds build/gds/network.gds build/gds/bomvey.gds build/gds/bomvey_iq.gds
 OSDI := build/model/bomvey.osdi
 LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard cells/*.spice)
 
@@ -31,6 +31,13 @@ gds: $(GDS)
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) -m layout.$* $@
+
+# the macros place the drawn leaves and write their abstracts beside them
+build/gds/bomvey.gds: build/gds/core.gds build/gds/network.gds layout/top.py layout/macro.py
+	$(PYTHON_EXE) -m layout.top $@ build/lef/bomvey.lef
+
+build/gds/bomvey_iq.gds: build/gds/bomvey.gds layout/iq.py layout/top.py layout/macro.py
+	$(PYTHON_EXE) -m layout.iq $@ build/lef/bomvey_iq.lef
 
 model: $(OSDI)
 
