@@ -156,6 +156,9 @@ datasheet: model-records
 	python3 doc/parameters.py $(RECORDS) $(CORNERS) doc/datasheet.md
 	$(PYTHON_EXE) layout/plot.py build/gds/core.gds doc/core_layout.png 900
 	$(PYTHON_EXE) layout/plot.py build/gds/network.gds doc/network_layout.png 600
+	$(PYTHON_EXE) layout/plot.py build/gds/bomvey.gds doc/bomvey_layout.png 900
+	$(PYTHON_EXE) layout/plot.py build/gds/bomvey_iq.gds doc/bomvey_iq_layout.png 1200
+	python3 doc/symbols.py
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ XRA5 a4 a5 vss sky130_fd_pr__res_high_po w=0.69 l=20.115 $ one eighth of 80 kOhm
 XRA6 a5 a6 vss sky130_fd_pr__res_high_po w=0.69 l=20.115 $ one eighth of 80 kOhm
 XRA7 a6 a7 vss sky130_fd_pr__res_high_po w=0.69 l=20.115 $ one eighth of 80 kOhm
 XRA8 a7 vmid vss sky130_fd_pr__res_high_po w=0.69 l=20.115 $ one eighth of 80 kOhm
-XCA x vss sky130_fd_pr__cap_mim_m3_1 w=22.49 l=22.49 $ 2 pF less the drawn capacitance of the core and of the network wiring at x
+XCA x vss sky130_fd_pr__cap_mim_m3_1 w=22.105 l=22.105 $ 2 pF less the drawn capacitance at x of the core, the network and the top cell wiring
 
 * section M, added in ranges M and L; with the always-on part 40 kOhm
 XRM1 x m1 vss sky130_fd_pr__res_high_po w=0.69 l=20.115 $ one eighth of 80 kOhm
