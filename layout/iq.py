@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from layout.macro import EDGE, PITCH, WIRE, Macro
+from layout.spice import ports
 from layout.top import DIRECTION, SHARED
 
 GAP = 8000
@@ -62,4 +63,4 @@ if __name__ == "__main__":
     lef = Path(sys.argv[2] if len(sys.argv) > 2 else "build/lef/bomvey_iq.lef")
     gds.parent.mkdir(parents=True, exist_ok=True)
     macro, clear = build("build/gds/bomvey.gds")
-    macro.write(gds, lef, clear)
+    macro.write(gds, lef, clear, ports("cells/bomvey_iq.spice", "bomvey_iq"))

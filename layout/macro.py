@@ -139,9 +139,13 @@ class Macro:
                      for net, layer, box, direction, use in self.pins]
         return self.cell.bbox()
 
-    def write(self, gds, lef, clear):
-        """Writes the GDS and the abstract. `clear` maps a layer to the boxes that hold only pins;
-        the obstruction of that layer leaves them out."""
+    def write(self, gds, lef, clear, order):
+        """Writes the GDS and the abstract, with the pins in the subcircuit's port order. `clear`
+        maps a layer to the boxes that hold only pins; the obstruction of that layer leaves them out."""
+        named = {pin[0] for pin in self.pins}
+        if named != set(order):
+            raise ValueError(f"pins {sorted(named)} against ports {sorted(order)}")
+        self.pins.sort(key=lambda pin: order.index(pin[0]))
         bbox = self.cell.bbox()
         self.layout.write(str(gds))
         um = self.layout.dbu

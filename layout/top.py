@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from layout.macro import EDGE, PITCH, Macro
+from layout.spice import ports
 
 GAP = 2000
 
@@ -96,4 +97,4 @@ if __name__ == "__main__":
     lef = Path(sys.argv[2] if len(sys.argv) > 2 else "build/lef/bomvey.lef")
     gds.parent.mkdir(parents=True, exist_ok=True)
     macro, clear = build("build/gds/core.gds", "build/gds/network.gds")
-    macro.write(gds, lef, clear)
+    macro.write(gds, lef, clear, ports("cells/bomvey.spice", "bomvey"))
