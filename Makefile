@@ -75,18 +75,20 @@ review: venv
 		head -n 1 $$out; \
 	done; done; exit $$status
 
-# results table of the README: the extracted figures of the last make check beside a schematic
-# run of the same benches
+# results tables of the README: the extracted figures of the last make check beside a schematic
+# run of the same benches, and the rows of the drawn macros from their own runs
+MACROS := top iq
 SCHEMATIC_BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_offset buffer zy noise beta \
 	power range_open powerdown_pins loop_ycg loop_follower startup pole offset
 
 results: venv
-	@test -f build/signoff/bomvey/spec/values.csv || { echo "run make check first"; exit 1; }
+	@for config in bomvey $(MACROS); do test -f build/signoff/$$config/spec/values.csv || { echo "run make check first"; exit 1; }; done
 	@# a row missed on the schematic is still a figure for the table, but a row that gave no value is not
 	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --out build/schematic > build/schematic.txt 2>&1 || \
 		{ grep -q "^row .*, missed on the schematic" build/schematic.txt && ! grep -q "not measured" build/schematic.txt; } || \
 		{ cat build/schematic.txt; exit 1; }
-	python3 doc/results.py $(CONFIG) build/signoff/bomvey/spec/values.csv build/schematic/spec/values.csv README.md
+	python3 doc/results.py $(CONFIG) build/signoff/bomvey/spec/values.csv build/schematic/spec/values.csv README.md \
+		$(foreach macro,$(MACROS),signoff/$(macro).toml=build/signoff/$(macro)/spec/values.csv)
 
 # 300-sample mismatch runs: the follower loop at tt and ss_cold, with the worst samples by current
 # and margin; thd in range H at ss_hot, and in ranges H and L at ss_cold, each with its worst

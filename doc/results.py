@@ -1,7 +1,8 @@
 """Writes the results table of README.md from the values.csv of a sign-off run on the extracted
-core and of a signoff sim run of the same benches with --schematic, between the two marker lines.
+core and of a signoff sim run of the same benches with --schematic, between the two marker lines,
+and the table of the drawn macros from the values.csv of their own sign-off runs.
 
-    python3 doc/results.py CONFIG EXTRACTED_CSV SCHEMATIC_CSV README.md
+    python3 doc/results.py CONFIG EXTRACTED_CSV SCHEMATIC_CSV README.md [MACRO_CONFIG=EXTRACTED_CSV ...]
 """
 
 import csv
@@ -12,6 +13,8 @@ from pathlib import Path
 
 BEGIN = "<!-- results, written by doc/results.py -->"
 END = "<!-- end of results -->"
+MACROS_BEGIN = "<!-- macro results, written by doc/results.py -->"
+MACROS_END = "<!-- end of macro results -->"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -125,26 +128,45 @@ def table(specs, extracted, schematic):
     return "\n".join(lines)
 
 
-def write(page, text):
+def macro_table(runs):
+    """Rows of each macro's configuration, extracted only, as (config, specs, values) in order."""
+    lines = ["| Macro | Row | Limit | Extracted, tt | Extracted, worst |", "|---|---|---|---|---|"]
+    for config, specs, extracted in runs:
+        macro = Path(config).stem
+        for spec in specs:
+            name = spec["name"]
+            if name not in extracted:
+                raise ResultsError(f"the run of {config} has no value of row {name}")
+            cells = [macro, spec.get("about", name).replace("|", "\\|"), limit(spec),
+                     *figure(spec, extracted[name])]
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def write(page, text, begin=BEGIN, end=END):
     path = Path(page)
     try:
         old = path.read_text()
     except OSError as err:
         raise ResultsError(f"cannot read {page}: {err}") from err
-    if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
-        raise ResultsError(f"{page} needs one '{BEGIN}' line followed by one '{END}' line")
-    head, rest = old.split(BEGIN)
-    _, tail = rest.split(END)
-    path.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    if old.count(begin) != 1 or old.count(end) != 1 or old.index(begin) > old.index(end):
+        raise ResultsError(f"{page} needs one '{begin}' line followed by one '{end}' line")
+    head, rest = old.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(f"{head}{begin}\n{text}\n{end}{tail}")
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) < 4 or any("=" not in pair for pair in argv[4:]):
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
-    config, extracted, schematic, page = argv
+    config, extracted, schematic, page = argv[:4]
     try:
         write(page, table(rows(config), values(extracted), values(schematic)))
+        if argv[4:]:
+            runs = [(macro, rows(macro), values(csv_path))
+                    for macro, csv_path in (pair.split("=", 1) for pair in argv[4:])]
+            write(page, macro_table(runs), MACROS_BEGIN, MACROS_END)
     except ResultsError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

@@ -96,3 +96,20 @@ def test_page_is_written_between_its_markers_only(tmp_path):
     page.write_text("no markers\n")
     with pytest.raises(results.ResultsError):
         results.write(page, "new table")
+
+
+def test_macro_table_names_each_macro_and_its_rows(tmp_path):
+    specs = [{"name": "function_pair_typical", "max": 5, "unit": "%", "about": "pair error"},
+             {"name": "iq_phase", "max": 1, "unit": "deg", "samples": 30}]
+    lines = ["function_pair_typical,tt,1.4,%,configured",
+             "iq_phase,tt sample 1,0.2,deg,configured", "iq_phase,ss_hot sample 1,0.4,deg,configured"]
+    found = results.values(csv_file(tmp_path, lines))
+    text = results.macro_table([("signoff/iq.toml", specs, found)])
+    assert "| iq | pair error | at most 5 % | 1.4 % |  |" in text
+    assert "| iq | iq_phase | at most 1 deg | 0.2 to 0.2 deg | 0.4 to 0.4 deg (ss_hot) |" in text
+
+
+def test_macro_table_needs_every_row(tmp_path):
+    found = results.values(csv_file(tmp_path, ["other,tt,1,%,configured"]))
+    with pytest.raises(results.ResultsError):
+        results.macro_table([("signoff/top.toml", [{"name": "function_top_typical", "max": 5}], found)])
