@@ -130,12 +130,12 @@ The first drawing of the network read 81.84 kOhm, 40.92 kOhm and 20.46 kOhm at t
 Channel pole on the drawn network
 ---------------------------------
 
-With the drawn network in place of its schematic, the poles at tt fell to 0.952 MHz, 0.954 MHz and 0.960 MHz in ranges H, M and L (pole bench, extracted core and network). Beyond the devices themselves, the extraction puts 63.5 fF on x, about 60 fF on the resistor joints and on rtap_m and rtap_l, 87 fF on ctap_m and 162 fF on ctap_l. The tap capacitance reaches x only in the ranges that switch its section on, so the always-on capacitor alone could not bring all three poles to 1 MHz. Each capacitor is trimmed by its own share: XCA from 24.05 um to 23 um square (99 fF less), XCM from 31 um to 30.25 um (92 fF less) and XCL from 42.5 um to 41.655 um (142 fF less). The poles then read 0.9995 MHz, 1.0004 MHz and 1.0005 MHz, and function_typical 1.20 % at tt (both runs on the extracted core and network). The larger follower p pair of the last note added about 46 fF at x, so XCA was trimmed again to 22.49 um by the method below, and the poles at tt are 0.9995 MHz, 1.0021 MHz and 1.0031 MHz (pole, extracted core and network).
+With the drawn network in place of its schematic, the poles at tt fell to 0.952 MHz, 0.954 MHz and 0.960 MHz in ranges H, M and L (pole bench, extracted core and network). Beyond the devices themselves, the extraction puts 63.5 fF on x, about 60 fF on the resistor joints and on rtap_m and rtap_l, 87 fF on ctap_m and 162 fF on ctap_l. The tap capacitance reaches x only in the ranges that switch its section on, so the always-on capacitor alone could not bring all three poles to 1 MHz. Each capacitor is trimmed by its own share: XCA from 24.05 um to 23 um square (99 fF less), XCM from 31 um to 30.25 um (92 fF less) and XCL from 42.5 um to 41.655 um (142 fF less). The poles then read 0.9995 MHz, 1.0004 MHz and 1.0005 MHz, and function_typical 1.20 % at tt (both runs on the extracted core and network). The larger follower p pair of the last note added about 46 fF at x, so XCA was trimmed again by the method below, and the poles at tt were 0.9995 MHz, 1.0021 MHz and 1.0031 MHz (pole, extracted core and network). The top cell's wiring took XCA to its present size (see the note on the top cell).
 
 Trimming the always-on capacitor
 --------------------------------
 
-XCA takes up what the core and the network's wiring add at x, so it is trimmed again whenever the core's X capacitance moves. Run pole at tt on signoff/bomvey.toml and read the range-H pole f_H in MHz; the new side of XCA is sqrt(w^2 - 1000 um^2 (1 - f_H)), from 2 fF/um^2 and 2 pF in range H, and a second pole run confirms it. XCM and XCL carry only their own switch and tap, so they stay unless the network's layout changes, and `signoff extract signoff/network.toml network` shows the capacitance on x and on each tap.
+XCA takes up what the core, the network and the top cell's wiring add at x, so it is trimmed again whenever the X capacitance of any of them moves. Run `signoff sim signoff/top.toml pole --corner tt` on the drawn top cell and read the range-H pole f_H in MHz; the new side of XCA is sqrt(w^2 - 1000 um^2 (1 - f_H)), from 2 fF/um^2 and 2 pF in range H, and a second pole run confirms it. XCM and XCL carry only their own switch and tap, so they stay unless the network's layout changes, and `signoff extract signoff/network.toml network` shows the capacitance on x and on each tap.
 
 Model between logic levels
 --------------------------
@@ -154,3 +154,8 @@ Z tracking error after the follower change
 
 The first whole sign-off run after the change above failed startup_settle at ss_hot (36.5 us against 10 us, extracted core and network), because Z never came within 5 mV of X. The tracking error at 100 kHz and full swing was 5.3 mV, up from 4.4 mV. The loop gain at 300 kHz had moved by only 0.17 dB (loop_follower, schematic, ss_hot), so the rise was a systematic offset of Z from X. The long loads (3 um and 4 um) sit at a threshold of their own against M16 and M17, which are 1 um long, and the halved OTA gain passes more of the resulting mismatch of drain voltages to Z. Z sat 0.96 mV above X at mid-rail and 2.4 mV above it at the bottom of the swing (schematic, ss_hot), where the error of a sine at its steepest adds to the offset at mid-rail. The diode XMP3 of the p load is now 3 % wider than XMP4, which brings Z within 0.2 mV of X at mid-rail at tt, ss_cold and ss_hot and within 0.8 mV at ff_hot (schematic). A 5 % step overshot (4.46 mV of tracking error against 4.03 mV at 3 %, schematic, ss_hot). The tracking error is now 4.39 mV at ss_hot and 3.16 mV at tt, and startup_settle reads 4.72 us and 4.40 us (extracted core and network). XMP3 is drawn as two one-finger strips on either side of XMP4, because fingers of unequal width cannot share a strip.
 
+
+Capacitance of the top cell's wiring at x
+-----------------------------------------
+
+The first drawing of the top cell carried 39 fF more on x than the core and the network extracted apart (`signoff extract` of signoff/top.toml against signoff/bomvey.toml), 18.5 fF of it to y and 15 fF to z. Two causes added to it. The own pins of the macro ran out on met4 wires at 1.6 um pitch with x between y and z, and the joins of ysense to y and of z to its pin stretched the ysense and z lines of the core's spine by 100 um and 70 um, on the tracks next to the x line. Each pin now leaves its spine line where that line already runs, the sense lines of y and z meet their pins in a riser beside the edge, and the joins to the network are 3.2 um apart. x then carries 19.7 fF more than the leaves, mostly to vss along its pin wire and its join to the network. With XCA at its earlier size the poles of the drawn top read 0.983 MHz, 0.993 MHz and 0.998 MHz at tt (`signoff sim signoff/top.toml pole`), and XCA was trimmed by the method above for the top cell. The poles of the drawn top now read 0.9996 MHz, 1.0014 MHz and 1.0025 MHz at tt. signoff/bomvey.toml simulates the leaves under the schematic top, without this wiring, so its poles sit about 1 % higher in range H.
