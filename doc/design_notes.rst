@@ -158,4 +158,4 @@ The first whole sign-off run after the change above failed startup_settle at ss_
 Capacitance of the top cell's wiring at x
 -----------------------------------------
 
-The first drawing of the top cell carried 39 fF more on x than the core and the network extracted apart (`signoff extract` of signoff/top.toml against signoff/bomvey.toml), 18.5 fF of it to y and 15 fF to z. Two causes added to it. The own pins of the macro ran out on met4 wires at 1.6 um pitch with x between y and z, and the joins of ysense to y and of z to its pin stretched the ysense and z lines of the core's spine by 100 um and 70 um, on the tracks next to the x line. Each pin now leaves its spine line where that line already runs, the sense lines of y and z meet their pins in a riser beside the edge, and the joins to the network are 3.2 um apart. x then carries 19.7 fF more than the leaves, mostly to vss along its pin wire and its join to the network. With XCA at its earlier size the poles of the drawn top read 0.983 MHz, 0.993 MHz and 0.998 MHz at tt (`signoff sim signoff/top.toml pole`), and XCA was trimmed by the method above for the top cell. The poles of the drawn top now read 0.9996 MHz, 1.0014 MHz and 1.0025 MHz at tt. signoff/bomvey.toml simulates the leaves under the schematic top, without this wiring, so its poles sit about 1 % higher in range H.
+The first drawing of the top cell carried 39 fF more on x than the core and the network extracted apart (`signoff extract` of signoff/top.toml against signoff/bomvey.toml), 18.5 fF of it to y and 15 fF to z. Two causes added to it. The own pins of the macro ran out on met4 wires at 1.6 um pitch with x between y and z, and the joins of ysense to y and of z to its pin stretched the ysense and z lines of the core's spine by 100 um and 70 um, on the tracks next to the x line. Each pin now leaves its spine line where that line already runs, the sense lines of y and z meet their pins in a riser beside the edge, and the joins to the network are 3.2 um apart. x then carries 19.7 fF more than the leaves, mostly to vss along its pin wire and its join to the network. With XCA at its earlier size the poles of the drawn top read 0.983 MHz, 0.993 MHz and 0.998 MHz at tt (`signoff sim signoff/top.toml pole`), and XCA was trimmed by the method above for the top cell. The poles of the drawn top now read 0.9996 MHz, 1.0014 MHz and 1.0025 MHz at tt. signoff/bomvey.toml simulates the leaves under the schematic top, without this wiring, so its poles read 1.0165 MHz, 1.0105 MHz and 1.0071 MHz at tt (pole, extracted core and network), within the 5 % of pole_typical.
