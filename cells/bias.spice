@@ -4,20 +4,25 @@
 + pb pcas pcasx pcasx_b pcasx_c ntail ptail
 
 * input diode and its copies
-XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, long for matching against its copies
-XMB1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA into the pfet diode
-XMB2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA out of the pcas diode
-XMB3 pcasx ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA out of the pcasx diode
+XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, 64 um2 for the match of the channels' sink lines
+XMB1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA into the pfet diode, at XMB0's l
+XMB2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA out of the pcas diode
+XMB3 pcasx ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA out of the pcasx diode
 
 * pfet line
 XMB4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 2 uA finger
-XMB6 nsink pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 2.5 uA into the sink diode
 XMB7 ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA into the cascode diode
 XMB21 ntail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 2.5 uA into the follower tail diode
-XMB22 ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA out of the follower tail diode
+XMB22 ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA out of the follower tail diode
+
+* sink line, on its own pfet diode
+* the pb copies elsewhere are short (l=2), so this line gets a long diode of its own for matching
+XMB5 psink ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA into the sink line's pfet diode
+XMB34 psink psink vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA, the pb diode at six times w and l
+XMB6 nsink psink vdd vdd sky130_fd_pr__pfet_01v8 w=28.7 l=12 nf=2 ad=8.32 as=8.32 pd=57.98 ps=57.98 $ 5.2 uA into the sink diode, w trimmed to the sink current of the former short line
 
 * nfet lines
-XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the sinks, vov near 0.19 V
+XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two fingers of the sinks, vov near 0.19 V
 XMB9 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ long diode puts the sinks 35 mV to 50 mV above their vdsat
 
 * follower tail lines
@@ -37,6 +42,7 @@ XMQ1 pb on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMQ2 pcas on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ3 pcasx on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ4 ptail on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ8 psink on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ5 nsink en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lines to vss
 XMQ6 ncas en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ7 ntail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

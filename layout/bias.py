@@ -10,10 +10,15 @@ def strip(name, columns, gates):
     return strips(device, name, (columns, gates))[0]
 
 
+# long two-finger devices as two strips, to keep every n-diffusion within 15 um of a tap
+def halves(name, drain, source, gate):
+    return strips(device, name, ([source, drain], [gate]), ([drain, source], [gate]))
+
+
 def groups(net):
     vdd, vss = net("vdd"), net("vss")
     ibias, pb, pcas, pcasx, ptail = net("ibias"), net("pb"), net("pcas"), net("pcasx"), net("ptail")
-    nsink, ncas, ntail = net("nsink"), net("ncas"), net("ntail")
+    nsink, ncas, ntail, psink = net("nsink"), net("ncas"), net("ntail"), net("psink")
     nsink_b, ncas_b, pcasx_b = net("nsink_b"), net("ncas_b"), net("pcasx_b")
     nsink_c, ncas_c, pcasx_c = net("nsink_c"), net("ncas_c"), net("pcasx_c")
     on_a, en_b = net("on_a"), net("en_b")
@@ -22,9 +27,10 @@ def groups(net):
         "pfets": [
             # lines
             strip("XMB21", [ntail, vdd], [pb]),
-            strip("XMB6", [nsink, vdd], [pb]),
             strip("XMB4", [pb, vdd], [pb]),
             strip("XMB7", [ncas, vdd], [pb]),
+            strip("XMB34", [psink, vdd], [psink]),
+            strip("XMB6", [vdd, nsink, vdd], [psink] * 2),
             strip("XMB24", [ptail, vdd], [ptail]),
             strip("XMB10", [pcas, vdd], [pcas]),
             strip("XMB11", [pcasx, vdd], [pcasx]),
@@ -34,6 +40,7 @@ def groups(net):
             strip("XMQ2", [vdd, pcas], [on_a]),
             strip("XMQ3", [vdd, pcasx], [on_a]),
             strip("XMQ4", [vdd, ptail], [on_a]),
+            strip("XMQ8", [vdd, psink], [on_a]),
 
             # unit B and unit C line switches
             strip("XMB13", [nsink, nsink_b], [on_m_b]),
@@ -47,12 +54,13 @@ def groups(net):
         ],
         "nfets": [
             # lines
-            strip("XMB1", [vss, pb, vss], [ibias] * 2),
-            strip("XMB2", [vss, pcas, vss], [ibias] * 2),
+            *halves("XMB1", pb, vss, ibias),
+            *halves("XMB2", pcas, vss, ibias),
             strip("XMB0", [vss, ibias], [ibias]),
-            strip("XMB3", [vss, pcasx, vss], [ibias] * 2),
-            strip("XMB22", [vss, ptail, vss], [ibias] * 2),
-            strip("XMB8", [vss, nsink], [nsink]),
+            *halves("XMB3", pcasx, vss, ibias),
+            *halves("XMB22", ptail, vss, ibias),
+            *halves("XMB5", psink, vss, ibias),
+            strip("XMB8", [vss, nsink, vss], [nsink] * 2),
             strip("XMB9", [vss, ncas], [ncas]),
             strip("XMB23", [vss, ntail], [ntail]),
 
