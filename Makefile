@@ -13,7 +13,7 @@ GDS := build/gds/core.gds build/gds/network.gds build/gds/bomvey.gds build/gds/b
 OSDI := build/model/bomvey.osdi
 LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard cells/*.spice)
 
-.PHONY: all venv gds model table test check signoff results review crossings mismatch model-records datasheet clean
+.PHONY: all venv gds model table test check signoff results review bias-match crossings mismatch model-records datasheet clean
 
 all: gds model table
 
@@ -74,6 +74,16 @@ review: venv
 		grep -E '^[a-z][a-z0-9_]* *= *-?[0-9]' build/signoff/bomvey.sim.$$bench/spec/$$bench/$$corner/run.log >> $$out || status=1; \
 		head -n 1 $$out; \
 	done; done; exit $$status
+
+# the two channels' bias currents in the pair, 30 mismatch samples at each review corner on the
+# schematic, with each sample's difference between the channels (doc/review_runs.rst)
+bias-match: venv
+	@mkdir -p build/review
+	@status=0; for corner in $(REVIEW_CORNERS); do \
+		out=build/review/bias_match_$$corner.txt; \
+		signoff sim $(CONFIG) review_bias_match --corner $$corner --schematic --samples 30 > $$out 2>&1 || status=1; \
+		head -n 1 $$out; \
+	done; exit $$status
 
 # results tables of the README: the extracted figures of the last make check beside a schematic
 # run of the same benches, and the rows of the drawn macros from their own runs
