@@ -626,3 +626,41 @@ they read, in range L, −40.4 dBc against −39.2 dBc at tt, −40.9 dBc agains
 −38.1 dBc at ss_hot and −36.9 dBc against −36.7 dBc at ff_hot, and in range M
 −41.8, −40.9 and −38.8 dBc against −40.8, −38.7 and −38.6 dBc.
 
+
+Bias currents of the pair
+-------------------------
+
+``review/bias_match.sp`` powers up the I/Q pair from a 5 µs supply ramp in
+range H with no signal, each channel fed 1 µA at its own bias input, and
+averages from 30 µs to 40 µs the drain current of each channel's sink-line
+source XMB6, of its range-H X sink XMX1 and of its follower tail source
+XMB21. It prints each current and the difference between the channels in
+per cent. The figures below come from
+
+.. code-block:: sh
+
+   make bias-match
+
+which runs ``signoff sim signoff/bomvey.toml review_bias_match --schematic
+--samples 30`` at tt, ss_cold and ss_hot on the schematic and keeps each
+output in ``build/review/bias_match_<corner>.txt``. The run on the earlier
+chain used the same deck at tt on the cells before the change.
+
+.. table:: Difference between the I and Q channels, 1 sigma of 30 samples (review_bias_match, schematic)
+
+   ====================  ==================  =======  =======  =======
+   line                  chain               tt       ss_cold  ss_hot
+   ====================  ==================  =======  =======  =======
+   sink line (XMB6)      earlier             5.18 %
+   sink line (XMB6)      current             1.00 %   1.16 %   0.90 %
+   range-H X sink        earlier             5.26 %
+   range-H X sink        current             1.26 %   1.48 %   1.13 %
+   follower tail line    earlier             4.60 %
+   follower tail line    current             5.15 %   5.96 %   4.62 %
+   ====================  ==================  =======  =======  =======
+
+The sink line carries 5.12 µA to 5.31 µA at tt (2.41 µA to 2.78 µA before),
+and the range-H X sink 14.8 µA to 15.5 µA. The widest difference of the 30
+samples in the sink line is −2.05 % to 1.60 % at tt. The follower tail line
+was not enlarged, and its two earlier tt runs (4.60 % and 5.15 %) differ only
+by the draw of the samples through the other devices of the chain.
