@@ -171,6 +171,7 @@ datasheet: model-records
 	$(PYTHON_EXE) layout/plot.py build/gds/bomvey.gds doc/bomvey_layout.png 900
 	$(PYTHON_EXE) layout/plot.py build/gds/bomvey_iq.gds doc/bomvey_iq_layout.png 1200
 	python3 doc/symbols.py
+	python3 doc/pins.py build/lef/bomvey.lef build/lef/bomvey_iq.lef doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 # Bomvey datasheet
 
-Bomvey is a three-range transimpedance amplifier with a power-down mode, built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core and the gain network are drawn. The figures on this page come from the capacitance-only extraction of the core and the network, unless a row names the model or the schematic. The performance table is from `signoff run signoff/bomvey.toml` (the `make check` run); the other figures, the model parameters and the curves are from `make datasheet`, which runs the same benches through `signoff sim` on the same extraction.
+Bomvey is a three-range transimpedance amplifier with a power-down mode, built as a second-generation voltage conveyor on SKY130. It takes the current of a passive mixer at the Y port, converts it to a voltage on the gain network at X and buffers that voltage to Z for the ADC. The core and the gain network are drawn, and so are the two macros built of them: `bomvey`, the single conveyor, and `bomvey_iq`, the I/Q pair, each with a LEF abstract and an xschem symbol (see Macros and I/Q pair). The figures on this page come from the capacitance-only extraction of the core and the network, unless a row names the model, the schematic or a drawn macro. The performance table is from `signoff run signoff/bomvey.toml` (the `make check` run); the other figures, the model parameters and the curves are from `make datasheet`, which runs the same benches through `signoff sim` on the same extraction.
 
 ## Ports
 
@@ -202,8 +202,101 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 
 ![Y-port impedance in each range at tt, extracted core and model](zy.png)
 
-![Layout of the core, 413.85 um by 317.25 um (0.131 mm2), from layout/core.py](core_layout.png)
+![Layout of the core, 521.60 um by 318.85 um (0.166 mm2), from layout/core.py](core_layout.png)
 
-![Layout of the gain network, 99.67 um by 85.63 um (0.0085 mm2), from layout/network.py](network_layout.png)
+![Layout of the gain network, 99.29 um by 85.63 um (0.0085 mm2), from layout/network.py](network_layout.png)
 
 The gain network is a drawn leaf of its own. Its resistors are rows of 20.115 um res_high_po segments, the always-on and section-M resistors interleaved segment by segment, and its capacitors are MIMs with the top plate toward X. The curves are written by `doc/plots.py` and the layout plots by `layout/plot.py`, all through `make datasheet`. The THD sweeps behind the second and third curves are tabled in model_records.rst.
+
+## Macros
+
+Two macros are delivered, each as GDS with a LEF abstract and an xschem symbol: `bomvey`, the single conveyor (core and network), and `bomvey_iq`, the I/Q pair. The GDS and the LEF are written by `make gds` into build/gds and build/lef and are not kept in the project. Each LEF pin is a rectangle on the metal of its port at the macro's edge, and the rest of li1 to met4 is one obstruction, with a clear strip along each edge where the pins enter. met5 is left free for the receiver's routing.
+
+![Layout of bomvey, 626.88 um by 325.45 um (0.204 mm2), from layout/top.py](bomvey_layout.png)
+
+`bomvey` places the core, mirrored so that its spine faces the network, beside the network with a 2 um gap. x, vss, vmid and the section taps join core and network on met4 wires 3.2 um apart, and vddz is joined to vdd in the spine. The pins of one channel (x, ibias, z, y) are on the right edge, each leaving its spine line where that line already runs; the shared pins (vdd, vss, vrefy, vmid, range_h, range_m, en) are on the left edge above the core. The wiring adds about 20 fF at x, which the always-on capacitor is trimmed for, so the poles of the drawn macro read 0.9997 MHz, 1.0020 MHz and 1.0035 MHz in ranges H, M and L at tt (`signoff sim signoff/top.toml pole`, extracted macro).
+
+<!-- pins of bomvey, written by doc/pins.py -->
+`bomvey`, 626.88 um by 325.45 um (0.204 mm2), from build/lef/bomvey.lef:
+
+| Pin | Direction | Use | Layer | Edge | Centre x, y (um) |
+|---|---|---|---|---|---|
+| vdd | inout | power | met4 | left | 1.00, 320.35 |
+| vss | inout | ground | met4 | left | 1.00, 321.15 |
+| y | input | signal | met4 | right | 625.88, 117.10 |
+| x | inout | signal | met4 | right | 625.88, 263.95 |
+| z | output | signal | met4 | right | 625.88, 232.30 |
+| vrefy | input | signal | met4 | left | 1.00, 321.95 |
+| vmid | input | signal | met4 | left | 1.00, 322.75 |
+| ibias | input | signal | met4 | right | 625.88, 89.63 |
+| range_h | input | signal | met4 | left | 1.00, 323.55 |
+| range_m | input | signal | met4 | left | 1.00, 324.35 |
+| en | input | signal | met4 | left | 1.00, 325.15 |
+<!-- end of pins of bomvey -->
+
+![Layout of bomvey_iq, 1261.77 um by 327.45 um (0.413 mm2), from layout/iq.py](bomvey_iq_layout.png)
+
+`bomvey_iq` places channel I as `bomvey` mirrored about the vertical axis and channel Q unmirrored, 8 um apart, so that the shared pins of both face the axis. The shared pins are joined by met4 straps across the axis and rise on met3 to pins on the top edge; each channel's own pins are on its outer edge.
+
+<!-- pins of bomvey_iq, written by doc/pins.py -->
+`bomvey_iq`, 1261.77 um by 327.45 um (0.413 mm2), from build/lef/bomvey_iq.lef:
+
+| Pin | Direction | Use | Layer | Edge | Centre x, y (um) |
+|---|---|---|---|---|---|
+| vdd | inout | power | met3 | top | 628.48, 326.45 |
+| vss | inout | ground | met3 | top | 629.29, 326.45 |
+| y_i | input | signal | met4 | left | 1.00, 117.10 |
+| y_q | input | signal | met4 | right | 1260.77, 117.10 |
+| x_i | inout | signal | met4 | left | 1.00, 263.95 |
+| x_q | inout | signal | met4 | right | 1260.77, 263.95 |
+| z_i | output | signal | met4 | left | 1.00, 232.30 |
+| z_q | output | signal | met4 | right | 1260.77, 232.30 |
+| ibias_i | input | signal | met4 | left | 1.00, 89.63 |
+| ibias_q | input | signal | met4 | right | 1260.77, 89.63 |
+| vrefy | input | signal | met3 | top | 630.09, 326.45 |
+| vmid | input | signal | met3 | top | 630.88, 326.45 |
+| range_h | input | signal | met3 | top | 631.68, 326.45 |
+| range_m | input | signal | met3 | top | 632.48, 326.45 |
+| en | input | signal | met3 | top | 633.29, 326.45 |
+<!-- end of pins of bomvey_iq -->
+
+The symbols are symbols/bomvey.sym and symbols/bomvey_iq.sym, with their pins in the order of the subcircuits in cells/bomvey.spice and cells/bomvey_iq.spice; `tests/test_symbols.py` netlists a small schematic of each with xschem in batch mode and runs it through a deck at tt.
+
+![xschem symbol of bomvey](symbol_bomvey.png)
+
+![xschem symbol of bomvey_iq](symbol_bomvey_iq.png)
+
+## I/Q pair
+
+`bomvey_iq` holds two conveyors, I and Q, for the quadrature outputs of the mixer. They share the supply, the references, the range pins and en; each keeps its own bias input, so no bias line is shared.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | as the single conveyor |
+| y_i, y_q | current input | mixer currents of the I and Q branches |
+| x_i, x_q | high-impedance node | gain networks, brought out for test |
+| z_i, z_q | voltage output | to the I and Q ADCs, 2 pF each |
+| ibias_i, ibias_q | current input | 1 uA each |
+| vrefy, vmid | input | shared references |
+| range_h, range_m | logic input | one range for both channels |
+| en | logic input | enables both channels |
+
+The matching figures take each channel's transfer as (Z - vmid)/i_Y at the pins, with the shared references fed through 100 Ohm as in every bench. The gain mismatch is 20 log10 |H_I/H_Q| at 100 kHz and 1 MHz, the phase mismatch the difference of their phases at 1 MHz, and the crosstalk Z_Q - vmid against Z_I - vmid with only I driven. The figures below are from `signoff sim signoff/iq.toml iq_match --corner C --samples 30` on the extracted pair, worst of the 30 samples (absolute value for the mismatch, highest for the crosstalk), and the whole `signoff run signoff/iq.toml` holds the two mismatch rows over the same samples.
+
+| Figure | Range | tt | ss_hot | Limit |
+|---|---|---|---|---|
+| gain mismatch, 100 kHz and 1 MHz | H | 0.104 dB | 0.101 dB | at most 0.2 dB |
+| gain mismatch, 100 kHz and 1 MHz | M | 0.073 dB | 0.074 dB | at most 0.2 dB |
+| gain mismatch, 100 kHz and 1 MHz | L | 0.100 dB | 0.088 dB | at most 0.2 dB |
+| phase mismatch, 1 MHz | H | 0.481 deg | 0.536 deg | at most 1 deg |
+| phase mismatch, 1 MHz | M | 0.501 deg | 0.573 deg | at most 1 deg |
+| phase mismatch, 1 MHz | L | 0.646 deg | 0.744 deg | at most 1 deg |
+| crosstalk I to Q, 100 kHz | H, M, L | -70.2, -67.1, -63.0 dB | -68.8, -65.8, -61.9 dB | none |
+| crosstalk I to Q, 1 MHz | H, M, L | -51.6, -49.0, -45.4 dB | -50.4, -48.3, -45.0 dB | none |
+| quiescent power of the pair | H, M, L | 0.447, 0.557, 0.666 mW | 0.394, 0.491, 0.588 mW | none |
+| current into vdd with en low | worst pin state | 0.85 nA | 3.38 nA | none |
+
+About 0.25 deg of the range-L phase mismatch is systematic and comes from the shared vmid feed: the capacitors return to vss and only the resistors to vmid, so the other channel's current on the feed reaches X through the resistors alone, and the pin transfer does not take it out (0.248 deg with no mismatch and the 100 Ohm feed, 0.008 deg with a 1 mOhm feed, schematic, tt). The same feed sets the crosstalk in ranges M and L: with a 1 mOhm vmid feed the crosstalk at 1 MHz reads -55.7 dB in every range, against -52.4 dB, -49.7 dB and -45.9 dB in ranges H, M and L with the 100 Ohm feed (iq_match, no mismatch, schematic, tt). The power figures are the highest of the 30 samples from an operating point in each range, and the en-low current is an operating point with the bias inputs driven. The channels' bias currents, which set the mirror pole and so the phase at 1 MHz, match to 1.0 % at 1 sigma (`make bias-match`, schematic, tt).
+
+The function rows of the pair (function_pair_typical and function_pair) power both channels up from a supply ramp with a sine into I and a cosine into Q, each through the mixer model, with 2 pF on each Z, and measure each range in both channels: 1.40 % and 1.24 % at tt on the extracted pair (`signoff sim signoff/iq.toml iq_function --corner tt`).
+
