@@ -158,10 +158,10 @@ The first whole sign-off run after the change above failed startup_settle at ss_
 Capacitance of the top cell's wiring at x
 -----------------------------------------
 
-The first drawing of the top cell carried 39 fF more on x than the core and the network extracted apart (`signoff extract` of signoff/top.toml against signoff/bomvey.toml), 18.5 fF of it to y and 15 fF to z. Two causes added to it. The own pins of the macro ran out on met4 wires at 1.6 um pitch with x between y and z, and the joins of ysense to y and of z to its pin stretched the ysense and z lines of the core's spine by 100 um and 70 um, on the tracks next to the x line. Each pin now leaves its spine line where that line already runs, the sense lines of y and z meet their pins in a riser beside the edge, and the joins to the network are 3.2 um apart. x then carries 19.7 fF more than the leaves, mostly to vss along its pin wire and its join to the network. With XCA at its earlier size the poles of the drawn top read 0.983 MHz, 0.993 MHz and 0.998 MHz at tt (`signoff sim signoff/top.toml pole`), and XCA was trimmed by the method above for the top cell. With the bias chain of the next note in the core, the poles of the drawn top read 0.9997 MHz, 1.0020 MHz and 1.0035 MHz at tt. signoff/bomvey.toml simulates the leaves under the schematic top, without this wiring, so its poles read 1.0163 MHz, 1.0110 MHz and 1.0081 MHz at tt (pole, extracted core and network), within the 5 % of pole_typical.
+The first drawing of the top cell carried 39 fF more on x than the core and the network extracted apart (`signoff extract` of signoff/top.toml against signoff/bomvey.toml), 18.5 fF of it to y and 15 fF to z. Two causes added to it. The own pins of the macro ran out on met4 wires at 1.6 um pitch with x between y and z, and the joins of ysense to y and of z to its pin stretched the ysense and z lines of the core's spine by 100 um and 70 um, on the tracks next to the x line. Each pin now leaves its spine line where that line already runs, the sense lines of y and z meet their pins in a riser beside the edge, and the joins to the network are 3.2 um apart. x then carries 19.7 fF more than the leaves, mostly to vss along its pin wire and its join to the network. With XCA at its earlier size the poles of the drawn top read 0.983 MHz, 0.993 MHz and 0.998 MHz at tt (`signoff sim signoff/top.toml pole`), and XCA was trimmed by the method above for the top cell. With the bias chain of the next note in the core, the poles of the drawn top read 0.9992 MHz, 1.0019 MHz and 1.0035 MHz at tt. signoff/bomvey.toml simulates the leaves under the schematic top, without this wiring, so its poles read 1.0166 MHz, 1.0114 MHz and 1.0087 MHz at tt (pole, extracted core and network), within the 5 % of pole_typical.
 
 Phase mismatch of the pair from the bias chain
 ----------------------------------------------
 
-The first pair missed the phase row: the worst of 30 samples at tt read 1.36 deg at 1 MHz against 1 deg (iq_match, schematic). Each channel's sink line, which sets the Y and X sinks and through them the mirror pole, was a 2.5 um by 2 um pfet copy of a 2 um by 2 um pfet diode, fed from 2 um by 8 um and 4 um by 8 um nfets. The sink-line current of the two channels differed by 5.2 % at 1 sigma (review_bias_match, 30 samples, schematic, tt). The input diode XMB0 and its nfet copies are now four times their area at the same w/l (4 um by 16 um, and 8 um by 16 um in two fingers), and the sink line has a pfet diode of its own, XMB34 (12 um by 12 um, 2 uA from the copy XMB5), with XMB6 at 28.7 um by 12 um in two fingers. XMB6's width is trimmed so that the sink diode XMB8, now two fingers, sets the same sink current as before. The sink-line difference is now 1.0 % at 1 sigma at tt and ss_hot and 1.16 % at ss_cold, and the range-H X sink, which adds its own devices, 1.26 % at tt. The phase mismatch reads 0.72 deg at tt and 0.76 deg at ss_hot on the schematic, and 0.65 deg and 0.74 deg on the extracted pair (worst of 30 samples, iq_match). The extra line and the doubled sink-line current cost about 5 uA per channel (range-H power from 0.211 mW to 0.220 mW at tt, power, extracted core and network), and the longer bias row widens the core from 413.85 um to 521.6 um. The follower tail line (XMB21 from the pb diode XMB4, both 2 um long) was left as it was and still differs by 5.2 % at 1 sigma between the channels; the follower's bandwidth near 15 MHz makes its share of the phase at 1 MHz small.
+The first pair missed the phase row: the worst of 30 samples at tt read 1.36 deg at 1 MHz against 1 deg (iq_match, schematic). Each channel's sink line, which sets the Y and X sinks and through them the mirror pole, was a 2.5 um by 2 um pfet copy of a 2 um by 2 um pfet diode, fed from 2 um by 8 um and 4 um by 8 um nfets. The sink-line current of the two channels differed by 5.2 % at 1 sigma (review_bias_match, 30 samples, schematic, tt). The input diode XMB0 and its nfet copies are now four times their area at the same w/l (4 um by 16 um, and 8 um by 16 um in two fingers), and the sink line has a pfet diode of its own, XMB34 (12 um by 12 um, 2 uA from the copy XMB5), with XMB6 at 28.7 um by 12 um in two fingers. XMB6's width is trimmed so that the sink diode XMB8, now two fingers, sets the same sink current as before. The sink-line difference is now 1.0 % at 1 sigma at tt and ss_hot and 1.16 % at ss_cold, and the range-H X sink, which adds its own devices, 1.26 % at tt. The phase mismatch reads 0.72 deg at tt and 0.76 deg at ss_hot on the schematic, and 0.64 deg and 0.72 deg on the extracted pair (worst of 30 samples, iq_match, with the bias lines in a row of their own, as below). The extra line and the doubled sink-line current cost about 5 uA per channel (range-H power from 0.211 mW to 0.220 mW at tt, power, extracted core and network), and the long devices of the bias lines take a row of their own at the bottom of the core, which grows from 413.85 um by 317.25 um to 414.65 um by 339.25 um. A first placement kept them in the row of the range switches and made the core 521.6 um wide. The follower tail line (XMB21 from the pb diode XMB4, both 2 um long) was left as it was and still differs by 5.2 % at 1 sigma between the channels; the follower's bandwidth near 15 MHz makes its share of the phase at 1 MHz small.
 

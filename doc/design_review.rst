@@ -151,7 +151,7 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
      - The I/Q phase row would carry a systematic term from the shared vmid feed and a bias-chain term of about 0.27 deg sigma.
      - minor
      - The transfer of each channel is taken as (Z - vmid)/i_Y at the pins. The sink line has its own long pfet diode and the input nfets are four times their area, which takes the sink-line difference between the channels from 5.2 % to 1.0 % at 1 sigma (review_bias_match, 30 samples, schematic, tt) and the worst phase mismatch of 30 samples from 1.36 deg to 0.72 deg (iq_match, schematic, tt). Taking the transfer at the pins does not remove the whole vmid term: the capacitors return to vss and only the resistors to vmid, so the other channel's current on the 100 Ohm feed still reaches X through the resistors alone. With no mismatch the phase reads 0.248 deg in range L with the 100 Ohm feed and 0.008 deg with a 1 mOhm feed (iq_match, schematic, tt). The capacitors were left on vss; the term is part of every sample of the rows, which hold with it.
-     - own rows iq_gain_mismatch and iq_phase_mismatch in signoff/iq.toml (30 samples at tt and ss_hot, extracted pair: 0.104 dB and 0.646 deg at tt, 0.101 dB and 0.744 deg at ss_hot); make bias-match (doc/review_runs.rst)
+     - own rows iq_gain_mismatch and iq_phase_mismatch in signoff/iq.toml (30 samples at tt and ss_hot, extracted pair: 0.097 dB and 0.637 deg at tt, 0.089 dB and 0.722 deg at ss_hot); make bias-match (doc/review_runs.rst)
    * - R24
      - The function bench makes only three of the six range changes and never moves both range pins at once.
      - minor

@@ -52,7 +52,7 @@ def groups(net):
             strip("XMB32", [pcasx, pcasx_c], [on_l_b]),
             strip("XMB33", [vdd, pcasx_c], [on_l]),
         ],
-        "nfets": [
+        "lines_n": [
             # lines
             *halves("XMB1", pb, vss, ibias),
             *halves("XMB2", pcas, vss, ibias),
@@ -63,7 +63,8 @@ def groups(net):
             strip("XMB8", [vss, nsink, vss], [nsink] * 2),
             strip("XMB9", [vss, ncas], [ncas]),
             strip("XMB23", [vss, ntail], [ntail]),
-
+        ],
+        "nfets": [
             # power-down pull-downs
             strip("XMQ0", [vss, ibias], [en_b]),
             strip("XMQ5", [vss, nsink], [en_b]),

@@ -65,13 +65,16 @@ def floorplan():
     rows = [
         Row(m["mirror"] + m["cascodes"]),
         Row(f["output_n"] + f["hold_n"] + f["load_n"] + f["pair_p"] + f["tail_p"] + f["reference_p"]
-            + y["pair"] + y["tail"] + y["top_mirror"] + b["pfets"]),
+            + y["pair"] + y["tail"] + y["top_mirror"]),
         Row(f["output_p"] + f["hold_p"] + f["load_p"] + f["pair_n"] + f["tail_n"] + f["reference_n"]
             + f["caps"] + f["resistors"]),
         Row(y["m1"] + y["hold"] + y["folding"] + y["cap"] + sink_cascodes),
         Row(sinks),
         Row(r["switches_n"] + r["decoder_n"] + b["nfets"]),
-        Row(r["switches_p"] + r["decoder_p"]),
+        Row(r["switches_p"] + r["decoder_p"] + b["pfets"]),
+        # the long devices of the bias lines, in a row of their own at the bottom, so that
+        # no row is much wider than the rest
+        Row(b["lines_n"]),
     ]
     return Floorplan("core", rows, PORTS)
 

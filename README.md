@@ -23,9 +23,19 @@ The values are kept once, in `benches/ranges.spice`, which the decks include and
 
 With currents taken into each port, i_X = beta i_Y and v_Z = alpha v_X, so V_Z - V_MID = -alpha beta R i_Y.
 
+The receiver takes the conveyor twice, as the I/Q pair `bomvey_iq`: two whole conveyors (core and network) that share the supply, the references, the range pins and en, each with its own bias input, drawn mirrored about the vertical axis with the shared pins on straps along it.
+
+```
+             vdd  vss  vrefy  vmid  range_h  range_m  en      (shared, on the top edge)
+              |    |     |     |       |        |      |
+ mixer I --> y_i --+---------------------------------------+-- y_q <-- mixer Q
+ ibias_i --> |  bomvey, channel I  |  axis  |  bomvey, channel Q  | <-- ibias_q
+   ADC <---- z_i, x_i              |        |           z_q, x_q ----> ADC
+```
+
 ## Results
 
-The core is drawn by `layout/core.py` and the gain network by `layout/network.py`, and both are signed off on their capacitance-only extraction. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS, its buffer row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/network.toml` passes the same checks, its resistance row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core and network, fits the Verilog-A model at every corner and catches both planted circuit faults (SIGNOFF PASS), and the table below comes from that run. `signoff/pending` lists the parts that are not built yet (the top cell and the I/Q pair) and the locked rows of their configurations, which do not exist yet. No row of `signoff/bomvey.toml`, `signoff/core.toml` or `signoff/network.toml` stands in it.
+The core is drawn by `layout/core.py` and the gain network by `layout/network.py`, and both are signed off on their capacitance-only extraction. The macros `bomvey` (core and network, `layout/top.py`) and `bomvey_iq` (the pair, `layout/iq.py`) are drawn from the two leaves and written with their LEF abstracts into build/lef. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS, its buffer row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/network.toml` passes the same checks, its resistance row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core and network, fits the Verilog-A model at every corner and catches both planted circuit faults (SIGNOFF PASS), and the table below comes from that run. `signoff run signoff/top.toml` passes DRC, LVS, the LEF check, the extraction, its function row on the drawn macro and its planted layout fault (SIGNOFF PASS), and `signoff run signoff/iq.toml` passes DRC, LVS, the LEF check and the pair's rows on the extracted pair: the function rows at every corner and the I/Q gain and phase mismatch in every one of 30 samples at tt and ss_hot (SIGNOFF PASS). `signoff/pending` is empty: no row, cell or fault of any configuration stands in it.
 
 The model (`model/bomvey.va`, compiled by OpenVAF into `build/model`) is fitted at each corner by the `model` bench, which simulates the extracted core and the network through the decks in `model/decks`, fits every parameter with `bomvey_measure/fit.py`, and runs the fitted model through the same decks. The datasheet lists the fitted parameters at every corner.
 
@@ -78,6 +88,11 @@ The table below is written by `make results` (`doc/results.py`). Its extracted c
 | Transimpedance after en rises, with the pins set to M while powered down, against the gain network's own range-M resistance (ranges H and L would read 100% and 50%) | at most 5 % | 1.07 % | 1.34 % (ss_hot) | 1.15 % | 1.46 % (ss_hot) |
 <!-- end of results -->
 
+The rows of the drawn macros come from their own sign-off runs (`signoff run signoff/top.toml` and `signoff run signoff/iq.toml` in the same `make check`), on the extracted macro.
+
+<!-- macro results, written by doc/results.py -->
+<!-- end of macro results -->
+
 The schematic misses the channel-pole row at tt (16.7 %), because the always-on capacitor is trimmed for the capacitance that the drawn core adds at X and the schematic carries no wire loads; on the extraction the poles of ranges H, M and L are 1.000 MHz, 0.994 MHz and 0.998 MHz. The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core in ranges H, M and L with en high, so its rows judge all three ranges, and it prints HD2 and HD3 of both views at 1 MHz in each. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
@@ -86,36 +101,38 @@ Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss
 
 ## Use
 
-The design needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic and netgen, OpenVAF for the Verilog-A model, a Python with `klayout.db` for the layout script (`$PYTHON_EXE`, `/opt/eda/bin/python3` by default), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`, which `signoff run` gives while a row stands in `signoff/pending`, is not a sign-off.
+The design needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic and netgen, OpenVAF for the Verilog-A model, xschem for the symbols' test, a Python with `klayout.db` for the layout script (`$PYTHON_EXE`, `/opt/eda/bin/python3` by default), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`, which `signoff run` gives while a row stands in `signoff/pending`, is not a sign-off.
 
 On a fresh machine:
 
 ```
-make          # the core's GDS and the compiled model, then the typical-corner characterisation of every bench
+make          # the GDS and LEF of the leaves and the macros and the compiled model, then the typical-corner characterisation of every bench
 make check    # the tests, then signoff run on each configuration in signoff/
 ```
 
-Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS in `build/gds/core.gds` and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 21 minutes on 8 cores). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench prints a share only for a device group that it finds in that run. Its groups follow schematic device names, so on the extracted core every core device falls in `extracted_core` and the breakdown comes from a `--schematic` run; the total is valid on both.
+Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS of the core, the network and the two macros in `build/gds` with the macros' LEF in `build/lef`, and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 21 minutes on 8 cores). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench prints a share only for a device group that it finds in that run. Its groups follow schematic device names, so on the extracted core every core device falls in `extracted_core` and the breakdown comes from a `--schematic` run; the total is valid on both.
 
 | Target | Runs |
 |---|---|
 | `make results` | the schematic run of every bench with a row, then the results table of this page beside the last `make check` |
 | `make review` | the design-review decks at tt, ss_cold and ss_hot on the schematic (`doc/review_runs.rst`) |
+| `make bias-match` | the two channels' bias currents in the pair, 30 samples at tt, ss_cold and ss_hot on the schematic (`doc/review_runs.rst`) |
 | `make mismatch` | the follower loop with 300 samples at tt and ss_cold, thd_h with 300 samples at ss_hot and thd_h and thd_l with 300 samples at ss_cold on the extracted core, with the worst samples |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`review/crossings.toml`) |
 | `make model-records` | the model fitted at every corner, and its THD against frequency and amplitude at tt and ss_hot (`doc/model_records.rst`) |
-| `make datasheet` | the model records, a psrr run and a 30-sample offset run at tt, then the datasheet curves, its model-parameter table, `doc/core_layout.png` and `doc/network_layout.png` |
+| `make datasheet` | the model records, a psrr run and a 30-sample offset run at tt, then the datasheet curves, its model-parameter table, the layout plots of the leaves and the macros, the symbol plots and the macros' pin tables |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit per block: ycg, xmirror, follower, bias, range, core, network, bomvey |
+| cells/ | one hand-written subcircuit per block: ycg, xmirror, follower, bias, range, core, network, bomvey, and the pair bomvey_iq |
+| symbols/ | xschem symbols of the two macros, bomvey and bomvey_iq |
 | benches/ | one ngspice deck per bench, with the range table in ranges.spice, the reference networks of the function benches in networks.spice, the shared bench surroundings in fixture.spice and the THD body in thd.spice, whose conditions each THD deck sets as parameters |
 | review/ | decks of the design-review runs, and the configuration of the crossings |
 | bomvey_measure/ | measurement code: raw-file reader, range table, THD, loop gain, bandwidth, noise shares, worst case, model fits |
 | model/ | the Verilog-A model, the model bench that fits it (bench.py, with its decks in model/decks) and the THD sweeps of the records (sweep.py) |
-| layout/ | the layout scheme (devices, rows and channels, SPICE sizes), one script per block, the core script and the plot |
+| layout/ | the layout scheme (devices, rows and channels, SPICE sizes), one script per block, the core and network scripts, the macro scheme (macro.py) with the scripts of the two macros (top.py, iq.py), and the plot |
 | tests/ | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| signoff/ | the sign-off configurations of the conveyor, the drawn core and the drawn network, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the conveyor, the drawn core, the drawn network and the two macros, the locked limits and the pending list |
 | doc/ | datasheet, design review table, review runs, model records, design notes, their generators and plots |

@@ -202,7 +202,7 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 
 ![Y-port impedance in each range at tt, extracted core and model](zy.png)
 
-![Layout of the core, 521.60 um by 318.85 um (0.166 mm2), from layout/core.py](core_layout.png)
+![Layout of the core, 414.65 um by 339.25 um (0.141 mm2), from layout/core.py](core_layout.png)
 
 ![Layout of the gain network, 99.29 um by 85.63 um (0.0085 mm2), from layout/network.py](network_layout.png)
 
@@ -212,52 +212,52 @@ The gain network is a drawn leaf of its own. Its resistors are rows of 20.115 um
 
 Two macros are delivered, each as GDS with a LEF abstract and an xschem symbol: `bomvey`, the single conveyor (core and network), and `bomvey_iq`, the I/Q pair. The GDS and the LEF are written by `make gds` into build/gds and build/lef and are not kept in the project. Each LEF pin is a rectangle on the metal of its port at the macro's edge, and the rest of li1 to met4 is one obstruction, with a clear strip along each edge where the pins enter. met5 is left free for the receiver's routing.
 
-![Layout of bomvey, 626.88 um by 325.45 um (0.204 mm2), from layout/top.py](bomvey_layout.png)
+![Layout of bomvey, 519.93 um by 345.85 um (0.180 mm2), from layout/top.py](bomvey_layout.png)
 
-`bomvey` places the core, mirrored so that its spine faces the network, beside the network with a 2 um gap. x, vss, vmid and the section taps join core and network on met4 wires 3.2 um apart, and vddz is joined to vdd in the spine. The pins of one channel (x, ibias, z, y) are on the right edge, each leaving its spine line where that line already runs; the shared pins (vdd, vss, vrefy, vmid, range_h, range_m, en) are on the left edge above the core. The wiring adds about 20 fF at x, which the always-on capacitor is trimmed for, so the poles of the drawn macro read 0.9997 MHz, 1.0020 MHz and 1.0035 MHz in ranges H, M and L at tt (`signoff sim signoff/top.toml pole`, extracted macro).
+`bomvey` places the core, mirrored so that its spine faces the network, beside the network with a 2 um gap. x, vss, vmid and the section taps join core and network on met4 wires 3.2 um apart, and vddz is joined to vdd in the spine. The pins of one channel (x, ibias, z, y) are on the right edge, each leaving its spine line where that line already runs; the shared pins (vdd, vss, vrefy, vmid, range_h, range_m, en) are on the left edge above the core. The wiring adds about 20 fF at x, which the always-on capacitor is trimmed for, so the poles of the drawn macro read 0.9992 MHz, 1.0019 MHz and 1.0035 MHz in ranges H, M and L at tt (`signoff sim signoff/top.toml pole`, extracted macro).
 
 <!-- pins of bomvey, written by doc/pins.py -->
-`bomvey`, 626.88 um by 325.45 um (0.204 mm2), from build/lef/bomvey.lef:
+`bomvey`, 519.93 um by 345.85 um (0.180 mm2), from build/lef/bomvey.lef:
 
 | Pin | Direction | Use | Layer | Edge | Centre x, y (um) |
 |---|---|---|---|---|---|
-| vdd | inout | power | met4 | left | 1.00, 320.35 |
-| vss | inout | ground | met4 | left | 1.00, 321.15 |
-| y | input | signal | met4 | right | 625.88, 117.10 |
-| x | inout | signal | met4 | right | 625.88, 263.95 |
-| z | output | signal | met4 | right | 625.88, 232.30 |
-| vrefy | input | signal | met4 | left | 1.00, 321.95 |
-| vmid | input | signal | met4 | left | 1.00, 322.75 |
-| ibias | input | signal | met4 | right | 625.88, 89.63 |
-| range_h | input | signal | met4 | left | 1.00, 323.55 |
-| range_m | input | signal | met4 | left | 1.00, 324.35 |
-| en | input | signal | met4 | left | 1.00, 325.15 |
+| vdd | inout | power | met4 | left | 1.00, 340.75 |
+| vss | inout | ground | met4 | left | 1.00, 341.55 |
+| y | input | signal | met4 | right | 518.93, 149.50 |
+| x | inout | signal | met4 | right | 518.93, 284.35 |
+| z | output | signal | met4 | right | 518.93, 252.70 |
+| vrefy | input | signal | met4 | left | 1.00, 342.35 |
+| vmid | input | signal | met4 | left | 1.00, 343.15 |
+| ibias | input | signal | met4 | right | 518.93, 89.63 |
+| range_h | input | signal | met4 | left | 1.00, 343.95 |
+| range_m | input | signal | met4 | left | 1.00, 344.75 |
+| en | input | signal | met4 | left | 1.00, 345.55 |
 <!-- end of pins of bomvey -->
 
-![Layout of bomvey_iq, 1261.77 um by 327.45 um (0.413 mm2), from layout/iq.py](bomvey_iq_layout.png)
+![Layout of bomvey_iq, 1047.87 um by 347.85 um (0.365 mm2), from layout/iq.py](bomvey_iq_layout.png)
 
 `bomvey_iq` places channel I as `bomvey` mirrored about the vertical axis and channel Q unmirrored, 8 um apart, so that the shared pins of both face the axis. The shared pins are joined by met4 straps across the axis and rise on met3 to pins on the top edge; each channel's own pins are on its outer edge.
 
 <!-- pins of bomvey_iq, written by doc/pins.py -->
-`bomvey_iq`, 1261.77 um by 327.45 um (0.413 mm2), from build/lef/bomvey_iq.lef:
+`bomvey_iq`, 1047.87 um by 347.85 um (0.365 mm2), from build/lef/bomvey_iq.lef:
 
 | Pin | Direction | Use | Layer | Edge | Centre x, y (um) |
 |---|---|---|---|---|---|
-| vdd | inout | power | met3 | top | 628.48, 326.45 |
-| vss | inout | ground | met3 | top | 629.29, 326.45 |
-| y_i | input | signal | met4 | left | 1.00, 117.10 |
-| y_q | input | signal | met4 | right | 1260.77, 117.10 |
-| x_i | inout | signal | met4 | left | 1.00, 263.95 |
-| x_q | inout | signal | met4 | right | 1260.77, 263.95 |
-| z_i | output | signal | met4 | left | 1.00, 232.30 |
-| z_q | output | signal | met4 | right | 1260.77, 232.30 |
+| vdd | inout | power | met3 | top | 521.54, 346.85 |
+| vss | inout | ground | met3 | top | 522.34, 346.85 |
+| y_i | input | signal | met4 | left | 1.00, 149.50 |
+| y_q | input | signal | met4 | right | 1046.87, 149.50 |
+| x_i | inout | signal | met4 | left | 1.00, 284.35 |
+| x_q | inout | signal | met4 | right | 1046.87, 284.35 |
+| z_i | output | signal | met4 | left | 1.00, 252.70 |
+| z_q | output | signal | met4 | right | 1046.87, 252.70 |
 | ibias_i | input | signal | met4 | left | 1.00, 89.63 |
-| ibias_q | input | signal | met4 | right | 1260.77, 89.63 |
-| vrefy | input | signal | met3 | top | 630.09, 326.45 |
-| vmid | input | signal | met3 | top | 630.88, 326.45 |
-| range_h | input | signal | met3 | top | 631.68, 326.45 |
-| range_m | input | signal | met3 | top | 632.48, 326.45 |
-| en | input | signal | met3 | top | 633.29, 326.45 |
+| ibias_q | input | signal | met4 | right | 1046.87, 89.63 |
+| vrefy | input | signal | met3 | top | 523.13, 346.85 |
+| vmid | input | signal | met3 | top | 523.93, 346.85 |
+| range_h | input | signal | met3 | top | 524.73, 346.85 |
+| range_m | input | signal | met3 | top | 525.54, 346.85 |
+| en | input | signal | met3 | top | 526.34, 346.85 |
 <!-- end of pins of bomvey_iq -->
 
 The symbols are symbols/bomvey.sym and symbols/bomvey_iq.sym, with their pins in the order of the subcircuits in cells/bomvey.spice and cells/bomvey_iq.spice; `tests/test_symbols.py` netlists a small schematic of each with xschem in batch mode and runs it through a deck at tt.
@@ -285,15 +285,15 @@ The matching figures take each channel's transfer as (Z - vmid)/i_Y at the pins,
 
 | Figure | Range | tt | ss_hot | Limit |
 |---|---|---|---|---|
-| gain mismatch, 100 kHz and 1 MHz | H | 0.104 dB | 0.101 dB | at most 0.2 dB |
-| gain mismatch, 100 kHz and 1 MHz | M | 0.073 dB | 0.074 dB | at most 0.2 dB |
-| gain mismatch, 100 kHz and 1 MHz | L | 0.100 dB | 0.088 dB | at most 0.2 dB |
-| phase mismatch, 1 MHz | H | 0.481 deg | 0.536 deg | at most 1 deg |
-| phase mismatch, 1 MHz | M | 0.501 deg | 0.573 deg | at most 1 deg |
-| phase mismatch, 1 MHz | L | 0.646 deg | 0.744 deg | at most 1 deg |
-| crosstalk I to Q, 100 kHz | H, M, L | -70.2, -67.1, -63.0 dB | -68.8, -65.8, -61.9 dB | none |
-| crosstalk I to Q, 1 MHz | H, M, L | -51.6, -49.0, -45.4 dB | -50.4, -48.3, -45.0 dB | none |
-| quiescent power of the pair | H, M, L | 0.447, 0.557, 0.666 mW | 0.394, 0.491, 0.588 mW | none |
+| gain mismatch, 100 kHz and 1 MHz | H | 0.087 dB | 0.084 dB | at most 0.2 dB |
+| gain mismatch, 100 kHz and 1 MHz | M | 0.091 dB | 0.089 dB | at most 0.2 dB |
+| gain mismatch, 100 kHz and 1 MHz | L | 0.097 dB | 0.073 dB | at most 0.2 dB |
+| phase mismatch, 1 MHz | H | 0.462 deg | 0.539 deg | at most 1 deg |
+| phase mismatch, 1 MHz | M | 0.585 deg | 0.685 deg | at most 1 deg |
+| phase mismatch, 1 MHz | L | 0.637 deg | 0.722 deg | at most 1 deg |
+| crosstalk I to Q, 100 kHz | H, M, L | -70.4, -67.2, -63.1 dB | -68.9, -65.9, -62.0 dB | none |
+| crosstalk I to Q, 1 MHz | H, M, L | -51.7, -49.2, -45.5 dB | -50.5, -48.4, -45.1 dB | none |
+| quiescent power of the pair | H, M, L | 0.449, 0.559, 0.669 mW | 0.395, 0.493, 0.590 mW | none |
 | current into vdd with en low | worst pin state | 0.85 nA | 3.38 nA | none |
 
 About 0.25 deg of the range-L phase mismatch is systematic and comes from the shared vmid feed: the capacitors return to vss and only the resistors to vmid, so the other channel's current on the feed reaches X through the resistors alone, and the pin transfer does not take it out (0.248 deg with no mismatch and the 100 Ohm feed, 0.008 deg with a 1 mOhm feed, schematic, tt). The same feed sets the crosstalk in ranges M and L: with a 1 mOhm vmid feed the crosstalk at 1 MHz reads -55.7 dB in every range, against -52.4 dB, -49.7 dB and -45.9 dB in ranges H, M and L with the 100 Ohm feed (iq_match, no mismatch, schematic, tt). The power figures are the highest of the 30 samples from an operating point in each range, and the en-low current is an operating point with the bias inputs driven. The channels' bias currents, which set the mirror pole and so the phase at 1 MHz, match to 1.0 % at 1 sigma (`make bias-match`, schematic, tt).
