@@ -129,8 +129,9 @@ def table(specs, extracted, schematic):
 
 
 def macro_table(runs):
-    """Rows of each macro's configuration, extracted only, as (config, specs, values) in order."""
-    lines = ["| Macro | Row | Limit | Extracted, tt | Extracted, worst |", "|---|---|---|---|---|"]
+    """Rows of each macro's configuration, named by its file in signoff/ without .toml, extracted only,
+    from (config, specs, values) in order."""
+    lines = ["| Configuration | Row | Limit | Extracted, tt | Extracted, worst |", "|---|---|---|---|---|"]
     for config, specs, extracted in runs:
         macro = Path(config).stem
         for spec in specs:
