@@ -22,11 +22,11 @@ tt
    ====  =======  =============  =======  =============  =======  =============
    10    -60.7                   -60.7                   -61.2                 
    20    -60.3                   -60.5                   -60.9                 
-   50    -58.2                   -59.5                   -59.1                 
-   100   -54.5    -53.9          -57.0    -56.3          -55.8    -55.3        
-   200   -49.4                   -52.7                   -50.9                 
+   50    -58.2                   -59.5                   -59.2                 
+   100   -54.5    -53.9          -57.1    -56.4          -55.9    -55.3        
+   200   -49.5                   -52.8                   -51.0                 
    500   -42.7                   -45.8                   -43.8                 
-   1000  -38.5    -38.1          -41.1    -41.2          -39.2    -39.7        
+   1000  -38.6    -38.2          -41.2    -41.3          -39.3    -39.8        
    ====  =======  =============  =======  =============  =======  =============
 
 .. table:: Model THD in dBc at 100 kHz against amplitude, tt
@@ -36,16 +36,16 @@ tt
    ===============  =======  =======  =======
    10               -72.7    -74.8    -73.4  
    20               -66.7    -68.8    -67.4  
-   40               -60.6    -62.8    -61.5  
-   60               -57.0    -59.4    -58.1  
-   80               -54.5    -57.0    -55.8  
-   90               -53.4    -56.0    -54.8  
-   100              -52.4    -55.1    -53.9  
-   110              -51.5    -54.2    -53.0  
-   120              -50.6    -53.4    -52.1  
+   40               -60.7    -62.9    -61.5  
+   60               -57.1    -59.5    -58.2  
+   80               -54.5    -57.1    -55.9  
+   90               -53.4    -56.1    -54.9  
+   100              -52.4    -55.2    -54.0  
+   110              -51.5    -54.3    -53.1  
+   120              -50.6    -53.4    -52.2  
    ===============  =======  =======  =======
 
-The model's dynamic range at tt is 56.6 dB, with 5 uA peak as the largest input within -40 dBc and 5.23 nA rms of input noise from 10 kHz to 1 MHz.
+The model's dynamic range at tt is 56.6 dB, with 5 uA peak as the largest input within -40 dBc and 5.22 nA rms of input noise from 10 kHz to 1 MHz.
 
 ss_hot
 ------
@@ -55,13 +55,13 @@ ss_hot
    ====  =======  =============  =======  =============  =======  =============
    kHz   H model  H transistors  M model  M transistors  L model  L transistors
    ====  =======  =============  =======  =============  =======  =============
-   10    -58.9                   -58.9                   -59.1                 
-   20    -58.5                   -58.7                   -58.9                 
-   50    -56.2                   -57.9                   -57.7                 
-   100   -52.4    -50.9          -55.8    -53.3          -55.0    -53.0        
-   200   -47.5                   -51.9                   -50.5                 
-   500   -41.2                   -45.3                   -43.6                 
-   1000  -37.3    -36.8          -40.6    -40.1          -38.9    -40.1        
+   10    -59.1                   -59.0                   -59.2                 
+   20    -58.6                   -58.9                   -59.0                 
+   50    -56.2                   -58.0                   -57.7                 
+   100   -52.4    -50.7          -55.8    -53.1          -55.0    -52.8        
+   200   -47.4                   -51.9                   -50.5                 
+   500   -41.1                   -45.2                   -43.5                 
+   1000  -37.2    -36.8          -40.6    -40.1          -38.9    -40.1        
    ====  =======  =============  =======  =============  =======  =============
 
 .. table:: Model THD in dBc at 100 kHz against amplitude, ss_hot
@@ -69,15 +69,15 @@ ss_hot
    ===============  =======  =======  =======
    % of full scale  range H  range M  range L
    ===============  =======  =======  =======
-   10               -71.2    -74.2    -73.4  
-   20               -65.2    -68.2    -67.4  
-   40               -59.0    -62.1    -61.3  
-   60               -55.3    -58.5    -57.7  
+   10               -71.2    -74.3    -73.5  
+   20               -65.2    -68.3    -67.4  
+   40               -59.0    -62.2    -61.3  
+   60               -55.3    -58.6    -57.7  
    80               -52.4    -55.8    -55.0  
    90               -51.1    -54.5    -53.7  
    100              -49.9    -53.3    -52.5  
-   110              -48.9    -52.2    -51.4  
-   120              -48.0    -51.2    -50.3  
+   110              -48.8    -52.3    -51.4  
+   120              -47.9    -51.3    -50.4  
    ===============  =======  =======  =======
 
-The model's dynamic range at ss_hot is 55.9 dB, with 5 uA peak as the largest input within -40 dBc and 5.66 nA rms of input noise from 10 kHz to 1 MHz.
+The model's dynamic range at ss_hot is 55.9 dB, with 5 uA peak as the largest input within -40 dBc and 5.64 nA rms of input noise from 10 kHz to 1 MHz.

@@ -90,16 +90,16 @@ These figures come from the runs of `make datasheet` on the extracted core and n
 
 | Figure | Condition | Range H | Range M | Range L |
 |---|---|---|---|---|
-| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.3 Ohm, 83 uH, 3.16 kOhm, 1.07 pF | 2.4 Ohm, 46 uH, 1.73 kOhm, 1.57 pF | 1.7 Ohm, 33 uH, 1.25 kOhm, 2.03 pF |
-| Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 880 Ohm, 30.5 uH, 2.65 kOhm | same | same |
-| X port with the network removed | r_X in parallel with C_X, model fit, tt | 13.1 MOhm, 0.66 pF | 6.5 MOhm, 0.77 pF | 4.2 MOhm, 0.99 pF |
-| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -39.9 mV to 49.5 mV | -27.4 mV to 34.1 mV | -15.8 mV to 19.9 mV |
-| Quiescent current | model bench, from a transient, tt | 116.6 uA | 146.9 uA | 177.1 uA |
-| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 30.2 dB, 17.4 dB | 34.6 dB, 24.3 dB | 38.1 dB, 30.0 dB |
+| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.3 Ohm, 83 uH, 3.16 kOhm, 1.07 pF | 2.4 Ohm, 45 uH, 1.73 kOhm, 1.57 pF | 1.7 Ohm, 33 uH, 1.24 kOhm, 2.03 pF |
+| Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 872 Ohm, 29.5 uH, 2.54 kOhm | same | same |
+| X port with the network removed | r_X in parallel with C_X, model fit, tt | 13.1 MOhm, 0.66 pF | 6.5 MOhm, 0.76 pF | 4.2 MOhm, 0.98 pF |
+| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -36.7 mV to 36.2 mV | -18.5 mV to 19.3 mV | -10.1 mV to 10.6 mV |
+| Quiescent current | model bench, from a transient, tt | 122.1 uA | 152.4 uA | 182.7 uA |
+| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 30.4 dB, 15.7 dB | 34.9 dB, 21.6 dB | 38.5 dB, 25.8 dB |
 
 The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic, run on the two-range design). The closed-loop output resistance of Z is near 0.9 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It rose from 0.7 kOhm when the OTA gain resistors were halved for the output-stage current spread. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lowest in range H.
 
-Over 300 mismatch samples (make mismatch, extracted core and network) the output-stage current spans 10.9 uA to 16.7 uA at tt and 9.4 uA to 16.1 uA at ss_cold, with at least 65.9 deg of follower margin. THD at 100 kHz spans -52.1 dBc to -48.6 dBc in range H at ss_hot, and -55.7 dBc to -46.4 dBc in range H and -57.3 dBc to -47.3 dBc in range L at ss_cold (doc/review_runs.rst). The table and the curves of this section and the model parameters come from the `make datasheet` run made before the p-load diode XMP3 was made 3 % wider; the 300-sample figures and the performance table come from runs after it.
+Over 300 mismatch samples (make mismatch, extracted core and network) the output-stage current spans 10.9 uA to 16.7 uA at tt and 9.4 uA to 16.1 uA at ss_cold, with at least 65.9 deg of follower margin. THD at 100 kHz spans -52.1 dBc to -48.6 dBc in range H at ss_hot, and -55.7 dBc to -46.4 dBc in range H and -57.3 dBc to -47.3 dBc in range L at ss_cold (doc/review_runs.rst). The table and the curves of this section and the model parameters come from a `make datasheet` run on the current cells, with the bias chain of the I/Q pair (design notes). The 300-sample figures come from runs made before that bias chain, after the p-load diode XMP3 was made 3 % wider, and have not been run again. Against the run before the bias chain, the mean offset in range H moved from 4.8 mV to -0.2 mV, and the supply rejection at 1 MHz fell by 1.7 dB in range H, 2.7 dB in range M and 4.2 dB in range L.
 
 ## Noise breakdown
 
@@ -124,69 +124,69 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 
 | Parameter | Range | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| beta0 | H |  | 1.0018 | 0.9998 | 1.0013 | 1.0034 |
-| beta0 | M |  | 1.0018 | 0.9998 | 1.0013 | 1.0034 |
-| beta0 | L |  | 1.0018 | 0.9998 | 1.0013 | 1.0034 |
-| k2, quadratic term of beta | H |  | -1.30e-03 | 5.38e-04 | -8.30e-04 | -3.31e-03 |
-| k2, quadratic term of beta | M |  | -1.29e-03 | 5.54e-04 | -8.19e-04 | -3.29e-03 |
-| k2, quadratic term of beta | L |  | -1.27e-03 | 5.81e-04 | -7.98e-04 | -3.31e-03 |
-| k3, cubic term of beta | H |  | 3.76e-04 | -4.09e-04 | 1.61e-04 | 6.80e-04 |
-| k3, cubic term of beta | M |  | 3.66e-04 | -4.23e-04 | 1.51e-04 | 6.68e-04 |
-| k3, cubic term of beta | L |  | 3.48e-04 | -4.36e-04 | 1.31e-04 | 5.95e-04 |
-| mirror pole | H | MHz | 3.98 | 5.24 | 3.68 | 3.32 |
-| mirror pole | M | MHz | 4.09 | 5.45 | 3.75 | 3.43 |
-| mirror pole | L | MHz | 4.10 | 5.46 | 3.75 | 3.44 |
-| k_m, mirror pole shift per i/IB | H |  | -0.421 | -0.423 | -0.454 | -0.430 |
-| k_m, mirror pole shift per i/IB | M |  | -0.394 | -0.416 | -0.433 | -0.420 |
-| k_m, mirror pole shift per i/IB | L |  | -0.397 | -0.423 | -0.432 | -0.426 |
-| R_Y | H | Ohm | 4.30 | 5.94 | 6.62 | 4.15 |
-| R_Y | M | Ohm | 2.39 | 3.54 | 3.95 | 2.25 |
-| R_Y | L | Ohm | 1.74 | 2.71 | 3.06 | 1.61 |
-| L_Y | H | uH | 83.3 | 75.0 | 118.0 | 88.2 |
-| L_Y | M | uH | 45.6 | 41.4 | 63.9 | 47.7 |
-| L_Y | L | uH | 32.7 | 29.9 | 45.6 | 33.9 |
-| 1/gm1 | H | Ohm | 3159 | 2835 | 3528 | 3531 |
-| 1/gm1 | M | Ohm | 1731 | 1576 | 1907 | 1915 |
-| 1/gm1 | L | Ohm | 1246 | 1141 | 1361 | 1364 |
-| C_Y | H | pF | 1.069 | 1.061 | 0.974 | 1.072 |
-| C_Y | M | pF | 1.571 | 1.542 | 1.380 | 1.567 |
-| C_Y | L | pF | 2.029 | 1.960 | 1.762 | 1.997 |
-| exponent of gm1 on the M1 current | H |  | 0.882 | 0.907 | 0.907 | 0.864 |
-| exponent of gm1 on the M1 current | M |  | 0.832 | 0.862 | 0.856 | 0.824 |
-| exponent of gm1 on the M1 current | L |  | 0.790 | 0.824 | 0.814 | 0.785 |
-| r_X | H | MOhm | 13.11 | 10.31 | 14.05 | 14.62 |
-| r_X | M | MOhm | 6.51 | 5.12 | 6.93 | 7.23 |
-| r_X | L | MOhm | 4.18 | 3.30 | 4.43 | 4.63 |
-| C_X | H | pF | 0.663 | 0.689 | 0.696 | 0.634 |
-| C_X | M | pF | 0.766 | 0.747 | 0.794 | 0.746 |
-| C_X | L | pF | 0.991 | 0.861 | 1.007 | 0.986 |
+| beta0 | H |  | 1.0018 | 0.9998 | 1.0012 | 1.0034 |
+| beta0 | M |  | 1.0018 | 0.9998 | 1.0012 | 1.0034 |
+| beta0 | L |  | 1.0018 | 0.9998 | 1.0012 | 1.0034 |
+| k2, quadratic term of beta | H |  | -1.30e-03 | 5.35e-04 | -8.23e-04 | -3.30e-03 |
+| k2, quadratic term of beta | M |  | -1.29e-03 | 5.50e-04 | -8.12e-04 | -3.28e-03 |
+| k2, quadratic term of beta | L |  | -1.27e-03 | 5.77e-04 | -7.92e-04 | -3.30e-03 |
+| k3, cubic term of beta | H |  | 3.74e-04 | -4.07e-04 | 1.63e-04 | 6.81e-04 |
+| k3, cubic term of beta | M |  | 3.64e-04 | -4.20e-04 | 1.53e-04 | 6.68e-04 |
+| k3, cubic term of beta | L |  | 3.46e-04 | -4.33e-04 | 1.34e-04 | 5.96e-04 |
+| mirror pole | H | MHz | 3.98 | 5.24 | 3.67 | 3.33 |
+| mirror pole | M | MHz | 4.10 | 5.45 | 3.75 | 3.44 |
+| mirror pole | L | MHz | 4.11 | 5.46 | 3.75 | 3.44 |
+| k_m, mirror pole shift per i/IB | H |  | -0.420 | -0.425 | -0.458 | -0.428 |
+| k_m, mirror pole shift per i/IB | M |  | -0.393 | -0.418 | -0.436 | -0.417 |
+| k_m, mirror pole shift per i/IB | L |  | -0.396 | -0.425 | -0.436 | -0.423 |
+| R_Y | H | Ohm | 4.30 | 5.88 | 6.45 | 4.19 |
+| R_Y | M | Ohm | 2.40 | 3.50 | 3.84 | 2.27 |
+| R_Y | L | Ohm | 1.74 | 2.68 | 2.98 | 1.62 |
+| L_Y | H | uH | 82.8 | 74.8 | 118.0 | 87.4 |
+| L_Y | M | uH | 45.3 | 41.3 | 63.8 | 47.2 |
+| L_Y | L | uH | 32.5 | 29.8 | 45.5 | 33.6 |
+| 1/gm1 | H | Ohm | 3155 | 2840 | 3546 | 3518 |
+| 1/gm1 | M | Ohm | 1730 | 1578 | 1916 | 1908 |
+| 1/gm1 | L | Ohm | 1244 | 1143 | 1366 | 1359 |
+| C_Y | H | pF | 1.065 | 1.057 | 0.970 | 1.070 |
+| C_Y | M | pF | 1.569 | 1.537 | 1.377 | 1.566 |
+| C_Y | L | pF | 2.029 | 1.956 | 1.759 | 1.998 |
+| exponent of gm1 on the M1 current | H |  | 0.880 | 0.909 | 0.912 | 0.859 |
+| exponent of gm1 on the M1 current | M |  | 0.830 | 0.864 | 0.861 | 0.819 |
+| exponent of gm1 on the M1 current | L |  | 0.789 | 0.826 | 0.819 | 0.781 |
+| r_X | H | MOhm | 13.09 | 10.37 | 14.30 | 14.49 |
+| r_X | M | MOhm | 6.50 | 5.15 | 7.06 | 7.16 |
+| r_X | L | MOhm | 4.18 | 3.32 | 4.51 | 4.59 |
+| C_X | H | pF | 0.662 | 0.688 | 0.694 | 0.633 |
+| C_X | M | pF | 0.763 | 0.735 | 0.789 | 0.741 |
+| C_X | L | pF | 0.981 | 0.844 | 0.996 | 0.975 |
 | gain resistance | H | kOhm | 80.00 | 87.16 | 92.49 | 71.58 |
 | gain resistance | M | kOhm | 40.00 | 43.58 | 46.25 | 35.79 |
 | gain resistance | L | kOhm | 20.00 | 21.79 | 23.12 | 17.90 |
-| network capacitance | H | pF | 1.149 | 1.281 | 1.281 | 1.023 |
-| network capacitance | M | pF | 3.056 | 3.412 | 3.412 | 2.719 |
-| network capacitance | L | pF | 6.698 | 7.473 | 7.473 | 5.963 |
-| alpha | H |  | 0.99614 | 0.99609 | 0.99615 | 0.99610 |
-| alpha | M |  | 0.99614 | 0.99609 | 0.99615 | 0.99610 |
-| alpha | L |  | 0.99614 | 0.99609 | 0.99615 | 0.99610 |
-| R_Z | H | Ohm | 880 | 790 | 1021 | 986 |
-| R_Z | M | Ohm | 880 | 790 | 1021 | 986 |
-| R_Z | L | Ohm | 880 | 790 | 1021 | 986 |
-| L_Z | H | uH | 30.5 | 24.7 | 40.7 | 34.9 |
-| L_Z | M | uH | 30.5 | 24.7 | 40.8 | 34.9 |
-| L_Z | L | uH | 30.5 | 24.7 | 40.8 | 34.9 |
-| R_Z loss above the loop's crossover | H | Ohm | 2648 | 2123 | 2884 | 3037 |
-| R_Z loss above the loop's crossover | M | Ohm | 2648 | 2123 | 2884 | 3037 |
-| R_Z loss above the loop's crossover | L | Ohm | 2648 | 2123 | 2884 | 3037 |
-| white input noise | H | pA/rtHz | 5.12 | 4.60 | 5.57 | 5.53 |
-| white input noise | M | pA/rtHz | 6.60 | 6.01 | 7.07 | 7.07 |
-| white input noise | L | pA/rtHz | 7.87 | 7.18 | 8.36 | 8.43 |
-| flicker corner | H | kHz | 11.6 | 15.7 | 9.1 | 9.2 |
-| flicker corner | M | kHz | 10.8 | 14.9 | 8.5 | 8.5 |
-| flicker corner | L | kHz | 10.5 | 14.4 | 8.2 | 8.2 |
-| quiescent current | H | uA | 116.6 | 110.5 | 114.8 | 121.2 |
-| quiescent current | M | uA | 146.9 | 139.3 | 144.8 | 152.4 |
-| quiescent current | L | uA | 177.1 | 168.2 | 174.8 | 183.6 |
+| network capacitance | H | pF | 1.113 | 1.241 | 1.241 | 0.991 |
+| network capacitance | M | pF | 3.020 | 3.372 | 3.372 | 2.687 |
+| network capacitance | L | pF | 6.662 | 7.433 | 7.433 | 5.931 |
+| alpha | H |  | 0.99609 | 0.99609 | 0.99611 | 0.99603 |
+| alpha | M |  | 0.99609 | 0.99609 | 0.99611 | 0.99603 |
+| alpha | L |  | 0.99609 | 0.99609 | 0.99611 | 0.99603 |
+| R_Z | H | Ohm | 872 | 779 | 1011 | 979 |
+| R_Z | M | Ohm | 872 | 779 | 1011 | 979 |
+| R_Z | L | Ohm | 872 | 779 | 1011 | 979 |
+| L_Z | H | uH | 29.5 | 23.7 | 39.5 | 33.9 |
+| L_Z | M | uH | 29.5 | 23.7 | 39.5 | 33.9 |
+| L_Z | L | uH | 29.5 | 23.7 | 39.5 | 33.9 |
+| R_Z loss above the loop's crossover | H | Ohm | 2543 | 2032 | 2780 | 2922 |
+| R_Z loss above the loop's crossover | M | Ohm | 2543 | 2032 | 2780 | 2922 |
+| R_Z loss above the loop's crossover | L | Ohm | 2543 | 2032 | 2780 | 2922 |
+| white input noise | H | pA/rtHz | 5.11 | 4.59 | 5.55 | 5.51 |
+| white input noise | M | pA/rtHz | 6.57 | 5.99 | 7.04 | 7.04 |
+| white input noise | L | pA/rtHz | 7.83 | 7.16 | 8.32 | 8.39 |
+| flicker corner | H | kHz | 11.7 | 15.7 | 9.1 | 9.3 |
+| flicker corner | M | kHz | 11.0 | 15.0 | 8.6 | 8.7 |
+| flicker corner | L | kHz | 10.6 | 14.6 | 8.3 | 8.3 |
+| quiescent current | H | uA | 122.1 | 115.5 | 119.7 | 127.0 |
+| quiescent current | M | uA | 152.4 | 144.3 | 149.5 | 158.4 |
+| quiescent current | L | uA | 182.7 | 173.1 | 179.3 | 189.7 |
 
 <!-- end of model parameters -->
 
