@@ -155,7 +155,7 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
    * - R24
      - The function bench makes only three of the six range changes and never moves both range pins at once.
      - minor
-     - The function bench runs L, M, H, L, H, M, L and then L to H with both pins rising together, from a supply ramp with the signal present, and prints the highest and lowest X - vmid and the settling time after every change. Every change settles within 2.6 us on the extracted core at every corner.
+     - The function bench runs L, M, H, L, H, M, L and then L to H with both pins rising together, from a supply ramp with the signal present, and prints the highest and lowest X - vmid and the settling time after every change. Every change settles within 1.7 us on the extracted core at every corner.
      - function_typical and function at every corner
    * - R25
      - With en low and the bias input driven, the nfet copies of the bias diode keep sinking current that the power-down pull-ups must supply, 8.4 uA to 8.9 uA from vdd.

@@ -10,7 +10,9 @@ run on the two-range design, before range M, the enable pin and the thermometer
 network were added, and have not been run again on the cells committed with this
 document. Their figures are records of that earlier design. The sections
 "Follower under mismatch", "Output-stage current sensitivity", "THD under
-mismatch" and "Capacitor switches of the thermometer" were run on the current
+mismatch" and "Capacitor switches of the thermometer" were run on the three-range
+cells before the pair's bias chain (doc/design_notes.rst) and have not been run
+again since. The section "Bias currents of the pair" was run on the current
 cells. The review
 figures were produced on the schematic by
 

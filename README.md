@@ -44,60 +44,67 @@ The table below is written by `make results` (`doc/results.py`). Its extracted c
 <!-- results, written by doc/results.py -->
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|---|
-| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.21 % |  | 1.37 % |  |
-| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 1.07 % | 1.55 % (ss_cold) | 1.2 % | 1.76 % (ss_cold) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -54.8 dBc | -51.5 dBc (ss_hot) | -53.9 dBc | -50.7 dBc (ss_hot) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -55.9 dBc | -52.8 dBc (ff_hot) | -55.3 dBc | -52.3 dBc (ff_hot) |
-| Voltage-buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 14.5 MHz | 9.91 MHz (ss_cold) | 15.2 MHz | 10.6 MHz (ss_cold) |
-| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 48.1 Ohm | 66.9 Ohm (ss_hot) | 51.5 Ohm | 73.1 Ohm (ss_hot) |
-| Input-referred current noise at 100 kHz, range H, source resistance excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.71 pA/rtHz (ss_hot) | 5.31 pA/rtHz | 5.71 pA/rtHz (ss_hot) |
-| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -0.703 to 1.17 % |  | -0.779 to 1.3 % |  |
-| Quiescent power, range H | at most 0.25 mW | 0.211 mW |  | 0.211 mW |  |
-| Quiescent power, range L | at most 0.5 mW | 0.32 mW |  | 0.32 mW |  |
+| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.2 % |  | 1.35 % |  |
+| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 1.07 % | 1.52 % (ss_cold) | 1.19 % | 1.73 % (ss_cold) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -54.8 dBc | -51.4 dBc (ss_hot) | -53.9 dBc | -50.7 dBc (ss_hot) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -55.9 dBc | -52.9 dBc (ss_cold) | -55.3 dBc | -52.4 dBc (ff_hot) |
+| Voltage-buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 14.5 MHz | 9.86 MHz (ss_cold) | 15.2 MHz | 10.6 MHz (ss_cold) |
+| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 48 Ohm | 67.7 Ohm (ss_hot) | 51.2 Ohm | 73 Ohm (ss_hot) |
+| Input-referred current noise at 100 kHz, range H, source resistance excluded | at most 10 pA/rtHz | 5.3 pA/rtHz | 5.69 pA/rtHz (ss_hot) | 5.3 pA/rtHz | 5.7 pA/rtHz (ss_hot) |
+| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -0.713 to 1.17 % |  | -0.769 to 1.11 % |  |
+| Quiescent power, range H | at most 0.25 mW | 0.22 mW |  | 0.22 mW |  |
+| Quiescent power, range L | at most 0.5 mW | 0.329 mW |  | 0.329 mW |  |
 | Phase margin of the regulated common gate loop, worst range | at least 45 deg | 70.2 deg | 67.4 deg (ff_hot) | 69.3 deg | 66.7 deg (ff_hot) |
-| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 77.2 deg | 69 deg (ff_hot) | 70.5 deg | 63.1 deg (ff_hot) |
-| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB |  |  | 0.000355 dB | 0.0047 dB (ff_hot) |
+| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 77.2 deg | 69.1 deg (ff_hot) | 70.8 deg | 63.5 deg (ff_hot) |
+| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB |  |  | 0.000387 dB | 0.0046 dB (ff_hot) |
 | Range-H dynamic range from 10 kHz to 1 MHz, from the model | at least 55 dB (stretch) |  |  | 56.6 dB | 55.9 dB (ss_hot) |
-| Quiescent power, range M | at most 0.5 mW | 0.265 mW |  | 0.265 mW |  |
-| Current into vdd with en low and the bias input driven, worst of the four range-pin states | at most 1 uA | 0.00236 uA | 0.0643 uA (ff_hot) | 0.00265 uA | 0.0651 uA (ff_hot) |
-| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the capacitor switches stay closed across the swing | at most 5 % | 0.27 % | 0.79 % (ff_hot) | 0.235 % | 0.702 % (ff_hot) |
-| Range-M channel pole with x 0.15 V above mid-rail against mid-rail, so the section-M switch stays closed and the off section L loads x with no voltage-dependent capacitance | at most 5 % | 0.106 % | 0.544 % (ff_hot) | 0.0899 % | 0.467 % (ff_hot) |
-| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.0274 % | 0.566 % (ff_hot) | 0.037 % | 0.402 % (ff_hot) |
-| Channel pole of each range against 1 MHz, worst range, typical | at most 5 % | 23.9 % |  | 0.268 % |  |
-| Time after a 5 us or 1 ms supply ramp or after en rises until z stays within 5 mV of x and x within 1% of its steady swing, every range, signal present | at most 10 us | 3.92 us | 4.2 us (ss_hot) | 4.4 us | 4.72 us (ss_hot) |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 11.9 to 15.9 uA |  | 12 to 16.3 uA |  |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 10.9 to 15.5 uA (ss_cold) |  | 10.7 to 15.6 uA (ss_cold) |
-| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 74.5 to 80 deg | 74.5 to 80 deg (tt) | 68 to 73.8 deg | 68 to 73.8 deg (tt) |
-| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -53.9 to -47.8 dBc (ss_cold) |  | -52.9 to -47.7 dBc (ss_cold) |
-| THD at z, 100 kHz, 2 pF, 80% of full scale, range M | at most -40 dBc | -56.9 dBc | -53.3 dBc (ss_cold) | -56.3 dBc | -53.1 dBc (ss_hot) |
-| THD at z, 100 kHz, 80% of full scale, range M, every one of 30 mismatch samples | at most -40 dBc |  | -56.5 to -49 dBc (ss_cold) |  | -55.3 to -48.4 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -56.8 to -48.5 dBc (ss_cold) |  | -55.4 to -48.3 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -54.4 dBc | -47.8 dBc (ss_hot) | -53.3 dBc | -47.7 dBc (ss_hot) |
-| THD at z, 100 kHz, 80% of full scale, range M, with 0.75 uA of dc current into and out of y | at most -40 dBc | -56.3 dBc | -51.2 dBc (ss_hot) | -55.8 dBc | -51.2 dBc (ss_hot) |
-| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -55.6 dBc | -52.2 dBc (ss_hot) | -55.1 dBc | -52 dBc (ss_hot) |
-| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -52.3 to 57.9 mV |  | -35.9 to 38 mV |  |
-| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.45 dB | -0.499 dB (ss_hot) |
-| Model THD at 1 MHz, 80% of full scale, range M, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.0462 dB | -0.632 dB (ff_hot) |
-| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.515 dB | 1.25 dB (ss_hot) |
-| Fitted mirror pole in range H; at three times the 1 MHz channel pole the channel's -3 dB frequency stays within 9% of the network's | at least 3 MHz |  |  | 3.98 MHz | 3.32 MHz (ff_hot) |
-| Fitted mirror pole in range M, as in range H | at least 3 MHz |  |  | 4.09 MHz | 3.43 MHz (ff_hot) |
-| Fitted mirror pole in range L, as in range H | at least 3 MHz |  |  | 4.1 MHz | 3.44 MHz (ff_hot) |
+| Quiescent power, range M | at most 0.5 mW | 0.274 mW |  | 0.274 mW |  |
+| Current into vdd with en low and the bias input driven, worst of the four range-pin states | at most 1 uA | 0.00237 uA | 0.0644 uA (ff_hot) | 0.00266 uA | 0.0651 uA (ff_hot) |
+| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the capacitor switches stay closed across the swing | at most 5 % | 0.266 % | 0.769 % (ff_hot) | 0.229 % | 0.688 % (ff_hot) |
+| Range-M channel pole with x 0.15 V above mid-rail against mid-rail, so the section-M switch stays closed and the off section L loads x with no voltage-dependent capacitance | at most 5 % | 0.103 % | 0.538 % (ff_hot) | 0.088 % | 0.459 % (ff_hot) |
+| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.0308 % | 0.566 % (ff_hot) | 0.0413 % | 0.415 % (ff_hot) |
+| Channel pole of each range against 1 MHz, worst range, typical | at most 5 % | 26.5 % |  | 1.66 % |  |
+| Time after a 5 us or 1 ms supply ramp or after en rises until z stays within 5 mV of x and x within 1% of its steady swing, every range, signal present | at most 10 us | 4.68 us | 5 us (ss_hot) | 5.08 us | 5.4 us (ss_hot) |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 11.9 to 15.5 uA |  | 11.3 to 16.5 uA |  |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 10.8 to 15 uA (ss_cold) |  | 9.92 to 15.7 uA (ss_cold) |
+| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 74.3 to 79.5 deg | 74.3 to 79.5 deg (tt) | 67.1 to 73.6 deg | 67.1 to 73.6 deg (tt) |
+| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -54.7 to -47.8 dBc (ss_cold) |  | -54.4 to -47.4 dBc (ss_cold) |
+| THD at z, 100 kHz, 2 pF, 80% of full scale, range M | at most -40 dBc | -57 dBc | -53.2 dBc (ss_cold) | -56.4 dBc | -53.1 dBc (ss_hot) |
+| THD at z, 100 kHz, 80% of full scale, range M, every one of 30 mismatch samples | at most -40 dBc |  | -57 to -49 dBc (ss_cold) |  | -57.4 to -47.4 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -56.8 to -48.6 dBc (ss_cold) |  | -56.5 to -47.7 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -54.4 dBc | -47.9 dBc (ss_hot) | -53.4 dBc | -47.8 dBc (ss_hot) |
+| THD at z, 100 kHz, 80% of full scale, range M, with 0.75 uA of dc current into and out of y | at most -40 dBc | -56.3 dBc | -51.3 dBc (ss_hot) | -55.8 dBc | -51.2 dBc (ss_hot) |
+| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -55.7 dBc | -52.2 dBc (ss_hot) | -55.1 dBc | -52 dBc (ss_hot) |
+| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -51.9 to 57.4 mV |  | -36.7 to 36.2 mV |  |
+| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.41 dB | -0.458 dB (ss_hot) |
+| Model THD at 1 MHz, 80% of full scale, range M, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.116 dB | -0.567 dB (ff_hot) |
+| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.568 dB | 1.29 dB (ss_hot) |
+| Fitted mirror pole in range H; at three times the 1 MHz channel pole the channel's -3 dB frequency stays within 9% of the network's | at least 3 MHz |  |  | 3.98 MHz | 3.33 MHz (ff_hot) |
+| Fitted mirror pole in range M, as in range H | at least 3 MHz |  |  | 4.1 MHz | 3.44 MHz (ff_hot) |
+| Fitted mirror pole in range L, as in range H | at least 3 MHz |  |  | 4.11 MHz | 3.44 MHz (ff_hot) |
 | DC transimpedance with range_m open and range_h low against the gain network's own range-L resistance (range M would read 100%) | at most 5 % | 0.452 % | 0.452 % (tt) | 0.452 % | 0.452 % (tt) |
-| Current into vdd while the range pins change with en low, worst state, within the power-down limit | at most 1 uA | 0.00745 uA | 0.076 uA (ff_hot) | 0.0223 uA | 0.0922 uA (ff_hot) |
-| Largest movement of x while the range pins change with en low | at most 3 mV | 0.0505 mV | 0.073 mV (ff_hot) | 0.332 mV | 0.376 mV (ff_hot) |
-| Transimpedance after en rises, with the pins set to M while powered down, against the gain network's own range-M resistance (ranges H and L would read 100% and 50%) | at most 5 % | 1.07 % | 1.34 % (ss_hot) | 1.15 % | 1.46 % (ss_hot) |
+| Current into vdd while the range pins change with en low, worst state, within the power-down limit | at most 1 uA | 0.00745 uA | 0.076 uA (ff_hot) | 0.0224 uA | 0.0923 uA (ff_hot) |
+| Largest movement of x while the range pins change with en low | at most 3 mV | 0.0514 mV | 0.0738 mV (ff_hot) | 0.252 mV | 0.311 mV (ff_hot) |
+| Transimpedance after en rises, with the pins set to M while powered down, against the gain network's own range-M resistance (ranges H and L would read 100% and 50%) | at most 5 % | 1.06 % | 1.3 % (ss_hot) | 1.15 % | 1.43 % (ss_hot) |
 <!-- end of results -->
 
 The rows of the drawn macros come from their own sign-off runs (`signoff run signoff/top.toml` and `signoff run signoff/iq.toml` in the same `make check`), on the extracted macro.
 
 <!-- macro results, written by doc/results.py -->
+| Configuration | Row | Limit | Extracted, tt | Extracted, worst |
+|---|---|---|---|---|
+| top | Transimpedance error of the drawn top cell against 80, 40 and 20 kOhm, worst range, from power-up, typical | at most 5 % | 1.37 % |  |
+| iq | Transimpedance error of both channels of the drawn I/Q pair against 80, 40 and 20 kOhm, worst channel and range, from power-up, typical | at most 5 % | 1.4 % |  |
+| iq | Transimpedance error of both channels of the drawn I/Q pair against each channel's own gain network at the corner, worst channel and range, from power-up | at most 10 % | 1.24 % | 1.79 % (ss_cold) |
+| iq | I/Q gain mismatch at 100 kHz and 1 MHz, worst range, every one of 30 mismatch samples | at most 0.2 dB | 0.0281 to 0.0967 dB | 0.0281 to 0.0967 dB (tt) |
+| iq | I/Q phase mismatch at 1 MHz, worst range, every one of 30 mismatch samples | at most 1 deg | 0.0329 to 0.637 deg | 0.041 to 0.722 deg (ss_hot) |
 <!-- end of macro results -->
 
-The schematic misses the channel-pole row at tt (16.7 %), because the always-on capacitor is trimmed for the capacitance that the drawn core adds at X and the schematic carries no wire loads; on the extraction the poles of ranges H, M and L are 1.000 MHz, 0.994 MHz and 0.998 MHz. The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core in ranges H, M and L with en high, so its rows judge all three ranges, and it prints HD2 and HD3 of both views at 1 MHz in each. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.
+The schematic misses the channel-pole row at tt (26.5 %), because the always-on capacitor is trimmed for the capacitance that the drawn core and the top cell's wiring add at X and the schematic carries no wire loads; on the extracted core and network the poles of ranges H, M and L are 1.017 MHz, 1.011 MHz and 1.009 MHz, and on the drawn macro 0.999 MHz, 1.002 MHz and 1.004 MHz (pole bench of signoff/top.toml). The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core in ranges H, M and L with en high, so its rows judge all three ranges, and it prints HD2 and HD3 of both views at 1 MHz in each. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 
-Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold, thd_h with 300 samples at ss_hot, and thd_h and thd_l with 300 samples at ss_cold on the extracted core and network, and lists the worst THD samples with the output-stage current of the same seed. `make review` runs the review decks on the schematic (output-stage current sensitivity, headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD in every range, recorded in `doc/model_records.rst`, and `make datasheet` writes the datasheet's curves, parameter table and layout plots. The 300-sample records, the current-sensitivity record, the capacitor-switch record, the model records and the datasheet were run on the current cells. The other review runs and the crossings come from the two-range design and have not been run again.
+Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold, thd_h with 300 samples at ss_hot, and thd_h and thd_l with 300 samples at ss_cold on the extracted core and network, and lists the worst THD samples with the output-stage current of the same seed. `make review` runs the review decks on the schematic (output-stage current sensitivity, headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD in every range, recorded in `doc/model_records.rst`, and `make datasheet` writes the datasheet's curves, parameter table and layout plots. The model records, the datasheet and the bias-match record were run on the current cells. The 300-sample records, the current-sensitivity record and the capacitor-switch record were run on the cells before the pair's bias chain (doc/design_notes.rst), and the other review runs and the crossings on the two-range design; none of these has been run again.
 
 ## Use
 

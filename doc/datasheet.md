@@ -20,7 +20,7 @@ Bomvey is a three-range transimpedance amplifier with a power-down mode, built a
 
 ## Ranges
 
-The range pins switch sections of a thermometer network and bias units of 15 uA together, so every range keeps the channel pole at 1 MHz and the same 0.32 V swing at Z. Each step of 6 dB in gain adds a resistor switched at its vmid end, a capacitor switched at X and one unit of the Y sink, the X sink and the mirror. A range change with the signal present settles within 2.6 us at every corner.
+The range pins switch sections of a thermometer network and bias units of 15 uA together, so every range keeps the channel pole at 1 MHz and the same 0.32 V swing at Z. Each step of 6 dB in gain adds a resistor switched at its vmid end, a capacitor switched at X and one unit of the Y sink, the X sink and the mirror. A range change with the signal present settles within 1.7 us at every corner (function, extracted core and network).
 
 | | range H | range M | range L |
 |---|---|---|---|
@@ -41,46 +41,46 @@ Limits are the specification's, or the project's own where the row says so. tt i
 
 | Figure | Condition | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| Transimpedance error | against 80, 40 and 20 kOhm, from power-up, worst range | at most 5 % (tt) | 1.37 % | |
-| Transimpedance error | against the network's own resistance, worst range | at most 10 % | 1.20 % | 1.76 % (ss_cold) |
-| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.9 dBc | -50.8 dBc (ss_hot) |
-| THD at Z, range M | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc (own) | -56.3 dBc | -53.1 dBc (ss_hot) |
-| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -55.3 dBc | -52.3 dBc (ff_hot) |
-| THD at Z, range H, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -53.3 dBc | -47.7 dBc (ss_hot) |
+| Transimpedance error | against 80, 40 and 20 kOhm, from power-up, worst range | at most 5 % (tt) | 1.35 % | |
+| Transimpedance error | against the network's own resistance, worst range | at most 10 % | 1.19 % | 1.73 % (ss_cold) |
+| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.9 dBc | -50.7 dBc (ss_hot) |
+| THD at Z, range M | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc (own) | -56.4 dBc | -53.1 dBc (ss_hot) |
+| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -55.3 dBc | -52.4 dBc (ff_hot) |
+| THD at Z, range H, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -53.4 dBc | -47.8 dBc (ss_hot) |
 | THD at Z, range M, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -55.8 dBc | -51.2 dBc (ss_hot) |
 | THD at Z, range L, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -55.1 dBc | -52.0 dBc (ss_hot) |
-| THD at Z, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_cold and ss_hot, worst sample | at most -40 dBc (own) | | -47.7 dBc (H), -48.4 dBc (M), -48.3 dBc (L), all at ss_cold |
-| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -38.1 dBc, -39.7 dBc | -36.8 dBc (ss_hot), -36.4 dBc (ff_hot) |
-| Channel pole | ranges H, M and L, X at mid-rail (pole bench) | within 5 % of 1 MHz (own, tt) | 0.999, 1.002, 1.003 MHz | 0.798, 0.791, 0.790 MHz (ss_hot) |
-| Channel pole shift | X 0.15 V above mid-rail, worst range | at most 5 % (own) | 0.24 % | 0.70 % (ff_hot) |
+| THD at Z, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_cold and ss_hot, worst sample | at most -40 dBc (own) | | -47.4 dBc (H), -47.4 dBc (M), -47.7 dBc (L), all at ss_cold |
+| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -38.2 dBc, -39.8 dBc | -36.8 dBc (ss_hot), -36.5 dBc (ff_hot) |
+| Channel pole | ranges H, M and L, X at mid-rail (pole bench), core and network without the top cell's wiring | within 5 % of 1 MHz (own, tt) | 1.017, 1.011, 1.009 MHz | 0.812, 0.799, 0.795 MHz (ss_hot) |
+| Channel pole shift | X 0.15 V above mid-rail, worst range | at most 5 % (own) | 0.23 % | 0.69 % (ff_hot) |
 | Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 15.2 MHz | 10.6 MHz (ss_cold) |
-| Y-port impedance | 100 kHz, range H | at most 500 Ohm | 51.5 Ohm | 73.0 Ohm (ss_hot) |
-| Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.31 pA/rtHz | 5.72 pA/rtHz (ss_hot) |
-| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.78 % to 1.31 % | |
-| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -35.9 mV to 38.0 mV | |
-| Quiescent power, ranges H, M and L | from a transient | at most 0.25, 0.5 (own) and 0.5 mW (tt) | 0.211, 0.265, 0.320 mW | |
-| Current into vdd with en low | bias input driven, worst of the four range-pin states (power bench) | at most 1 uA (own) | 0.0026 uA | 0.065 uA (ff_hot) |
+| Y-port impedance | 100 kHz, range H | at most 500 Ohm | 51.2 Ohm | 73.0 Ohm (ss_hot) |
+| Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.30 pA/rtHz | 5.70 pA/rtHz (ss_hot) |
+| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.77 % to 1.11 % | |
+| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -36.7 mV to 36.2 mV | |
+| Quiescent power, ranges H, M and L | from a transient | at most 0.25, 0.5 (own) and 0.5 mW (tt) | 0.220, 0.274, 0.329 mW | |
+| Current into vdd with en low | bias input driven, worst of the four range-pin states (power bench) | at most 1 uA (own) | 0.0027 uA | 0.065 uA (ff_hot) |
 | Current into vdd while the range pins move with en low | powerdown_pins bench, pin edges included | at most 1 uA (own) | 0.022 uA | 0.092 uA (ff_hot) |
-| Movement of X while the range pins move with en low | | at most 3 mV (own) | 0.33 mV | 0.37 mV (ff_hot) |
-| Range seen after en rises | error against range M, set while en was low | at most 5 % (own) | 1.2 % | 1.5 % (ss_hot) |
+| Movement of X while the range pins move with en low | | at most 3 mV (own) | 0.25 mV | 0.31 mV (ff_hot) |
+| Range seen after en rises | error against range M, set while en was low | at most 5 % (own) | 1.2 % | 1.4 % (ss_hot) |
 | Range L with range_m open | dc transimpedance against the range-L network | at most 5 % (own) | 0.45 % | |
-| Phase margin, regulated common gate | worst range | at least 45 deg | 69.4 deg | 66.7 deg (ff_hot) |
-| Phase margin, follower | worst X position | at least 45 deg | 70.5 deg | 63.1 deg (ff_hot) |
-| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 68.0 deg | |
-| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 12.0 uA to 16.3 uA | 10.7 uA to 15.6 uA (ss_cold) |
-| Start-up and wake-up | from a 5 us or 1 ms supply ramp or en rising until Z stays within 5 mV of X and X within 1 % of its swing, every range | at most 10 us (own) | 4.40 us | 4.72 us (ss_hot) |
-| Range change with the signal present | highest and lowest X - vmid after any change (function bench) | | 0.317 V, -0.327 V | 0.365 V, -0.374 V (ss_hot) |
-| Range change with the signal present | X within 1 % of its swing, slowest change (H to L) | | 2.32 us | 2.52 us (ss_hot) |
-| Wake-up | lowest X - vmid after en rises | | -0.80 V (range H) | -0.83 V (ff_hot, range H) |
+| Phase margin, regulated common gate | worst range | at least 45 deg | 69.3 deg | 66.7 deg (ff_hot) |
+| Phase margin, follower | worst X position | at least 45 deg | 70.8 deg | 63.5 deg (ff_hot) |
+| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 67.1 deg | |
+| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 11.3 uA to 16.5 uA | 9.9 uA to 15.7 uA (ss_cold) |
+| Start-up and wake-up | from a 5 us or 1 ms supply ramp or en rising until Z stays within 5 mV of X and X within 1 % of its swing, every range | at most 10 us (own) | 5.08 us | 5.40 us (ss_hot) |
+| Range change with the signal present | highest and lowest X - vmid after any change (function bench) | | 0.317 V, -0.352 V | 0.365 V (ss_hot), -0.437 V (ss_cold, H to M) |
+| Range change with the signal present | X within 1 % of its swing, slowest change (H to L) | | 1.48 us | 1.68 us (ss_hot) |
+| Wake-up | lowest X - vmid after en rises | | -0.81 V (range H) | -0.84 V (ff_hot, range H) |
 | Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.0004 dB | 0.005 dB (ff_hot) |
-| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.45 dB | -0.50 dB (ss_hot) |
-| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | 0.51 dB | 1.25 dB (ss_hot) |
-| Model THD at 1 MHz against the transistors' | range M, model minus transistors | within 3 dB (own) | 0.05 dB | -0.63 dB (ff_hot) |
-| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 3.98 MHz, 4.10 MHz | 3.32 MHz, 3.44 MHz (ff_hot) |
-| Fitted mirror pole | range M | at least 3 MHz (own) | 4.09 MHz | 3.43 MHz (ff_hot) |
+| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.41 dB | -0.46 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | 0.57 dB | 1.29 dB (ss_hot) |
+| Model THD at 1 MHz against the transistors' | range M, model minus transistors | within 3 dB (own) | 0.12 dB | -0.57 dB (ff_hot) |
+| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 3.98 MHz, 4.11 MHz | 3.33 MHz, 3.44 MHz (ff_hot) |
+| Fitted mirror pole | range M | at least 3 MHz (own) | 4.10 MHz | 3.44 MHz (ff_hot) |
 | Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.6 dB | 55.9 dB (ss_hot) |
 
-At 1 MHz the second harmonic from the moving mirror pole dominates in range H, with the Y port's rising impedance adding to it. In range L the capacitor switches of sections M and L add to it, because their channel charge joins and leaves X with the swing, and at ss_cold they also raise the third harmonic (-49.4 dBc on the transistors against -52.4 dBc in the model, where HD2 agrees within 0.5 dB). The model carries each section's switch as a conductance that follows X, fitted from small-signal runs at several X levels, and it matches the transistors' THD at 1 MHz within 1.25 dB in every range at every corner. Range M, which has section M alone, behaves like range L. At ss_cold its HD3 reads -52.7 dBc on the transistors against -55.3 dBc in the model, with HD2 0.5 dB apart, and the model's THD at 1 MHz stays within 0.63 dB of the transistors' at every corner.
+At 1 MHz the second harmonic from the moving mirror pole dominates in range H, with the Y port's rising impedance adding to it. In range L the capacitor switches of sections M and L add to it, because their channel charge joins and leaves X with the swing, and at ss_cold they also raise the third harmonic (HD3 -49.2 dBc on the transistors against -52.2 dBc in the model, where HD2 agrees within 0.2 dB). The model carries each section's switch as a conductance that follows X, fitted from small-signal runs at several X levels, and it matches the transistors' THD at 1 MHz within 1.29 dB in every range at every corner. Range M, which has section M alone, behaves like range L. At ss_cold its HD3 reads -52.4 dBc on the transistors against -55.0 dBc in the model, with HD2 0.04 dB apart, and the model's THD at 1 MHz stays within 0.57 dB of the transistors' at every corner.
 
 The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise.
 
