@@ -9,11 +9,11 @@ The sections from "Follower sweep" to "Mirror pole" and from "Start-up" on were
 run on the two-range design, before range M, the enable pin and the thermometer
 network were added, and have not been run again on the cells committed with this
 document. Their figures are records of that earlier design. The sections
-"Follower under mismatch", "Output-stage current sensitivity", "THD under
-mismatch" and "Capacitor switches of the thermometer" were run on the three-range
-cells before the pair's bias chain (doc/design_notes.rst) and have not been run
-again since. The section "Bias currents of the pair" was run on the current
-cells. The review
+"Output-stage current sensitivity" and "Capacitor switches of the thermometer"
+were run on the three-range cells before the pair's bias chain
+(doc/design_notes.rst) and have not been run again since. The sections
+"Follower under mismatch", "THD under mismatch" and "Bias currents of the
+pair" were run on the current cells. The review
 figures were produced on the schematic by
 
 .. code-block:: sh
@@ -340,7 +340,10 @@ so the same bench runs on the extracted core. ``make mismatch`` runs
 extracted core and lists the samples (sample N runs with ngspice seed N) with
 the lowest current, the lowest phase margin and the highest current. The
 nominal currents without mismatch are 13.8 µA at tt and 12.7 µA at ss_cold
-(extracted core and network). The windows of the own rows were set from the 13.0 µA and
+(extracted core and network), both with the pair's bias chain. The figures
+below are from the run on the current cells; the run before the bias chain
+read 10.88 µA to 16.71 µA at tt and 9.43 µA to 16.07 µA at ss_cold, with at
+least 65.9 deg of margin. The windows of the own rows were set from the 13.0 µA and
 12.4 µA of the first schematic and are unchanged.
 
 .. table:: Output-stage current and follower phase margin over 300 samples (make mismatch, extracted core)
@@ -348,13 +351,13 @@ nominal currents without mismatch are 13.8 µA at tt and 12.7 µA at ss_cold
    =======  ==============  ======================  =======================  ==================  ======================
    Corner   Current (µA)    Lowest-current samples  Highest-current samples  Phase margin (deg)  Lowest-margin samples
    =======  ==============  ======================  =======================  ==================  ======================
-   tt       10.88 to 16.71  218 (10.88), 249, 256   200 (16.71), 158, 19     65.9 to 74.6        218 (65.9), 256, 51
-   ss_cold  9.43 to 16.07   218 (9.43), 256, 249    200 (16.07), 158, 19     74.2 to 82.9        218 (74.2), 256, 51
+   tt       11.28 to 16.79  197 (11.28), 30, 104    257 (16.79), 18, 184     67.1 to 74.6        30 (67.1), 104, 197
+   ss_cold  9.87 to 16.02   197 (9.87), 30, 104     257 (16.02), 18, 184     75.3 to 83.0        197 (75.3), 30, 104
    =======  ==============  ======================  =======================  ==================  ======================
 
-The current has 1.00 µA σ at tt and 1.14 µA σ at ss_cold, against 6.3 µA to
+The current has 1.00 µA σ at tt and 1.13 µA σ at ss_cold, against 6.3 µA to
 19.1 µA at ss_cold before the OTA loads and the p pair were enlarged (design
-notes). Every sample lies within ×0.74 to ×1.26 of the nominal current at
+notes). Every sample lies within ×0.78 to ×1.26 of the nominal current at
 ss_cold, well inside both windows, and the lowest margin belongs to the lowest
 currents, as R14 predicts. Each layout change renumbers the extracted devices,
 so a seed draws its mismatch onto other devices from one layout to the next,
@@ -404,37 +407,41 @@ of the same seed in the ss_cold run of ``loop_follower``.
 
 .. table:: thd_dbc over 300 samples (make mismatch, extracted core)
 
-   =================  ==============  ======  ==================================
-   Bench and corner   Range (dBc)     σ (dB)  Earlier follower, worst (dBc)
-   =================  ==============  ======  ==================================
-   thd_h, ss_hot      −52.1 to −48.6  0.62    −47.0
-   thd_h, ss_cold     −55.7 to −46.4  1.70    −43.1
-   thd_l, ss_cold     −57.3 to −47.3  2.15    −43.8
-   =================  ==============  ======  ==================================
+   =================  ==============  ======  ==========================  =============================
+   Bench and corner   Range (dBc)     σ (dB)  Before the bias chain (dBc)  Earlier follower, worst (dBc)
+   =================  ==============  ======  ==========================  =============================
+   thd_h, ss_hot      −51.8 to −49.0  0.55    −52.1 to −48.6               −47.0
+   thd_h, ss_cold     −55.4 to −46.2  1.74    −55.7 to −46.4               −43.1
+   thd_l, ss_cold     −57.2 to −47.1  2.29    −57.3 to −47.3               −43.8
+   =================  ==============  ======  ==========================  =============================
 
 .. table:: Worst samples at ss_cold (make mismatch, extracted core)
 
    ======  ======================  ======================  ========
    Sample  thd_h: THD, HD2, HD3    thd_l: THD, HD2, HD3    Current
    ======  ======================  ======================  ========
-   151     −46.4, −47.1, −55.2     better than −48.3       12.23 µA
-   200     −46.4, −47.7, −52.7     −47.5, −49.6, −52.5     16.07 µA
-   117     −47.0, −48.0, −54.4     −48.5, −50.2, −54.3     11.38 µA
-   204     −47.0, −47.9, −55.3     −48.5, −49.8, −55.5     11.91 µA
-   218     −47.2, −54.3, −48.5     −47.6, −61.9, −48.1     9.43 µA
-   99      −47.2, −48.1, −55.4     −47.3, −48.4, −54.9     15.07 µA
+   146     −46.2, −46.6, −59.3     −47.2, −47.8, −58.4     13.30 µA
+   63      −47.2, −48.0, −55.6     −48.1, −49.3, −55.3     15.12 µA
+   186     −47.5, −48.1, −58.1     −47.9, −48.8, −57.3     13.13 µA
+   61      −47.6, −48.3, −57.1     −47.1, −47.9, −56.4     12.03 µA
+   16      −47.7, −48.7, −55.0     −47.7, −48.9, −54.7     11.59 µA
+   18      better than −47.7       −48.2, −50.2, −53.5     15.73 µA
    ======  ======================  ======================  ========
 
-With the narrower current spread the third harmonic no longer sets the tail.
-The worst HD3 in the listings is −48.5 dBc in range H and −48.1 dBc in range
-L, both in sample 218, which carries the lowest current of the 300 (9.43 µA),
-where the earlier follower reached about −45 dBc. The other worst samples
-carry HD2 near −47 dBc to −48 dBc at currents across the window. An earlier
-run of the same change, before XMP3 was made 3 % wider, read −44.9 dBc in
-range H and −45.1 dBc in range L at worst, with HD2 near −46 dBc in samples of
-nominal current and nominal Z offset. The systematic Z offset that the trim
-removed therefore also carried part of the second harmonic of the tail. Five
-of the six listed seeds are among the eight worst of both ranges.
+The table's figures come from the run on the current cells, with the pair's
+bias chain; the column before the bias chain is the same command on the cells
+before it, whose worst samples are not listed here. The second harmonic sets
+the tail: the worst samples carry HD2 of −46.6 dBc to −48.9 dBc at currents
+across the window, and the worst HD3 in the listings is −54.0 dBc in range H
+(sample 27) and −52.4 dBc in range L (sample 86). The sample with the lowest
+current (197, 9.87 µA) is not among the eight worst of either range. Five of
+the six listed seeds are among the eight worst of both ranges. In the earlier
+follower, before the OTA loads were enlarged, the third harmonic reached about
+−45 dBc at the lowest currents. An earlier run of the follower change, before
+XMP3 was made 3 % wider, read −44.9 dBc in range H and −45.1 dBc in range L at
+worst, with HD2 near −46 dBc in samples of nominal current and nominal Z offset,
+so the systematic Z offset that the trim removed also carried part of the
+second harmonic of the tail.
 
 Start-up
 --------

@@ -99,7 +99,7 @@ These figures come from the runs of `make datasheet` on the extracted core and n
 
 The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic, run on the two-range design). The closed-loop output resistance of Z is near 0.9 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It rose from 0.7 kOhm when the OTA gain resistors were halved for the output-stage current spread. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lowest in range H.
 
-Over 300 mismatch samples (make mismatch, extracted core and network) the output-stage current spans 10.9 uA to 16.7 uA at tt and 9.4 uA to 16.1 uA at ss_cold, with at least 65.9 deg of follower margin. THD at 100 kHz spans -52.1 dBc to -48.6 dBc in range H at ss_hot, and -55.7 dBc to -46.4 dBc in range H and -57.3 dBc to -47.3 dBc in range L at ss_cold (doc/review_runs.rst). The table and the curves of this section and the model parameters come from a `make datasheet` run on the current cells, with the bias chain of the I/Q pair (design notes). The 300-sample figures come from runs made before that bias chain, after the p-load diode XMP3 was made 3 % wider, and have not been run again. Against the run before the bias chain, the mean offset in range H moved from 4.8 mV to -0.2 mV, and the supply rejection at 1 MHz fell by 1.7 dB in range H, 2.7 dB in range M and 4.2 dB in range L.
+Over 300 mismatch samples (make mismatch, extracted core and network) the output-stage current spans 11.3 uA to 16.8 uA at tt and 9.9 uA to 16.0 uA at ss_cold, with at least 67.1 deg of follower margin. THD at 100 kHz spans -51.8 dBc to -49.0 dBc in range H at ss_hot, and -55.4 dBc to -46.2 dBc in range H and -57.2 dBc to -47.1 dBc in range L at ss_cold (doc/review_runs.rst). The table and the curves of this section and the model parameters come from a `make datasheet` run on the current cells, with the bias chain of the I/Q pair (design notes). The 300-sample figures come from a `make mismatch` run on the same cells. Against the run before the bias chain, the mean offset in range H moved from 4.8 mV to -0.2 mV, and the supply rejection at 1 MHz fell by 1.7 dB in range H, 2.7 dB in range M and 4.2 dB in range L.
 
 ## Noise breakdown
 
