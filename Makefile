@@ -33,10 +33,10 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON_EXE) -m layout.$* $@
 
 # the macros place the drawn leaves and write their abstracts beside them
-build/gds/bomvey.gds: build/gds/core.gds build/gds/network.gds layout/top.py layout/macro.py
+build/gds/bomvey.gds: build/gds/core.gds build/gds/network.gds layout/top.py layout/macro.py layout/spice.py cells/bomvey.spice
 	$(PYTHON_EXE) -m layout.top $@ build/lef/bomvey.lef
 
-build/gds/bomvey_iq.gds: build/gds/bomvey.gds layout/iq.py layout/top.py layout/macro.py
+build/gds/bomvey_iq.gds: build/gds/bomvey.gds layout/iq.py layout/top.py layout/macro.py layout/spice.py cells/bomvey_iq.spice
 	$(PYTHON_EXE) -m layout.iq $@ build/lef/bomvey_iq.lef
 
 model: $(OSDI)

@@ -60,6 +60,8 @@ foreach range $ranges
   * quiescent power
   op
   let power_{$range} = 1e3*i(vsupply)*supply
+  * an operating point that failed leaves the last plot's vectors, or none
+  let valid = valid and (length(power_{$range}) eq 1) and (power_{$range} lt bad)
 
   * both channels driven, transfer taken at the pins
   alter imixer_q acmag = 1
@@ -104,6 +106,7 @@ foreach state $states
   alter vrange_m dc = $&level
   op
   let supply_{$state} = 1e6*i(vsupply)
+  let valid = valid and (length(supply_{$state}) eq 1) and (supply_{$state} lt bad)
   let power_down = max(power_down, supply_{$state})
   let index = index + 1
 end

@@ -19,10 +19,10 @@ XMB22 ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=2 ad=2.32 as=2.32 
 * the pb copies elsewhere are short (l=2), so this line gets a long diode of its own for matching
 XMB5 psink ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA into the sink line's pfet diode
 XMB34 psink psink vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA, the pb diode at six times w and l
-XMB6 nsink psink vdd vdd sky130_fd_pr__pfet_01v8 w=28.7 l=12 nf=2 ad=8.32 as=8.32 pd=57.98 ps=57.98 $ 5.2 uA into the sink diode, w trimmed to the sink current of the former short line
+XMB6 nsink psink vdd vdd sky130_fd_pr__pfet_01v8 w=28.7 l=12 nf=2 ad=8.32 as=8.32 pd=57.98 ps=57.98 $ 5.2 uA into the sink diode, where the ratio to XMB34 alone gives 4.8 uA; w set by simulation so that the sink units keep 15 uA
 
 * nfet lines
-XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two fingers of the sinks, vov near 0.19 V
+XMB8 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two fingers of the sinks at twice the line current, vov near 0.19 V, twice the area of one finger for the match of the channels' sinks
 XMB9 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ long diode puts the sinks 35 mV to 50 mV above their vdsat
 
 * follower tail lines

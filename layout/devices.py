@@ -26,6 +26,10 @@ LAYERS = {
     "met1_pin": (68, 16),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
 }
 
 CUTS = {"licon", "mcon", "via1", "via2", "via3"}

@@ -18,7 +18,10 @@ def pins(macro, cell):
     for shape in cell.shapes(macro.layer("met4_label")).each():
         if shape.is_text():
             point = db.Point(shape.text.x, shape.text.y)
-            found[shape.text_string] = next(box for box in boxes if box.contains(point))
+            under = [box for box in boxes if box.contains(point)]
+            if len(under) != 1:
+                raise ValueError(f"{cell.name}: no single met4 pin under the label {shape.text_string}")
+            found[shape.text_string] = under[0]
     return found
 
 

@@ -1,15 +1,6 @@
 import klayout.db as db
 
-LAYERS = {
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "met2_label": (69, 5),
-    "met3_label": (70, 5),
-    "met3_pin": (70, 16),
-    "met4_label": (71, 5),
-    "met4_pin": (71, 16),
-}
+from layout.devices import LAYERS
 
 LEF_LAYERS = {"met3": "met3", "met4": "met4"}
 OBSTRUCTED = ["li1", "met1", "met2", "met3", "met4"]
@@ -58,8 +49,8 @@ class Macro:
         """Places `cell` and reads its spine under `prefix`: for each port label on met2, the
         vertical met3 line under it and the via2 cuts on that line."""
         self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
-        met3 = [trans * box for box in boxes(cell, self.layout.layer(70, 20))]
-        vias = [trans * box for box in boxes(cell, self.layout.layer(69, 44))]
+        met3 = [trans * box for box in boxes(cell, self.layer("met3"))]
+        vias = [trans * box for box in boxes(cell, self.layer("via2"))]
         for shape in cell.shapes(self.layer("met2_label")).each():
             if not shape.is_text():
                 continue
@@ -80,13 +71,14 @@ class Macro:
         self.cell.shapes(self.layer(key)).insert(
             db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    def free(self, spine, y):
-        """The nearest y at or above `y`, on the 5 nm grid, that keeps a via3 clear of the line's via2s."""
+    def free(self, lines, y):
+        """The nearest y at or above `y`, in 100 nm steps, where a via3 on each of `lines` keeps
+        clear of that line's via2s."""
         for step in range(40):
             candidate = y + step * 100
-            if all(abs(candidate - via) >= VIA_CLEAR for via in spine.vias):
+            if all(abs(candidate - via) >= VIA_CLEAR for line in lines for via in line.vias):
                 return candidate
-        raise ValueError(f"no room for a via3 on the {spine.net} line near {y} nm")
+        raise ValueError(f"no room for a via3 on {' '.join(line.net for line in lines)} near {y} nm")
 
     def land(self, spine, y):
         """Extends a spine line to reach `y` and puts a via3 with its met4 pad there."""

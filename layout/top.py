@@ -50,28 +50,25 @@ def build(core_gds, network_gds):
     start = max(macro.spine("network", net).top for net in NETWORK) - 1000
     y = start
     for net in NETWORK:
-        theirs = macro.spine("network", net)
-        for _ in range(40):
-            y = macro.free(core_line(net), macro.free(theirs, y))
-            if macro.free(theirs, y) == y:
-                break
-        macro.join(core_line(net), theirs, y)
+        ours, theirs = core_line(net), macro.spine("network", net)
+        y = macro.free([ours, theirs], y)
+        macro.join(ours, theirs, y)
         y -= NETWORK_PITCH
 
     line, sense = core_line(SUPPLY[0]), core_line(SUPPLY[1])
-    macro.join(line, sense, macro.free(line, macro.free(sense, sense.top - 1050)))
+    macro.join(line, sense, macro.free([line, sense], sense.top - 1050))
 
     # own pins above the network, each sense line joined to its pin beside the edge
     right = network_box.right + EDGE
     for index, net in enumerate(OWN):
         line = core_line(net)
-        y = macro.free(line, max(line.top - 1050, network_box.top + 4000))
+        y = macro.free([line], max(line.top - 1050, network_box.top + 4000))
         macro.land(line, y)
         macro.horizontal(line.x, right, y, edge=True)
         macro.pin(net, "met4", db.Box(right - EDGE, y - 200, right, y + 200), *DIRECTION[net])
         if net in SENSE:
             sense = core_line(SENSE[net])
-            sense_y = macro.free(sense, sense.top - 1050)
+            sense_y = macro.free([sense], sense.top - 1050)
             riser = right - EDGE - 1000 * (index + 1)
             macro.land(sense, sense_y)
             macro.horizontal(sense.x, riser, sense_y)
