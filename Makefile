@@ -45,14 +45,16 @@ $(OSDI): model/bomvey.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# typical-corner characterisation of every bench, printed as one table of the rows
+# typical-corner characterisation of every bench, printed as one table of the rows; the benches
+# run side by side, one core and one run folder each
+JOBS ?= $(shell nproc)
+
 table: venv gds model
-	@mkdir -p build/table
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt > build/table/$$bench.txt 2>&1 || { cat build/table/$$bench.txt; exit 1; }; \
-	done
-	@head -n 2 build/signoff/bomvey.sim.function/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/bomvey.sim.$$bench/spec/table.md; done
+	@rm -rf build/table; mkdir -p build/table
+	@printf '%s\n' model $(filter-out model,$(BENCHES)) | xargs -P $(JOBS) -I BENCH sh -c \
+		'signoff sim $(CONFIG) BENCH --corner tt -j 1 --out build/table/BENCH > build/table/BENCH.txt 2>&1 || { cat build/table/BENCH.txt; exit 1; }'
+	@head -n 2 build/table/function/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/table/$$bench/spec/table.md; done
 
 test: venv
 	python3 -m pytest -q

@@ -8,6 +8,12 @@ window holds an integer number of periods, so the fundamental falls on bin
 
     A_k = 2 |X[k * periods]| / (N * periods)
     THD = 10 log10( sum_{k=2}^{harmonics+1} A_k^2 / A_1^2 )   [dBc]
+
+N is 64 for up to 15 harmonics, and the resampling filters nothing, so the
+record must hold no content above N/2 = 32 times the fundamental.  Content at
+m f0 with 32 < m < 64 folds onto bin (64 - m) periods and reads as harmonic
+64 - m (a spur at 61 f0 reads as the third harmonic).  The transient benches
+drive a sine into a circuit whose bandwidth ends far below 32 f0.
 """
 
 from dataclasses import dataclass

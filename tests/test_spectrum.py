@@ -68,3 +68,12 @@ def test_coarse_time_steps_raise():
     time = np.linspace(0, 30 / F0, 30 * 20 + 1)     # 20 points per period
     with pytest.raises(ValueError, match="resolve"):
         thd_dbc(time, tone(time, [1.0]), F0, PERIODS)
+
+
+def test_content_above_32_f0_folds_onto_a_harmonic():
+    # a -40 dBc spur at 61 F0, above the grid's 32 F0, reads as harmonic 3
+    time = np.linspace(0, 30 / F0, 30 * 4096 + 1)
+    signal = tone(time, [0.5] + [0.0] * 59 + [0.005])
+    result = harmonic_analysis(time, signal, F0, PERIODS)
+    assert result.dbc[1] == pytest.approx(-40, abs=0.2)
+    assert np.delete(result.dbc, 1).max() < -80
