@@ -13,12 +13,15 @@ Imixer vrefy y dc {-shift/pick_resistance} ac 1
 Rmixer y vrefy 10k
 Cmixer y vrefy 1p
 
+* ac current into x alone, for the capacitance there
+Iprobe 0 x dc 0 ac 0
+
 Xdut vdd 0 y x z vrefy vmid ibias range_h range_m en bomvey
 Cz z 0 2p
 
 .control
 set num_threads=1
-save v(z)
+save v(z) v(x)
 set appendwrite
 set names = ( h m l )
 foreach pick 0 1 2
@@ -53,5 +56,16 @@ foreach pick 0 1 2
 end
 let worst = max($error_h, max($error_m, $error_l))
 echo "pole_error_pct = $&worst"
+
+* every capacitance at x in range H, network capacitor included, from the admittance at 1 MHz
+alterparam pick = 0
+alterparam shift = 0
+reset
+alter imixer acmag = 0
+alter iprobe acmag = 1
+ac lin 1 1meg 1meg
+let admittance = 1/v(x)
+let x_total_pf = 1e12*imag(admittance)/(2*pi*1e6)
+echo "x_capacitance_total_h_pf = $&x_total_pf"
 .endc
 .end

@@ -32,7 +32,7 @@ XMB24 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 
 * pfet cascode line
 XMB10 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vov near 0.25 V leaves the y amplifier tops 0.2 V of vsd
-XMB11 pcasx pcasx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=3 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ leaves M7 about 0.1 V above its vsdsat at rest and at least 60 mV at the top of the x window
+XMB11 pcasx pcasx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=3 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ splits the top of the x window evenly between M7 and its cascode at ss_hot
 
 * power-down: the input current taken to vss, so the diode and its copies turn off together
 * and no pull below fights a live copy; every line then sits on the rail that turns it off

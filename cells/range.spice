@@ -44,14 +44,15 @@ XMP2 pull on_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * diode line of the mirror held at vdd while powered down
 XMK1 drain on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 keeps its leakage into the diode line under 1 nA at ff hot
 
-* gates of mirror units B and C, regular devices at l=0.5 because the switch of an off unit
-* has 0.9 V across it and its leakage into the diode line moves x
-* the nfet carries the line near 0.8 V with little overdrive at ss cold, so it is wide
-XMG1 gate_b on_m drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.5 kOhm against 10 pF of unit gates at ss cold
-XMG2 gate_b on_m_b drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet half, conducts at ff hot
+* gates of mirror units B and C
+* the line sits one vsg below vdd, so neither half conducts at every corner: at cold fs the
+* nfet has no overdrive left and only an lvt pfet carries the line. The pfet is 1 um long,
+* because the off switch has 0.9 V across it at vgs 0 and its leakage into the diode line moves x
+XMG1 gate_b on_m drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the line at ss cold; off with its gate 0.9 V below the line
+XMG2 gate_b on_m_b drain vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the line at cold fs; under 1 mV of z offset from its leakage at ff hot
 XMG3 gate_b on_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds unit B off
-XMG4 gate_c on_l drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMG5 gate_c on_l_b drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG4 gate_c on_l drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMG5 gate_c on_l_b drain vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG6 gate_c on_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds unit C off
 
 * section M: resistor switch at the vmid end, capacitor switch at x, clamp of the off capacitor

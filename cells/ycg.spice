@@ -25,7 +25,7 @@ XMY9 mirror pcas top_a vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 a
 XMY10 g1 pcas top_b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * compensation at the gate of M1
-XCY g1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, loop crossover near 4.2 MHz
+XCY g1 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.57 pF dominant pole, loop crossover near 7 MHz, so |Z_Y| at 1 MHz stays small against the mixer
 
 * gate of M1 held at vss while powered down
 XMQ1 g1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular and l=0.5 for its leakage, a few fF on g1

@@ -422,6 +422,7 @@ def main():
 
     for name in RANGES:
         figures.update(quoted(params, name))
+    figures["mirror_pole_lowest_mhz"] = min(params[f"fm_{name}"] for name in RANGES)/1e6
     for section in SECTIONS:
         figures.update(switched(params, section))
     for key, value in figures.items():
