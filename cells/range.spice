@@ -50,19 +50,21 @@ XMG4 gate_c on_l drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8
 XMG5 gate_c on_l_b drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG6 gate_c on_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds unit C off
 
-* section M: resistor switch at the vmid end, capacitor switch at x, clamp of the off capacitor
-* the capacitor switch is sized for linearity at 1 MHz at ss cold, where the channel charge of a
-* wide nfet that turns off in the upper half of the swing adds more distortion than its resistance saves
+* section M, resistor and capacitor each switched at the vmid end
+* each switch sits at a fixed potential with a fixed gate drive, so it is a plain conductance.
+* the clamp shorts the capacitor of an off section, so its tap follows x and it holds no charge
 XMRM1 rtap_m on_m vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.3 kOhm in series with 80 kOhm at ss cold
 XMRM2 rtap_m on_m_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ helps at fast corners only
-XMCM1 x on_m ctap_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, as section L
-XMCM2 x on_m_b ctap_m vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ half of section L for half the capacitance
-XMKM ctap_m on_m_b vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only keeps the capacitor at vmid
+XMCM1 ctap_m on_m vmid vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.4 kOhm with the pfet at ss cold, a zero near 33 MHz with 2 pF
+XMCM2 ctap_m on_m_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ takes half the current where the nfet is slow (fs cold)
+XMKM1 ctap_m on_m_b x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the tap's own charge
+XMKM2 ctap_m on_m x vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the top of the swing, where the nfet is off
 
-* section L
+* section L, twice the capacitance of section M
 XMRL1 rtap_l on_l vmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.3 kOhm in series with 40 kOhm at ss cold
 XMRL2 rtap_l on_l_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCL1 x on_l ctap_l vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the bottom of the swing, where it has 0.45 V of overdrive at ss cold
-XMCL2 x on_l_b ctap_l vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ carries the middle and top of the x swing at ss cold
-XMKL ctap_l on_l_b vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCL1 ctap_l on_l vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice section M for the same zero with 4 pF
+XMCL2 ctap_l on_l_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMKL1 ctap_l on_l_b x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as section M, since the tap's charge is all it carries
+XMKL2 ctap_l on_l x vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends range

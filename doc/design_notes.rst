@@ -135,12 +135,12 @@ With the drawn network in place of its schematic, the poles at tt fell to 0.952 
 Trimming the always-on capacitor
 --------------------------------
 
-XCA takes up what the core, the network and the top cell's wiring add at x, so it is trimmed again whenever the X capacitance of any of them moves. Run `signoff sim signoff/top.toml pole --corner tt` on the drawn top cell and read the range-H pole f_H in MHz; the new side of XCA is sqrt(w^2 - 1000 um^2 (1 - f_H)), from 2 fF/um^2 and 2 pF in range H, and a second pole run confirms it. XCM and XCL carry only their own switch and tap, so they stay unless the network's layout changes, and `signoff extract signoff/network.toml network` shows the capacitance on x and on each tap.
+XCA takes up what the core, the network and the top cell's wiring add at x, so it is trimmed again whenever the X capacitance of any of them moves. Run `signoff sim signoff/top.toml pole --corner tt` on the drawn top cell and read the range-H pole f_H in MHz; the new side of XCA is sqrt(w^2 - 1000 um^2 (1 - f_H)), from 2 fF/um^2 and 2 pF in range H, and a second pole run confirms it. XCM and XCL give back the load of their own tap, which leaves x when their section turns on, so they stay unless the taps' wiring or switches change, and `signoff extract signoff/network.toml network` shows the capacitance on x and on each tap.
 
 Model between logic levels
 --------------------------
 
-With range_h held at half the supply, a test of the Verilog-A model read 5.0 kOhm of transimpedance, where a blend of the range-H and range-L network conductances gives 32 kOhm. The decoded weights put each section switch half on and its 1 kOhm clamp to vmid half on as well, so the pair joins X to vmid through a few kOhm. The core's switches and clamps are partly on together in the same way while a pin crosses its threshold, so the model keeps this behaviour. The test checks the blend on the supply current and the Z resistance instead, which no section carries.
+With range_h held at half the supply, a test of the Verilog-A model read 5.0 kOhm of transimpedance, where a blend of the range-H and range-L network conductances gives 32 kOhm. The decoded weights put each section switch half on and its 1 kOhm clamp to x half on as well, so the two in series join X to vmid through a few kOhm. The core's switches and clamps are partly on together in the same way while a pin crosses its threshold, so the model keeps this behaviour. The test checks the blend on the supply current and the Z resistance instead, which no section carries.
 
 Output-stage current spread under mismatch
 ------------------------------------------
@@ -165,3 +165,85 @@ Phase mismatch of the pair from the bias chain
 
 The first pair missed the phase row: the worst of 30 samples at tt read 1.36 deg at 1 MHz against 1 deg (iq_match, schematic). Each channel's sink line, which sets the Y and X sinks and through them the mirror pole, was a 2.5 um by 2 um pfet copy of a 2 um by 2 um pfet diode, fed from 2 um by 8 um and 4 um by 8 um nfets. The sink-line current of the two channels differed by 5.2 % at 1 sigma (review_bias_match, 30 samples, schematic, tt). The input diode XMB0 and its nfet copies are now four times their area at the same w/l (4 um by 16 um, and 8 um by 16 um in two fingers), and the sink line has a pfet diode of its own, XMB34 (12 um by 12 um, 2 uA from the copy XMB5), with XMB6 at 28.7 um by 12 um in two fingers. XMB6's width is trimmed so that the sink diode XMB8, now two fingers, sets the same sink current as before. The sink-line difference is now 1.0 % at 1 sigma at tt and ss_hot and 1.16 % at ss_cold, and the range-H X sink, which adds its own devices, 1.26 % at tt. The phase mismatch reads 0.72 deg at tt and 0.76 deg at ss_hot on the schematic, and 0.64 deg and 0.72 deg on the extracted pair (worst of 30 samples, iq_match, with the bias lines in a row of their own, as below). The extra line and the doubled sink-line current cost about 5 uA per channel (range-H power from 0.211 mW to 0.220 mW at tt, power, extracted core and network), and the long devices of the bias lines take a row of their own at the bottom of the core, which grows from 413.85 um by 317.25 um to 414.65 um by 339.25 um. A first placement kept them in the row of the range switches and made the core 521.6 um wide. Supply rejection at 1 MHz fell by 1.7 dB in range H and 4.2 dB in range L (psrr, extracted core and network, tt), and no row covers it. After a range change from H to M, X now dips to 0.437 V below mid-rail at ss_cold before it settles, where the run before the change read no lower than 0.374 V below at any corner (function, extracted core and network); the slowest change settles in 1.68 us, against 2.52 us before, and no row covers the dip. The follower tail line (XMB21 from the pb diode XMB4, both 2 um long) was left as it was and still differs by 5.2 % at 1 sigma between the channels. XMB21 made 5.2 % wider in both channels moves the channel's phase at 1 MHz by 0.082 deg in every range (iq_match with a print of channel I's phase, no mismatch, schematic, tt), so the tail line adds about 0.08 deg at 1 sigma to the phase mismatch, against 0.17 deg to 0.20 deg sigma of the whole in each range on the extracted pair at tt (iq_match, 30 samples).
 
+Section switches at the skewed corners
+--------------------------------------
+
+At the cold skewed corner (fs_cold_low_supply in review/crossings.toml, where the kit's fs parameters give slow nfets and fast pfets) the extracted core and network read -37.0 dBc of THD at 1 MHz in range M and -33.9 dBc in range L, and the model missed both by more than 5 dB. The loss was put on the section capacitor switches, transmission gates at x whose conductance and channel charge moved with the swing. Each section capacitor now runs from x (MIM top plate) to its tap (bottom plate), and the tap is switched to vmid by an lvt nfet and pfet, where the potential and the gate drive are fixed and the switch is a plain conductance. A 1 um clamp shorts the tap of an off section to x, so its capacitor holds no charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Switch (nfet, pfet, l = 0.15 um and 0.35 um)
+     - On-resistance, tt / ss_cold / fs_cold_low_supply / ff_hot
+     - Clamp (nfet, pfet)
+   * - M, 2 pF
+     - w = 5 um, 5 um
+     - 0.53 / 2.4 / 1.6 / 0.33 kOhm
+     - w = 1 um, 1 um
+   * - L, 4 pF
+     - w = 10 um, 10 um
+     - half of section M
+     - w = 1 um, 1 um
+
+The on-resistance is that of both devices at vmid with full gate drive (schematic, devices alone). ss_cold is the worst corner, and the zero it places with its capacitor lies near 33 MHz. The model bench fits 531 Ohm and 255 Ohm at tt (extracted core and network). The tap of an off section follows x, so its bottom plate and junctions load x in the ranges below it, about 85 fF in range H, which XCA gives back (22.105 um to 21.125 um). XCM and XCL grew to 31.59 um and 43.54 um, because the tap's own load no longer reaches x while the section is on. The poles of the drawn top cell read 0.997 MHz, 1.002 MHz and 1.008 MHz at tt (`signoff sim signoff/top.toml pole`).
+
+With linear resistors in place of the section switches (1 kOhm at each capacitor tap and 300 Ohm at each resistor tap, in the netlists of the thd_1mhz_l run), range L moves by at most 0.17 dB at tt, ss_cold, ff_hot and fs_cold_low_supply, so the section switches no longer set the distortion at any corner. The same trial on the transmission gates gave -39.1 dBc against -39.8 dBc at tt, where the gates had hidden part of the mirror's HD2, and -33.2 dBc against -33.9 dBc at fs_cold_low_supply. The gates were therefore not the cause of the loss at the cold fs corner.
+
+.. list-table:: THD at 1 MHz, 80 % of full scale, in dBc (thd_1mhz, thd_1mhz_m and thd_1mhz_l, extracted core and network)
+   :header-rows: 1
+
+   * - Corner
+     - Range H
+     - Range M
+     - Range L
+   * - tt
+     - -38.1
+     - -40.5
+     - -38.8
+   * - ss_cold
+     - -39.5
+     - -40.3
+     - -39.2
+   * - ss_hot
+     - -36.7
+     - -39.0
+     - -38.8
+   * - ff_hot
+     - -36.8
+     - -38.2
+     - -36.1
+   * - fs_cold_low_supply
+     - -38.9
+     - -36.2
+     - -33.4
+   * - fs_cold_high_supply
+     - -40.0
+     - -41.5
+     - -39.5
+   * - fs_hot_low_supply
+     - -35.2
+     - -36.6
+     - -34.8
+   * - fs_hot_high_supply
+     - -35.8
+     - -36.9
+     - -34.8
+   * - sf_cold_low_supply
+     - -40.3
+     - -42.4
+     - -40.8
+   * - sf_cold_high_supply
+     - -41.2
+     - -42.7
+     - -40.7
+   * - sf_hot_low_supply
+     - -37.0
+     - -38.8
+     - -37.2
+   * - sf_hot_high_supply
+     - -37.8
+     - -39.5
+     - -37.5
+
+HD2 sets every figure, and HD3 is at most -45.6 dBc (range L, fs_cold_low_supply). The rows miss -40 dBc in range H as well, where the moving mirror pole sets HD2, and neither range M nor range L is more than 1.0 dB worse than range H at any corner but the cold fs one. There the loss comes from the gate-line switches of units B and C. In range L at fs_cold_low_supply the diode line swings 181 mV peak to peak while gate_b and gate_c move by 10 mV. The lines sit near 1.05 V, which leaves the slow regular nfet of each switch (XMG1, XMG4) without overdrive at -40 C and 1.62 V, and the 4 um regular pfet alone is too weak for the unit gates. With the gate lines of the active units tied to the diode line through 10 Ohm, range L reads -39.0 dBc at that corner (HD2 -39.0 dBc, HD3 -59.0 dBc) against -33.4 dBc, and range M -40.5 dBc against -36.2 dBc. At tt and ss_cold the same tie moves range L by less than 1 dB. The model has no term for the gate lines, so at fs_cold_low_supply its THD at 1 MHz still misses the transistors' by 5.0 dB in range M and 5.9 dB in range L, and by 0.6 dB in range H (model bench, review/crossings.toml, extracted core and network). At tt it agrees within 0.5 dB in every range.

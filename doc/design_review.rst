@@ -177,5 +177,10 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
      - minor
      - The OTA loads of the follower are four and eight times larger, the p pair twice as wide and the OTA gain resistors half as long, so one sigma of threshold on each follower device moves the current by 1.15 uA where it moved 2.52 uA (review_current_sensitivity, schematic, ss_cold). The p-load diode is 3 % wider than its mirror, which cancels the systematic Z offset of the long loads. Over 300 samples at ss_cold the current spans 9.4 uA to 16.1 uA (6.3 uA to 19.1 uA before), and THD spans -55.7 dBc to -46.4 dBc in range H and -57.3 dBc to -47.3 dBc in range L (make mismatch, extracted core and network). HD3 is at most -48.1 dBc, in the sample of lowest current.
      - thd_h_mismatch, thd_m_mismatch and thd_l_mismatch (30 samples at ss_cold and ss_hot); follower_current_tt, follower_current_ss_cold and pm_follower_mismatch; review_current_sensitivity; make mismatch (300 samples of loop_follower at tt and ss_cold, of thd_h at ss_hot and of thd_h and thd_l at ss_cold, doc/review_runs.rst)
+   * - R34
+     - At the cold skewed corner (fs_cold_low_supply) THD at 1 MHz read -37.0 dBc in range M and -33.9 dBc in range L on the extraction, and the model missed both by more than 5 dB. The section capacitor switches at X were transmission gates sized at ss_cold.
+     - serious
+     - Each section capacitor runs from X to its tap, the tap is switched to vmid (lvt nfet and pfet, 5 um each for section M and 10 um for section L, at most 2.4 kOhm for section M at ss_cold) and clamped to X while off, and the model carries each switch as a fixed conductance. With linear resistors in their place range L moves by at most 0.17 dB at tt, ss_cold, ff_hot and fs_cold_low_supply. The rows still miss. Range H misses at most corners from the mirror pole, and at fs_cold_low_supply ranges M and L read -36.2 dBc and -33.4 dBc because the gate-line switches of units B and C (XMG1, XMG4) lose their nfet half. With the gate lines tied to the diode line they read -40.5 dBc and -39.0 dBc (doc/design_notes.rst).
+     - thd_1mhz_h, thd_1mhz_m and thd_1mhz_l at every corner; model_thd_1mhz_h, model_thd_1mhz_m and model_thd_1mhz_l; the same rows in review/crossings.toml, which adds the fs and sf corners at both ends of temperature and supply (signoff sim of the THD benches at tt, ss_cold, ss_hot, ff_hot and the eight skewed corners, and of the model bench at tt and fs_cold_low_supply, extracted core and network)
 
 Of the minor points, the dummies beside the input pairs and loads of the Y amplifier and the follower now stand apart on the rails (layout/ycg.py, layout/follower.py), and the noise bench prints a share only for a device group found in that run, so on the extracted core the breakdown comes from a run with ``--schematic`` (doc/datasheet.md). The open range_m pin has a weak pull-down, a fifth of a sink finger in series with an nfet gated by en, and the range_open row shows range L selected with the pin open at every corner.

@@ -45,12 +45,14 @@ def floorplan():
     section_l_row = resistor_row(device, " ".join(segments("XRL")),
                                  [dummy] + section_l + [dummy], [x, rtap_l])
 
-    def mim(name, top):
-        return Mim(w=device[name].w, l=device[name].l, top=top, bottom=vss)
+    def mim(name, top, bottom):
+        return Mim(w=device[name].w, l=device[name].l, top=top, bottom=bottom)
 
+    # the section capacitors face x with their top plates, so the substrate capacitance
+    # of each bottom plate sits on its tap
     rows = [
-        Row([interleaved_row, section_l_row, mim("XCA", x)]),
-        Row([mim("XCM", ctap_m), mim("XCL", ctap_l)]),
+        Row([interleaved_row, section_l_row, mim("XCA", x, vss)]),
+        Row([mim("XCM", x, ctap_m), mim("XCL", x, ctap_l)]),
     ]
     return Floorplan("network", rows, PORTS)
 

@@ -24,11 +24,13 @@ def groups(net):
     rtap_m, ctap_m, rtap_l, ctap_l = net("rtap_m"), net("ctap_m"), net("rtap_l"), net("ctap_l")
     gate_b, gate_c = net("gate_b"), net("gate_c")
 
-    # the strips on x come first, next to the spine, so the x tracks stay short
+    # the clamps on x come first, next to the spine, so the x tracks stay short
     return {
         "switches_p": [
-            fingers("XMCL2", ctap_l, x, on_l_b),
-            fingers("XMCM2", ctap_m, x, on_m_b),
+            fingers("XMKL2", ctap_l, x, on_l),
+            fingers("XMKM2", ctap_m, x, on_m),
+            fingers("XMCL2", vmid, ctap_l, on_l_b),
+            fingers("XMCM2", vmid, ctap_m, on_m_b),
             fingers("XMRL2", vmid, rtap_l, on_l_b),
             fingers("XMRM2", vmid, rtap_m, on_m_b),
             strip("XMK1", [vdd, drain], [on_a]),
@@ -38,10 +40,10 @@ def groups(net):
             fingers("XMG6", vdd, gate_c, on_l),
         ],
         "switches_n": [
-            fingers("XMCL1", ctap_l, x, on_l),
-            fingers("XMCM1", ctap_m, x, on_m),
-            fingers("XMKL", ctap_l, vmid, on_l_b),
-            fingers("XMKM", ctap_m, vmid, on_m_b),
+            fingers("XMKL1", ctap_l, x, on_l_b),
+            fingers("XMKM1", ctap_m, x, on_m_b),
+            fingers("XMCL1", vmid, ctap_l, on_l),
+            fingers("XMCM1", vmid, ctap_m, on_m),
             fingers("XMRL1", vmid, rtap_l, on_l),
             fingers("XMRM1", vmid, rtap_m, on_m),
             fingers("XMG1", drain, gate_b, on_m),

@@ -134,7 +134,7 @@ def thd_run(folder, includes, suffix, range_name, f0, amplitude, supply=None):
 def fit_transistors(folder, header, netlist, rows):
     includes = (header, netlist)
     transistor_dut(folder)
-    params = {}
+    params, spans = {}, {}
 
     # static transfer, offsets
     run("core_dc", folder, includes)
@@ -205,38 +205,39 @@ def fit_transistors(folder, header, netlist, rows):
                        f"tz_{name}": tz,
                        f"rz_{name}": rz, f"lz_{name}": lz, f"rq_{name}": rq})
 
-    # gain network alone, its section capacitors apart
+    # gain network alone, the section capacitors from range L where both taps sit at vmid
+    # the tap of an off section moves with x, so its load counts at x
     run("network_ac", folder, includes)
     plots = dict(zip(RANGES, raw(folder, "network_ac.raw", len(RANGES))))
-    for name, plot in plots.items():
-        conductance, capacitance = fit.shunt(plot.scale.real, -plot.vector("i(vx)"), SHUNT_BAND)
-        params.update({f"rn_{name}": 1/conductance, f"cn_{name}": capacitance})
     for section in SECTIONS:
         params[f"cs_{section}"] = fit.capacitance(
-            plots["l"].scale.real, -plots["l"].vector(f"i(vctap_{section})"), SHUNT_BAND)
+            plots["l"].scale.real, plots["l"].vector(f"i(vctap_{section})"), SHUNT_BAND)
+    for name, plot in plots.items():
+        off = [section for section in SECTIONS if section not in SWITCHED_ON[name]]
+        admittance = -plot.vector("i(vx)") - sum(plot.vector(f"i(vctap_{section})")
+                                                 for section in off)
+        conductance, capacitance = fit.shunt(plot.scale.real, admittance, SHUNT_BAND)
+        params.update({f"rn_{name}": 1/conductance,
+                       f"cn_{name}": capacitance - sum(params[f"cs_{section}"]
+                                                       for section in SWITCHED_ON[name])})
 
-    # charge at x and the section switches across the swing
+    # charge at x across the swing, and the section switches, fitted in range L where both are on
+    # an on section's tap is held 5 mV above vmid, so its switch carries a current of its own
     run("x_swing", folder, includes)
     for name, plot in zip(RANGES, raw(folder, "x_swing.raw", len(RANGES))):
         time = plot.scale.real
-        x = plot.vector("v(x)").real
-        vmid = plot.vector("v(vmid)").real
+        swing = plot.vector("v(x)").real - plot.vector("v(vmid)").real
         current = -plot.vector("i(vclamp)").real
-
-        # an on section's tap moves with x, so its charge counts at x; each channel
-        # conducts at the mean level of its two ends, and is fitted in range L, where
-        # both sections are on with the gate drive of range M
-        channels = []
-        for section in SWITCHED_ON[name]:
-            tap = plot.vector(f"v(ctap_{section})").real
-            channels.append(plot.vector(f"i(vtap_{section})").real)
-            if name == "l":
+        if name == "l":
+            for section in SECTIONS:
+                across = plot.vector(f"v(ctap_{section})").real - plot.vector("v(vmid)").real
                 conductance = fit.ramp_conductance(
-                    time, 0.5*(x + tap) - vmid, x - tap, channels[-1], SWING)
-                fitted = fit.channel_conductance(SWING, conductance)
-                params.update({f"{key}_{section}": value for key, value
-                               in zip(("gn", "vn", "sn", "gp", "vp", "sp"), fitted)})
-        terms = swing_capacitance(time, x - vmid, current, channels)
+                    time, swing, across, -plot.vector(f"i(vtap_{section})").real, SWING)
+                if np.any(conductance <= 0):
+                    raise BenchError(f"the section {section} switch does not conduct")
+                params[f"gs_{section}"] = float(np.mean(conductance))
+                spans[section] = (float(conductance.min()), float(conductance.max()))
+        terms = swing_capacitance(time, swing, current)
         params.update({f"cx{order}_{name}": float(terms[order])
                        for order in range(1, X_ORDER + 1)})
     params["xspan"] = float(SWING[-1])
@@ -252,14 +253,12 @@ def fit_transistors(folder, header, netlist, rows):
     # quiescent current
     text = run("power", folder, includes)
     params.update({f"iq_{name}": echoed(text, f"quiescent_{name}") for name in RANGES})
-    return params
+    return params, spans
 
 
-def swing_capacitance(time, swing, current, channels=()):
-    """Polynomial terms of the capacitance at x over SWING, from the current into x
-    less the channel currents of the sections that are on."""
-    charging = np.asarray(current, dtype=float) - sum(np.asarray(c, dtype=float) for c in channels)
-    capacitance, _ = fit.ramp_capacitance(time, swing, charging, SWING)
+def swing_capacitance(time, swing, current):
+    """Polynomial terms of the capacitance at x over SWING, from the current into x."""
+    capacitance, _ = fit.ramp_capacitance(time, swing, current, SWING)
     return np.polynomial.polynomial.polyfit(SWING, capacitance, X_ORDER)
 
 
@@ -322,21 +321,14 @@ def x_capacitance_span(params, name):
     return float(np.ptp(capacitance))
 
 
-def switch_resistance(params, section, level):
-    """Channel resistance of a section's capacitor switch with x at a level from vmid."""
-    gn, vn, sn, gp, vp, sp = (params[f"{key}_{section}"]
-                              for key in ("gn", "vn", "sn", "gp", "vp", "sp"))
-    level = np.asarray(level, dtype=float)
-    return 1/(gn*sn*np.logaddexp(0, (vn - level)/sn) + gp*sp*np.logaddexp(0, (level - vp)/sp))
-
-
-def switched(params, section):
-    """The section figures that the datasheet quotes."""
-    resistance = switch_resistance(params, section, SWING)
+def switched(params, spans, section):
+    """The section figures that the datasheet quotes, with the switch resistance at the
+    ends of its spread across the x swing."""
+    lowest, highest = spans[section]
     return {f"section_capacitance_{section}_pf": params[f"cs_{section}"]*1e12,
-            f"switch_resistance_{section}_ohm": float(switch_resistance(params, section, 0.0)),
-            f"switch_resistance_{section}_highest_ohm": float(resistance.max()),
-            f"switch_resistance_{section}_lowest_ohm": float(resistance.min())}
+            f"switch_resistance_{section}_ohm": 1/params[f"gs_{section}"],
+            f"switch_resistance_{section}_highest_ohm": 1/lowest,
+            f"switch_resistance_{section}_lowest_ohm": 1/highest}
 
 
 def quoted(params, name):
@@ -381,7 +373,7 @@ def main():
     transistors.mkdir(exist_ok=True)
     behaviour.mkdir(exist_ok=True)
 
-    params = fit_transistors(transistors, header, netlist, rows)
+    params, spans = fit_transistors(transistors, header, netlist, rows)
     (folder / "params.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
 
     # transistors and model through the same decks
@@ -423,7 +415,7 @@ def main():
     for name in RANGES:
         figures.update(quoted(params, name))
     for section in SECTIONS:
-        figures.update(switched(params, section))
+        figures.update(switched(params, spans, section))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 

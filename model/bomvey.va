@@ -1,7 +1,7 @@
 // Behavioural model of the conveyor with its gain network. Most parameters come
 // in three, _h, _m and _l for ranges H, M and L, blended by weights decoded from
 // the pins as the core's decoder does. The parameters of the switched network
-// sections (cs, gn, vn, sn, gp, vp, sp) carry the letter of their section instead.
+// sections (cs, gs) carry the letter of their section instead.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -45,10 +45,7 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h, range_m, en);
 
     // switched sections; M is on in ranges M and L, L in range L alone
     parameter real cs_m = 2e-12 from [0:inf), cs_l = 4e-12 from [0:inf);
-    parameter real gn_m = 2e-3 from (0:inf), vn_m = 0, sn_m = 0.05 from (0:inf);
-    parameter real gp_m = 2e-3 from (0:inf), vp_m = 0, sp_m = 0.05 from (0:inf);
-    parameter real gn_l = 4e-3 from (0:inf), vn_l = 0, sn_l = 0.05 from (0:inf);
-    parameter real gp_l = 4e-3 from (0:inf), vp_l = 0, sp_l = 0.05 from (0:inf);
+    parameter real gs_m = 2e-3 from (0:inf), gs_l = 4e-3 from (0:inf);
 
     // buffer
     parameter real alpha_h = 1, alpha_m = 1, alpha_l = 1;
@@ -69,7 +66,6 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h, range_m, en);
 
     real enable, on_m, on_l, weight_h, weight_m, weight_l;
     real ib, i, ny, overdrive, m1, m7, gain_x, transfer, pole, tb, k2, k3, swing;
-    real channel_m, channel_l;
 
     // logic level of a pin, switching at half the supply
     analog function real asserted;
@@ -84,13 +80,6 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h, range_m, en);
         floor_soft = 0.5*(value + sqrt(value*value + 1e-8));
     endfunction
 
-    // ln(1 + e^x) without overflow
-    analog function real softplus;
-        input value;
-        real value;
-        softplus = max(value, 0.0) + ln(1.0 + exp(-abs(value)));
-    endfunction
-
     // charge of the capacitance c1 v + c2 v^2 + ... + c5 v^5, which keeps its edge
     // value outside the fitted span so that the polynomial cannot run away
     analog function real swing_charge;
@@ -101,14 +90,6 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h, range_m, en);
             swing_charge = held*held*(c1/2 + held*(c2/3 + held*(c3/4 + held*(c4/5 + held*c5/6))))
                            + (v - held)*held*(c1 + held*(c2 + held*(c3 + held*(c4 + held*c5))));
         end
-    endfunction
-
-    // transmission-gate conductance at channel level v: each half is linear in its
-    // overdrive in strong inversion and exponential below threshold
-    analog function real gate_conductance;
-        input v, gn, vn, sn, gp, vp, sp;
-        real v, gn, vn, sn, gp, vp, sp;
-        gate_conductance = gn*sn*softplus((vn - v)/sn) + gp*sp*softplus((v - vp)/sp);
     endfunction
 
     analog begin
@@ -163,23 +144,21 @@ module bomvey(vdd, vss, y, x, z, vrefy, vmid, ibias, range_h, range_m, en);
                                         `pick(cx2_h, cx2_m, cx2_l), `pick(cx3_h, cx3_m, cx3_l),
                                         `pick(cx4_h, cx4_m, cx4_l), `pick(cx5_h, cx5_m, cx5_l)));
 
-        // gain network, the part at x that no capacitor switch carries
+        // gain network, the part at x that no section switch carries, with the load
+        // of the off sections' taps
         I(x, vmid) <+ V(x, vmid)*`pick(1.0/rn_h, 1.0/rn_m, 1.0/rn_l);
         I(x, vss) <+ ddt(`pick(cn_h, cn_m, cn_l)*V(x, vss));
 
-        // section capacitors behind their switches; the channel conductance follows the
-        // mean level of its two ends. An off section's capacitor is held at vmid through
-        // 1 kOhm, which only keeps the node defined, since no signal reaches it there.
-        channel_m = gate_conductance(0.5*(V(x, vmid) + V(tap_m, vmid)),
-                                     gn_m, vn_m, sn_m, gp_m, vp_m, sp_m);
-        channel_l = gate_conductance(0.5*(V(x, vmid) + V(tap_l, vmid)),
-                                     gn_l, vn_l, sn_l, gp_l, vp_l, sp_l);
-        I(x, tap_m) <+ on_m*channel_m*V(x, tap_m);
-        I(x, tap_l) <+ on_l*channel_l*V(x, tap_l);
-        I(tap_m, vmid) <+ (1.0 - on_m)*1e-3*V(tap_m, vmid);
-        I(tap_l, vmid) <+ (1.0 - on_l)*1e-3*V(tap_l, vmid);
-        I(tap_m, vss) <+ ddt(cs_m*V(tap_m, vss));
-        I(tap_l, vss) <+ ddt(cs_l*V(tap_l, vss));
+        // section capacitors from x to their taps, each switched at its vmid end, where
+        // the switch sees a fixed potential and is a plain conductance. The clamp of an
+        // off section shorts its capacitor through 1 kOhm, so the tap follows x and the
+        // capacitor carries nothing.
+        I(x, tap_m) <+ ddt(cs_m*V(x, tap_m));
+        I(x, tap_l) <+ ddt(cs_l*V(x, tap_l));
+        I(tap_m, vmid) <+ on_m*gs_m*V(tap_m, vmid);
+        I(tap_l, vmid) <+ on_l*gs_l*V(tap_l, vmid);
+        I(tap_m, x) <+ (1.0 - on_m)*1e-3*V(tap_m, x);
+        I(tap_l, x) <+ (1.0 - on_l)*1e-3*V(tap_l, x);
 
         // buffer, alpha(1 + s*tz)/(1 + s*tb + s^2*tb*tc); the zero is the
         // feedforward through the Miller capacitors. Its output impedance is

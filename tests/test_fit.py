@@ -180,37 +180,6 @@ def test_ramp_fits_need_a_sweep_that_rises_falls_and_spans_the_grid():
         fit.ramp_conductance(time, level, np.zeros(time.shape), current, GRID)
 
 
-def gate(level, gn, vn, sn, gp, vp, sp):
-    return gn*sn*np.logaddexp(0, (vn - level)/sn) + gp*sp*np.logaddexp(0, (level - vp)/sp)
-
-
-@pytest.mark.parametrize("halves", [
-    (4e-3, 0.016, 0.038, 18.5e-3, -0.040, 0.035),
-    (18.5e-3, 0.040, 0.035, 4e-3, -0.016, 0.038),
-    (3.2e-3, 0.126, 0.040, 13.7e-3, -0.313, 0.061),
-    (1.6e-3, 0.109, 0.044, 6.9e-3, -0.312, 0.061),
-])
-def test_channel_conductance_recovers_both_halves(halves):
-    level = np.linspace(-0.4, 0.4, 41)
-    fitted = fit.channel_conductance(level, gate(level, *halves))
-    assert fitted == pytest.approx(halves, rel=1e-3, abs=1e-5)
-
-
-def test_channel_conductance_rejects_garbled_input():
-    level = np.linspace(-0.4, 0.4, 41)
-    good = gate(level, 4e-3, 0.016, 0.038, 18.5e-3, -0.040, 0.035)
-    with pytest.raises(fit.FitError):
-        fit.channel_conductance(level, -good)
-    with pytest.raises(fit.FitError):
-        fit.channel_conductance(level[::-1], good)
-    with pytest.raises(fit.FitError):
-        fit.channel_conductance(level[:-1], good)
-    with pytest.raises(fit.FitError):
-        fit.channel_conductance(level, np.where(level > 0, np.nan, good))
-    with pytest.raises(fit.FitError):
-        fit.channel_conductance(level, good*(1 + 0.5*np.sin(40*level)))
-
-
 def test_capacitance_from_the_imaginary_part():
     assert fit.capacitance(FREQ, 1e-9 + S*4.07e-12, f_max=10e6) == pytest.approx(4.07e-12, rel=1e-9)
     with pytest.raises(fit.FitError):

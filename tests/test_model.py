@@ -66,8 +66,7 @@ def test_input_noise_has_its_flicker_corner(printed):
 
 
 # the parameters of tests/cases/model_sections.cir
-SWITCHES = {"m": (2e-3, 0.02, 0.04, 9e-3, -0.04, 0.035, 2e-12),
-            "l": (4e-3, 0.02, 0.04, 18e-3, -0.04, 0.035, 4e-12)}
+SWITCHES = {"m": (2.5e-3, 2e-12), "l": (5e-3, 4e-12)}
 SWING_L = (1e-12, 2e-12, -3e-12, 4e-12, -5e-12)
 
 
@@ -75,12 +74,12 @@ def swing_capacitance(level):
     return sum(term*level**order for order, term in enumerate(SWING_L, start=1))
 
 
-def switched_admittance(level, frequency):
+def switched_admittance(frequency, sections=("m", "l")):
     s = 2j*math.pi*frequency
     total = 0
-    for gn, vn, sn, gp, vp, sp, capacitance in SWITCHES.values():
-        channel = gn*sn*np.logaddexp(0, (vn - level)/sn) + gp*sp*np.logaddexp(0, (level - vp)/sp)
-        total += s*capacitance/(1 + s*capacitance/channel)
+    for section in sections:
+        conductance, capacitance = SWITCHES[section]
+        total += s*capacitance/(1 + s*capacitance/conductance)
     return total
 
 
@@ -89,12 +88,14 @@ def test_range_l_adds_both_sections_and_the_swing_capacitance(sections):
     assert sections["capacitance_l_01"] == pytest.approx(expected, rel=1e-4)
 
 
-def test_section_switches_lose_with_their_channel_resistance(sections):
+def test_section_switches_lose_the_same_resistance_at_every_x_level(sections):
     for key, level in (("l_01", 0.1), ("l_05", 0.5)):
         shunt = 0.5e-12 + 1e-12 + swing_capacitance(min(level, 0.4))
-        expected = (1/20e3 + 2j*math.pi*10e6*shunt + switched_admittance(level, 10e6))
+        expected = 1/20e3 + 2j*math.pi*10e6*shunt + switched_admittance(10e6)
         assert sections[f"conductance_{key}"] == pytest.approx(expected.real, rel=1e-3)
         assert sections[f"susceptance_{key}"] == pytest.approx(expected.imag, rel=1e-3)
+    assert sections["conductance_l_05"] - 1/20e3 == pytest.approx(
+        sections["conductance_l_01"] - 1/20e3, rel=1e-3)
 
 
 def test_swing_capacitance_keeps_its_edge_value_outside_the_span(sections):
@@ -105,11 +106,8 @@ def test_swing_capacitance_keeps_its_edge_value_outside_the_span(sections):
 def test_range_m_adds_section_m_alone(sections):
     expected = 0.45e-12 + 0.5e-12*0.1 + 1.2e-12 + 2e-12
     assert sections["capacitance_m_01"] == pytest.approx(expected, rel=1e-4)
-    gn, vn, sn, gp, vp, sp, capacitance = SWITCHES["m"]
-    channel = gn*sn*np.logaddexp(0, (vn - 0.1)/sn) + gp*sp*np.logaddexp(0, (0.1 - vp)/sp)
-    s = 2j*math.pi*10e6
     shunt = 0.45e-12 + 0.5e-12*0.1 + 1.2e-12
-    expected = 1/40e3 + s*shunt + s*capacitance/(1 + s*capacitance/channel)
+    expected = 1/40e3 + 2j*math.pi*10e6*shunt + switched_admittance(10e6, ("m",))
     assert sections["conductance_m_01"] == pytest.approx(expected.real, rel=1e-3)
     assert sections["susceptance_m_01"] == pytest.approx(expected.imag, rel=1e-3)
 
@@ -216,17 +214,25 @@ def test_each_range_counts_the_sections_it_switches_on():
     assert bench.network_capacitance(params, "l") == pytest.approx(7.5e-12)
 
 
-def test_swing_capacitance_leaves_out_the_channel_of_an_on_section():
+def test_swing_capacitance_recovers_the_polynomial():
     rise = 5e-6
     time = np.linspace(0, 2*rise, 4001)
     swing = 0.45 - 0.9*np.abs(time - rise)/rise
     rate = np.gradient(swing, time)
     terms = (0.7e-12, 0.1e-12, -0.3e-12, 0.2e-12, 0.0, 0.0)
     capacitance = np.polynomial.polynomial.polyval(swing, terms)
-    channel = 2e-12*rate + 1e-9*np.sin(3*swing)
-    fitted = bench.swing_capacitance(time, swing, capacitance*rate + channel, [channel])
+    leak = 1e-9*np.sin(3*swing)
+    fitted = bench.swing_capacitance(time, swing, capacitance*rate + leak)
     assert fitted == pytest.approx(terms, abs=1e-16)
-    assert bench.swing_capacitance(time, swing, capacitance*rate)[0] == pytest.approx(0.7e-12, rel=1e-3)
+
+
+def test_switch_figures_come_from_the_fitted_conductance_and_its_spread():
+    params = {"cs_m": 2e-12, "gs_m": 2e-3}
+    quoted = bench.switched(params, {"m": (1.6e-3, 2.5e-3)}, "m")
+    assert quoted["section_capacitance_m_pf"] == pytest.approx(2.0)
+    assert quoted["switch_resistance_m_ohm"] == pytest.approx(500)
+    assert quoted["switch_resistance_m_highest_ohm"] == pytest.approx(625)
+    assert quoted["switch_resistance_m_lowest_ohm"] == pytest.approx(400)
 
 
 def test_range_m_is_judged_and_quoted_as_the_others():

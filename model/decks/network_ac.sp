@@ -6,12 +6,12 @@ Vx x 0 dc {vdd/2} ac 1
 
 Xnetwork x vmid rtap_m ctap_m rtap_l ctap_l 0 network
 
-* an on section has its resistor tap at vmid and its capacitor tap moving with x, an off
-* section has its resistor tap open and its capacitor tap held at vmid
+* an on section has both taps at vmid, an off section has its resistor tap open and its
+* capacitor tap moving with x, as its clamp holds it
 Rrtap_m rtap_m vmid {on_m ? 1m : 1t}
 Rrtap_l rtap_l vmid {on_l ? 1m : 1t}
-Vctap_m ctap_m 0 dc {vdd/2} ac {on_m}
-Vctap_l ctap_l 0 dc {vdd/2} ac {on_l}
+Vctap_m ctap_m 0 dc {vdd/2} ac {1 - on_m}
+Vctap_l ctap_l 0 dc {vdd/2} ac {1 - on_l}
 
 * plots in order: range H, range M, range L
 .control

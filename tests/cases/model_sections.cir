@@ -13,8 +13,7 @@ Cz z 0 2p
 .model conveyor bomvey rx_h=1e12 rx_m=1e12 rx_l=1e12 rn_h=80k rn_m=40k rn_l=20k
 + cx_h=0.4p cx_m=0.45p cx_l=0.5p cn_h=1.5p cn_m=1.2p cn_l=1p
 + cx1_h=-0.2p cx1_m=0.5p cx1_l=1p cx2_l=2p cx3_l=-3p cx4_l=4p cx5_l=-5p xspan=0.4
-+ cs_m=2p cs_l=4p gn_m=2m vn_m=0.02 sn_m=0.04 gp_m=9m vp_m=-0.04 sp_m=0.035
-+ gn_l=4m vn_l=0.02 sn_l=0.04 gp_l=18m vp_l=-0.04 sp_l=0.035
++ cs_m=2p cs_l=4p gs_m=2.5m gs_l=5m
 .control
 set num_threads=1
 ac lin 1 10k 10k
