@@ -16,12 +16,12 @@ The output devices carried 27 uA against 10 uA. At 0.35 um the replica diodes sa
 Transimpedance 3.6 % low
 ------------------------
 
-The output resistance at X was 2 MOhm, set by M7 alone, against the 80 kOhm gain resistor. M7 now has a cascode, which takes r_x to about 14 MOhm.
+The output resistance at X was 2 MOhm, set by M7 alone, against the 80 kOhm gain resistor. M7 now has a cascode, which took r_x to about 14 MOhm with the first mirror.
 
 M7 in triode under its cascode
 ------------------------------
 
-Sharing the Y amplifier's cascode line left M7 0.13 V to 0.2 V of source-drain voltage, so X sat 60 mV below vmid and the slope changed across the swing. The M7 cascodes have their own line (pcasx), which leaves M7 about 0.26 V at tt, 0.11 V above its saturation voltage.
+Sharing the Y amplifier's cascode line left M7 0.13 V to 0.2 V of source-drain voltage, so X sat 60 mV below vmid and the slope changed across the swing. The M7 cascodes have their own line (pcasx), which then left M7 about 0.26 V at tt, 0.11 V above its saturation voltage.
 
 Range-L distortion from a shared cascode
 ----------------------------------------
@@ -86,7 +86,7 @@ On the extracted core the channel pole at tt fell to 0.88 MHz in range H and 0.9
 Range-L distortion at 1 MHz from the gate-line switch
 -----------------------------------------------------
 
-The first run of the model bench at ss_cold gave -24.4 dBc of THD at 1 MHz in range L on the extracted core, against -39.9 dBc from the model and -37.4 dBc at tt. A probe of the run showed the diode line of the mirror swinging 0.26 V peak to peak, while the gate line of units B and C (gate_l) moved by only 22 mV. In range L that line sits near 0.85 V at 1.62 V. The regular pfet of the gate-line switch then has less gate drive than its threshold at -40 C, and the 2 um nfet has about 0.1 V of overdrive, so roughly 16 pF of unit B and C gates hung on several kOhm. At 1 MHz unit A carried the whole signal and its diode line swung far into its nonlinear range. The nfet half of the switch is now an nfet_01v8_lvt of 20 um in two fingers, which gives -37.8 dBc at ss_cold. A 40 um nfet gave the same figure, so the switch no longer sets it. A 20 um pfet_01v8_lvt was also tried in the pfet half. In range H it is off with no gate drive, and at ff_hot its leakage from the gate line, held at vdd, into the diode line raised the function row's error from 0.93 % to 2.14 %. The pfet half therefore stays the regular 4 um device. The nfet half is off with its gate 0.95 V below its source in range H, so it does not leak. The small-signal mirror response did not show the fault, because the first-order fit of I_X/I_Y in range L at ss_cold still gave 5.6 MHz.
+The first run of the model bench at ss_cold gave -24.4 dBc of THD at 1 MHz in range L on the extracted core, against -39.9 dBc from the model and -37.4 dBc at tt. A probe of the run showed the diode line of the mirror swinging 0.26 V peak to peak, while the gate line of units B and C (gate_l) moved by only 22 mV. In range L that line sits near 0.85 V at 1.62 V. The regular pfet of the gate-line switch then has less gate drive than its threshold at -40 C, and the 2 um nfet has about 0.1 V of overdrive, so roughly 16 pF of unit B and C gates hung on several kOhm. At 1 MHz unit A carried the whole signal and its diode line swung far into its nonlinear range. The nfet half of the switch became an nfet_01v8_lvt of 20 um in two fingers, which gave -37.8 dBc at ss_cold. A 40 um nfet gave the same figure, so the switch no longer set it. A 20 um pfet_01v8_lvt was also tried in the pfet half. In range H it is off with no gate drive, and at ff_hot its leakage from the gate line, held at vdd, into the diode line raised the function row's error from 0.93 % to 2.14 %. The pfet half therefore stayed the regular 4 um device. Both halves were changed again for the skewed corners (see Gate-line switches at the skewed corners). The small-signal mirror response did not show the fault, because the first-order fit of I_X/I_Y in range L at ss_cold still gave 5.6 MHz.
 
 Y-port bench referred to ground
 -------------------------------
@@ -106,21 +106,21 @@ The model bench fitted C_Y across the port, from y to vrefy, but subtracted its 
 Z offset from the Y amplifier
 -----------------------------
 
-Thirty mismatch samples at tt gave a Z offset of 31.4 mV sigma in range H on the extracted core, about three times the first estimate of 30 mV at 3 sigma. The threshold-sensitivity run (review_offset_sensitivity) put 33 mV of its 34 mV root sum of squares in range H on the Y amplifier. Its input offset holds y away from vrefy and drives the offset over 10 kOhm through the mixer's source resistance into the conveyor, which appears 7.3 times larger at Z in range H. The input pair (20 um2 per device) gave 3.4 mV sigma and the top mirror (20 um2 at a gm/Id of 11) another 3.1 mV, referred to the input. The input devices are now 100 um2 (w=100 l=1 in eight fingers), the top mirror 160 um2 (w=40 l=4 in two fingers) at a gm/Id near 8, and the top cascodes twice as wide (w=40 l=0.5), which keeps the mirror at least 50 mV inside saturation at every corner. The amplifier's offset fell from 4.6 mV to 1.7 mV sigma. With the X window change of the next note as well, the range-H offset on the extracted core is 11.1 mV sigma (-35.1 mV to 31.5 mV at 3 sigma, 30 samples at tt, signoff run signoff/bomvey.toml) and 14.2 mV sigma on the schematic. The larger pair runs deeper in weak inversion, which raised the loop crossover to about 4 MHz and lowers |Z_Y| to 73 Ohm at ss_hot (extracted). The gate capacitance of the longer mirror puts a pole-zero doublet near 9 MHz, so the phase margin of the regulated common gate fell from 83 deg to 67 deg (ff_hot, extracted). The larger devices carry less flicker noise, which took the input noise at ss_hot from 6.1 pA/rtHz to 5.1 pA/rtHz before the sink change of the next note.
+Thirty mismatch samples at tt gave a Z offset of 31.4 mV sigma in range H on the extracted core, about three times the first estimate of 30 mV at 3 sigma. The threshold-sensitivity run (review_offset_sensitivity) put 33 mV of its 34 mV root sum of squares in range H on the Y amplifier. Its input offset holds y away from vrefy and drives the offset over 10 kOhm through the mixer's source resistance into the conveyor, which appears 7.3 times larger at Z in range H. The input pair (20 um2 per device) gave 3.4 mV sigma and the top mirror (20 um2 at a gm/Id of 11) another 3.1 mV, referred to the input. The input devices are now 100 um2 (w=100 l=1 in eight fingers), the top mirror 160 um2 (w=40 l=4 in two fingers) at a gm/Id near 8, and the top cascodes twice as wide (w=40 l=0.5), which keeps the mirror at least 50 mV inside saturation at every corner. The amplifier's offset fell from 4.6 mV to 1.7 mV sigma. With the X window change of the next note as well, the range-H offset on the extracted core is 11.1 mV sigma (-35.1 mV to 31.5 mV at 3 sigma, 30 samples at tt, signoff run signoff/bomvey.toml) and 14.2 mV sigma on the schematic. The larger pair runs deeper in weak inversion, which raised the loop crossover to about 4 MHz and lowered |Z_Y| to 73 Ohm at ss_hot (extracted). The gate capacitance of the longer mirror puts a pole-zero doublet near 9 MHz, so the phase margin of the regulated common gate fell from 83 deg to 67 deg (ff_hot, extracted). XCY was later halved for the Y-port error at 1 MHz (see Y-port error at 1 MHz). The larger devices carry less flicker noise, which took the input noise at ss_hot from 6.1 pA/rtHz to 5.1 pA/rtHz before the sink change of the next note.
 
 X window at the slow corners
 ----------------------------
 
 At ss_hot the high-resistance network swings X by about 0.37 V at 80 % of full scale, and the 3-sigma offset of 60 mV (0.75 uA at Y) adds to it. The M7 cascode then sat 31 mV inside triode at the plain peak, and the X sink 9 mV above its saturation voltage. With 0.75 uA injected at Y, THD in range H was -42.9 dBc with X moved up and -46.4 dBc with X moved down (schematic). The sink line ran at a saturation voltage of 0.28 V at ss_hot, which left the cascode under X no room, and pcasx gave M7 0.3 V, which left its cascode too little.
 
-Every nfet finger on the sink line is now 5 um by 8 um at the same 2.5 uA, so each unit keeps its current and its current mismatch while the sink saturation voltage falls to 0.20 V at ss_hot. The sink cascodes are 30 um wide in two fingers, and the ncas diode (1.4 um by 8 um) places every sink 43 mV to 49 mV above its saturation voltage at tt and the slow corners (35 mV at ff_hot). The M6 and M7 cascodes are 160 um wide in four fingers, with 0.09 V of saturation voltage at ss_hot, and the pcasx diode (2.6 um by 3 um) leaves M7 about 0.11 V above its saturation voltage at rest. With the peak plus the offset current, M7, its cascode, the X sink and its cascode each keep at least 32 mV at ss_hot and ss_cold in both ranges (review_headroom). THD with the offset injected is -47.4 dBc or better in both ranges at both slow corners (thd_h_offset and thd_l_offset, extracted).
+Every nfet finger on the sink line is now 5 um by 8 um at the same 2.5 uA, so each unit keeps its current and its current mismatch while the sink saturation voltage falls to 0.20 V at ss_hot. The sink cascodes are 30 um wide in two fingers, and the ncas diode (1.4 um by 8 um) places every sink 43 mV to 49 mV above its saturation voltage at tt and the slow corners (35 mV at ff_hot). The M6 and M7 cascodes were made 160 um wide in four fingers, with 0.09 V of saturation voltage at ss_hot, and the pcasx diode (2.6 um by 3 um) left M7 about 0.11 V above its saturation voltage at rest. With the peak plus the offset current, M7, its cascode, the X sink and its cascode each kept at least 32 mV at ss_hot and ss_cold in both ranges (review_headroom). The faster mirror later took the cascodes to 120 um and the pcasx diode to 2.3 um (see Mirror pole for the 2 MHz channel). THD with the offset injected is -47.4 dBc or better in both ranges at both slow corners (thd_h_offset and thd_l_offset, extracted).
 
-M7 now runs closer to its saturation voltage, so its output resistance is lower and falls toward the top of the swing. r_x in range H is 13.7 MOhm at tt and 10.5 MOhm at ss_cold, and THD without offset at ss_cold moved from -51.8 dBc to -49.6 dBc in range H and from -53.1 dBc to -50.0 dBc in range L, with HD2 dominant. The wide cascodes add about 0.18 pF at X, which the range-H network capacitor gives back. The unit sinks and the folding sinks now have about 1.4 times their former gm, and their thermal noise adds about 0.6 pA/rtHz at ss_hot. With the resized Y amplifier of the previous note the input noise is 5.7 pA/rtHz at ss_hot on the extracted core (6.1 pA/rtHz before both changes), and the model's range-H dynamic range is 55.9 dB there.
+M7 then ran closer to its saturation voltage, so its output resistance was lower and fell toward the top of the swing. r_x in range H was 13.7 MOhm at tt and 10.5 MOhm at ss_cold, and THD without offset at ss_cold moved from -51.8 dBc to -49.6 dBc in range H and from -53.1 dBc to -50.0 dBc in range L, with HD2 dominant. The wide cascodes add about 0.18 pF at X, which the range-H network capacitor gives back. The unit sinks and the folding sinks now have about 1.4 times their former gm, and their thermal noise adds about 0.6 pA/rtHz at ss_hot. With the resized Y amplifier of the previous note the input noise is 5.7 pA/rtHz at ss_hot on the extracted core (6.1 pA/rtHz before both changes), and the model's range-H dynamic range is 55.9 dB there.
 
 Range-L distortion at 1 MHz from the capacitor switches
 -------------------------------------------------------
 
-The thermometer network puts a transmission gate of lvt devices between X and each section capacitor. Sized as the two-range switch was (nfet w=40 and pfet w=80 per 4 pF), the switches of range L gave -38.3 dBc of THD at 1 MHz at ss_cold (HD2 -38.6 dBc), against -41.0 dBc with linear resistors in their place. Widening both devices made it worse (-36.4 dBc at twice the width, -32.8 dBc at four times), so the loss was not the switch resistance. At ss_cold the nfet runs out of overdrive in the upper half of the X swing while the pfet has none below mid-rail, so the channel charge of each device joins and leaves X with the signal. The nfet now carries only the bottom of the swing and is 2 um wide for section L (1 um for section M), and the pfet is 60 um for section L (30 um for section M). Range L then reads -41.2 dBc at ss_cold and range M -42.8 dBc, and neither range is worse at tt, ss_hot or ff_hot. The sweep of both widths is recorded in doc/review_runs.rst.
+The thermometer network puts a transmission gate of lvt devices between X and each section capacitor. Sized as the two-range switch was (nfet w=40 and pfet w=80 per 4 pF), the switches of range L gave -38.3 dBc of THD at 1 MHz at ss_cold (HD2 -38.6 dBc), against -41.0 dBc with linear resistors in their place. Widening both devices made it worse (-36.4 dBc at twice the width, -32.8 dBc at four times), so the loss was not the switch resistance. At ss_cold the nfet runs out of overdrive in the upper half of the X swing while the pfet has none below mid-rail, so the channel charge of each device joins and leaves X with the signal. The nfet was then cut to 2 um for section L (1 um for section M), carrying only the bottom of the swing, and the pfet widened to 60 um (30 um for section M). Range L then read -41.2 dBc at ss_cold and range M -42.8 dBc. These gates were replaced once the faster mirror showed what they still added (see Section switches returned to vmid). The sweep of both widths is recorded in doc/review_runs.rst.
 
 Network resistance 2.3 % high
 -----------------------------
@@ -165,85 +165,65 @@ Phase mismatch of the pair from the bias chain
 
 The first pair missed the phase row: the worst of 30 samples at tt read 1.36 deg at 1 MHz against 1 deg (iq_match, schematic). Each channel's sink line, which sets the Y and X sinks and through them the mirror pole, was a 2.5 um by 2 um pfet copy of a 2 um by 2 um pfet diode, fed from 2 um by 8 um and 4 um by 8 um nfets. The sink-line current of the two channels differed by 5.2 % at 1 sigma (review_bias_match, 30 samples, schematic, tt). The input diode XMB0 and its nfet copies are now four times their area at the same w/l (4 um by 16 um, and 8 um by 16 um in two fingers), and the sink line has a pfet diode of its own, XMB34 (12 um by 12 um, 2 uA from the copy XMB5), with XMB6 at 28.7 um by 12 um in two fingers. XMB6's width is trimmed so that the sink diode XMB8, now two fingers, sets the same sink current as before. The sink-line difference is now 1.0 % at 1 sigma at tt and ss_hot and 1.16 % at ss_cold, and the range-H X sink, which adds its own devices, 1.26 % at tt. The phase mismatch reads 0.72 deg at tt and 0.76 deg at ss_hot on the schematic, and 0.64 deg and 0.72 deg on the extracted pair (worst of 30 samples, iq_match, with the bias lines in a row of their own, as below). The extra line and the doubled sink-line current cost about 5 uA per channel (range-H power from 0.211 mW to 0.220 mW at tt, power, extracted core and network), and the long devices of the bias lines take a row of their own at the bottom of the core, which grows from 413.85 um by 317.25 um to 414.65 um by 339.25 um. A first placement kept them in the row of the range switches and made the core 521.6 um wide. Supply rejection at 1 MHz fell by 1.7 dB in range H and 4.2 dB in range L (psrr, extracted core and network, tt), and no row covers it. After a range change from H to M, X now dips to 0.437 V below mid-rail at ss_cold before it settles, where the run before the change read no lower than 0.374 V below at any corner (function, extracted core and network); the slowest change settles in 1.68 us, against 2.52 us before, and no row covers the dip. The follower tail line (XMB21 from the pb diode XMB4, both 2 um long) was left as it was and still differs by 5.2 % at 1 sigma between the channels. XMB21 made 5.2 % wider in both channels moves the channel's phase at 1 MHz by 0.082 deg in every range (iq_match with a print of channel I's phase, no mismatch, schematic, tt), so the tail line adds about 0.08 deg at 1 sigma to the phase mismatch, against 0.17 deg to 0.20 deg sigma of the whole in each range on the extracted pair at tt (iq_match, 30 samples).
 
-Section switches at the skewed corners
---------------------------------------
+Mirror pole for the 2 MHz channel
+---------------------------------
 
-At the cold skewed corner (fs_cold_low_supply in review/crossings.toml, where the kit's fs parameters give slow nfets and fast pfets) the extracted core and network read -37.0 dBc of THD at 1 MHz in range M and -33.9 dBc in range L, and the model missed both by more than 5 dB. The loss was put on the section capacitor switches, transmission gates at x whose conductance and channel charge moved with the swing. Each section capacitor now runs from x (MIM top plate) to its tap (bottom plate), and the tap is switched to vmid by an lvt nfet and pfet, where the potential and the gate drive are fixed and the switch is a plain conductance. A 1 um clamp shorts the tap of an off section to x, so its capacitor holds no charge.
+The mirror units of 700 um2 per device (four fingers of 35 um by 5 um) set a mirror pole of 4.21 MHz in range H at tt (model bench, schematic), which is too slow for a 2 MHz channel, and their gates and wide cascodes loaded the diode line and X. THD at 1 MHz and 80 % of full scale read -38.6 dBc in range H at tt on the same run. At a fixed current the pole goes as the overdrive over L squared, the beta spread as one over the square root of the area times the overdrive, and the overdrive is capped by the top of the X window at ss_hot, where M7 and its cascode must each keep 25 mV with the 3-sigma offset. The trials below were run on the schematic with 30 samples of beta at ss_cold, the worst corner for the row.
 
-.. list-table::
+.. list-table:: Mirror unit trials (review_mirror_pole at tt, beta at ss_cold, schematic)
    :header-rows: 1
 
-   * - Section
-     - Switch (nfet, pfet, l = 0.15 um and 0.35 um)
-     - On-resistance, tt / ss_cold / fs_cold_low_supply / ff_hot
-     - Clamp (nfet, pfet)
-   * - M, 2 pF
-     - w = 5 um, 5 um
-     - 0.53 / 2.4 / 1.6 / 0.33 kOhm
-     - w = 1 um, 1 um
-   * - L, 4 pF
-     - w = 10 um, 10 um
-     - half of section M
-     - w = 1 um, 1 um
+   * - Finger w / l (um)
+     - Area per device (um2)
+     - Mirror pole, tt (MHz)
+     - Beta, mean -/+ 3 sigma (%)
+   * - 35 / 5
+     - 700
+     - 5.50
+     - -1.21 / 1.29
+   * - 22 / 3.2
+     - 282
+     - 13.0
+     - -1.82 / 2.01
+   * - 26 / 3.6
+     - 374
+     - 10.2
+     - -1.62 / 1.78
+   * - 17 / 3.8
+     - 258
+     - 10.7
+     - -1.45 / 1.39
+   * - 16.2 / 3.6
+     - 233
+     - 11.8
+     - -1.53 / 1.48
+   * - 15.3 / 3.4
+     - 208
+     - 13.4
+     - -1.61 / 1.60
 
-The on-resistance is that of both devices at vmid with full gate drive (schematic, devices alone). ss_cold is the worst corner, and the zero it places with its capacitor lies near 33 MHz. The model bench fits 531 Ohm and 255 Ohm at tt (extracted core and network). The tap of an off section follows x, so its bottom plate and junctions load x in the ranges below it, about 85 fF in range H, which XCA gives back (22.105 um to 21.125 um). XCM and XCL grew to 31.59 um and 43.54 um, because the tap's own load no longer reaches x while the section is on. The poles of the drawn top cell read 0.997 MHz, 1.002 MHz and 1.008 MHz at tt (`signoff sim signoff/top.toml pole`).
+The pole here is the first-order fit of review/mirror_pole.sp, which reads about 1.4 times the model bench's fit. A w/l of 3.6 left M7 and its cascode 51 mV together at ss_hot, short of 25 mV each with any spare, and a w/l of 4.5 left 71 mV. The units are now four fingers of 16.2 um by 3.6 um (233 um2 per device, w/l 4.5). A shorter unit bought little at 1 MHz, because the Y port then sets most of the distortion (see the next note), and it took most of the beta margin on the extraction.
 
-With linear resistors in place of the section switches (1 kOhm at each capacitor tap and 300 Ohm at each resistor tap, in the netlists of the thd_1mhz_l run), range L moves by at most 0.17 dB at tt, ss_cold, ff_hot and fs_cold_low_supply, so the section switches no longer set the distortion at any corner. The same trial on the transmission gates gave -39.1 dBc against -39.8 dBc at tt, where the gates had hidden part of the mirror's HD2, and -33.2 dBc against -33.9 dBc at fs_cold_low_supply. The gates were therefore not the cause of the loss at the cold fs corner.
+The cascodes of M6 and M7 are 120 um wide in four fingers (160 um before). Cutting them to 80 um cost 23 mV of the window, 120 um costs 9 mV. The pcasx diode is now 2.3 um by 3 um (2.6 um before), which splits the window between M7 and its cascode. With the peak and the 0.75 uA offset current, M7, its cascode, the X sink and its cascode each keep at least 29.7 mV at ss_hot and 31.4 mV at ss_cold in both ranges, and M6 keeps 38.8 mV at the range-L peak at ss_cold (review_headroom, schematic).
 
-.. list-table:: THD at 1 MHz, 80 % of full scale, in dBc (thd_1mhz, thd_1mhz_m and thd_1mhz_l, extracted core and network)
-   :header-rows: 1
+r_X in range H is 9.2 MOhm at tt on the model fit of the extraction and 7.6 MOhm at ss_cold on the schematic (13.7 MOhm and 10.5 MOhm with the first mirror). In the THD budget at 100 kHz its term R/r_X (a/I_B)/2 is 0.14 % at ss_cold, as budgeted, since 80 kOhm over 7.6 MOhm times 0.135 gives 0.14 %. At 1 MHz the model attributes 0.6 dB to 0.8 dB of range-H THD to r_X and its current dependence (model bench parameters of the extraction at tt, ss_hot and ff_hot, with r_X made ideal).
 
-   * - Corner
-     - Range H
-     - Range M
-     - Range L
-   * - tt
-     - -38.1
-     - -40.5
-     - -38.8
-   * - ss_cold
-     - -39.5
-     - -40.3
-     - -39.2
-   * - ss_hot
-     - -36.7
-     - -39.0
-     - -38.8
-   * - ff_hot
-     - -36.8
-     - -38.2
-     - -36.1
-   * - fs_cold_low_supply
-     - -38.9
-     - -36.2
-     - -33.4
-   * - fs_cold_high_supply
-     - -40.0
-     - -41.5
-     - -39.5
-   * - fs_hot_low_supply
-     - -35.2
-     - -36.6
-     - -34.8
-   * - fs_hot_high_supply
-     - -35.8
-     - -36.9
-     - -34.8
-   * - sf_cold_low_supply
-     - -40.3
-     - -42.4
-     - -40.8
-   * - sf_cold_high_supply
-     - -41.2
-     - -42.7
-     - -40.7
-   * - sf_hot_low_supply
-     - -37.0
-     - -38.8
-     - -37.2
-   * - sf_hot_high_supply
-     - -37.8
-     - -39.5
-     - -37.5
+Y-port error at 1 MHz
+---------------------
 
-HD2 sets every figure, and HD3 is at most -45.6 dBc (range L, fs_cold_low_supply). The rows miss -40 dBc in range H as well, where the moving mirror pole sets HD2, and neither range M nor range L is more than 1.0 dB worse than range H at any corner but the cold fs one. There the loss comes from the gate-line switches of units B and C. In range L at fs_cold_low_supply the diode line swings 181 mV peak to peak while gate_b and gate_c move by 10 mV. The lines sit near 1.05 V, which leaves the slow regular nfet of each switch (XMG1, XMG4) without overdrive at -40 C and 1.62 V, and the 4 um regular pfet alone is too weak for the unit gates. With the gate lines of the active units tied to the diode line through 10 Ohm, range L reads -39.0 dBc at that corner (HD2 -39.0 dBc, HD3 -59.0 dBc) against -33.4 dBc, and range M -40.5 dBc against -36.2 dBc. At tt and ss_cold the same tie moves range L by less than 1 dB. The model has no term for the gate lines, so at fs_cold_low_supply its THD at 1 MHz still misses the transistors' by 5.0 dB in range M and 5.9 dB in range L, and by 0.6 dB in range H (model bench, review/crossings.toml, extracted core and network). At tt it agrees within 0.5 dB in every range.
+With the faster mirror, THD at 1 MHz in range H still read -39.9 dBc at ss_hot (schematic). Driving Y from an ideal current source in place of the mixer's 10 kOhm and 1 pF gave -45.1 dBc, so most of the distortion was the signal current lost into the mixer through |Z_Y|, which at 1 MHz is set by the Y loop's gain there and moves with the current of M1 in weak inversion. A mirror 20 % faster moved the figure by only 0.35 dB. XCY at the gate of M1 is now 28 um square (1.57 pF, 3.2 pF before), which takes the loop crossover in range H from 4.1 MHz to 7.1 MHz at tt. THD at 1 MHz in range H moved from -39.9 dBc to -41.7 dBc at ss_hot and from -40.5 dBc to -42.5 dBc at ff_hot, |Z_Y| at 100 kHz from 68 Ohm to 36 Ohm at ss_hot, and the phase margin of the regulated common gate from 67.4 deg to 56.6 deg at ff_hot, its worst corner (loop_ycg, schematic). A 33 um capacitor gave 61.7 deg and -40.9 dBc.
+
+Section switches returned to vmid
+---------------------------------
+
+With the faster mirror and Y loop, the transmission gates at x that switched the section capacitors set the distortion in range L at ss_cold, -40.5 dBc at 1 MHz (HD2 -42.4 dBc, HD3 -50.1 dBc, HD4 -47.5 dBc, schematic). Linear resistors of 600 Ohm and 300 Ohm in their place gave -46.2 dBc. At 1.62 V and -40 C neither lvt half of a gate at x conducts across the middle of the swing, so channel charge joins and leaves x with the signal. Each section capacitor now runs from x (MIM top plate) to its tap (bottom plate), and the tap is switched to vmid by an lvt nfet and pfet, where the potential and the gate drive are fixed and the switch is a plain conductance (5 um each for section M, 10 um for section L). A 1 um clamp pair shorts the tap of an off section to x, so the capacitor holds no charge. Range L then reads -45.7 dBc at ss_cold (schematic). The cost is the bottom plate and junctions of the off taps, which the clamps hang on x in the ranges below them, about 85 fF in range H.
+
+Gate-line switches at the skewed corners
+----------------------------------------
+
+At fs_cold_low_supply (review/crossings.toml) THD at 1 MHz in range L read -33.4 dBc on the extracted first cells and -37.7 dBc with the faster mirror (schematic). The gate lines of units B and C sit one Vsg below vdd, near 1 V at 1.62 V, where the regular nfet of each switch (XMG1, XMG4) has no overdrive left at -40 C and the 4 um regular pfet too little, so the unit gates lagged the diode line through a resistance that moved with the signal. The nfet half is now an lvt device of 10 um by 0.15 um, which is off with its gate about 0.9 V below the line, and the pfet half an lvt device of 4 um by 1 um, which reads -44.9 dBc there (schematic). An lvt pfet of 10 um by 0.35 um gave the same THD, but at ff_hot its leakage from the off unit's gate line, held at vdd, into the diode line moved the range-H Z offset from 7.2 mV to -76.8 mV, where the 1 um device reads 6.5 mV (offset, schematic, no mismatch).
+
+Open range_m pin while powered down
+-----------------------------------
+
+After a supply ramp with en low, range_h low and range_m open, nothing held range_m, because its pull-down is gated by en. The pin floated near 0.75 V through the gate coupling of its input inverter, which then conducted. range_m now enters the decoder through a NAND with en (XMD7, XMD8, XMD23, XMD24), whose series nfet is off while en is low, so the pin draws nothing at any level in power-down, and the en-gated pull-down stays. benches/powerdown_open.sp ramps the supply with the pin on 1 TOhm to mid-rail, reads the supply current, and then raises en with a signal present and reports the range that settles.
