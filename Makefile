@@ -1,5 +1,5 @@
 CONFIG := signoff/bomvey.toml
-BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_offset buffer zy noise beta power range_open powerdown_pins loop_ycg loop_follower startup pole offset model
+BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_offset buffer zy noise beta power range_open powerdown_pins loop_ycg loop_follower startup pole offset thd_1mhz thd_1mhz_m thd_1mhz_l powerdown_open model
 REVIEW := review_current_sensitivity review_follower_sweep review_headroom review_mirror_pole review_offset_sensitivity review_powerdown_op
 REVIEW_CORNERS := tt ss_cold ss_hot
 
@@ -91,7 +91,7 @@ bias-match: venv
 # run of the same benches, and the rows of the drawn macros from their own runs
 MACROS := top iq
 SCHEMATIC_BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_offset buffer zy noise beta \
-	power range_open powerdown_pins loop_ycg loop_follower startup pole offset
+	power range_open powerdown_pins loop_ycg loop_follower startup pole offset thd_1mhz thd_1mhz_m thd_1mhz_l powerdown_open
 
 results: venv
 	@for config in bomvey $(MACROS); do test -f build/signoff/$$config/spec/values.csv || { echo "run make check first"; exit 1; }; done
@@ -103,7 +103,7 @@ results: venv
 		$(foreach macro,$(MACROS),signoff/$(macro).toml=build/signoff/$(macro)/spec/values.csv)
 
 # 300-sample mismatch runs: the follower loop at tt and ss_cold, with the worst samples by current
-# and margin; thd in range H at ss_hot, and in ranges H and L at ss_cold, each with its worst
+# and margin; beta at ss_cold; thd in range H at ss_hot, and in ranges H and L at ss_cold, each with its worst
 # samples by thd beside the output-stage current of the same sample (equal seeds draw equally in
 # loop_follower and thd); a missed row still leaves its listing and makes the target fail
 SAMPLE_FIGURE = grep -H "^$(1) = " $(2)/*/*.log | sed 's|.*/\([a-z_]*sample_[0-9]*\)/.*= *|\1 |' | sort -g -k2
@@ -123,6 +123,8 @@ mismatch: venv gds
 		cat $$out; \
 	done; \
 	$(call SAMPLE_FIGURE,output_current_ua,$(LOOP_RUNS)) | grep "^ss_cold_" | sort -k1,1 > build/mismatch/current_ss_cold.txt; \
+	signoff sim $(CONFIG) beta --corner ss_cold --samples 300 > build/mismatch/beta_ss_cold.txt 2>&1 || status=1; \
+	cat build/mismatch/beta_ss_cold.txt; \
 	for run in thd_h:ss_hot thd_h:ss_cold thd_l:ss_cold; do \
 		bench=$${run%:*}; corner=$${run#*:}; out=build/mismatch/$${bench}_$$corner.txt; \
 		signoff sim $(CONFIG) $$bench --corner $$corner --samples 300 > $$out 2>&1 || status=1; \
@@ -137,9 +139,16 @@ mismatch: venv gds
 		cat $$out; \
 	done; exit $$status
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# a short bench of each block, THD at 1 MHz, the model and power-down at the crossings of the
+# specification's ranges and the skewed corners, outside CI; the powered-down operating point
+# probes device currents, so it runs on the schematic
 crossings: venv gds
-	signoff run review/crossings.toml --only spec
+	@mkdir -p build/crossings
+	@status=0; signoff run review/crossings.toml --only spec || status=1; \
+	signoff sim review/crossings.toml powerdown_op --schematic --out build/crossings/powerdown_op > build/crossings/powerdown_op.txt 2>&1 || status=1; \
+	grep -H -E '^(supply|largest_path|mirror_output|xmq1_ycg|follower_output|other)_na_mid = ' build/crossings/powerdown_op/spec/powerdown_op/*/run.log \
+		| sed 's|.*/powerdown_op/\([a-z_]*\)/run.log:|\1 |' || status=1; \
+	exit $$status
 
 # model records outside CI: the model fitted at every corner, its thd swept against
 # frequency and amplitude at tt and at ss_hot, where thd at 100 kHz is worst, and the

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the conveyor was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, stability and benches at the worst corners, and a second reading against the specification added cases C1 to C5. A second round on mismatch, layout and the model added R12 to R18, a third round on margin under mismatch, the third range and the I/Q pair added R19 to R24, and a fourth round on the enable pin and the model added R25 to R28. Each finding below has a failing case, its severity, the fix taken and the test or run that covers it. Figures for R1 to R11 and C1 to C5 come from the schematic with estimated wire loads; figures from R12 on name their view. The minor points of the third round (a defined state for an open range_m pin, dummies on signal nets, sink units side by side, zero noise shares on the extraction) are listed after the table.
+The architecture of the conveyor was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, stability and benches at the worst corners, and a second reading against the specification added cases C1 to C5. A second round on mismatch, layout and the model added R12 to R18, a third round on margin under mismatch, the third range and the I/Q pair added R19 to R24, a fourth round on the enable pin and the model added R25 to R28, and a fifth round on a faster mirror, a wide channel mode and open pins added R29 to R34. Each finding below has a failing case, its severity, the fix taken and the test or run that covers it. Figures for R1 to R11 and C1 to C5 come from the schematic with estimated wire loads; figures from R12 on name their view. The minor points of the third round (a defined state for an open range_m pin, dummies on signal nets, sink units side by side, zero noise shares on the extraction) are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -177,10 +177,35 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
      - minor
      - The OTA loads of the follower are four and eight times larger, the p pair twice as wide and the OTA gain resistors half as long, so one sigma of threshold on each follower device moves the current by 1.15 uA where it moved 2.52 uA (review_current_sensitivity, schematic, ss_cold). The p-load diode is 3 % wider than its mirror, which cancels the systematic Z offset of the long loads. Over 300 samples at ss_cold the current spans 9.4 uA to 16.1 uA (6.3 uA to 19.1 uA before), and THD spans -55.7 dBc to -46.4 dBc in range H and -57.3 dBc to -47.3 dBc in range L (make mismatch, extracted core and network). HD3 is at most -48.1 dBc, in the sample of lowest current.
      - thd_h_mismatch, thd_m_mismatch and thd_l_mismatch (30 samples at ss_cold and ss_hot); follower_current_tt, follower_current_ss_cold and pm_follower_mismatch; review_current_sensitivity; make mismatch (300 samples of loop_follower at tt and ss_cold, of thd_h at ss_hot and of thd_h and thd_l at ss_cold, doc/review_runs.rst)
-   * - R34
-     - At the cold skewed corner (fs_cold_low_supply) THD at 1 MHz read -37.0 dBc in range M and -33.9 dBc in range L on the extraction, and the model missed both by more than 5 dB. The section capacitor switches at X were transmission gates sized at ss_cold.
+   * - R29
+     - After a supply ramp with en low, range_h low and range_m open, range_m floated near 0.75 V and its input inverter conducted, 2.2 uA at tt on the extraction against the 1 uA power-down limit, because the pin's pull-down is gated by en.
      - serious
-     - Each section capacitor runs from X to its tap, the tap is switched to vmid (lvt nfet and pfet, 5 um each for section M and 10 um for section L, at most 2.4 kOhm for section M at ss_cold) and clamped to X while off, and the model carries each switch as a fixed conductance. With linear resistors in their place range L moves by at most 0.17 dB at tt, ss_cold, ff_hot and fs_cold_low_supply. The rows still miss. Range H misses at most corners from the mirror pole, and at fs_cold_low_supply ranges M and L read -36.2 dBc and -33.4 dBc because the gate-line switches of units B and C (XMG1, XMG4) lose their nfet half. With the gate lines tied to the diode line they read -40.5 dBc and -39.0 dBc (doc/design_notes.rst).
-     - thd_1mhz_h, thd_1mhz_m and thd_1mhz_l at every corner; model_thd_1mhz_h, model_thd_1mhz_m and model_thd_1mhz_l; the same rows in review/crossings.toml, which adds the fs and sf corners at both ends of temperature and supply (signoff sim of the THD benches at tt, ss_cold, ss_hot, ff_hot and the eight skewed corners, and of the model bench at tt and fs_cold_low_supply, extracted core and network)
+     - range_m enters the decoder through a NAND with en whose series nfet is off while en is low, and the en-gated pull-down stays. After the ramp the supply current is 0.0004 uA to 0.059 uA (worst ff_hot), and the wake-up settles in range L within 0.58 % of the network's range-L resistance (powerdown_open, extracted core and network).
+     - own rows powerdown_open and powerdown_open_range at every corner; the same rows and the powered-down operating point (review_powerdown_op, every path's current) in review/crossings.toml
+   * - R30
+     - A faster mirror left the planted fault of unit B's gates on the diode line above the 3 MHz rows, and both circuit-fault patches were written against the device lines of the first mirror.
+     - serious
+     - Both patches are written against the current device lines, and the mirror-pole fault now fails mirror_pole_typical, the lowest fitted pole of the three ranges at tt of at least 7 MHz. The healthy mirror reads 8.08 MHz and the faulted one 4.11 MHz (signoff run signoff/bomvey.toml, extracted core and network).
+     - faults m7_finger_half_width (function) and mirror_unit_b_on_diode_line (mirror_pole_typical) in signoff/bomvey.toml
+   * - R31
+     - A fitted mirror pole of 8 MHz at every corner and the beta row met only at one knife-edge size.
+     - moderate
+     - The aim is 8 MHz at tt. The units are 233 um2 per device at a w/l of 4.5, the highest overdrive the X window leaves with 25 mV for M7 and its cascode and a few mV to spare. The fitted pole is 8.08 MHz, 8.74 MHz and 8.89 MHz at tt in ranges H, M and L and at least 6.90 MHz at every corner (ff_hot, range H), and beta reads -0.86 % to 1.24 % at tt (30 samples) on the extraction. At ss_cold, outside the row, 30 samples read -1.84 % at mean minus 3 sigma (beta at four corners, extracted core and network). The trials are in doc/design_notes.rst.
+     - mirror_pole_typical; mirror_pole_h, mirror_pole_m and mirror_pole_l at every corner; beta_error; make mismatch (300 samples of beta at ss_cold)
+   * - R32
+     - One output cascode shared by the units put M7 into triode at ss_hot in range L.
+     - moderate
+     - Each unit keeps its own M6 and M7 cascodes, narrowed from 160 um to 120 um, and the pcasx diode is 2.3 um by 3 um. M7, its cascode, the X sink and its cascode keep at least 29.7 mV at ss_hot and 31.4 mV at ss_cold with the peak and the 0.75 uA offset (review_headroom, schematic). r_X in range H is 9.2 MOhm at tt (model fit, extracted) and 7.6 MOhm at ss_cold (schematic), which keeps the r_X term of the THD budget at 0.14 %.
+     - review_headroom at ss_hot and ss_cold; the thd and offset THD rows
+   * - R33
+     - No row checks the model's wide mode.
+     - moderate
+     - The wide mode is not built yet, so neither the model's wide mode nor its row exists.
+     - none yet
+   * - R34
+     - At a cold skewed corner (fs_cold_low_supply) THD at 1 MHz read -37.0 dBc in range M and -33.9 dBc in range L on the extraction, and the model missed both by more than 5 dB.
+     - serious
+     - Two causes. The gate-line switches of units B and C lost both halves there, and are now an lvt nfet of 10 um and an lvt pfet of 4 um by 1 um. With the faster mirror the transmission gates at x that switched the section capacitors set range L at ss_cold (-40.5 dBc against -46.2 dBc with linear resistors, schematic), so each section capacitor now runs from x to a tap switched to vmid and clamped to x while off, and the model carries each switch as a conductance. THD at 1 MHz reads -41.3 dBc or better in every range at every corner of CI, with the model within 2.0 dB (extracted core and network); the crossings are in doc/review_runs.rst.
+     - thd_1mhz_h, thd_1mhz_m and thd_1mhz_l at every corner; model_thd_1mhz_h, model_thd_1mhz_m and model_thd_1mhz_l; the same rows in review/crossings.toml, which adds the fs and sf corners at both ends of temperature and supply
 
 Of the minor points, the dummies beside the input pairs and loads of the Y amplifier and the follower now stand apart on the rails (layout/ycg.py, layout/follower.py), and the noise bench prints a share only for a device group found in that run, so on the extracted core the breakdown comes from a run with ``--schematic`` (doc/datasheet.md). The open range_m pin has a weak pull-down, a fifth of a sink finger in series with an nfet gated by en, and the range_open row shows range L selected with the pin open at every corner.

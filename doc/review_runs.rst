@@ -5,15 +5,15 @@ Four testbenches in ``review/`` check the schematic of the conveyor against
 the design's own headroom targets and budgets and against findings R1, R3, R4,
 R5 and R11 of the design review. Each is run at tt (1.8 V, 27 °C), ss_cold
 (1.62 V, −40 °C, high R and C) and ss_hot (1.62 V, 85 °C, high R and C).
-The sections from "Follower sweep" to "Mirror pole" and from "Start-up" on were
-run on the two-range design, before range M, the enable pin and the thermometer
-network were added, and have not been run again on the cells committed with this
-document. Their figures are records of that earlier design. The sections
-"Output-stage current sensitivity" and "Capacitor switches of the thermometer"
-were run on the three-range cells before the pair's bias chain
-(doc/design_notes.rst) and have not been run again since. The sections
+The sections "Headroom", "Mirror pole", "Powered-down operating point" and
+"Crossings" were run on the cells committed with this document, as were
 "Follower under mismatch", "THD under mismatch" and "Bias currents of the
-pair" were run on the current cells. The review
+pair" where they say so. The follower sweep, offset sensitivity and
+output-stage current sensitivity decks were run again by ``make review`` on
+these cells, but their tables below were not brought up to date and remain
+records of the earlier cells named in each section. The section "Start-up" was run on the two-range design and "Capacitor
+switches of the thermometer" on the three-range cells before the section
+capacitors were returned to vmid, and neither has been run again. The review
 figures were produced on the schematic by
 
 .. code-block:: sh
@@ -114,36 +114,36 @@ The range-L Y sink figures of the same run differ from them by less than 1 mV.
    =============================================  ======================================  ============  ======  =======  ======
    row                                            figure                                  target        tt      ss_cold  ss_hot
    =============================================  ======================================  ============  ======  =======  ======
-   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.202   0.255    0.155
-   Y sink device, Vds − Vdsat                     ``ysink_device_margin_v``               positive      0.0431  0.0494   0.0441
-   Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.159   0.206    0.111
-   folding sinks, Vds − Vdsat                     ``fold_a_sink_margin_v``, ``fold_b_``   positive      0.0310  0.0329   0.0295
-   gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.171   1.234    1.156
-   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.456   1.357    1.256
-   gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.285   0.123    0.100
-   gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.339   0.169    0.160
-   Vsg6 at the range-L peak                       ``l_peak_vsg6_v``                       1.02 V        0.641   0.819    0.628
-   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.707   0.350    0.540
+   Y sink, V(y) less both Vdsat                   ``ysink_margin_v``                      0.2 V         0.202   0.256    0.157
+   Y sink device, Vds − Vdsat                     ``ysink_device_margin_v``               positive      0.0430  0.0499   0.0454
+   Y sink cascode, Vds − Vdsat                    ``ysink_cascode_margin_v``              positive      0.159   0.207    0.111
+   folding sinks, Vds − Vdsat                     ``fold_a_sink_margin_v``, ``fold_b_``   positive      0.0312  0.0337   0.0312
+   gate of M1 at the range-L peak                 ``l_peak_g1_v``                         1.2 V         1.172   1.234    1.156
+   folded-cascode output limit                    ``l_peak_g1_limit_v``                   1.32 V        1.456   1.357    1.255
+   gate of M1, margin in range L                  ``l_peak_g1_margin_v``                  0.12 V        0.284   0.123    0.100
+   gate of M1, margin in range H                  ``h_peak_g1_margin_v``                  0.12 V        0.338   0.169    0.160
+   Vsg6 at the range-L peak                       ``l_peak_vsg6_v``                       1.02 V        0.689   0.857    0.678
+   Vds1 at the range-L peak                       ``l_peak_vds1_v``                       0.15 V        0.660   0.312    0.490
    Vdsat1 at the range-L peak                     ``l_peak_vdsat1_v``                     about 0.1 V   0.068   0.054    0.082
-   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.639   0.296    0.458
-   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.340   0.286    0.179
-   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.332   0.271    0.167
-   M7, Vsd − Vsdsat                               ``x_top_m7_margin_v``                   positive      0.073   0.062    0.069
-   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.259   0.209    0.097
-   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.334   0.263    0.144
-   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.331   0.262    0.142
-   X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0440  0.0494   0.0439
-   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.287   0.213    0.098
-   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.465   0.376    0.315
+   drain of M1, Vds1 − Vdsat1                     ``l_peak_vds1_margin_v``                0.05 V        0.592   0.258    0.408
+   X top, vdd − X less both Vsdsat, range H       ``h_x_top_margin_v``                    0.26 V        0.297   0.254    0.136
+   X top, vdd − X less both Vsdsat, range L       ``l_x_top_margin_v``                    0.26 V        0.287   0.238    0.122
+   M7, Vsd − Vsdsat                               ``x_top_m7_margin_v``                   positive      0.037   0.033    0.032
+   M7 cascode, Vsd − Vsdsat                       ``x_top_m7_cascode_margin_v``           positive      0.250   0.204    0.090
+   X bottom, X less both Vdsat, range H           ``h_x_bottom_margin_v``                 0.11 V        0.334   0.264    0.147
+   X bottom, X less both Vdsat, range L           ``l_x_bottom_margin_v``                 0.11 V        0.331   0.263    0.144
+   X sink device, Vds − Vdsat                     ``x_bottom_sink_margin_v``              positive      0.0440  0.0499   0.0452
+   X sink cascode, Vds − Vdsat                    ``x_bottom_cascode_margin_v``           positive      0.287   0.213    0.099
+   Z top, vdd − Z − Vsdsat16                      ``z_top_margin_v``                      0.25 V        0.463   0.376    0.315
    Z bottom, Z − Vdsat17                          ``z_bottom_margin_v``                   0.25 V        0.476   0.376    0.315
-   resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029    0.153
+   resistor switch, nfet overdrive                ``switch_r_nfet_overdrive_v``           0.06 V        0.230   0.029    0.152
    resistor switch, pfet overdrive                ``switch_r_pfet_overdrive_v``           0.06 V        0.386   0.071    0.309
-   resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   81      355      207
-   capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.230   0.032    0.154
-   capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.386   0.068    0.308
-   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   69      295      163
-   r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          13.7    10.5     14.4
-   r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        4.56    3.49     4.79
+   resistor switch, on resistance (Ω)             ``switch_r_on_ohm``                                   122     535      311
+   capacitor switch, nfet overdrive               ``switch_c_nfet_overdrive_v``           0.06 V        0.230   0.028    0.152
+   capacitor switch, pfet overdrive               ``switch_c_pfet_overdrive_v``           0.06 V        0.386   0.070    0.308
+   capacitor switch, on resistance (Ω)            ``switch_c_on_ohm``                                   244     1084     625
+   r_x at 1 kHz, range H (MΩ)                     ``r_x_h_mohm``                          8 MΩ          9.6     7.6      10.2
+   r_x at 1 kHz, range L (MΩ)                     ``r_x_l_mohm``                                        3.20    2.51     3.41
    =============================================  ======================================  ============  ======  =======  ======
 
 The figures are in volts unless the row says otherwise. The target column
@@ -152,35 +152,39 @@ would move to an isolated p-well or the mirror unit would grow, and the 8 MΩ
 of r_x that the THD budget assumes. The switch rows hold the lower end of the
 0.06 V to 0.16 V overdrive target.
 
-The drain of M1 keeps 0.296 V at the range-L peak at ss_cold, far above the
-50 mV threshold, so neither fall-back for M1 is needed. Vsg6 is 0.2 V below
+The drain of M1 keeps 0.258 V at the range-L peak at ss_cold, far above the
+50 mV threshold, so neither fall-back for M1 is needed. Vsg6 is 0.16 V below
 its 1.02 V budget, mainly because the lvt PMOS threshold at ss_cold is lower
-than estimated (see below).
+than estimated (see below). M6 keeps 38 mV to 48 mV over its Vsdsat at the
+peaks of both ranges at all three corners (``h_peak_m6_a_margin_v``,
+``l_peak_m6_a_margin_v``, ``l_peak_m6_c_margin_v``), and its cascode at least
+0.31 V.
 
 The following margins are below target.
 
-* At ss_hot the Y sink has 0.155 V of headroom over both Vdsat, against
-  0.2 V, because the sink Vdsat is 0.202 V there against 0.169 V at tt. The
+* At ss_hot the Y sink has 0.157 V of headroom over both Vdsat, against
+  0.2 V, because the sink Vdsat is 0.201 V there against 0.169 V at tt. The
   ncas line places sink_a at 0.213 V (tt), 0.182 V (ss_cold) and 0.246 V
   (ss_hot), so every sink device sits 43 mV to 49 mV above its Vdsat, and so
   do the X sink devices, which share the line.
-* At ss_hot the X top keeps 0.179 V in range H and 0.167 V in range L over
-  both Vsdsat, against the 0.26 V targeted at ss_cold. The high-R network
-  swings X furthest at this corner, while the devices have their highest
-  saturation voltages. M7 and the two cascodes still keep at least 62 mV at
-  the plain 80 % peaks and the sinks at least 43 mV, and the next section
-  adds the offset.
+* At ss_hot the X top keeps 0.136 V in range H and 0.122 V in range L over
+  both Vsdsat, against the 0.26 V targeted at ss_cold, and at ss_cold 0.254 V
+  and 0.238 V. The high-R network swings X furthest at ss_hot, while the
+  devices have their highest saturation voltages, and the mirror units now
+  run at a higher overdrive for their pole (doc/design_notes.rst). M7 keeps
+  at least 32 mV and its cascode at least 90 mV at the plain 80 % peaks, the
+  sinks at least 43 mV, and the next section adds the offset.
 * At ss_hot the gate of M1 reaches 1.156 V at the range-L peak, 0.100 V below
-  the 1.256 V output limit of the folded cascode, against the 0.12 V targeted
-  at ss_cold. At ss_cold it keeps 0.123 V. Range-L THD at ss_hot is −50.3 dBc
-  or better with the offset current in either direction (next section).
-* The folding sinks of the Y amplifier sit 29 mV to 36 mV above their Vdsat.
+  the 1.255 V output limit of the folded cascode, against the 0.12 V targeted
+  at ss_cold. At ss_cold it keeps 0.123 V.
+* The folding sinks of the Y amplifier sit 31 mV to 37 mV above their Vdsat.
   Their drains (fold_a, fold_b) follow the ncas line through the folding
   cascodes, at 0.201 V (tt), 0.165 V (ss_cold) and 0.232 V (ss_hot).
-* At ss_cold the nfet of the resistor switch has 29 mV of overdrive and
-  that of the capacitor switch 32 mV, below the 0.06 V target. Their pfets
-  have 71 mV and 68 mV. The on resistance reaches 355 Ω in series with the
-  26.7 kΩ and 295 Ω at X. The switches are sized near a W/L of 100.
+* At ss_cold the nfet of the range-L resistor switch has 29 mV of overdrive and
+  that of the range-L capacitor switch 28 mV, below the 0.06 V target. Their
+  pfets have 71 mV and 70 mV. Both switches sit at vmid. The on resistance
+  reaches 535 Ω in series with the 26.7 kΩ and 1084 Ω in series with the
+  4 pF capacitor, whose zero then lies near 37 MHz.
 
 X window with the offset
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -206,63 +210,61 @@ and the other three from the ``review`` target.
    ============================  =================================================  ======  =======  ======  ======
    end, device                   figure                                             tt      ss_cold  ss_hot  ff_hot
    ============================  =================================================  ======  =======  ======  ======
-   range H, X at the top         ``h_x_top_offset_v``                               1.278   1.211    1.241   1.335
-   range H top, M7               ``h_x_top_offset_m7_margin_v``                     0.075   0.064    0.069   0.081
-   range H top, M7 cascode       ``h_x_top_offset_m7_cascode_margin_v``             0.201   0.155    0.037   0.270
-   range H, X at the bottom      ``h_x_bottom_offset_v``                            0.521   0.392    0.370   0.655
-   range H bottom, X sink        ``h_x_bottom_offset_sink_margin_v``                0.044   0.049    0.042   0.036
-   range H bottom, sink cascode  ``h_x_bottom_offset_sink_cascode_margin_v``        0.230   0.149    0.032   0.327
-   range L, X at the top         ``l_x_top_offset_v``                               1.235   1.173    1.196   1.293
-   range L top, M7               ``l_x_top_offset_m7_margin_v``                     0.071   0.060    0.067   0.076
-   range L top, M7 cascode       ``l_x_top_offset_m7_cascode_margin_v``             0.244   0.194    0.081   0.312
-   range L, X at the bottom      ``l_x_bottom_offset_v``                            0.563   0.440    0.419   0.690
-   range L bottom, X sink        ``l_x_bottom_offset_sink_margin_v``                0.044   0.049    0.044   0.036
-   range L bottom, sink cascode  ``l_x_bottom_offset_sink_cascode_margin_v``        0.272   0.196    0.081   0.362
+   range H, X at the top         ``h_x_top_offset_v``                               1.276   1.207    1.235   1.334
+   range H top, M7               ``h_x_top_offset_m7_margin_v``                     0.040   0.036    0.033   0.039
+   range H top, M7 cascode       ``h_x_top_offset_m7_cascode_margin_v``             0.193   0.151    0.032   0.259
+   range H, X at the bottom      ``h_x_bottom_offset_v``                            0.522   0.392    0.372   0.655
+   range H bottom, X sink        ``h_x_bottom_offset_sink_margin_v``                0.044   0.049    0.043   0.035
+   range H bottom, sink cascode  ``h_x_bottom_offset_sink_cascode_margin_v``        0.231   0.150    0.034   0.327
+   range L, X at the top         ``l_x_top_offset_v``                               1.234   1.170    1.193   1.293
+   range L top, M7               ``l_x_top_offset_m7_margin_v``                     0.035   0.031    0.030   0.033
+   range L top, M7 cascode       ``l_x_top_offset_m7_cascode_margin_v``             0.236   0.189    0.074   0.300
+   range L, X at the bottom      ``l_x_bottom_offset_v``                            0.563   0.440    0.420   0.690
+   range L bottom, X sink        ``l_x_bottom_offset_sink_margin_v``                0.044   0.050    0.045   0.035
+   range L bottom, sink cascode  ``l_x_bottom_offset_sink_cascode_margin_v``        0.272   0.197    0.082   0.361
    ============================  =================================================  ======  =======  ======  ======
 
-Every X-path device keeps at least 32 mV at ss_hot and ss_cold, and the
-least margins are those of the two cascodes at ss_hot in range H (37 mV at
-the top and 32 mV at the bottom). M7 and the X sink hold their margin across
-the corners, because pcasx and ncas come from diodes of the same device types
-as they are. The X sink carries its 15 µA at every point of the swing, so its
-margin is the one that ncas sets at each corner. With the offset taken from
-the peak the cascodes gain about 0.13 V at ss_hot, and M7 gains 16 mV in
-range H.
+Every X-path device keeps at least 29.7 mV at ss_hot and 31.4 mV at ss_cold.
+The least margins are those of M7 in range L at ss_hot (29.7 mV) and of the
+M7 cascode and the sink cascode in range H at ss_hot (32.3 mV and 34.0 mV).
+The pcasx diode splits the top of the window evenly between M7 and its
+cascode at ss_hot. M7 and the X sink hold their margin across the corners,
+because pcasx and ncas come from diodes of the same device types as they are.
+The X sink carries its 15 µA at every point of the swing, so its margin is the
+one that ncas sets at each corner. With the offset taken from the peak the
+cascodes gain about 0.13 V at ss_hot.
 
-``thd_h_offset`` and ``thd_l_offset`` run the THD bench with a DC source of
-0.75 µA from vrefy into y (``inject`` = 0.75u, which moves X down) and out of
-y (``inject`` = −0.75u, X up). Both were run at every corner on the extracted
-core with
+``thd_h_offset``, ``thd_m_offset`` and ``thd_l_offset`` run the THD bench
+with a DC source of 0.75 µA from vrefy into y (``inject`` = 0.75u, which moves
+X down) and out of y (``inject`` = −0.75u, X up). The table comes from the
+rows thd_h_offset, thd_m_offset and thd_l_offset of
+``signoff run signoff/bomvey.toml`` on the extracted core and network. Every
+case meets the −40 dBc rows, with at least 2.8 dB to spare, and all but one
+meet the −45 dBc aim. The one that misses it is range H at ss_hot with X up
+(−42.8 dBc), where M7 and its cascode keep about 32 mV each.
 
-.. code-block:: sh
-
-   signoff sim signoff/bomvey.toml thd_h_offset --corner ss_hot
-
-and likewise for ``thd_l_offset`` and the other corners. Every case meets the
-−45 dBc target with at least 2.4 dB to spare, and the −40 dBc rows with at
-least 7.4 dB.
-
-.. table:: THD with 0.75 µA of DC current injected at Y (thd_h_offset, thd_l_offset, extracted core, dBc)
+.. table:: THD with 0.75 µA of DC current injected at Y (thd_h_offset, thd_m_offset, thd_l_offset, extracted core and network, dBc)
 
    ======  =======  ========  ======
    range   corner   X down    X up
    ======  =======  ========  ======
-   H       tt       −52.6     −53.2
-   H       ss_cold  −47.4     −49.2
-   H       ss_hot   −48.1     −47.7
-   H       ff_hot   −52.0     −53.6
-   L       tt       −53.9     −53.8
-   L       ss_cold  −50.0     −50.1
-   L       ss_hot   −50.4     −50.3
-   L       ff_hot   −51.8     −52.3
+   H       tt       −54.3     −50.9
+   H       ss_cold  −49.4     −46.3
+   H       ss_hot   −50.8     −42.8
+   H       ff_hot   −56.9     −54.9
+   M       tt       −53.9     −52.1
+   M       ss_cold  −50.4     −48.0
+   M       ss_hot   −50.2     −45.8
+   M       ff_hot   −57.5     −56.2
+   L       tt       −53.3     −52.4
+   L       ss_cold  −50.1     −48.7
+   L       ss_hot   −49.2     −47.1
+   L       ff_hot   −56.7     −56.3
    ======  =======  ========  ======
 
-On the schematic (the same benches with ``--schematic``, run by
-``make results``) the worst cases are −47.7 dBc in range H and −49.9 dBc in
-range L, both at ss_cold with X moved down. In the earlier design, before the sink line and the mirror cascodes were
-resized (design notes), the same injection on the schematic gave −46.4 dBc
-and −42.9 dBc in range H at ss_hot, with the M7 cascode and the X sink out of
-saturation at the offset peaks.
+With the first mirror (700 µm² units, 160 µm cascodes) the worst case was
+−47.7 dBc, range H at ss_hot with X up. The faster mirror spends that margin
+on its overdrive.
 
 Device thresholds
 ~~~~~~~~~~~~~~~~~
@@ -282,7 +284,7 @@ design's estimates start from the kit's ss values at 27 °C and add 70 mV to
    reference pfet_01v8          ``vth_pfet_01v8_ref_v``               1.056  1.165    1.08
    reference pfet_01v8_lvt      ``vth_pfet_01v8_lvt_ref_v``           0.460  0.683    0.74
    M1 (source at Y)             ``vth_m1_v``                          0.718  0.792
-   M6                           ``vth_m6_v``                          0.453  0.674
+   M6                           ``vth_m6_v``                          0.452  0.673
    M7 cascode                   ``vth_m7_cascode_v``                  0.541  0.743
    X sink unit                  ``vth_x_sink_v``                      0.526  0.613
    Y amplifier input pair       ``vth_y_pair_v``                      0.647  0.791
@@ -314,22 +316,36 @@ its value at 1 kHz.
    ===============================  ========  ===========  ===========  ===========
    figure                           target    tt           ss_cold      ss_hot
    ===============================  ========  ===========  ===========  ===========
-   ``mirror_pole_h_hz``             5 MHz     5.52 MHz     7.28 MHz     5.19 MHz
-   ``mirror_pole_l_hz``             5 MHz     5.62 MHz     7.43 MHz     5.29 MHz
-   ``gain_1khz_h``                            1.0018       0.9998       1.0013
-   ``gain_1khz_l``                            1.0019       0.9998       1.0013
+   ``mirror_pole_h_hz``             5 MHz     12.6 MHz     15.8 MHz     11.8 MHz
+   ``mirror_pole_l_hz``             5 MHz     13.1 MHz     16.7 MHz     12.4 MHz
+   ``gain_1khz_h``                            1.0027       0.9991       1.0016
+   ``gain_1khz_l``                            1.0027       0.9991       1.0016
    ``peaking_h_db``, ``_l_db``                0            0            0
    ===============================  ========  ===========  ===========  ===========
 
-The pole is above the 5 MHz of the THD budget at all three corners, lowest at
-ss_hot, and is nearly the same in both ranges, as the unit mirror intends. The
+The pole is far above the 5 MHz of the THD budget at all three corners, lowest
+at ss_hot, and nearly the same in all ranges, as the unit mirror intends. The
 response shows no peaking. The model bench fits a first-order pole to the same
-transfer on the extracted core (mirror_pole_h and mirror_pole_l, own rows of
-at least 3 MHz). That fit spans 10 kHz to 3 MHz and reads lower than the
-−3 dB point here, 3.98 MHz in range H at tt and 3.32 MHz at ff_hot
-(``signoff sim signoff/bomvey.toml model --corner tt``, and ``--corner
-ff_hot``), because the cascode and Y-port poles above it add phase inside the
-band.
+transfer on the extracted core (mirror_pole_h, mirror_pole_m and mirror_pole_l,
+own rows of at least 3 MHz at every corner, and mirror_pole_typical, the lowest
+of the three at tt, of at least 7 MHz). That fit spans 10 kHz to 3 MHz and
+reads lower than the −3 dB point here, because the cascode and Y-port poles
+above it add phase inside the band. On the extraction it reads as follows
+(``signoff run signoff/bomvey.toml``).
+
+.. table:: Fitted mirror pole (model bench, extracted core and network, MHz)
+
+   =======  =======  =======  =======
+   corner   range H  range M  range L
+   =======  =======  =======  =======
+   tt       8.08     8.74     8.89
+   ss_cold  10.22    11.23    11.47
+   ss_hot   7.50     8.13     8.28
+   ff_hot   6.90     7.40     7.50
+   =======  =======  =======  =======
+
+With the first mirror (700 µm² units) the same fit read 3.98 MHz in range H at
+tt and 3.32 MHz at ff_hot, and the −3 dB point here 5.52 MHz at tt.
 
 Follower under mismatch
 -----------------------
@@ -463,35 +479,285 @@ in every case.
 Crossings
 ---------
 
-``make crossings`` runs ``review/crossings.toml`` with ``--only spec``: one
-short bench for each block, on the extracted core, at the crossings that the
-specification's ranges allow. Each row holds the specification's limit, or the
-own row's limit for pole_switch and startup_settle. All nine rows were met at
-all four crossings.
+``make crossings`` runs ``review/crossings.toml`` with ``--only spec`` on the
+extracted core and network: a short bench of each block, THD at 1 MHz in every
+range, the model bench and the two power-down rows, at four crossings of the
+specification's ranges and at the skewed process corners fs and sf at −40 °C
+and 85 °C and at 1.62 V (high R and C) and 1.98 V (low R and C). Each row holds
+the specification's limit, or the own row's limit where the specification has
+none. Sixteen of the eighteen rows were met at all twelve corners. Two missed
+at fs_hot_low_supply, and both stand in signoff/pending:
 
-.. table:: Crossings (make crossings, extracted core)
+* startup_settle read 40.1 µs against 10 µs. X settles within 1.2 µs, but Z
+  stays 5.75 mV from X at the 80 % swing of 100 kHz, above the 5 mV band of the
+  row, so it never counts as settled. The same tracking error is 4.39 mV at
+  ss_hot. It is the follower's error at full swing, which the mirror change
+  does not reach, and it has not been mended for the skewed corners.
+* thd_1mhz_h read −39.48 dBc against −40 dBc, from the Y port's impedance
+  against the mixer and from the mirror pole at that corner. Ranges M and L
+  keep −41.3 dBc and −40.0 dBc there.
 
-   ====================  ============================  ===========================  ===================================  ====================================
-   Figure                ss, −40 °C, 1.98 V, high R C   ff, 85 °C, 1.62 V, low R C   ss, 27 °C, 1.8 V, low R C            ff, 27 °C, 1.8 V, high R C
-   ====================  ============================  ===========================  ===================================  ====================================
-   \|Z_Y\| (Ohm)         40.5                          60.6                         46.3                                 57.1
-   pm_ycg (deg)          70.7                          67.4                         68.3                                 70.2
-   beta error (%)        0.109                         0.165                        0.086                                0.196
-   buffer (MHz)          16.9                          14.1                         16.8                                 13.0
-   pm_follower (deg)     88.4                          72.5                         72.4                                 87.7
-   pole_switch (%)       0.34                          0.66                         0.01                                 0.19
-   thd_h (dBc)           −53.8                         −51.5                        −53.9                                −52.5
-   thd_l (dBc)           −54.7                         −51.1                        −55.0                                −52.6
-   startup_settle (µs)   1.73                          1.70                         1.61                                 1.81
-   ====================  ============================  ===========================  ===================================  ====================================
+.. list-table:: Block rows at the crossings (make crossings, extracted core and network)
+   :header-rows: 1
 
-The margins of R18 (sink devices 43 mV to 49 mV above their saturation
-voltage, 0.155 V across the Y sink at ss_hot, 29 mV to 32 mV of overdrive on
-the nfet halves of the range switches at ss_cold) break no row at these
-crossings, or in the 30-sample THD run at ss_cold (next section). The fast and
-hot corner at 1.62 V is the worst crossing for THD in both ranges (−51.5 dBc
-and −51.1 dBc) and for pm_ycg (67.4 deg). Start-up takes 1.6 µs to 1.8 µs at
-the crossings.
+   * - Corner
+     - \|Z_Y\| (Ohm)
+     - pm_ycg (deg)
+     - beta (%)
+     - buffer (MHz)
+     - pm_follower (deg)
+     - pole_switch (%)
+     - thd_h (dBc)
+     - thd_m (dBc)
+     - thd_l (dBc)
+     - startup (µs)
+   * - ss_cold_high_supply
+     - 21.9
+     - 58.8
+     - 0.15
+     - 18.3
+     - 78.9
+     - 0.20
+     - −50.8
+     - −50.9
+     - −50.9
+     - 5.12
+   * - ff_hot_low_supply
+     - 33.6
+     - 56.2
+     - 0.31
+     - 13.9
+     - 62.8
+     - 0.25
+     - −52.6
+     - −52.9
+     - −52.8
+     - 4.80
+   * - ss_low_passives
+     - 25.6
+     - 56.3
+     - 0.12
+     - 16.4
+     - 62.8
+     - 0.13
+     - −54.0
+     - −54.2
+     - −54.0
+     - 4.84
+   * - ff_high_passives
+     - 30.9
+     - 59.1
+     - 0.32
+     - 14.1
+     - 77.7
+     - 0.23
+     - −51.6
+     - −51.8
+     - −51.7
+     - 5.12
+   * - fs_cold_low_supply
+     - 25.3
+     - 57.7
+     - 0.14
+     - 10.0
+     - 79.0
+     - 0.20
+     - −50.2
+     - −50.6
+     - −50.6
+     - 5.24
+   * - fs_cold_high_supply
+     - 18.2
+     - 52.9
+     - 0.38
+     - 18.6
+     - 66.5
+     - 0.19
+     - −56.4
+     - −56.7
+     - −56.7
+     - 4.76
+   * - fs_hot_low_supply
+     - 40.5
+     - 59.3
+     - 0.29
+     - 10.5
+     - 75.8
+     - 0.38
+     - −46.7
+     - −46.8
+     - −47.0
+     - 40.10
+   * - fs_hot_high_supply
+     - 29.9
+     - 54.9
+     - 0.50
+     - 14.7
+     - 62.7
+     - 0.32
+     - −56.7
+     - −57.6
+     - −56.4
+     - 4.84
+   * - sf_cold_low_supply
+     - 26.0
+     - 61.0
+     - −0.25
+     - 8.7
+     - 80.3
+     - 0.15
+     - −47.7
+     - −47.8
+     - −47.5
+     - 5.12
+   * - sf_cold_high_supply
+     - 18.4
+     - 55.5
+     - 0.08
+     - 20.6
+     - 67.5
+     - 0.13
+     - −52.5
+     - −52.5
+     - −52.4
+     - 4.64
+   * - sf_hot_low_supply
+     - 39.9
+     - 61.3
+     - 0.03
+     - 12.3
+     - 75.7
+     - 0.24
+     - −48.2
+     - −48.3
+     - −48.2
+     - 5.16
+   * - sf_hot_high_supply
+     - 29.4
+     - 56.5
+     - 0.28
+     - 16.0
+     - 62.8
+     - 0.16
+     - −54.9
+     - −55.2
+     - −55.0
+     - 4.72
+
+.. list-table:: THD at 1 MHz with HD2 and HD3, model against transistors, and the open pin in power-down (make crossings, extracted core and network)
+   :header-rows: 1
+
+   * - Corner
+     - range H (dBc)
+     - range M (dBc)
+     - range L (dBc)
+     - model minus transistors, H, M, L (dB)
+     - powerdown_open (µA)
+     - powerdown_open_range (%)
+   * - ss_cold_high_supply
+     - −44.8 (−44.8, −69.0)
+     - −47.2 (−47.3, −72.0)
+     - −46.6 (−46.7, −67.2)
+     - −0.54, −0.90, −0.65
+     - 0.0004
+     - 0.90
+   * - ff_hot_low_supply
+     - −40.6 (−40.7, −62.5)
+     - −42.6 (−42.6, −64.3)
+     - −41.2 (−41.3, −58.8)
+     - −0.80, −0.99, −0.70
+     - 0.0566
+     - 0.36
+   * - ss_low_passives
+     - −43.1 (−43.1, −65.0)
+     - −45.2 (−45.3, −67.0)
+     - −44.0 (−44.1, −61.9)
+     - −0.53, −0.85, −0.52
+     - 0.0006
+     - 0.43
+   * - ff_high_passives
+     - −42.3 (−42.4, −67.5)
+     - −44.6 (−44.6, −69.0)
+     - −43.6 (−43.6, −63.5)
+     - −0.78, −1.22, −0.90
+     - 0.0027
+     - 0.65
+   * - fs_cold_low_supply
+     - −43.0 (−43.0, −68.4)
+     - −45.0 (−45.0, −69.4)
+     - −44.1 (−44.1, −64.1)
+     - −0.95, −1.56, −1.20
+     - 0.0004
+     - 0.43
+   * - fs_cold_high_supply
+     - −44.4 (−44.5, −68.3)
+     - −46.3 (−46.3, −70.1)
+     - −45.0 (−45.0, −64.6)
+     - −0.56, −0.66, −0.35
+     - 0.0006
+     - 0.38
+   * - fs_hot_low_supply
+     - −39.5 (−39.5, −63.8)
+     - −41.3 (−41.4, −65.0)
+     - −40.0 (−40.1, −58.7)
+     - −1.22, −1.66, −1.39
+     - 0.1486
+     - 0.39
+   * - fs_hot_high_supply
+     - −40.7 (−40.7, −62.4)
+     - −42.2 (−42.3, −63.3)
+     - −40.5 (−40.6, −57.7)
+     - −0.97, −1.09, −0.80
+     - 0.1684
+     - 0.11
+   * - sf_cold_low_supply
+     - −44.3 (−44.5, −58.9)
+     - −47.3 (−47.7, −59.6)
+     - −46.8 (−47.3, −57.9)
+     - 0.72, 0.43, 0.52
+     - 0.0003
+     - 1.27
+   * - sf_cold_high_supply
+     - −45.6 (−45.6, −68.3)
+     - −47.7 (−47.8, −70.4)
+     - −46.8 (−46.8, −65.3)
+     - −0.11, −0.21, −0.05
+     - 0.0004
+     - 0.89
+   * - sf_hot_low_supply
+     - −41.6 (−41.6, −65.8)
+     - −44.3 (−44.3, −68.4)
+     - −43.5 (−43.5, −62.6)
+     - −0.26, −0.39, −0.40
+     - 0.0015
+     - 0.85
+   * - sf_hot_high_supply
+     - −43.0 (−43.0, −65.0)
+     - −45.2 (−45.3, −67.1)
+     - −43.9 (−44.0, −61.8)
+     - −0.25, −0.52, −0.29
+     - 0.0016
+     - 0.45
+
+
+HD2 sets THD at 1 MHz at every crossing, and HD3 is at most −57.7 dBc. The
+model stays within 1.7 dB of the transistors everywhere. The open-pin
+power-down current is highest at the hot fs corners, 0.149 µA and 0.168 µA,
+above the 0.1 µA aim and far inside the 1 µA row.
+
+Powered-down operating point
+----------------------------
+
+``make crossings`` also runs ``review/powerdown_op.sp`` at every crossing on
+the schematic, because it reads device currents, with en low and range_m at
+mid-rail. The supply current is at most 1.2 nA at every crossing but the fs
+corners at 85 °C and ff_hot_low_supply. At fs_hot_low_supply and
+fs_hot_high_supply it is 108 nA, of which the off M7 units pass 90 nA into X
+and the Y amplifier's gate pull-down XMQ1 18 nA. At ff_hot_low_supply it is
+32 nA (M7 units 26 nA). At the three review corners of ``make review`` it is
+0.24 nA at tt, 0.09 nA at ss_cold and 1.26 nA at ss_hot. The M7 units are the
+largest path wherever the current exceeds a few nA. The 0.1 µA aim is missed
+by the M7 units at the hot fs corners; no row holds the aim.
 
 Offset of Z
 -----------

@@ -1,6 +1,6 @@
 # Bomvey
 
-Bomvey is a second-generation voltage conveyor (VCII) on SKY130, used as a three-range transimpedance amplifier behind the passive mixer of a 2.4 GHz receiver. The mixer current enters the low-impedance Y port, which a regulated common gate holds at 0.45 V. A cascoded PMOS mirror copies the current to the high-impedance X port, where the gain resistor and the channel capacitor turn it into a voltage about mid-rail. A closed-loop class-AB follower with two auxiliary amplifiers copies X to the low-impedance Z port, which drives the ADC. The range pins select 80 kOhm with 5 uA full scale (range H), 40 kOhm with 10 uA (range M) or 20 kOhm with 20 uA (range L) in steps of 6 dB, and keep the channel pole at 1 MHz in every range. The network is a thermometer: an always-on 80 kOhm and capacitor, and sections M and L that each add a resistor switched at its vmid end, a capacitor switched at X and a 15 uA bias unit. A static decoder of en, range_h and range_m drives the sections and the units. With en low the conveyor is powered down: the bias input is shunted to vss, every bias line and output gate is held on the rail that turns it off, X rests at vmid and Z is left high-impedance.
+Bomvey is a second-generation voltage conveyor (VCII) on SKY130, used as a three-range transimpedance amplifier behind the passive mixer of a 2.4 GHz receiver. The mixer current enters the low-impedance Y port, which a regulated common gate holds at 0.45 V. A cascoded PMOS mirror copies the current to the high-impedance X port, where the gain resistor and the channel capacitor turn it into a voltage about mid-rail. A closed-loop class-AB follower with two auxiliary amplifiers copies X to the low-impedance Z port, which drives the ADC. The range pins select 80 kOhm with 5 uA full scale (range H), 40 kOhm with 10 uA (range M) or 20 kOhm with 20 uA (range L) in steps of 6 dB, and keep the channel pole at 1 MHz in every range. The network is a thermometer: an always-on 80 kOhm and capacitor, and sections M and L that each add a resistor and a capacitor, both switched at their vmid ends, and a 15 uA bias unit. The capacitor of an off section is clamped to X, so it holds no charge. A static decoder of en, range_h and range_m drives the sections and the units. With en low the conveyor is powered down: the bias input is shunted to vss, every bias line and output gate is held on the rail that turns it off, X rests at vmid and Z is left high-impedance.
 
 | Range | range_h | range_m | Gain resistance | Channel capacitance | Y and X bias | Full scale |
 |---|---|---|---|---|---|---|
@@ -100,11 +100,11 @@ The rows of the drawn macros come from their own sign-off runs (`signoff run sig
 | iq | I/Q phase mismatch at 1 MHz, worst range, every one of 30 mismatch samples | at most 1 deg | 0.0329 to 0.637 deg | 0.041 to 0.722 deg (ss_hot) |
 <!-- end of macro results -->
 
-The schematic misses the channel-pole row at tt (26.5 %), because the always-on capacitor is trimmed for the capacitance that the drawn core and the top cell's wiring add at X and the schematic carries no wire loads; on the extracted core and network the poles of ranges H, M and L are 1.017 MHz, 1.011 MHz and 1.009 MHz, and on the drawn macro 0.999 MHz, 1.002 MHz and 1.004 MHz (pole bench of signoff/top.toml). The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core in ranges H, M and L with en high, so its rows judge all three ranges, and it prints HD2 and HD3 of both views at 1 MHz in each. Most of range L's distortion at 1 MHz at ss_cold comes from the capacitor switches at X, whose channel charge joins and leaves X with the swing, and the model carries a switch resistance that follows X for each section.
+The schematic misses the channel-pole row at tt (26.5 %), because the always-on capacitor is trimmed for the capacitance that the drawn core and the top cell's wiring add at X and the schematic carries no wire loads; on the extracted core and network the poles of ranges H, M and L are 1.017 MHz, 1.011 MHz and 1.009 MHz, and on the drawn macro 0.999 MHz, 1.002 MHz and 1.004 MHz (pole bench of signoff/top.toml). The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core in ranges H, M and L with en high, so its rows judge all three ranges, and it prints HD2 and HD3 of both views at 1 MHz in each. At 1 MHz HD2 sets the distortion in every range, mostly from the Y port's impedance against the mixer's 10 kOhm and from the mirror pole moving with the signal current. The section switches sit at vmid, and the model carries each as a fixed conductance.
 
-The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_h, both at every corner, in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
+The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row at every corner, and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_typical (4.11 MHz against at least 7 MHz at tt, where the healthy mirror reads 8.08 MHz), in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 
-Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold, thd_h with 300 samples at ss_hot, and thd_h and thd_l with 300 samples at ss_cold on the extracted core and network, and lists the worst THD samples with the output-stage current of the same seed. `make review` runs the review decks on the schematic (output-stage current sensitivity, headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD in every range, recorded in `doc/model_records.rst`, and `make datasheet` writes the datasheet's curves, parameter table and layout plots. The model records, the datasheet, the 300-sample records and the bias-match record were run on the current cells. The current-sensitivity record and the capacitor-switch record were run on the cells before the pair's bias chain (doc/design_notes.rst), and the other review runs and the crossings on the two-range design; none of these has been run again.
+Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold, beta with 300 samples at ss_cold, thd_h with 300 samples at ss_hot, and thd_h and thd_l with 300 samples at ss_cold on the extracted core and network, and lists the worst THD samples with the output-stage current of the same seed. `make review` runs the review decks on the schematic (output-stage current sensitivity, headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs a short bench of each block, the THD benches at 1 MHz, the model bench and the power-down benches at the crossings of the specification's ranges and at the skewed process corners. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD in every range, recorded in `doc/model_records.rst`, and `make datasheet` writes the datasheet's curves, parameter table and layout plots. The model records, the datasheet, the 300-sample records and the bias-match record were run on the current cells. The current-sensitivity record and the capacitor-switch record were run on the cells before the pair's bias chain (doc/design_notes.rst), and the other review runs and the crossings on the two-range design; none of these has been run again.
 
 ## Use
 
@@ -124,8 +124,8 @@ Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib
 | `make results` | the schematic run of every bench with a row, then the results table of this page beside the last `make check` |
 | `make review` | the design-review decks at tt, ss_cold and ss_hot on the schematic (`doc/review_runs.rst`) |
 | `make bias-match` | the two channels' bias currents in the pair, 30 samples at tt, ss_cold and ss_hot on the schematic (`doc/review_runs.rst`) |
-| `make mismatch` | the follower loop with 300 samples at tt and ss_cold, thd_h with 300 samples at ss_hot and thd_h and thd_l with 300 samples at ss_cold on the extracted core, with the worst samples |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`review/crossings.toml`) |
+| `make mismatch` | the follower loop with 300 samples at tt and ss_cold, beta with 300 samples at ss_cold, thd_h with 300 samples at ss_hot and thd_h and thd_l with 300 samples at ss_cold on the extracted core, with the worst samples |
+| `make crossings` | a short bench of each block, THD at 1 MHz, the model bench and power-down at the crossings of the specification's ranges and the skewed corners (`review/crossings.toml`) |
 | `make model-records` | the model fitted at every corner, and its THD against frequency and amplitude at tt and ss_hot (`doc/model_records.rst`) |
 | `make datasheet` | the model records, a psrr run and a 30-sample offset run at tt, then the datasheet curves, its model-parameter table, the layout plots of the leaves and the macros, the symbol plots and the macros' pin tables |
 

@@ -20,7 +20,7 @@ Bomvey is a three-range transimpedance amplifier with a power-down mode, built a
 
 ## Ranges
 
-The range pins switch sections of a thermometer network and bias units of 15 uA together, so every range keeps the channel pole at 1 MHz and the same 0.32 V swing at Z. Each step of 6 dB in gain adds a resistor switched at its vmid end, a capacitor switched at X and one unit of the Y sink, the X sink and the mirror. A range change with the signal present settles within 1.7 us at every corner (function, extracted core and network).
+The range pins switch sections of a thermometer network and bias units of 15 uA together, so every range keeps the channel pole at 1 MHz and the same 0.32 V swing at Z. Each step of 6 dB in gain adds a resistor and a capacitor, each switched at its vmid end, and one unit of the Y sink, the X sink and the mirror. The capacitor of an off section is clamped to X, so it holds no charge. A range change with the signal present settles within 1.2 us at every corner (function, extracted core and network).
 
 | | range H | range M | range L |
 |---|---|---|---|
@@ -41,46 +41,51 @@ Limits are the specification's, or the project's own where the row says so. tt i
 
 | Figure | Condition | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| Transimpedance error | against 80, 40 and 20 kOhm, from power-up, worst range | at most 5 % (tt) | 1.35 % | |
-| Transimpedance error | against the network's own resistance, worst range | at most 10 % | 1.19 % | 1.73 % (ss_cold) |
-| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -53.9 dBc | -50.7 dBc (ss_hot) |
-| THD at Z, range M | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc (own) | -56.4 dBc | -53.1 dBc (ss_hot) |
-| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -55.3 dBc | -52.4 dBc (ff_hot) |
-| THD at Z, range H, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -53.4 dBc | -47.8 dBc (ss_hot) |
-| THD at Z, range M, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -55.8 dBc | -51.2 dBc (ss_hot) |
-| THD at Z, range L, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -55.1 dBc | -52.0 dBc (ss_hot) |
-| THD at Z, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_cold and ss_hot, worst sample | at most -40 dBc (own) | | -47.4 dBc (H), -47.4 dBc (M), -47.7 dBc (L), all at ss_cold |
-| THD at Z, range H and range L | 1 MHz, 80 % of full scale (model bench, transistor run) | | -38.2 dBc, -39.8 dBc | -36.8 dBc (ss_hot), -36.5 dBc (ff_hot) |
-| Channel pole | ranges H, M and L, X at mid-rail (pole bench), core and network without the top cell's wiring | within 5 % of 1 MHz (own, tt) | 1.017, 1.011, 1.009 MHz | 0.812, 0.799, 0.795 MHz (ss_hot) |
-| Channel pole shift | X 0.15 V above mid-rail, worst range | at most 5 % (own) | 0.23 % | 0.69 % (ff_hot) |
+| Transimpedance error | against 80, 40 and 20 kOhm, from power-up, worst range | at most 5 % (tt) | 1.58 % | |
+| Transimpedance error | against the network's own resistance, worst range | at most 10 % | 1.42 % | 2.22 % (ss_cold) |
+| THD at Z, range H | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -52.8 dBc | -48.2 dBc (ss_hot) |
+| THD at Z, range M | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc (own) | -53.0 dBc | -48.3 dBc (ss_hot) |
+| THD at Z, range L | 100 kHz, 80 % of full scale, 2 pF | at most -40 dBc | -52.9 dBc | -48.3 dBc (ss_hot) |
+| THD at Z, range H, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -50.9 dBc | -42.8 dBc (ss_hot) |
+| THD at Z, range M, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -52.1 dBc | -45.8 dBc (ss_hot) |
+| THD at Z, range L, 0.75 uA dc at Y | 100 kHz, 80 % of full scale, worse direction | at most -40 dBc (own) | -52.4 dBc | -47.1 dBc (ss_hot) |
+| THD at Z, 30 mismatch samples | 100 kHz, 80 % of full scale, ss_cold and ss_hot, worst sample | at most -40 dBc (own) | | -45.1 dBc (H), -45.5 dBc (M), -45.5 dBc (L), all at ss_cold |
+| THD at Z, range H | 1 MHz, 80 % of full scale | at most -40 dBc (own) | -42.7 dBc | -41.3 dBc (ss_hot) |
+| THD at Z, range M | 1 MHz, 80 % of full scale | at most -40 dBc (own) | -44.9 dBc | -43.7 dBc (ff_hot) |
+| THD at Z, range L | 1 MHz, 80 % of full scale | at most -40 dBc (own) | -43.8 dBc | -42.2 dBc (ff_hot) |
+| Channel pole | ranges H, M and L, X at mid-rail (pole bench), core and network without the top cell's wiring | within 5 % of 1 MHz (own, tt) | 1.022, 1.012, 1.002 MHz | 0.814, 0.787, 0.773 MHz (ss_hot) |
+| Channel pole shift | X 0.15 V above mid-rail, worst range | at most 5 % (own) | 0.18 % | 0.25 % (ff_hot) |
 | Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 15.2 MHz | 10.6 MHz (ss_cold) |
-| Y-port impedance | 100 kHz, range H | at most 500 Ohm | 51.2 Ohm | 73.0 Ohm (ss_hot) |
-| Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.30 pA/rtHz | 5.70 pA/rtHz (ss_hot) |
-| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.77 % to 1.11 % | |
-| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -36.7 mV to 36.2 mV | |
+| Y-port impedance | 100 kHz, range H | at most 500 Ohm | 28.2 Ohm | 39.8 Ohm (ss_hot) |
+| Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.25 pA/rtHz | 5.64 pA/rtHz (ss_hot) |
+| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.86 % to 1.24 % | |
+| DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -43.2 mV to 27.6 mV | |
 | Quiescent power, ranges H, M and L | from a transient | at most 0.25, 0.5 (own) and 0.5 mW (tt) | 0.220, 0.274, 0.329 mW | |
-| Current into vdd with en low | bias input driven, worst of the four range-pin states (power bench) | at most 1 uA (own) | 0.0027 uA | 0.065 uA (ff_hot) |
-| Current into vdd while the range pins move with en low | powerdown_pins bench, pin edges included | at most 1 uA (own) | 0.022 uA | 0.092 uA (ff_hot) |
-| Movement of X while the range pins move with en low | | at most 3 mV (own) | 0.25 mV | 0.31 mV (ff_hot) |
-| Range seen after en rises | error against range M, set while en was low | at most 5 % (own) | 1.2 % | 1.4 % (ss_hot) |
-| Range L with range_m open | dc transimpedance against the range-L network | at most 5 % (own) | 0.45 % | |
-| Phase margin, regulated common gate | worst range | at least 45 deg | 69.3 deg | 66.7 deg (ff_hot) |
-| Phase margin, follower | worst X position | at least 45 deg | 70.8 deg | 63.5 deg (ff_hot) |
-| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 67.1 deg | |
-| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 11.3 uA to 16.5 uA | 9.9 uA to 15.7 uA (ss_cold) |
-| Start-up and wake-up | from a 5 us or 1 ms supply ramp or en rising until Z stays within 5 mV of X and X within 1 % of its swing, every range | at most 10 us (own) | 5.08 us | 5.40 us (ss_hot) |
-| Range change with the signal present | highest and lowest X - vmid after any change (function bench) | | 0.317 V, -0.352 V | 0.365 V (ss_hot), -0.437 V (ss_cold, H to M) |
-| Range change with the signal present | X within 1 % of its swing, slowest change (H to L) | | 1.48 us | 1.68 us (ss_hot) |
-| Wake-up | lowest X - vmid after en rises | | -0.81 V (range H) | -0.84 V (ff_hot, range H) |
-| Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.0004 dB | 0.005 dB (ff_hot) |
-| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.41 dB | -0.46 dB (ss_hot) |
-| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | 0.57 dB | 1.29 dB (ss_hot) |
-| Model THD at 1 MHz against the transistors' | range M, model minus transistors | within 3 dB (own) | 0.12 dB | -0.57 dB (ff_hot) |
-| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 3.98 MHz, 4.11 MHz | 3.33 MHz, 3.44 MHz (ff_hot) |
-| Fitted mirror pole | range M | at least 3 MHz (own) | 4.10 MHz | 3.44 MHz (ff_hot) |
-| Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.6 dB | 55.9 dB (ss_hot) |
+| Current into vdd with en low | bias input driven, worst of the four range-pin states (power bench) | at most 1 uA (own) | 0.0025 uA | 0.053 uA (ff_hot) |
+| Current into vdd with en low and range_m open | after a supply ramp (powerdown_open bench) | at most 1 uA (own) | 0.0008 uA | 0.059 uA (ff_hot) |
+| Range after en rises from that state | error against the range-L network (powerdown_open bench) | at most 5 % (own) | 0.58 % | |
+| Current into vdd while the range pins move with en low | powerdown_pins bench, pin edges included | at most 1 uA (own) | 0.023 uA | 0.081 uA (ff_hot) |
+| Movement of X while the range pins move with en low | | at most 3 mV (own) | 0.47 mV | 0.54 mV (ff_hot) |
+| Range seen after en rises | error against range M, set while en was low | at most 5 % (own) | 1.4 % | 1.8 % (ss_hot) |
+| Range L with range_m open | dc transimpedance against the range-L network | at most 5 % (own) | 0.58 % | |
+| Phase margin, regulated common gate | worst range | at least 45 deg | 57.8 deg | 55.4 deg (ff_hot) |
+| Phase margin, follower | worst X position | at least 45 deg | 70.7 deg | 63.3 deg (ff_hot) |
+| Phase margin, follower, 30 mismatch samples | tt and ss_cold | at least 45 deg (own) | 68.0 deg | |
+| Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 12.2 uA to 16.5 uA | 10.8 uA to 15.8 uA (ss_cold) |
+| Start-up and wake-up | from a 5 us or 1 ms supply ramp or en rising until Z stays within 5 mV of X and X within 1 % of its swing, every range | at most 10 us (own) | 4.96 us | 5.28 us (ss_hot) |
+| Range change with the signal present | highest and lowest X - vmid after any change (function bench) | | 0.316 V, -0.336 V | 0.362 V (ss_hot), -0.378 V (ss_hot, L to H) |
+| Range change with the signal present | X within 1 % of its swing, slowest change (H to L) | | 1.04 us | 1.16 us (ss_hot) |
+| Wake-up | lowest X - vmid after en rises | | -0.80 V (range H) | -0.82 V (ff_hot, range H) |
+| Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.002 dB | 0.006 dB (ff_hot) |
+| Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.64 dB | |
+| Model THD at 1 MHz against the transistors' | range L, model minus transistors | within 3 dB (own) | -0.72 dB | -1.63 dB (ss_cold) |
+| Model THD at 1 MHz against the transistors' | range M, model minus transistors | within 3 dB (own) | -1.03 dB | -2.02 dB (ss_cold) |
+| Fitted mirror pole | range H, range L | at least 3 MHz (own) | 8.08 MHz, 8.89 MHz | 6.90 MHz, 7.50 MHz (ff_hot) |
+| Fitted mirror pole | range M | at least 3 MHz (own) | 8.74 MHz | 7.40 MHz (ff_hot) |
+| Fitted mirror pole, lowest range | tt | at least 7 MHz (own, tt) | 8.08 MHz | |
+| Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.7 dB | 56.1 dB (ss_hot) |
 
-At 1 MHz the second harmonic from the moving mirror pole dominates in range H, with the Y port's rising impedance adding to it. In range L the capacitor switches of sections M and L add to it, because their channel charge joins and leaves X with the swing, and at ss_cold they also raise the third harmonic (HD3 -49.2 dBc on the transistors against -52.2 dBc in the model, where HD2 agrees within 0.2 dB). The model carries each section's switch as a conductance that follows X, fitted from small-signal runs at several X levels, and it matches the transistors' THD at 1 MHz within 1.29 dB in every range at every corner. Range M, which has section M alone, behaves like range L. At ss_cold its HD3 reads -52.4 dBc on the transistors against -55.0 dBc in the model, with HD2 0.04 dB apart, and the model's THD at 1 MHz stays within 0.57 dB of the transistors' at every corner.
+At 1 MHz HD2 sets the distortion in every range. A large part of it is the signal current lost into the mixer's 10 kOhm through the Y port, whose impedance at 1 MHz follows the current of M1, and the rest is the mirror pole moving with the signal current and r_X. HD3 is at most -60.1 dBc on the transistors at the four corners (range L, ff_hot). The section switches sit at vmid and add no distortion of their own. The model carries each switch as a fixed conductance and matches the transistors' THD at 1 MHz within 2.02 dB in every range at every corner (range M at ss_cold, where the model reads low). The fitted mirror pole is printed with the capacitance at X of the core alone (C_X below), and the pole bench prints the whole capacitance at X in range H, capacitors included (1.95 pF at tt on the core and network, 1.99 pF on the drawn top cell).
 
 The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise.
 
@@ -92,7 +97,7 @@ These figures come from the runs of `make datasheet` on the extracted core and n
 |---|---|---|---|---|
 | Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.3 Ohm, 83 uH, 3.16 kOhm, 1.07 pF | 2.4 Ohm, 45 uH, 1.73 kOhm, 1.57 pF | 1.7 Ohm, 33 uH, 1.24 kOhm, 2.03 pF |
 | Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 872 Ohm, 29.5 uH, 2.54 kOhm | same | same |
-| X port with the network removed | r_X in parallel with C_X, model fit, tt | 13.1 MOhm, 0.66 pF | 6.5 MOhm, 0.76 pF | 4.2 MOhm, 0.98 pF |
+| X port with the network removed | r_X in parallel with C_X, model fit, tt | 9.0 MOhm, 0.64 pF | 4.6 MOhm, 0.57 pF | 2.9 MOhm, 0.51 pF |
 | DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -36.7 mV to 36.2 mV | -18.5 mV to 19.3 mV | -10.1 mV to 10.6 mV |
 | Quiescent current | model bench, from a transient, tt | 122.1 uA | 152.4 uA | 182.7 uA |
 | Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 30.4 dB, 15.7 dB | 34.9 dB, 21.6 dB | 38.5 dB, 25.8 dB |
