@@ -158,7 +158,7 @@ The first whole sign-off run after the change above failed startup_settle at ss_
 Capacitance of the top cell's wiring at x
 -----------------------------------------
 
-The first drawing of the top cell carried 39 fF more on x than the core and the network extracted apart (`signoff extract` of signoff/top.toml against signoff/bomvey.toml), 18.5 fF of it to y and 15 fF to z. Two causes added to it. The own pins of the macro ran out on met4 wires at 1.6 um pitch with x between y and z, and the joins of ysense to y and of z to its pin stretched the ysense and z lines of the core's spine by 100 um and 70 um, on the tracks next to the x line. Each pin now leaves its spine line where that line already runs, the sense lines of y and z meet their pins in a riser beside the edge, and the joins to the network are 3.2 um apart. x then carries 19.7 fF more than the leaves, mostly to vss along its pin wire and its join to the network. With XCA at its earlier size the poles of the drawn top read 0.983 MHz, 0.993 MHz and 0.998 MHz at tt (`signoff sim signoff/top.toml pole`), and XCA was trimmed by the method above for the top cell. With the bias chain of the next note in the core, the poles of the drawn top read 0.9992 MHz, 1.0019 MHz and 1.0035 MHz at tt. signoff/bomvey.toml simulates the leaves under the schematic top, without this wiring, so its poles read 1.0166 MHz, 1.0114 MHz and 1.0087 MHz at tt (pole, extracted core and network), within the 5 % of pole_typical.
+The first drawing of the top cell carried 39 fF more on x than the core and the network extracted apart (`signoff extract` of signoff/top.toml against signoff/bomvey.toml), 18.5 fF of it to y and 15 fF to z. Two causes added to it. The own pins of the macro ran out on met4 wires at 1.6 um pitch with x between y and z, and the joins of ysense to y and of z to its pin stretched the ysense and z lines of the core's spine by 100 um and 70 um, on the tracks next to the x line. Each pin now leaves its spine line where that line already runs, the sense lines of y and z meet their pins in a riser beside the edge, and the joins to the network are 3.2 um apart. x then carries 19.7 fF more than the leaves, mostly to vss along its pin wire and its join to the network. With XCA at its earlier size the poles of the drawn top read 0.983 MHz, 0.993 MHz and 0.998 MHz at tt (`signoff sim signoff/top.toml pole`), and XCA was trimmed by the method above for the top cell. With the bias chain of the next note in the core, the poles of the drawn top read 0.9992 MHz, 1.0019 MHz and 1.0035 MHz at tt. signoff/bomvey.toml simulates the leaves under the schematic top, without this wiring, so its poles read higher than the top cell's, 1.022 MHz, 1.012 MHz and 1.002 MHz at tt with the current cells (pole, extracted core and network), within the 5 % of pole_typical. The top cell's wiring now adds 41 fF at x (see Section switches returned to vmid).
 
 Phase mismatch of the pair from the bias chain
 ----------------------------------------------
@@ -202,11 +202,11 @@ The mirror units of 700 um2 per device (four fingers of 35 um by 5 um) set a mir
      - 13.4
      - -1.61 / 1.60
 
-The pole here is the first-order fit of review/mirror_pole.sp, which reads about 1.4 times the model bench's fit. A w/l of 3.6 left M7 and its cascode 51 mV together at ss_hot, short of 25 mV each with any spare, and a w/l of 4.5 left 71 mV. The units are now four fingers of 16.2 um by 3.6 um (233 um2 per device, w/l 4.5). A shorter unit bought little at 1 MHz, because the Y port then sets most of the distortion (see the next note), and it took most of the beta margin on the extraction.
+The pole here is the first-order fit of review/mirror_pole.sp, which reads about 1.35 times the model bench's fit. A w/l of 3.6 left M7 and its cascode 51 mV together at ss_hot, short of 25 mV each with any spare, and a w/l of 4.5 left 71 mV. The units are now four fingers of 16.2 um by 3.6 um (233 um2 per device, w/l 4.5). A shorter unit bought little at 1 MHz, because the Y port then sets most of the distortion (see the next note), and it took most of the beta margin on the extraction.
 
 The cascodes of M6 and M7 are 120 um wide in four fingers (160 um before). Cutting them to 80 um cost 23 mV of the window, 120 um costs 9 mV. The pcasx diode is now 2.3 um by 3 um (2.6 um before), which splits the window between M7 and its cascode. With the peak and the 0.75 uA offset current, M7, its cascode, the X sink and its cascode each keep at least 29.7 mV at ss_hot and 31.4 mV at ss_cold in both ranges, and M6 keeps 38.8 mV at the range-L peak at ss_cold (review_headroom, schematic).
 
-r_X in range H is 9.2 MOhm at tt on the model fit of the extraction and 7.6 MOhm at ss_cold on the schematic (13.7 MOhm and 10.5 MOhm with the first mirror). In the THD budget at 100 kHz its term R/r_X (a/I_B)/2 is 0.14 % at ss_cold, as budgeted, since 80 kOhm over 7.6 MOhm times 0.135 gives 0.14 %. At 1 MHz the model attributes 0.6 dB to 0.8 dB of range-H THD to r_X and its current dependence (model bench parameters of the extraction at tt, ss_hot and ff_hot, with r_X made ideal).
+r_X in range H is 9.2 MOhm at tt on the model fit of the extraction and 7.6 MOhm at ss_cold on the schematic (13.7 MOhm and 10.5 MOhm with the first mirror). In the THD budget at 100 kHz its term R/r_X (a/I_B)/2 is 0.14 % at ss_cold, as budgeted, since 80 kOhm over 7.6 MOhm times 0.135 gives 0.14 %. At 1 MHz the model attributes 0.6 dB to 0.8 dB of range-H THD to r_X and its current dependence (model bench parameters of the extraction at tt, ss_hot and ff_hot, with r_X made ideal). The fitted mirror pole on the extraction is 8.08 MHz, 8.74 MHz and 8.89 MHz in ranges H, M and L at tt and at least 6.90 MHz at ff_hot, and beta reads -0.86 % to 1.24 % at tt (30 samples; signoff run signoff/bomvey.toml). The higher overdrive costs distortion at 100 kHz, where M7 now sits nearer its saturation voltage at the peaks. THD at 100 kHz worsened from -50.7 dBc to -48.2 dBc in range H at ss_hot, the 30-sample worst from -47.4 dBc to -45.1 dBc at ss_cold, and range H with the offset current moving X up from -47.7 dBc to -42.8 dBc at ss_hot, all inside the -40 dBc rows (extracted core and network).
 
 Y-port error at 1 MHz
 ---------------------
@@ -226,4 +226,4 @@ At fs_cold_low_supply (review/crossings.toml) THD at 1 MHz in range L read -33.4
 Open range_m pin while powered down
 -----------------------------------
 
-After a supply ramp with en low, range_h low and range_m open, nothing held range_m, because its pull-down is gated by en. The pin floated near 0.75 V through the gate coupling of its input inverter, which then conducted. range_m now enters the decoder through a NAND with en (XMD7, XMD8, XMD23, XMD24), whose series nfet is off while en is low, so the pin draws nothing at any level in power-down, and the en-gated pull-down stays. benches/powerdown_open.sp ramps the supply with the pin on 1 TOhm to mid-rail, reads the supply current, and then raises en with a signal present and reports the range that settles.
+After a supply ramp with en low, range_h low and range_m open, nothing held range_m, because its pull-down is gated by en. The pin floated near 0.75 V through the gate coupling of its input inverter, which then conducted. range_m now enters the decoder through a NAND with en (XMD7, XMD8, XMD23, XMD24), whose series nfet is off while en is low, so the pin draws nothing at any level in power-down, and the en-gated pull-down stays. benches/powerdown_open.sp ramps the supply with the pin on 1 TOhm to mid-rail, reads the supply current, and then raises en with a signal present and reports the range that settles. After the ramp the conveyor draws 0.0004 uA to 0.059 uA at the four corners of CI (ff_hot the highest) and at most 0.168 uA at the crossings (fs_hot_high_supply), and range L settles after en rises, within 1.3 % of the range-L network at every corner (powerdown_open, extracted core and network). The powered-down operating point (review_powerdown_op, schematic, range_m at mid-rail) names the off M7 units as the largest path wherever the current exceeds a few nA: 90 nA of 108 nA at the hot fs corners and 26 nA of 32 nA at ff_hot_low_supply, with the Y amplifier's gate pull-down XMQ1 next (18 nA and 5 nA). The 0.1 uA aimed at every crossing is missed at the hot fs corners.

@@ -20,13 +20,13 @@ tt
    ====  =======  =============  =======  =============  =======  =============
    kHz   H model  H transistors  M model  M transistors  L model  L transistors
    ====  =======  =============  =======  =============  =======  =============
-   10    -60.7                   -60.7                   -61.2                 
-   20    -60.3                   -60.5                   -60.9                 
-   50    -58.2                   -59.5                   -59.2                 
-   100   -54.5    -53.9          -57.1    -56.4          -55.9    -55.3        
-   200   -49.5                   -52.8                   -51.0                 
-   500   -42.7                   -45.8                   -43.8                 
-   1000  -38.6    -38.2          -41.2    -41.3          -39.3    -39.8        
+   10    -55.1                   -55.0                   -55.4                 
+   20    -55.1                   -55.0                   -55.3                 
+   50    -54.8                   -54.9                   -55.1                 
+   100   -54.2    -52.8          -54.4    -53.0          -54.3    -52.9        
+   200   -52.3                   -53.1                   -52.4                 
+   500   -47.5                   -49.4                   -48.0                 
+   1000  -43.3    -42.7          -45.9    -44.9          -44.6    -43.8        
    ====  =======  =============  =======  =============  =======  =============
 
 .. table:: Model THD in dBc at 100 kHz against amplitude, tt
@@ -34,18 +34,18 @@ tt
    ===============  =======  =======  =======
    % of full scale  range H  range M  range L
    ===============  =======  =======  =======
-   10               -72.7    -74.8    -73.4  
-   20               -66.7    -68.8    -67.4  
-   40               -60.7    -62.9    -61.5  
-   60               -57.1    -59.5    -58.2  
-   80               -54.5    -57.1    -55.9  
-   90               -53.4    -56.1    -54.9  
-   100              -52.4    -55.2    -54.0  
-   110              -51.5    -54.3    -53.1  
-   120              -50.6    -53.4    -52.2  
+   10               -72.3    -72.5    -72.4  
+   20               -66.2    -66.5    -66.4  
+   40               -60.2    -60.4    -60.4  
+   60               -56.7    -56.9    -56.8  
+   80               -54.2    -54.4    -54.3  
+   90               -53.2    -53.4    -53.3  
+   100              -52.2    -52.5    -52.4  
+   110              -51.4    -51.6    -51.5  
+   120              -50.6    -50.9    -50.8  
    ===============  =======  =======  =======
 
-The model's dynamic range at tt is 56.6 dB, with 5 uA peak as the largest input within -40 dBc and 5.22 nA rms of input noise from 10 kHz to 1 MHz.
+The model's dynamic range at tt is 56.7 dB, with 5 uA peak as the largest input within -40 dBc and 5.15 nA rms of input noise from 10 kHz to 1 MHz.
 
 ss_hot
 ------
@@ -55,13 +55,13 @@ ss_hot
    ====  =======  =============  =======  =============  =======  =============
    kHz   H model  H transistors  M model  M transistors  L model  L transistors
    ====  =======  =============  =======  =============  =======  =============
-   10    -59.1                   -59.0                   -59.2                 
-   20    -58.6                   -58.9                   -59.0                 
-   50    -56.2                   -58.0                   -57.7                 
-   100   -52.4    -50.7          -55.8    -53.1          -55.0    -52.8        
-   200   -47.4                   -51.9                   -50.5                 
-   500   -41.1                   -45.2                   -43.5                 
-   1000  -37.2    -36.8          -40.6    -40.1          -38.9    -40.1        
+   10    -53.4                   -53.3                   -53.3                 
+   20    -53.3                   -53.2                   -53.3                 
+   50    -53.0                   -53.1                   -53.1                 
+   100   -52.3    -48.2          -52.6    -48.3          -52.4    -48.3        
+   200   -50.3                   -51.3                   -50.6                 
+   500   -45.8                   -47.9                   -46.9                 
+   1000  -41.8    -41.3          -44.6    -43.8          -43.6    -42.9        
    ====  =======  =============  =======  =============  =======  =============
 
 .. table:: Model THD in dBc at 100 kHz against amplitude, ss_hot
@@ -69,15 +69,15 @@ ss_hot
    ===============  =======  =======  =======
    % of full scale  range H  range M  range L
    ===============  =======  =======  =======
-   10               -71.2    -74.3    -73.5  
-   20               -65.2    -68.3    -67.4  
-   40               -59.0    -62.2    -61.3  
-   60               -55.3    -58.6    -57.7  
-   80               -52.4    -55.8    -55.0  
-   90               -51.1    -54.5    -53.7  
-   100              -49.9    -53.3    -52.5  
-   110              -48.8    -52.3    -51.4  
-   120              -47.9    -51.3    -50.4  
+   10               -70.6    -70.8    -70.5  
+   20               -64.5    -64.7    -64.5  
+   40               -58.5    -58.7    -58.5  
+   60               -54.9    -55.2    -54.9  
+   80               -52.3    -52.6    -52.4  
+   90               -51.1    -51.5    -51.3  
+   100              -50.0    -50.5    -50.3  
+   110              -49.1    -49.6    -49.5  
+   120              -48.2    -48.8    -48.7  
    ===============  =======  =======  =======
 
-The model's dynamic range at ss_hot is 55.9 dB, with 5 uA peak as the largest input within -40 dBc and 5.64 nA rms of input noise from 10 kHz to 1 MHz.
+The model's dynamic range at ss_hot is 56.1 dB, with 5 uA peak as the largest input within -40 dBc and 5.57 nA rms of input noise from 10 kHz to 1 MHz.

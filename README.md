@@ -113,7 +113,7 @@ The design needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic and net
 On a fresh machine:
 
 ```
-make          # the GDS and LEF of the leaves and the macros and the compiled model, then the typical-corner characterisation of every bench
+make          # the GDS and LEF of the leaves and the macros and the compiled model, then the typical-corner characterisation of every bench, side by side
 make check    # the tests, then signoff run on each configuration in signoff/
 ```
 

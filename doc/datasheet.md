@@ -33,7 +33,7 @@ The range pins switch sections of a thermometer network and bias units of 15 uA 
 
 ## Power-down
 
-With en low the bias input is shunted to vss, every bias line is held on the rail that turns its devices off, the gate of M1 and the output gates are held off, X rests at vmid through the always-on 80 kOhm and Z is left high-impedance. A range pin that changes while en is low changes nothing until en rises. When en rises with the supply present, X first falls toward vss, because the X sink wakes before the mirror, and then settles onto its waveform.
+With en low the bias input is shunted to vss, every bias line is held on the rail that turns its devices off, the gate of M1 and the output gates are held off, X rests at vmid through the always-on 80 kOhm and Z is left high-impedance. A range pin that changes while en is low changes nothing until en rises, and range_m enters the decoder through a gate with en, so an open or mid-level pin draws no current while en is low. The supply current with en low is at most 0.059 uA at the four corners (ff_hot) and 0.168 uA at the hot fs corners of the crossings, where the off M7 units leak most. When en rises with the supply present, X first falls toward vss, because the X sink wakes before the mirror, and then settles onto its waveform.
 
 ## Performance
 
@@ -95,12 +95,12 @@ These figures come from the runs of `make datasheet` on the extracted core and n
 
 | Figure | Condition | Range H | Range M | Range L |
 |---|---|---|---|---|
-| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.3 Ohm, 83 uH, 3.16 kOhm, 1.07 pF | 2.4 Ohm, 45 uH, 1.73 kOhm, 1.57 pF | 1.7 Ohm, 33 uH, 1.24 kOhm, 2.03 pF |
+| Y port | R_Y + sL_Y in parallel with 1/gm1 and C_Y (model fit, tt) | 4.3 Ohm, 46 uH, 3.65 kOhm, 1.41 pF | 2.4 Ohm, 25 uH, 1.86 kOhm, none resolved | 1.8 Ohm, 18 uH, 1.36 kOhm, none resolved |
 | Z port | R_Z + (sL_Z in parallel with R_Z loss), model fit, tt | 872 Ohm, 29.5 uH, 2.54 kOhm | same | same |
 | X port with the network removed | r_X in parallel with C_X, model fit, tt | 9.0 MOhm, 0.64 pF | 4.6 MOhm, 0.57 pF | 2.9 MOhm, 0.51 pF |
-| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -36.7 mV to 36.2 mV | -18.5 mV to 19.3 mV | -10.1 mV to 10.6 mV |
+| DC offset of Z from vmid | 30 mismatch samples at tt, mean and 3 sigma (offset bench) | -43.2 mV to 27.6 mV | -22.6 mV to 12.0 mV | -14.0 mV to 8.7 mV |
 | Quiescent current | model bench, from a transient, tt | 122.1 uA | 152.4 uA | 182.7 uA |
-| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 30.4 dB, 15.7 dB | 34.9 dB, 21.6 dB | 38.5 dB, 25.8 dB |
+| Supply rejection, vdd to Z | 100 kHz, 1 MHz, bias source on vdd (psrr bench, tt) | 30.5 dB, 16.4 dB | 34.5 dB, 21.5 dB | 38.0 dB, 25.3 dB |
 
 The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic, run on the two-range design). The closed-loop output resistance of Z is near 0.9 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It rose from 0.7 kOhm when the OTA gain resistors were halved for the output-stage current spread. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lowest in range H.
 
@@ -112,12 +112,12 @@ The share of each device group in the output noise power at 100 kHz in range H c
 
 | Group | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Total, input-referred | 5.31 pA/rtHz | 4.87 pA/rtHz | 5.71 pA/rtHz | 5.67 pA/rtHz |
-| Y amplifier (pair, folding sinks, top mirror, cascodes) | 36.6 % | 30.9 % | 40.6 % | 39.8 % |
-| Y sink units and cascodes | 23.3 % | 25.8 % | 21.4 % | 21.6 % |
-| X sink units and cascodes | 23.4 % | 26.0 % | 21.5 % | 21.7 % |
-| Mirror M6, M7 and cascodes | 14.8 % | 15.8 % | 14.6 % | 14.1 % |
-| Bias lines | 1.0 % | 0.6 % | 1.1 % | 1.5 % |
+| Total, input-referred | 5.25 pA/rtHz | 4.81 pA/rtHz | 5.63 pA/rtHz | 5.60 pA/rtHz |
+| Y amplifier (pair, folding sinks, top mirror, cascodes) | 37.4 % | 31.7 % | 41.7 % | 40.7 % |
+| Y sink units and cascodes | 23.8 % | 26.3 % | 21.9 % | 22.2 % |
+| X sink units and cascodes | 23.9 % | 26.5 % | 21.9 % | 22.2 % |
+| Mirror M6, M7 and cascodes | 13.6 % | 14.5 % | 13.4 % | 13.0 % |
+| Bias lines | 0.3 % | 0.2 % | 0.3 % | 0.6 % |
 | Gain network | 0.7 % | 0.6 % | 0.7 % | 0.9 % |
 | Follower | 0.2 % | 0.2 % | 0.2 % | 0.3 % |
 
@@ -129,48 +129,48 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 
 | Parameter | Range | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| beta0 | H |  | 1.0018 | 0.9998 | 1.0012 | 1.0034 |
-| beta0 | M |  | 1.0018 | 0.9998 | 1.0012 | 1.0034 |
-| beta0 | L |  | 1.0018 | 0.9998 | 1.0012 | 1.0034 |
-| k2, quadratic term of beta | H |  | -1.30e-03 | 5.35e-04 | -8.23e-04 | -3.30e-03 |
-| k2, quadratic term of beta | M |  | -1.29e-03 | 5.50e-04 | -8.12e-04 | -3.28e-03 |
-| k2, quadratic term of beta | L |  | -1.27e-03 | 5.77e-04 | -7.92e-04 | -3.30e-03 |
-| k3, cubic term of beta | H |  | 3.74e-04 | -4.07e-04 | 1.63e-04 | 6.81e-04 |
-| k3, cubic term of beta | M |  | 3.64e-04 | -4.20e-04 | 1.53e-04 | 6.68e-04 |
-| k3, cubic term of beta | L |  | 3.46e-04 | -4.33e-04 | 1.34e-04 | 5.96e-04 |
-| mirror pole | H | MHz | 3.98 | 5.24 | 3.67 | 3.33 |
-| mirror pole | M | MHz | 4.10 | 5.45 | 3.75 | 3.44 |
-| mirror pole | L | MHz | 4.11 | 5.46 | 3.75 | 3.44 |
-| k_m, mirror pole shift per i/IB | H |  | -0.420 | -0.425 | -0.458 | -0.428 |
-| k_m, mirror pole shift per i/IB | M |  | -0.393 | -0.418 | -0.436 | -0.417 |
-| k_m, mirror pole shift per i/IB | L |  | -0.396 | -0.425 | -0.436 | -0.423 |
-| R_Y | H | Ohm | 4.30 | 5.88 | 6.45 | 4.19 |
-| R_Y | M | Ohm | 2.40 | 3.50 | 3.84 | 2.27 |
-| R_Y | L | Ohm | 1.74 | 2.68 | 2.98 | 1.62 |
-| L_Y | H | uH | 82.8 | 74.8 | 118.0 | 87.4 |
-| L_Y | M | uH | 45.3 | 41.3 | 63.8 | 47.2 |
-| L_Y | L | uH | 32.5 | 29.8 | 45.5 | 33.6 |
-| 1/gm1 | H | Ohm | 3155 | 2840 | 3546 | 3518 |
-| 1/gm1 | M | Ohm | 1730 | 1578 | 1916 | 1908 |
-| 1/gm1 | L | Ohm | 1244 | 1143 | 1366 | 1359 |
-| C_Y | H | pF | 1.065 | 1.057 | 0.970 | 1.070 |
-| C_Y | M | pF | 1.569 | 1.537 | 1.377 | 1.566 |
-| C_Y | L | pF | 2.029 | 1.956 | 1.759 | 1.998 |
-| exponent of gm1 on the M1 current | H |  | 0.880 | 0.909 | 0.912 | 0.859 |
-| exponent of gm1 on the M1 current | M |  | 0.830 | 0.864 | 0.861 | 0.819 |
-| exponent of gm1 on the M1 current | L |  | 0.789 | 0.826 | 0.819 | 0.781 |
-| r_X | H | MOhm | 13.09 | 10.37 | 14.30 | 14.49 |
-| r_X | M | MOhm | 6.50 | 5.15 | 7.06 | 7.16 |
-| r_X | L | MOhm | 4.18 | 3.32 | 4.51 | 4.59 |
-| C_X | H | pF | 0.662 | 0.688 | 0.694 | 0.633 |
-| C_X | M | pF | 0.763 | 0.735 | 0.789 | 0.741 |
-| C_X | L | pF | 0.981 | 0.844 | 0.996 | 0.975 |
+| beta0 | H |  | 1.0027 | 0.9991 | 1.0016 | 1.0057 |
+| beta0 | M |  | 1.0027 | 0.9991 | 1.0016 | 1.0057 |
+| beta0 | L |  | 1.0027 | 0.9991 | 1.0016 | 1.0057 |
+| k2, quadratic term of beta | H |  | -1.65e-03 | 1.61e-03 | -7.04e-04 | -4.73e-03 |
+| k2, quadratic term of beta | M |  | -1.63e-03 | 1.64e-03 | -6.84e-04 | -4.70e-03 |
+| k2, quadratic term of beta | L |  | -1.56e-03 | 1.68e-03 | -6.20e-04 | -4.63e-03 |
+| k3, cubic term of beta | H |  | -5.10e-05 | -1.06e-03 | -4.27e-04 | 4.01e-04 |
+| k3, cubic term of beta | M |  | -6.80e-05 | -1.08e-03 | -4.46e-04 | 3.94e-04 |
+| k3, cubic term of beta | L |  | -1.04e-04 | -1.09e-03 | -4.78e-04 | 2.77e-04 |
+| mirror pole | H | MHz | 8.08 | 10.22 | 7.50 | 6.90 |
+| mirror pole | M | MHz | 8.74 | 11.23 | 8.13 | 7.40 |
+| mirror pole | L | MHz | 8.89 | 11.47 | 8.28 | 7.50 |
+| k_m, mirror pole shift per i/IB | H |  | -0.371 | -0.360 | -0.396 | -0.377 |
+| k_m, mirror pole shift per i/IB | M |  | -0.354 | -0.326 | -0.371 | -0.358 |
+| k_m, mirror pole shift per i/IB | L |  | -0.345 | -0.326 | -0.374 | -0.360 |
+| R_Y | H | Ohm | 4.32 | 5.91 | 6.48 | 4.21 |
+| R_Y | M | Ohm | 2.41 | 3.52 | 3.87 | 2.28 |
+| R_Y | L | Ohm | 1.75 | 2.69 | 3.00 | 1.63 |
+| L_Y | H | uH | 45.6 | 41.0 | 64.5 | 48.6 |
+| L_Y | M | uH | 25.4 | 23.2 | 34.8 | 26.2 |
+| L_Y | L | uH | 18.3 | 16.8 | 25.2 | 18.7 |
+| 1/gm1 | H | Ohm | 3650 | 3336 | 4036 | 4042 |
+| 1/gm1 | M | Ohm | 1864 | 1731 | 2194 | 2199 |
+| 1/gm1 | L | Ohm | 1356 | 1262 | 1472 | 1566 |
+| C_Y | H | pF | 1.408 | 1.407 | 1.256 | 1.399 |
+| C_Y | M | pF | 0.000 | 0.000 | 1.871 | 2.153 |
+| C_Y | L | pF | 0.000 | 0.000 | 0.000 | 2.807 |
+| exponent of gm1 on the M1 current | H |  | 0.869 | 0.896 | 0.901 | 0.848 |
+| exponent of gm1 on the M1 current | M |  | 0.775 | 0.853 | 0.855 | 0.810 |
+| exponent of gm1 on the M1 current | L |  | 0.788 | 0.814 | 0.780 | 0.773 |
+| r_X | H | MOhm | 9.00 | 7.24 | 9.68 | 9.97 |
+| r_X | M | MOhm | 4.57 | 3.65 | 4.90 | 5.06 |
+| r_X | L | MOhm | 2.95 | 2.37 | 3.15 | 3.26 |
+| C_X | H | pF | 0.635 | 0.655 | 0.661 | 0.609 |
+| C_X | M | pF | 0.567 | 0.592 | 0.594 | 0.542 |
+| C_X | L | pF | 0.510 | 0.543 | 0.539 | 0.487 |
 | gain resistance | H | kOhm | 80.00 | 87.16 | 92.49 | 71.58 |
 | gain resistance | M | kOhm | 40.00 | 43.58 | 46.25 | 35.79 |
 | gain resistance | L | kOhm | 20.00 | 21.79 | 23.12 | 17.90 |
-| network capacitance | H | pF | 1.113 | 1.241 | 1.241 | 0.991 |
-| network capacitance | M | pF | 3.020 | 3.372 | 3.372 | 2.687 |
-| network capacitance | L | pF | 6.662 | 7.433 | 7.433 | 5.931 |
+| network capacitance | H | pF | 1.234 | 1.368 | 1.368 | 1.107 |
+| network capacitance | M | pF | 3.325 | 3.706 | 3.706 | 2.964 |
+| network capacitance | L | pF | 7.412 | 8.268 | 8.268 | 6.600 |
 | alpha | H |  | 0.99609 | 0.99609 | 0.99611 | 0.99603 |
 | alpha | M |  | 0.99609 | 0.99609 | 0.99611 | 0.99603 |
 | alpha | L |  | 0.99609 | 0.99609 | 0.99611 | 0.99603 |
@@ -182,13 +182,13 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 | L_Z | L | uH | 29.5 | 23.7 | 39.5 | 33.9 |
 | R_Z loss above the loop's crossover | H | Ohm | 2543 | 2032 | 2780 | 2922 |
 | R_Z loss above the loop's crossover | M | Ohm | 2543 | 2032 | 2780 | 2922 |
-| R_Z loss above the loop's crossover | L | Ohm | 2543 | 2032 | 2780 | 2922 |
-| white input noise | H | pA/rtHz | 5.11 | 4.59 | 5.55 | 5.51 |
-| white input noise | M | pA/rtHz | 6.57 | 5.99 | 7.04 | 7.04 |
-| white input noise | L | pA/rtHz | 7.83 | 7.16 | 8.32 | 8.39 |
-| flicker corner | H | kHz | 11.7 | 15.7 | 9.1 | 9.3 |
-| flicker corner | M | kHz | 11.0 | 15.0 | 8.6 | 8.7 |
-| flicker corner | L | kHz | 10.6 | 14.6 | 8.3 | 8.3 |
+| R_Z loss above the loop's crossover | L | Ohm | 2543 | 2031 | 2780 | 2922 |
+| white input noise | H | pA/rtHz | 5.03 | 4.53 | 5.47 | 5.42 |
+| white input noise | M | pA/rtHz | 6.44 | 5.88 | 6.90 | 6.89 |
+| white input noise | L | pA/rtHz | 7.65 | 7.02 | 8.13 | 8.17 |
+| flicker corner | H | kHz | 12.3 | 16.6 | 9.6 | 9.9 |
+| flicker corner | M | kHz | 11.8 | 16.0 | 9.2 | 9.4 |
+| flicker corner | L | kHz | 11.5 | 15.7 | 9.0 | 9.2 |
 | quiescent current | H | uA | 122.1 | 115.5 | 119.7 | 127.0 |
 | quiescent current | M | uA | 152.4 | 144.3 | 149.5 | 158.4 |
 | quiescent current | L | uA | 182.7 | 173.1 | 179.3 | 189.7 |
@@ -207,9 +207,9 @@ The Verilog-A model (model/bomvey.va) is fitted at each corner by the model benc
 
 ![Y-port impedance in each range at tt, extracted core and model](zy.png)
 
-![Layout of the core, 414.65 um by 339.25 um (0.141 mm2), from layout/core.py](core_layout.png)
+![Layout of the core, 414.65 um by 318.05 um (0.132 mm2), from layout/core.py](core_layout.png)
 
-![Layout of the gain network, 99.29 um by 85.63 um (0.0085 mm2), from layout/network.py](network_layout.png)
+![Layout of the gain network, 99.82 um by 88.38 um (0.0088 mm2), from layout/network.py](network_layout.png)
 
 The gain network is a drawn leaf of its own. Its resistors are rows of 20.115 um res_high_po segments, the always-on and section-M resistors interleaved segment by segment, and its capacitors are MIMs with the top plate toward X. The curves are written by `doc/plots.py` and the layout plots by `layout/plot.py`, all through `make datasheet`. The THD sweeps behind the second and third curves are tabled in model_records.rst.
 
@@ -217,52 +217,52 @@ The gain network is a drawn leaf of its own. Its resistors are rows of 20.115 um
 
 Two macros are delivered, each as GDS with a LEF abstract and an xschem symbol: `bomvey`, the single conveyor (core and network), and `bomvey_iq`, the I/Q pair. The GDS and the LEF are written by `make gds` into build/gds and build/lef and are not kept in the project. Each LEF pin is a rectangle on the metal of its port at the macro's edge, and the rest of li1 to met4 is one obstruction, with a clear strip along each edge where the pins enter. met5 is left free for the receiver's routing.
 
-![Layout of bomvey, 519.93 um by 345.85 um (0.180 mm2), from layout/top.py](bomvey_layout.png)
+![Layout of bomvey, 520.47 um by 324.65 um (0.169 mm2), from layout/top.py](bomvey_layout.png)
 
 `bomvey` places the core, mirrored so that its spine faces the network, beside the network with a 2 um gap. x, vss, vmid and the section taps join core and network on met4 wires 3.2 um apart, and vddz is joined to vdd in the spine. The pins of one channel (x, ibias, z, y) are on the right edge, each leaving its spine line where that line already runs; the shared pins (vdd, vss, vrefy, vmid, range_h, range_m, en) are on the left edge above the core. The wiring adds about 20 fF at x, which the always-on capacitor is trimmed for, so the poles of the drawn macro read 0.9992 MHz, 1.0019 MHz and 1.0035 MHz in ranges H, M and L at tt (`signoff sim signoff/top.toml pole`, extracted macro).
 
 <!-- pins of bomvey, written by doc/pins.py -->
-`bomvey`, 519.93 um by 345.85 um (0.180 mm2), from build/lef/bomvey.lef:
+`bomvey`, 520.47 um by 324.65 um (0.169 mm2), from build/lef/bomvey.lef:
 
 | Pin | Direction | Use | Layer | Edge | Centre x, y (um) |
 |---|---|---|---|---|---|
-| vdd | inout | power | met4 | left | 1.00, 340.75 |
-| vss | inout | ground | met4 | left | 1.00, 341.55 |
-| y | input | signal | met4 | right | 518.93, 149.50 |
-| x | inout | signal | met4 | right | 518.93, 284.35 |
-| z | output | signal | met4 | right | 518.93, 252.70 |
-| vrefy | input | signal | met4 | left | 1.00, 342.35 |
-| vmid | input | signal | met4 | left | 1.00, 343.15 |
-| ibias | input | signal | met4 | right | 518.93, 89.63 |
-| range_h | input | signal | met4 | left | 1.00, 343.95 |
-| range_m | input | signal | met4 | left | 1.00, 344.75 |
-| en | input | signal | met4 | left | 1.00, 345.55 |
+| vdd | inout | power | met4 | left | 1.00, 319.55 |
+| vss | inout | ground | met4 | left | 1.00, 320.35 |
+| y | input | signal | met4 | right | 519.47, 150.30 |
+| x | inout | signal | met4 | right | 519.47, 273.15 |
+| z | output | signal | met4 | right | 519.47, 241.50 |
+| vrefy | input | signal | met4 | left | 1.00, 321.15 |
+| vmid | input | signal | met4 | left | 1.00, 321.95 |
+| ibias | input | signal | met4 | right | 519.47, 92.38 |
+| range_h | input | signal | met4 | left | 1.00, 322.75 |
+| range_m | input | signal | met4 | left | 1.00, 323.55 |
+| en | input | signal | met4 | left | 1.00, 324.35 |
 <!-- end of pins of bomvey -->
 
-![Layout of bomvey_iq, 1047.87 um by 347.85 um (0.365 mm2), from layout/iq.py](bomvey_iq_layout.png)
+![Layout of bomvey_iq, 1048.94 um by 326.65 um (0.343 mm2), from layout/iq.py](bomvey_iq_layout.png)
 
 `bomvey_iq` places channel I as `bomvey` mirrored about the vertical axis and channel Q unmirrored, 8 um apart, so that the shared pins of both face the axis. The shared pins are joined by met4 straps across the axis and rise on met3 to pins on the top edge; each channel's own pins are on its outer edge.
 
 <!-- pins of bomvey_iq, written by doc/pins.py -->
-`bomvey_iq`, 1047.87 um by 347.85 um (0.365 mm2), from build/lef/bomvey_iq.lef:
+`bomvey_iq`, 1048.94 um by 326.65 um (0.343 mm2), from build/lef/bomvey_iq.lef:
 
 | Pin | Direction | Use | Layer | Edge | Centre x, y (um) |
 |---|---|---|---|---|---|
-| vdd | inout | power | met3 | top | 521.54, 346.85 |
-| vss | inout | ground | met3 | top | 522.34, 346.85 |
-| y_i | input | signal | met4 | left | 1.00, 149.50 |
-| y_q | input | signal | met4 | right | 1046.87, 149.50 |
-| x_i | inout | signal | met4 | left | 1.00, 284.35 |
-| x_q | inout | signal | met4 | right | 1046.87, 284.35 |
-| z_i | output | signal | met4 | left | 1.00, 252.70 |
-| z_q | output | signal | met4 | right | 1046.87, 252.70 |
-| ibias_i | input | signal | met4 | left | 1.00, 89.63 |
-| ibias_q | input | signal | met4 | right | 1046.87, 89.63 |
-| vrefy | input | signal | met3 | top | 523.13, 346.85 |
-| vmid | input | signal | met3 | top | 523.93, 346.85 |
-| range_h | input | signal | met3 | top | 524.73, 346.85 |
-| range_m | input | signal | met3 | top | 525.54, 346.85 |
-| en | input | signal | met3 | top | 526.34, 346.85 |
+| vdd | inout | power | met3 | top | 522.07, 325.65 |
+| vss | inout | ground | met3 | top | 522.87, 325.65 |
+| y_i | input | signal | met4 | left | 1.00, 150.30 |
+| y_q | input | signal | met4 | right | 1047.94, 150.30 |
+| x_i | inout | signal | met4 | left | 1.00, 273.15 |
+| x_q | inout | signal | met4 | right | 1047.94, 273.15 |
+| z_i | output | signal | met4 | left | 1.00, 241.50 |
+| z_q | output | signal | met4 | right | 1047.94, 241.50 |
+| ibias_i | input | signal | met4 | left | 1.00, 92.38 |
+| ibias_q | input | signal | met4 | right | 1047.94, 92.38 |
+| vrefy | input | signal | met3 | top | 523.67, 325.65 |
+| vmid | input | signal | met3 | top | 524.47, 325.65 |
+| range_h | input | signal | met3 | top | 525.27, 325.65 |
+| range_m | input | signal | met3 | top | 526.07, 325.65 |
+| en | input | signal | met3 | top | 526.87, 325.65 |
 <!-- end of pins of bomvey_iq -->
 
 The symbols are symbols/bomvey.sym and symbols/bomvey_iq.sym, with their pins in the order of the subcircuits in cells/bomvey.spice and cells/bomvey_iq.spice; `tests/test_symbols.py` netlists a small schematic of each with xschem in batch mode and runs it through a deck at tt.
@@ -286,22 +286,22 @@ The symbols are symbols/bomvey.sym and symbols/bomvey_iq.sym, with their pins in
 | range_h, range_m | logic input | one range for both channels |
 | en | logic input | enables both channels |
 
-The matching figures take each channel's transfer as (Z - vmid)/i_Y at the pins, with the shared references fed through 100 Ohm as in every bench. The gain mismatch is 20 log10 |H_I/H_Q| at 100 kHz and 1 MHz, the phase mismatch the difference of their phases at 1 MHz, and the crosstalk Z_Q - vmid against Z_I - vmid with only I driven. The figures below are from `signoff sim signoff/iq.toml iq_match --corner C --samples 30` on the extracted pair, worst of the 30 samples (absolute value for the mismatch, highest for the crosstalk), and the whole `signoff run signoff/iq.toml` holds the two mismatch rows over the same samples.
+The matching figures take each channel's transfer as (Z - vmid)/i_Y at the pins, with the shared references fed through 100 Ohm as in every bench. The gain mismatch is 20 log10 |H_I/H_Q| at 100 kHz and 1 MHz, the phase mismatch the difference of their phases at 1 MHz, and the crosstalk Z_Q - vmid against Z_I - vmid with only I driven. The figures below are from the iq_match runs of `signoff run signoff/iq.toml` on the extracted pair, 30 samples at each corner, worst of the samples (absolute value for the mismatch, highest for the crosstalk), and the same run holds the two mismatch rows over those samples.
 
 | Figure | Range | tt | ss_hot | Limit |
 |---|---|---|---|---|
-| gain mismatch, 100 kHz and 1 MHz | H | 0.087 dB | 0.084 dB | at most 0.2 dB |
-| gain mismatch, 100 kHz and 1 MHz | M | 0.091 dB | 0.089 dB | at most 0.2 dB |
-| gain mismatch, 100 kHz and 1 MHz | L | 0.097 dB | 0.073 dB | at most 0.2 dB |
-| phase mismatch, 1 MHz | H | 0.462 deg | 0.539 deg | at most 1 deg |
-| phase mismatch, 1 MHz | M | 0.585 deg | 0.685 deg | at most 1 deg |
-| phase mismatch, 1 MHz | L | 0.637 deg | 0.722 deg | at most 1 deg |
-| crosstalk I to Q, 100 kHz | H, M, L | -70.4, -67.2, -63.1 dB | -68.9, -65.9, -62.0 dB | none |
-| crosstalk I to Q, 1 MHz | H, M, L | -51.7, -49.2, -45.5 dB | -50.5, -48.4, -45.1 dB | none |
-| quiescent power of the pair | H, M, L | 0.449, 0.559, 0.669 mW | 0.395, 0.493, 0.590 mW | none |
-| current into vdd with en low | worst pin state | 0.85 nA | 3.38 nA | none |
+| gain mismatch, 100 kHz and 1 MHz | H | 0.113 dB | 0.112 dB | at most 0.2 dB |
+| gain mismatch, 100 kHz and 1 MHz | M | 0.091 dB | 0.085 dB | at most 0.2 dB |
+| gain mismatch, 100 kHz and 1 MHz | L | 0.070 dB | 0.070 dB | at most 0.2 dB |
+| phase mismatch, 1 MHz | H | 0.642 deg | 0.698 deg | at most 1 deg |
+| phase mismatch, 1 MHz | M | 0.525 deg | 0.585 deg | at most 1 deg |
+| phase mismatch, 1 MHz | L | 0.508 deg | 0.520 deg | at most 1 deg |
+| crosstalk I to Q, 100 kHz | H, M, L | -73.3, -73.2, -72.5 dB | -72.1, -71.9, -71.3 dB | none |
+| crosstalk I to Q, 1 MHz | H, M, L | -55.6, -54.3, -53.0 dB | -54.8, -53.2, -51.7 dB | none |
+| quiescent power of the pair | H, M, L | 0.447, 0.557, 0.667 mW | 0.394, 0.491, 0.588 mW | none |
+| current into vdd with en low | worst pin state | 0.74 nA | 2.70 nA | none |
 
-About 0.25 deg of the range-L phase mismatch is systematic and comes from the shared vmid feed: the capacitors return to vss and only the resistors to vmid, so the other channel's current on the feed reaches X through the resistors alone, and the pin transfer does not take it out (0.248 deg with no mismatch and the 100 Ohm feed, 0.008 deg with a 1 mOhm feed, schematic, tt). The same feed sets the crosstalk in ranges M and L: with a 1 mOhm vmid feed the crosstalk at 1 MHz reads -55.7 dB in every range, against -52.4 dB, -49.7 dB and -45.9 dB in ranges H, M and L with the 100 Ohm feed (iq_match, no mismatch, schematic, tt). The power figures are the highest of the 30 samples from an operating point in each range, and the en-low current is an operating point with the bias inputs driven. The channels' bias currents, which set the mirror pole and so the phase at 1 MHz, match to 1.0 % at 1 sigma (`make bias-match`, schematic, tt).
+The worst samples are sample 19 for the gain mismatch and sample 6 for the phase mismatch at both corners (seeds of the sign-off run). With the section capacitors switched at x, about 0.25 deg of the range-L phase mismatch was systematic: the capacitors returned to vss and only the resistors to vmid, so the other channel's current on the shared 100 Ohm vmid feed reached X through the resistors alone. Both now return to vmid, and the range-L crosstalk at 1 MHz reads -53.0 dB at tt against -45.5 dB before, and the range-L phase mismatch 0.51 deg against 0.64 deg (iq_match, 30 samples, extracted pair). No run without mismatch has been made on the current pair to split the systematic part again. The power figures are the highest of the 30 samples from an operating point in each range, and the en-low current is an operating point with the bias inputs driven. The channels' bias currents, which set the mirror pole and so the phase at 1 MHz, match to 1.0 % at 1 sigma (`make bias-match`, schematic, tt).
 
 The function rows of the pair (function_pair_typical and function_pair) power both channels up from a supply ramp with a sine into I and a cosine into Q, each through the mixer model, with 2 pF on each Z, and measure each range in both channels: 1.40 % and 1.24 % at tt on the extracted pair (`signoff sim signoff/iq.toml iq_function --corner tt`).
 
