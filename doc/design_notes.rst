@@ -216,7 +216,7 @@ With the faster mirror, THD at 1 MHz in range H still read -39.9 dBc at ss_hot (
 Section switches returned to vmid
 ---------------------------------
 
-With the faster mirror and Y loop, the transmission gates at x that switched the section capacitors set the distortion in range L at ss_cold, -40.5 dBc at 1 MHz (HD2 -42.4 dBc, HD3 -50.1 dBc, HD4 -47.5 dBc, schematic). Linear resistors of 600 Ohm and 300 Ohm in their place gave -46.2 dBc. At 1.62 V and -40 C neither lvt half of a gate at x conducts across the middle of the swing, so channel charge joins and leaves x with the signal. Each section capacitor now runs from x (MIM top plate) to its tap (bottom plate), and the tap is switched to vmid by an lvt nfet and pfet, where the potential and the gate drive are fixed and the switch is a plain conductance (5 um each for section M, 10 um for section L). A 1 um clamp pair shorts the tap of an off section to x, so the capacitor holds no charge. Range L then reads -45.7 dBc at ss_cold (schematic). The cost is the bottom plate and junctions of the off taps, which the clamps hang on x in the ranges below them, about 85 fF in range H. With XCA cut to 2 um square, the pole bench reads 0.913 pF at x in range H at tt on the drawn top cell and 0.872 pF on the core and network alone (x_capacitance_total_h_pf, signoff sim signoff/top.toml pole and signoff/bomvey.toml pole, extracted). The capacitance at x that the core, the network and the top cell's wiring carry before XCA is therefore about 0.90 pF, above the 0.75 pF aimed at for a 2 MHz channel, with about 0.64 pF of it in the core (model fit), 41 fF in the top cell's wiring and the rest in the network. No row holds it.
+With the faster mirror and Y loop, the transmission gates at x that switched the section capacitors set the distortion in range L at ss_cold, -40.5 dBc at 1 MHz (HD2 -42.4 dBc, HD3 -50.1 dBc, HD4 -47.5 dBc, schematic). Linear resistors of 600 Ohm and 300 Ohm in their place gave -46.2 dBc. At 1.62 V and -40 C neither lvt half of a gate at x conducts across the middle of the swing, so channel charge joins and leaves x with the signal. Each section capacitor now runs from x (MIM top plate) to its tap (bottom plate), and the tap is switched to vmid by an lvt nfet and pfet, where the potential and the gate drive are fixed and the switch is a plain conductance (5 um each for section M, 10 um for section L). A 1 um clamp pair shorts the tap of an off section to x, so the capacitor holds no charge. Range L then reads -45.7 dBc at ss_cold (schematic), and the model carries each switch as a fixed conductance, which the model bench fits from the network's small-signal run. The cost is the bottom plate and junctions of the off taps, which the clamps hang on x in the ranges below them, about 85 fF in range H. With XCA cut to 2 um square, the pole bench reads 0.913 pF at x in range H at tt on the drawn top cell and 0.872 pF on the core and network alone (x_capacitance_total_h_pf, signoff sim signoff/top.toml pole and signoff/bomvey.toml pole, extracted). The capacitance at x that the core, the network and the top cell's wiring carry before XCA is therefore about 0.90 pF, above the 0.75 pF aimed at for a 2 MHz channel, with about 0.64 pF of it in the core (model fit), 41 fF in the top cell's wiring and the rest in the network. No row holds it.
 
 Gate-line switches at the skewed corners
 ----------------------------------------

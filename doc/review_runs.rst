@@ -357,7 +357,7 @@ extracted core and lists the samples (sample N runs with ngspice seed N) with
 the lowest current, the lowest phase margin and the highest current. The
 nominal currents without mismatch are 13.8 µA at tt and 12.7 µA at ss_cold
 (extracted core and network), both with the pair's bias chain. The figures
-below are from the run on the current cells; the run before the bias chain
+below are from the run on the current cells, with the fast mirror; the run before the bias chain
 read 10.88 µA to 16.71 µA at tt and 9.43 µA to 16.07 µA at ss_cold, with at
 least 65.9 deg of margin. The windows of the own rows were set from the 13.0 µA and
 12.4 µA of the first schematic and are unchanged.
@@ -367,14 +367,15 @@ least 65.9 deg of margin. The windows of the own rows were set from the 13.0 µA
    =======  ==============  ======================  =======================  ==================  ======================
    Corner   Current (µA)    Lowest-current samples  Highest-current samples  Phase margin (deg)  Lowest-margin samples
    =======  ==============  ======================  =======================  ==================  ======================
-   tt       11.28 to 16.79  197 (11.28), 30, 104    257 (16.79), 18, 184     67.1 to 74.6        30 (67.1), 104, 197
-   ss_cold  9.87 to 16.02   197 (9.87), 30, 104     257 (16.02), 18, 184     75.3 to 83.0        197 (75.3), 30, 104
+   tt       10.81 to 16.54  117 (10.81), 126, 135   1 (16.54), 139, 73       66.4 to 74.5        126 (66.4), 54, 117
+   ss_cold  9.38 to 15.82   117 (9.38), 126, 135    1 (15.82), 73, 139       74.5 to 83.3        126 (74.5), 54, 117
    =======  ==============  ======================  =======================  ==================  ======================
 
-The current has 1.00 µA σ at tt and 1.13 µA σ at ss_cold, against 6.3 µA to
+The current has 1.03 µA σ at tt and 1.17 µA σ at ss_cold (this run, with the fast mirror), against 6.3 µA to
 19.1 µA at ss_cold before the OTA loads and the p pair were enlarged (design
-notes). Every sample lies within ×0.78 to ×1.26 of the nominal current at
-ss_cold, well inside both windows, and the lowest margin belongs to the lowest
+notes). Every sample lies within ×0.74 to ×1.25 of the 12.7 µA nominal current
+at ss_cold (measured before the mirror change, not measured again), well inside
+both windows, and the lowest margin belongs to the lowest
 currents, as R14 predicts. Each layout change renumbers the extracted devices,
 so a seed draws its mismatch onto other devices from one layout to the next,
 and these sample numbers do not match those of earlier records.
@@ -421,43 +422,46 @@ and ``thd_h`` and ``thd_l`` with 300 samples at ss_cold, on the extracted
 core and network, and lists the worst samples with HD2, HD3 and the output-stage current
 of the same seed in the ss_cold run of ``loop_follower``.
 
-.. table:: thd_dbc over 300 samples (make mismatch, extracted core)
+.. table:: thd_dbc over 300 samples (make mismatch, extracted core and network)
 
-   =================  ==============  ======  ==========================  =============================
-   Bench and corner   Range (dBc)     σ (dB)  Before the bias chain (dBc)  Earlier follower, worst (dBc)
-   =================  ==============  ======  ==========================  =============================
-   thd_h, ss_hot      −51.8 to −49.0  0.55    −52.1 to −48.6               −47.0
-   thd_h, ss_cold     −55.4 to −46.2  1.74    −55.7 to −46.4               −43.1
-   thd_l, ss_cold     −57.2 to −47.1  2.29    −57.3 to −47.3               −43.8
-   =================  ==============  ======  ==========================  =============================
+   =================  ==============  ======  =============================
+   Bench and corner   Range (dBc)     σ (dB)  First mirror, range (dBc)
+   =================  ==============  ======  =============================
+   thd_h, ss_hot      −52.9 to −43.7  1.57    −51.8 to −49.0
+   thd_h, ss_cold     −54.4 to −43.8  2.17    −55.4 to −46.2
+   thd_l, ss_cold     −56.5 to −44.2  2.26    −57.2 to −47.1
+   =================  ==============  ======  =============================
 
-.. table:: Worst samples at ss_cold (make mismatch, extracted core)
+.. table:: Worst samples (make mismatch, extracted core and network, THD, HD2 and HD3 in dBc)
 
-   ======  ======================  ======================  ========
-   Sample  thd_h: THD, HD2, HD3    thd_l: THD, HD2, HD3    Current
-   ======  ======================  ======================  ========
-   146     −46.2, −46.6, −59.3     −47.2, −47.8, −58.4     13.30 µA
-   63      −47.2, −48.0, −55.6     −48.1, −49.3, −55.3     15.12 µA
-   186     −47.5, −48.1, −58.1     −47.9, −48.8, −57.3     13.13 µA
-   61      −47.6, −48.3, −57.1     −47.1, −47.9, −56.4     12.03 µA
-   16      −47.7, −48.7, −55.0     −47.7, −48.9, −54.7     11.59 µA
-   18      better than −47.7       −48.2, −50.2, −53.5     15.73 µA
-   ======  ======================  ======================  ========
+   ================  ======  ======================  ===========================
+   Bench, corner     Sample  THD, HD2, HD3           Output-stage current, ss_cold
+   ================  ======  ======================  ===========================
+   thd_h, ss_hot     39      −43.7, −44.2, −54.0     12.60 µA
+   thd_h, ss_hot     57      −44.1, −44.7, −54.5     13.12 µA
+   thd_h, ss_hot     70      −44.2, −44.8, −54.0     12.86 µA
+   thd_h, ss_cold    182     −43.8, −44.0, −59.2     14.73 µA
+   thd_h, ss_cold    200     −44.1, −44.5, −56.4     11.95 µA
+   thd_h, ss_cold    239     −44.3, −44.8, −54.4     11.27 µA
+   thd_l, ss_cold    208     −44.2, −44.6, −56.5     12.03 µA
+   thd_l, ss_cold    148     −44.9, −45.2, −58.4     12.90 µA
+   thd_l, ss_cold    282     −45.1, −45.3, −60.7     12.73 µA
+   ================  ======  ======================  ===========================
 
-The table's figures come from the run on the current cells, with the pair's
-bias chain; the column before the bias chain is the same command on the cells
-before it, whose worst samples are not listed here. The second harmonic sets
-the tail: the worst samples carry HD2 of −46.6 dBc to −48.9 dBc at currents
-across the window, and the worst HD3 in the listings is −54.0 dBc in range H
-(sample 27) and −52.4 dBc in range L (sample 86). The sample with the lowest
-current (197, 9.87 µA) is not among the eight worst of either range. Five of
-the six listed seeds are among the eight worst of both ranges. In the earlier
-follower, before the OTA loads were enlarged, the third harmonic reached about
-−45 dBc at the lowest currents. An earlier run of the follower change, before
-XMP3 was made 3 % wider, read −44.9 dBc in range H and −45.1 dBc in range L at
-worst, with HD2 near −46 dBc in samples of nominal current and nominal Z offset,
-so the systematic Z offset that the trim removed also carried part of the
-second harmonic of the tail.
+The figures come from ``make mismatch`` on the cells committed with this
+document; the last column of the first table is the same command on the first
+mirror (700 µm² units, 160 µm cascodes). Every sample meets the −40 dBc rows,
+with 3.7 dB to spare at worst, but the tail has moved by 3 dB to 5 dB and now
+misses the −45 dBc aim of the THD budget in a few percent of the samples. HD2
+sets the tail, and HD3 reaches −54.0 dBc in range H at ss_hot. The faster
+mirror leaves M7 and its cascode about 32 mV each at the top of the X window at
+ss_hot (Headroom), so a sample whose offset moves X up brings them nearer their
+saturation voltage, and the output resistance at X then moves with the swing.
+The worst samples do not follow the output-stage current, which spans the
+window (11.3 µA to 14.7 µA among them). Sample 182 is among the worst of both
+ranges at ss_cold. Beta over 300 samples at ss_cold reads −1.82 % to +1.48 %
+at mean and 3 sigma (σ 0.55 %, ``make mismatch``), inside the ±2 % of the
+beta row, which the sign-off judges at tt.
 
 Start-up
 --------

@@ -35,7 +35,7 @@ The receiver takes the conveyor twice, as the I/Q pair `bomvey_iq`: two whole co
 
 ## Results
 
-The core is drawn by `layout/core.py` and the gain network by `layout/network.py`, and both are signed off on their capacitance-only extraction. The macros `bomvey` (core and network, `layout/top.py`) and `bomvey_iq` (the pair, `layout/iq.py`) are drawn from the two leaves and written with their LEF abstracts into build/lef. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS, its buffer row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/network.toml` passes the same checks, its resistance row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core and network, fits the Verilog-A model at every corner and catches both planted circuit faults (SIGNOFF PASS), and the table below comes from that run. `signoff run signoff/top.toml` passes DRC, LVS, the LEF check, the extraction, its function row on the drawn macro and its planted layout fault (SIGNOFF PASS), and `signoff run signoff/iq.toml` passes DRC, LVS, the LEF check and the pair's rows on the extracted pair: the function rows at every corner and the I/Q gain and phase mismatch in every one of 30 samples at tt and ss_hot (SIGNOFF PASS). `signoff/pending` is empty: no row, cell or fault of any configuration stands in it.
+The core is drawn by `layout/core.py` and the gain network by `layout/network.py`, and both are signed off on their capacitance-only extraction. The macros `bomvey` (core and network, `layout/top.py`) and `bomvey_iq` (the pair, `layout/iq.py`) are drawn from the two leaves and written with their LEF abstracts into build/lef. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS, its buffer row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/network.toml` passes the same checks, its resistance row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core and network, fits the Verilog-A model at every corner and catches both planted circuit faults (SIGNOFF PASS), and the table below comes from that run. `signoff run signoff/top.toml` passes DRC, LVS, the LEF check, the extraction, its function row on the drawn macro and its planted layout fault (SIGNOFF PASS), and `signoff run signoff/iq.toml` passes DRC, LVS, the LEF check and the pair's rows on the extracted pair: the function rows at every corner and the I/Q gain and phase mismatch in every one of 30 samples at tt and ss_hot (SIGNOFF PASS). No row, cell or fault of a configuration in `signoff/` stands in `signoff/pending`. The list holds two rows of the crossings (`review/crossings.toml`, run outside CI by `make crossings`) that miss at fs_hot_low_supply, with their reasons: startup_settle and thd_1mhz_h (doc/review_runs.rst).
 
 The model (`model/bomvey.va`, compiled by OpenVAF into `build/model`) is fitted at each corner by the `model` bench, which simulates the extracted core and the network through the decks in `model/decks`, fits every parameter with `bomvey_measure/fit.py`, and runs the fitted model through the same decks. The datasheet lists the fitted parameters at every corner.
 

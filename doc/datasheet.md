@@ -104,7 +104,7 @@ These figures come from the runs of `make datasheet` on the extracted core and n
 
 The range-H offset comes mostly from the input offset of the Y amplifier (1.7 mV sigma), which drives the offset over 10 kOhm through the mixer's source resistance into the conveyor and appears about 7 times larger at Z. The mirror, the sink units and the follower add about 8 mV sigma together (review_offset_sensitivity, schematic, run on the two-range design). The closed-loop output resistance of Z is near 0.9 kOhm at low frequency, which is set by the open-loop output resistance of the class-AB stage over its loop gain. It rose from 0.7 kOhm when the OTA gain resistors were halved for the output-stage current spread. It is fine for the 2 pF ADC input and would need a buffer for a resistive load. Supply rejection is taken with vrefy and vmid quiet and with the 1 uA bias source and its 10 MOhm returned to vdd, as a bias generator on the same supply would be. It falls with frequency, and it is lowest in range H.
 
-Over 300 mismatch samples (make mismatch, extracted core and network) the output-stage current spans 11.3 uA to 16.8 uA at tt and 9.9 uA to 16.0 uA at ss_cold, with at least 67.1 deg of follower margin. THD at 100 kHz spans -51.8 dBc to -49.0 dBc in range H at ss_hot, and -55.4 dBc to -46.2 dBc in range H and -57.2 dBc to -47.1 dBc in range L at ss_cold (doc/review_runs.rst). The table and the curves of this section and the model parameters come from a `make datasheet` run on the current cells, with the bias chain of the I/Q pair (design notes). The 300-sample figures come from a `make mismatch` run on the same cells. Against the run before the bias chain, the mean offset in range H moved from 4.8 mV to -0.2 mV, and the supply rejection at 1 MHz fell by 1.7 dB in range H, 2.7 dB in range M and 4.2 dB in range L.
+Over 300 mismatch samples (make mismatch, extracted core and network) the output-stage current spans 10.8 uA to 16.5 uA at tt and 9.4 uA to 15.8 uA at ss_cold, with at least 66.4 deg of follower margin. THD at 100 kHz spans -52.9 dBc to -43.7 dBc in range H at ss_hot, and -54.4 dBc to -43.8 dBc in range H and -56.5 dBc to -44.2 dBc in range L at ss_cold, and beta at ss_cold reads -1.82 % to +1.48 % at mean and 3 sigma (doc/review_runs.rst). The table and the curves of this section and the model parameters come from a `make datasheet` run on the current cells, and the 300-sample figures from a `make mismatch` run on the same cells. Against the first mirror, the mean offset in range H moved from -0.2 mV to -7.8 mV, and the supply rejection at 1 MHz rose by 0.7 dB in range H and fell by 0.1 dB and 0.5 dB in ranges M and L. With the faster Y loop the model's fit of the Y port resolves no capacitance in ranges M and L at tt (C_Y above), and the model's rows hold without it.
 
 ## Noise breakdown
 
