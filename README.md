@@ -44,48 +44,54 @@ The table below is written by `make results` (`doc/results.py`). Its extracted c
 <!-- results, written by doc/results.py -->
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|---|
-| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.2 % |  | 1.35 % |  |
-| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 1.07 % | 1.52 % (ss_cold) | 1.19 % | 1.73 % (ss_cold) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -54.8 dBc | -51.4 dBc (ss_hot) | -53.9 dBc | -50.7 dBc (ss_hot) |
-| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -55.9 dBc | -52.9 dBc (ss_cold) | -55.3 dBc | -52.4 dBc (ff_hot) |
+| Transimpedance error against the nominal gain resistance of each range, worst range, from power-up, typical | at most 5 % | 1.39 % |  | 1.58 % |  |
+| Transimpedance error against the gain network's own resistance at the corner, worst range, from power-up | at most 10 % | 1.28 % | 1.96 % (ss_cold) | 1.42 % | 2.22 % (ss_cold) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range H | at most -40 dBc | -53.1 dBc | -48.2 dBc (ss_hot) | -52.8 dBc | -48.2 dBc (ss_hot) |
+| THD at Z, 100 kHz, 2 pF, 80% of full scale, range L | at most -40 dBc | -53 dBc | -48.2 dBc (ss_hot) | -52.9 dBc | -48.3 dBc (ss_hot) |
 | Voltage-buffer bandwidth from X to Z into 2 pF | at least 5 MHz | 14.5 MHz | 9.86 MHz (ss_cold) | 15.2 MHz | 10.6 MHz (ss_cold) |
-| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 48 Ohm | 67.7 Ohm (ss_hot) | 51.2 Ohm | 73 Ohm (ss_hot) |
-| Input-referred current noise at 100 kHz, range H, source resistance excluded | at most 10 pA/rtHz | 5.3 pA/rtHz | 5.69 pA/rtHz (ss_hot) | 5.3 pA/rtHz | 5.7 pA/rtHz (ss_hot) |
-| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -0.713 to 1.17 % |  | -0.769 to 1.11 % |  |
+| \|Z_Y\| at 100 kHz, range H | at most 500 Ohm | 25.9 Ohm | 36.3 Ohm (ss_hot) | 28.2 Ohm | 39.8 Ohm (ss_hot) |
+| Input-referred current noise at 100 kHz, range H, source resistance excluded | at most 10 pA/rtHz | 5.25 pA/rtHz | 5.63 pA/rtHz (ss_hot) | 5.25 pA/rtHz | 5.64 pA/rtHz (ss_hot) |
+| Untrimmed DC current-gain error beta-1, mean plus and minus three sigma of the mismatch run | -2 to 2 % | -0.812 to 1.47 % |  | -0.86 to 1.24 % |  |
 | Quiescent power, range H | at most 0.25 mW | 0.22 mW |  | 0.22 mW |  |
 | Quiescent power, range L | at most 0.5 mW | 0.329 mW |  | 0.329 mW |  |
-| Phase margin of the regulated common gate loop, worst range | at least 45 deg | 70.2 deg | 67.4 deg (ff_hot) | 69.3 deg | 66.7 deg (ff_hot) |
-| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 77.2 deg | 69.1 deg (ff_hot) | 70.8 deg | 63.5 deg (ff_hot) |
-| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB |  |  | 0.000387 dB | 0.0046 dB (ff_hot) |
-| Range-H dynamic range from 10 kHz to 1 MHz, from the model | at least 55 dB (stretch) |  |  | 56.6 dB | 55.9 dB (ss_hot) |
+| Phase margin of the regulated common gate loop, worst range | at least 45 deg | 58.9 deg | 56.6 deg (ff_hot) | 57.8 deg | 55.4 deg (ff_hot) |
+| Phase margin of the class-AB follower loop into 2 pF | at least 45 deg | 77.2 deg | 69.1 deg (ff_hot) | 70.7 deg | 63.3 deg (ff_hot) |
+| Model against transistors, range-H transimpedance at 100 kHz | at most 0.3 dB |  |  | 0.00194 dB | 0.00574 dB (ff_hot) |
+| Range-H dynamic range from 10 kHz to 1 MHz, from the model | at least 55 dB (stretch) |  |  | 56.7 dB | 56.1 dB (ss_hot) |
 | Quiescent power, range M | at most 0.5 mW | 0.274 mW |  | 0.274 mW |  |
-| Current into vdd with en low and the bias input driven, worst of the four range-pin states | at most 1 uA | 0.00237 uA | 0.0644 uA (ff_hot) | 0.00266 uA | 0.0651 uA (ff_hot) |
-| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the capacitor switches stay closed across the swing | at most 5 % | 0.266 % | 0.769 % (ff_hot) | 0.229 % | 0.688 % (ff_hot) |
-| Range-M channel pole with x 0.15 V above mid-rail against mid-rail, so the section-M switch stays closed and the off section L loads x with no voltage-dependent capacitance | at most 5 % | 0.103 % | 0.538 % (ff_hot) | 0.088 % | 0.459 % (ff_hot) |
-| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.0308 % | 0.566 % (ff_hot) | 0.0413 % | 0.415 % (ff_hot) |
-| Channel pole of each range against 1 MHz, worst range, typical | at most 5 % | 26.5 % |  | 1.66 % |  |
-| Time after a 5 us or 1 ms supply ramp or after en rises until z stays within 5 mV of x and x within 1% of its steady swing, every range, signal present | at most 10 us | 4.68 us | 5 us (ss_hot) | 5.08 us | 5.4 us (ss_hot) |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 11.9 to 15.5 uA |  | 11.3 to 16.5 uA |  |
-| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 10.8 to 15 uA (ss_cold) |  | 9.92 to 15.7 uA (ss_cold) |
-| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 74.3 to 79.5 deg | 74.3 to 79.5 deg (tt) | 67.1 to 73.6 deg | 67.1 to 73.6 deg (tt) |
-| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -54.7 to -47.8 dBc (ss_cold) |  | -54.4 to -47.4 dBc (ss_cold) |
-| THD at z, 100 kHz, 2 pF, 80% of full scale, range M | at most -40 dBc | -57 dBc | -53.2 dBc (ss_cold) | -56.4 dBc | -53.1 dBc (ss_hot) |
-| THD at z, 100 kHz, 80% of full scale, range M, every one of 30 mismatch samples | at most -40 dBc |  | -57 to -49 dBc (ss_cold) |  | -57.4 to -47.4 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -56.8 to -48.6 dBc (ss_cold) |  | -56.5 to -47.7 dBc (ss_cold) |
-| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -54.4 dBc | -47.9 dBc (ss_hot) | -53.4 dBc | -47.8 dBc (ss_hot) |
-| THD at z, 100 kHz, 80% of full scale, range M, with 0.75 uA of dc current into and out of y | at most -40 dBc | -56.3 dBc | -51.3 dBc (ss_hot) | -55.8 dBc | -51.2 dBc (ss_hot) |
-| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -55.7 dBc | -52.2 dBc (ss_hot) | -55.1 dBc | -52 dBc (ss_hot) |
-| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -51.9 to 57.4 mV |  | -36.7 to 36.2 mV |  |
-| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.41 dB | -0.458 dB (ss_hot) |
-| Model THD at 1 MHz, 80% of full scale, range M, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.116 dB | -0.567 dB (ff_hot) |
-| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB |  |  | 0.568 dB | 1.29 dB (ss_hot) |
-| Fitted mirror pole in range H; at three times the 1 MHz channel pole the channel's -3 dB frequency stays within 9% of the network's | at least 3 MHz |  |  | 3.98 MHz | 3.33 MHz (ff_hot) |
-| Fitted mirror pole in range M, as in range H | at least 3 MHz |  |  | 4.1 MHz | 3.44 MHz (ff_hot) |
-| Fitted mirror pole in range L, as in range H | at least 3 MHz |  |  | 4.11 MHz | 3.44 MHz (ff_hot) |
-| DC transimpedance with range_m open and range_h low against the gain network's own range-L resistance (range M would read 100%) | at most 5 % | 0.452 % | 0.452 % (tt) | 0.452 % | 0.452 % (tt) |
-| Current into vdd while the range pins change with en low, worst state, within the power-down limit | at most 1 uA | 0.00745 uA | 0.076 uA (ff_hot) | 0.0224 uA | 0.0923 uA (ff_hot) |
-| Largest movement of x while the range pins change with en low | at most 3 mV | 0.0514 mV | 0.0738 mV (ff_hot) | 0.252 mV | 0.311 mV (ff_hot) |
-| Transimpedance after en rises, with the pins set to M while powered down, against the gain network's own range-M resistance (ranges H and L would read 100% and 50%) | at most 5 % | 1.06 % | 1.3 % (ss_hot) | 1.15 % | 1.43 % (ss_hot) |
+| Current into vdd with en low and the bias input driven, worst of the four range-pin states | at most 1 uA | 0.0023 uA | 0.0521 uA (ff_hot) | 0.00254 uA | 0.0529 uA (ff_hot) |
+| THD at z, 1 MHz, 80% of full scale, range H | at most -40 dBc | -43.3 dBc | -41.7 dBc (ss_hot) | -42.7 dBc | -41.3 dBc (ss_hot) |
+| THD at z, 1 MHz, 80% of full scale, range M, with section M switched in | at most -40 dBc | -45.5 dBc | -44.3 dBc (ff_hot) | -44.9 dBc | -43.7 dBc (ff_hot) |
+| THD at z, 1 MHz, 80% of full scale, range L, with sections M and L switched in | at most -40 dBc | -44.4 dBc | -42.8 dBc (ff_hot) | -43.8 dBc | -42.2 dBc (ff_hot) |
+| Range-L channel pole with x 0.15 V above mid-rail against mid-rail, so the section switches at vmid hold their conductance across the swing | at most 5 % | 0.219 % | 0.285 % (ss_hot) | 0.183 % | 0.245 % (ff_hot) |
+| Range-M channel pole with x 0.15 V above mid-rail against mid-rail, so the section-M switch stays closed and the off section L loads x with no voltage-dependent capacitance | at most 5 % | 0.0924 % | 0.158 % (ss_hot) | 0.0929 % | 0.156 % (ss_hot) |
+| Range-H channel pole with x 0.15 V above mid-rail against mid-rail, so no off unit loads x with a voltage-dependent capacitance | at most 5 % | 0.178 % | 0.358 % (ss_cold) | 0.0509 % | 0.171 % (ss_cold) |
+| Channel pole of each range against 1 MHz, worst range, typical | at most 5 % | 35.6 % |  | 2.17 % |  |
+| Time after a 5 us or 1 ms supply ramp or after en rises until z stays within 5 mV of x and x within 1% of its steady swing, every range, signal present | at most 10 us | 4.56 us | 4.88 us (ss_hot) | 4.96 us | 5.28 us (ss_hot) |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, typical | 6.5 to 26 uA | 11.9 to 15.5 uA |  | 12.2 to 16.5 uA |  |
+| Output-stage quiescent current through vddz, every one of 30 mismatch samples, slow and cold | 6.2 to 24.9 uA |  | 10.8 to 15 uA (ss_cold) |  | 10.8 to 15.8 uA (ss_cold) |
+| Follower phase margin, worst x position, every one of 30 mismatch samples | at least 45 deg | 74.2 to 79.5 deg | 74.2 to 79.5 deg (tt) | 68 to 73.5 deg | 68 to 73.5 deg (tt) |
+| THD at z, 100 kHz, 80% of full scale, range H, every one of 30 mismatch samples | at most -40 dBc |  | -52.6 to -44.1 dBc (ss_hot) |  | -53.4 to -45.1 dBc (ss_cold) |
+| THD at z, 100 kHz, 2 pF, 80% of full scale, range M | at most -40 dBc | -53.2 dBc | -48.2 dBc (ss_hot) | -53 dBc | -48.3 dBc (ss_hot) |
+| THD at z, 100 kHz, 80% of full scale, range M, every one of 30 mismatch samples | at most -40 dBc |  | -53.4 to -46 dBc (ss_cold) |  | -54.5 to -45.5 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range L, every one of 30 mismatch samples | at most -40 dBc |  | -53.8 to -45.6 dBc (ss_cold) |  | -54.7 to -45.5 dBc (ss_cold) |
+| THD at z, 100 kHz, 80% of full scale, range H, with 0.75 uA of dc current into and out of y | at most -40 dBc | -51 dBc | -42.6 dBc (ss_hot) | -50.9 dBc | -42.8 dBc (ss_hot) |
+| THD at z, 100 kHz, 80% of full scale, range M, with 0.75 uA of dc current into and out of y | at most -40 dBc | -52.1 dBc | -45.7 dBc (ss_hot) | -52.1 dBc | -45.8 dBc (ss_hot) |
+| THD at z, 100 kHz, 80% of full scale, range L, with 0.75 uA of dc current into and out of y | at most -40 dBc | -52.5 dBc | -47.1 dBc (ss_hot) | -52.4 dBc | -47.1 dBc (ss_hot) |
+| DC offset of z from vmid, range H, mean plus and minus three sigma of 30 mismatch samples | -60 to 60 mV | -55.5 to 63.5 mV |  | -43.2 to 27.6 mV |  |
+| Model THD at 1 MHz, 80% of full scale, range H, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.64 dB | -0.64 dB (tt) |
+| Model THD at 1 MHz, 80% of full scale, range M, against the transistors' in the same bench | -3 to 3 dB |  |  | -1.03 dB | -2.02 dB (ss_cold) |
+| Model THD at 1 MHz, 80% of full scale, range L, against the transistors' in the same bench | -3 to 3 dB |  |  | -0.722 dB | -1.63 dB (ss_cold) |
+| Fitted mirror pole in range H; at three times the 1 MHz channel pole the channel's -3 dB frequency stays within 9% of the network's | at least 3 MHz |  |  | 8.08 MHz | 6.9 MHz (ff_hot) |
+| Fitted mirror pole in range M, as in range H | at least 3 MHz |  |  | 8.74 MHz | 7.4 MHz (ff_hot) |
+| Fitted mirror pole in range L, as in range H | at least 3 MHz |  |  | 8.89 MHz | 7.5 MHz (ff_hot) |
+| Lowest fitted mirror pole of the three ranges at tt | at least 7 MHz |  |  | 8.08 MHz |  |
+| DC transimpedance with range_m open and range_h low against the gain network's own range-L resistance (range M would read 100%) | at most 5 % | 0.575 % | 0.575 % (tt) | 0.575 % | 0.575 % (tt) |
+| Current into vdd while the range pins change with en low, worst state, within the power-down limit | at most 1 uA | 0.00724 uA | 0.0637 uA (ff_hot) | 0.0228 uA | 0.081 uA (ff_hot) |
+| Largest movement of x while the range pins change with en low | at most 3 mV | 0.0713 mV | 0.11 mV (ff_hot) | 0.47 mV | 0.544 mV (ff_hot) |
+| Transimpedance after en rises, with the pins set to M while powered down, against the gain network's own range-M resistance (ranges H and L would read 100% and 50%) | at most 5 % | 1.28 % | 1.69 % (ss_hot) | 1.38 % | 1.84 % (ss_hot) |
+| Current into vdd after a supply ramp with en low, range_h low and range_m open, within the power-down limit | at most 1 uA | 0.00062 uA | 0.0587 uA (ff_hot) | 0.000836 uA | 0.0589 uA (ff_hot) |
+| DC transimpedance after en rises from that state with the signal present, against the gain network's own range-L resistance (range M would read 100%) | at most 5 % | 0.575 % | 0.575 % (tt) | 0.575 % | 0.575 % (tt) |
 <!-- end of results -->
 
 The rows of the drawn macros come from their own sign-off runs (`signoff run signoff/top.toml` and `signoff run signoff/iq.toml` in the same `make check`), on the extracted macro.
@@ -93,14 +99,14 @@ The rows of the drawn macros come from their own sign-off runs (`signoff run sig
 <!-- macro results, written by doc/results.py -->
 | Configuration | Row | Limit | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|
-| top | Transimpedance error of the drawn top cell against 80, 40 and 20 kOhm, worst range, from power-up, typical | at most 5 % | 1.37 % |  |
-| iq | Transimpedance error of both channels of the drawn I/Q pair against 80, 40 and 20 kOhm, worst channel and range, from power-up, typical | at most 5 % | 1.4 % |  |
-| iq | Transimpedance error of both channels of the drawn I/Q pair against each channel's own gain network at the corner, worst channel and range, from power-up | at most 10 % | 1.24 % | 1.79 % (ss_cold) |
-| iq | I/Q gain mismatch at 100 kHz and 1 MHz, worst range, every one of 30 mismatch samples | at most 0.2 dB | 0.0281 to 0.0967 dB | 0.0281 to 0.0967 dB (tt) |
-| iq | I/Q phase mismatch at 1 MHz, worst range, every one of 30 mismatch samples | at most 1 deg | 0.0329 to 0.637 deg | 0.041 to 0.722 deg (ss_hot) |
+| top | Transimpedance error of the drawn top cell against 80, 40 and 20 kOhm, worst range, from power-up, typical | at most 5 % | 1.6 % |  |
+| iq | Transimpedance error of both channels of the drawn I/Q pair against 80, 40 and 20 kOhm, worst channel and range, from power-up, typical | at most 5 % | 1.63 % |  |
+| iq | Transimpedance error of both channels of the drawn I/Q pair against each channel's own gain network at the corner, worst channel and range, from power-up | at most 10 % | 1.46 % | 2.27 % (ss_cold) |
+| iq | I/Q gain mismatch at 100 kHz and 1 MHz, worst range, every one of 30 mismatch samples | at most 0.2 dB | 0.0184 to 0.113 dB | 0.0184 to 0.113 dB (tt) |
+| iq | I/Q phase mismatch at 1 MHz, worst range, every one of 30 mismatch samples | at most 1 deg | 0.0405 to 0.642 deg | 0.0364 to 0.698 deg (ss_hot) |
 <!-- end of macro results -->
 
-The schematic misses the channel-pole row at tt (26.5 %), because the always-on capacitor is trimmed for the capacitance that the drawn core and the top cell's wiring add at X and the schematic carries no wire loads; on the extracted core and network the poles of ranges H, M and L are 1.017 MHz, 1.011 MHz and 1.009 MHz, and on the drawn macro 0.999 MHz, 1.002 MHz and 1.004 MHz (pole bench of signoff/top.toml). The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core in ranges H, M and L with en high, so its rows judge all three ranges, and it prints HD2 and HD3 of both views at 1 MHz in each. At 1 MHz HD2 sets the distortion in every range, mostly from the Y port's impedance against the mixer's 10 kOhm and from the mirror pole moving with the signal current. The section switches sit at vmid, and the model carries each as a fixed conductance.
+The schematic misses two rows. The channel-pole row reads 35.6 % at tt, because the always-on capacitor is trimmed for the capacitance that the drawn core and the top cell's wiring add at X and the schematic carries no wire loads; on the extracted core and network the poles of ranges H, M and L are 1.022 MHz, 1.012 MHz and 1.002 MHz, and on the drawn macro 1.000 MHz, 1.002 MHz and 0.999 MHz (pole bench of signoff/top.toml). The offset row reads -55.5 mV to 63.5 mV at mean and 3 sigma of its 30 samples on the schematic, against -43.2 mV to 27.6 mV on the extraction, which the sign-off judges; the seeds draw onto other devices in the two views, and 30 samples leave the 3-sigma figure uncertain by about 13 %. The model rows exist only on the extracted core, since the model bench fits the model to the core that CI simulates. The rows with 0.75 uA of dc current at Y hold THD with the aimed 3-sigma offset (60 mV at X in range H) in each direction; the larger figure of the two directions is given. The model bench runs the core in ranges H, M and L with en high, so its rows judge all three ranges, and it prints HD2 and HD3 of both views at 1 MHz in each. At 1 MHz HD2 sets the distortion in every range, mostly from the Y port's impedance against the mixer's 10 kOhm and from the mirror pole moving with the signal current. The section switches sit at vmid, and the model carries each as a fixed conductance.
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row at every corner, and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_typical (4.11 MHz against at least 7 MHz at tt, where the healthy mirror reads 8.08 MHz), in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 
@@ -117,7 +123,7 @@ make          # the GDS and LEF of the leaves and the macros and the compiled mo
 make check    # the tests, then signoff run on each configuration in signoff/
 ```
 
-Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS of the core, the network and the two macros in `build/gds` with the macros' LEF in `build/lef`, and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 18 minutes on 8 cores: 986 s and 1066 s in the last two clean-clone runs). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench prints a share only for a device group that it finds in that run. Its groups follow schematic device names, so on the extracted core every core device falls in `extracted_core` and the breakdown comes from a `--schematic` run; the total is valid on both.
+Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS of the core, the network and the two macros in `build/gds` with the macros' LEF in `build/lef`, and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `make` runs the typical-corner benches side by side, one core and one run folder each under `build/table`, and took 7.6 minutes on 8 cores with the build in place, most of it the model bench. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (about 18 minutes on 8 cores: 986 s and 1066 s in the last two clean-clone runs). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench prints a share only for a device group that it finds in that run. Its groups follow schematic device names, so on the extracted core every core device falls in `extracted_core` and the breakdown comes from a `--schematic` run; the total is valid on both.
 
 | Target | Runs |
 |---|---|
