@@ -190,7 +190,7 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
    * - R31
      - A fitted mirror pole of 8 MHz at every corner and the beta row met only at one knife-edge size.
      - moderate
-     - The aim is 8 MHz at tt. The units are 233 um2 per device at a w/l of 4.5, the highest overdrive the X window leaves with 25 mV for M7 and its cascode and a few mV to spare. The fitted pole is 8.08 MHz, 8.74 MHz and 8.89 MHz at tt in ranges H, M and L and at least 6.90 MHz at every corner (ff_hot, range H), and beta reads -0.86 % to 1.24 % at tt (30 samples) on the extraction. At ss_cold, outside the row, 30 samples read -1.84 % at mean minus 3 sigma (beta at four corners, extracted core and network). The trials are in doc/design_notes.rst.
+     - The aim is 8 MHz at tt. The units are 233 um2 per device at a w/l of 4.5, the highest overdrive the X window leaves with 25 mV for M7 and its cascode and a few mV to spare. The fitted pole is 8.08 MHz, 8.74 MHz and 8.89 MHz at tt in ranges H, M and L and at least 6.90 MHz at every corner (ff_hot, range H), and beta reads -0.86 % to 1.24 % at tt (30 samples) on the extraction. At ss_cold, outside the row, 300 samples read -1.82 % to +1.48 % at mean and 3 sigma (make mismatch, extracted core and network), so the margin there is 0.18 %. The trials are in doc/design_notes.rst.
      - mirror_pole_typical; mirror_pole_h, mirror_pole_m and mirror_pole_l at every corner; beta_error; make mismatch (300 samples of beta at ss_cold)
    * - R32
      - One output cascode shared by the units put M7 into triode at ss_hot in range L.

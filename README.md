@@ -110,7 +110,7 @@ The schematic misses two rows. The channel-pole row reads 35.6 % at tt, because 
 
 The planted faults are patches in `tests/faults`, each applied to a copy with its build step. `m7_finger_half_width` (one M7 finger typed at half width) fails the function row at every corner, and `mirror_unit_b_on_diode_line` (the gates of mirror unit B on the diode line, which leaves the transfer alone and loads the mirror pole in range H) fails mirror_pole_typical (4.11 MHz against at least 7 MHz at tt, where the healthy mirror reads 8.08 MHz), in `signoff/bomvey.toml`. `cascode_strap_on_neighbour` (a drain strap on the neighbouring finger's net) fails LVS in `signoff/core.toml`.
 
-Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold, beta with 300 samples at ss_cold, thd_h with 300 samples at ss_hot, and thd_h and thd_l with 300 samples at ss_cold on the extracted core and network, and lists the worst THD samples with the output-stage current of the same seed. `make review` runs the review decks on the schematic (output-stage current sensitivity, headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs a short bench of each block, the THD benches at 1 MHz, the model bench and the power-down benches at the crossings of the specification's ranges and at the skewed process corners. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD in every range, recorded in `doc/model_records.rst`, and `make datasheet` writes the datasheet's curves, parameter table and layout plots. The model records, the datasheet, the 300-sample records and the bias-match record were run on the current cells. The current-sensitivity record and the capacitor-switch record were run on the cells before the pair's bias chain (doc/design_notes.rst), and the other review runs and the crossings on the two-range design; none of these has been run again.
+Outside CI, `make mismatch` runs the follower loop with 300 samples at tt and ss_cold, beta with 300 samples at ss_cold, thd_h with 300 samples at ss_hot, and thd_h and thd_l with 300 samples at ss_cold on the extracted core and network, and lists the worst THD samples with the output-stage current of the same seed. `make review` runs the review decks on the schematic (output-stage current sensitivity, headroom with the X window under the offset, offset sensitivity, follower sweep, mirror pole, operating point with en low), and `make crossings` runs a short bench of each block, the THD benches at 1 MHz, the model bench and the power-down benches at the crossings of the specification's ranges and at the skewed process corners. Their results are recorded in `doc/review_runs.rst`. `make model-records` fits the model at every corner and sweeps its THD in every range, recorded in `doc/model_records.rst`, and `make datasheet` writes the datasheet's curves, parameter table and layout plots. The model records, the datasheet, the 300-sample records, the headroom and mirror-pole review runs, the powered-down operating point and the crossings were run on the current cells. The bias-match record was run on the cells before the fast mirror. `make review` ran the follower sweep, offset sensitivity and current sensitivity decks on the current cells too, but their tables in doc/review_runs.rst were not brought up to date, and the start-up and capacitor-switch records are from earlier cells; none of these has been tabulated again.
 
 ## Use
 
