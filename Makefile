@@ -1,5 +1,6 @@
 CONFIG := signoff/bomvey.toml
 BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_offset buffer zy noise beta power range_open powerdown_pins loop_ycg loop_follower startup pole offset thd_1mhz thd_1mhz_m thd_1mhz_l powerdown_open model
+SCHEMATIC_BENCHES := $(filter-out model,$(BENCHES))
 REVIEW := review_current_sensitivity review_follower_sweep review_headroom review_mirror_pole review_offset_sensitivity review_powerdown_op
 REVIEW_CORNERS := tt ss_cold ss_hot
 
@@ -51,7 +52,7 @@ JOBS ?= $(shell nproc)
 
 table: venv gds model
 	@rm -rf build/table; mkdir -p build/table
-	@printf '%s\n' model $(filter-out model,$(BENCHES)) | xargs -P $(JOBS) -I BENCH sh -c \
+	@printf '%s\n' model $(SCHEMATIC_BENCHES) | xargs -P $(JOBS) -I BENCH sh -c \
 		'signoff sim $(CONFIG) BENCH --corner tt -j 1 --out build/table/BENCH > build/table/BENCH.txt 2>&1 || { cat build/table/BENCH.txt; exit 1; }'
 	@head -n 2 build/table/function/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/table/$$bench/spec/table.md; done
@@ -90,8 +91,6 @@ bias-match: venv
 # results tables of the README: the extracted figures of the last make check beside a schematic
 # run of the same benches, and the rows of the drawn macros from their own runs
 MACROS := top iq
-SCHEMATIC_BENCHES := function thd_h thd_m thd_l thd_h_offset thd_m_offset thd_l_offset buffer zy noise beta \
-	power range_open powerdown_pins loop_ycg loop_follower startup pole offset thd_1mhz thd_1mhz_m thd_1mhz_l powerdown_open
 
 results: venv
 	@for config in bomvey $(MACROS); do test -f build/signoff/$$config/spec/values.csv || { echo "run make check first"; exit 1; }; done
@@ -146,8 +145,9 @@ crossings: venv gds
 	@mkdir -p build/crossings
 	@status=0; signoff run review/crossings.toml --only spec || status=1; \
 	signoff sim review/crossings.toml powerdown_op --schematic --out build/crossings/powerdown_op > build/crossings/powerdown_op.txt 2>&1 || status=1; \
-	grep -H -E '^(supply|largest_path|mirror_output|xmq1_ycg|follower_output|other)_na_mid = ' build/crossings/powerdown_op/spec/powerdown_op/*/run.log \
-		| sed 's|.*/powerdown_op/\([a-z_]*\)/run.log:|\1 |' || status=1; \
+	grep -H -E '^(supply|largest_path|mirror_output|xmq1_ycg|follower_output|other)_na_mid = ' \
+		build/crossings/powerdown_op/spec/powerdown_op/*/run.log > build/crossings/powerdown_paths.txt || status=1; \
+	sed 's|.*/powerdown_op/\([a-z_]*\)/run.log:|\1 |' build/crossings/powerdown_paths.txt; \
 	exit $$status
 
 # model records outside CI: the model fitted at every corner, its thd swept against

@@ -49,7 +49,7 @@ XMK1 drain on_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * nfet has no overdrive left and only an lvt pfet carries the line. The pfet is 1 um long,
 * because the off switch has 0.9 V across it at vgs 0 and its leakage into the diode line moves x
 XMG1 gate_b on_m drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the line at ss cold; off with its gate 0.9 V below the line
-XMG2 gate_b on_m_b drain vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the line at cold fs; under 1 mV of z offset from its leakage at ff hot
+XMG2 gate_b on_m_b drain vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the line at cold fs; its leakage moves the range-H z offset by under 1 mV at ff hot
 XMG3 gate_b on_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds unit B off
 XMG4 gate_c on_l drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMG5 gate_c on_l_b drain vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,7 +58,7 @@ XMG6 gate_c on_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 * section M, resistor and capacitor each switched at the vmid end
 * each switch sits at a fixed potential with a fixed gate drive, so it is a plain conductance.
 * the clamp shorts the capacitor of an off section, so its tap follows x and it holds no charge
-XMRM1 rtap_m on_m vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.3 kOhm in series with 80 kOhm at ss cold
+XMRM1 rtap_m on_m vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of section L, in series with twice its resistor
 XMRM2 rtap_m on_m_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ helps at fast corners only
 XMCM1 ctap_m on_m vmid vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.4 kOhm with the pfet at ss cold, a zero near 33 MHz with 2 pF
 XMCM2 ctap_m on_m_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ takes half the current where the nfet is slow (fs cold)
@@ -66,7 +66,7 @@ XMKM1 ctap_m on_m_b x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 XMKM2 ctap_m on_m x vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the top of the swing, where the nfet is off
 
 * section L, twice the capacitance of section M
-XMRL1 rtap_l on_l vmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.3 kOhm in series with 40 kOhm at ss cold
+XMRL1 rtap_l on_l vmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.54 kOhm with the pfet at ss cold, 1.3 % of the 40 kOhm it closes
 XMRL2 rtap_l on_l_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCL1 ctap_l on_l vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice section M for the same zero with 4 pF
 XMCL2 ctap_l on_l_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -2,7 +2,7 @@
 .subckt xmirror vdd vss drain x gate_b gate_c nsink nsink_b nsink_c ncas ncas_b ncas_c pcasx pcasx_b pcasx_c
 
 * unit A, always on
-XM6a1 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.2 l=3.6 ad=4.698 as=4.698 pd=32.98 ps=32.98 $ 233 um2 per device in four fingers, the area that holds beta within 1.6 % at 3 sigma; w/l for the overdrive the x window leaves
+XM6a1 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.2 l=3.6 ad=4.698 as=4.698 pd=32.98 ps=32.98 $ 233 um2 per device in four fingers, beta -1.82 % at mean less 3 sigma at ss cold; w/l 4.5, the overdrive the top of the x window leaves
 XM6a2 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.2 l=3.6 ad=4.698 as=4.698 pd=32.98 ps=32.98
 XM6a3 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.2 l=3.6 ad=4.698 as=4.698 pd=32.98 ps=32.98
 XM6a4 top6_a drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.2 l=3.6 ad=4.698 as=4.698 pd=32.98 ps=32.98

@@ -202,7 +202,7 @@ The mirror units of 700 um2 per device (four fingers of 35 um by 5 um) set a mir
      - 13.4
      - -1.61 / 1.60
 
-The pole here is the first-order fit of review/mirror_pole.sp, which reads about 1.35 times the model bench's fit. A w/l of 3.6 left M7 and its cascode 51 mV together at ss_hot, short of 25 mV each with any spare, and a w/l of 4.5 left 71 mV. The units are now four fingers of 16.2 um by 3.6 um (233 um2 per device, w/l 4.5). A shorter unit bought little at 1 MHz, because the Y port then sets most of the distortion (see the next note), and it took most of the beta margin on the extraction.
+The pole here is the first-order fit of review/mirror_pole.sp, which reads about 1.35 times the model bench's fit. A w/l of 3.6 left M7 and its cascode 51 mV together at ss_hot, short of 25 mV each with any spare, and a w/l of 4.5 left 71 mV. The units are now four fingers of 16.2 um by 3.6 um (233 um2 per device, w/l 4.5). A shorter unit bought little at 1 MHz, because the Y port then sets most of the distortion (see the next note), and it cost beta spread in the trials above, where the chosen size already leaves 0.18 % of margin at ss_cold on the extraction (300 samples, make mismatch).
 
 The cascodes of M6 and M7 are 120 um wide in four fingers (160 um before). Cutting them to 80 um cost 23 mV of the window, 120 um costs 9 mV. The pcasx diode is now 2.3 um by 3 um (2.6 um before), which splits the window between M7 and its cascode. With the peak and the 0.75 uA offset current, M7, its cascode, the X sink and its cascode each keep at least 29.7 mV at ss_hot and 31.4 mV at ss_cold in both ranges, and M6 keeps 38.8 mV at the range-L peak at ss_cold (review_headroom, schematic).
 

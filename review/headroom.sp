@@ -134,12 +134,14 @@ echo "h_peak_vds1_v = $&vds1"
 echo "h_peak_vdsat1_v = $&vdsat1"
 echo "h_peak_vds1_margin_v = $&vds1_margin"
 echo "h_peak_vsg6_v = $&vsg6"
-let vsd6 = v(vdd)-v(xdut.xcore.xxmirror.top6_a)
-let vsd6c = v(xdut.xcore.xxmirror.top6_a)-v(xdut.xcore.drain)
-let m6_margin = vsd6-abs(@m.xdut.xcore.xxmirror.xm6a1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m6c_margin = vsd6c-abs(@m.xdut.xcore.xxmirror.xm6ca.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "h_peak_m6_a_margin_v = $&m6_margin"
-echo "h_peak_m6_cascode_a_margin_v = $&m6c_margin"
+foreach unit a
+  let vsd6 = v(vdd)-v(xdut.xcore.xxmirror.top6_{$unit})
+  let vsd6c = v(xdut.xcore.xxmirror.top6_{$unit})-v(xdut.xcore.drain)
+  let m6_margin = vsd6-abs(@m.xdut.xcore.xxmirror.xm6{$unit}1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let m6c_margin = vsd6c-abs(@m.xdut.xcore.xxmirror.xm6c{$unit}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "h_peak_m6_{$unit}_margin_v = $&m6_margin"
+  echo "h_peak_m6_cascode_{$unit}_margin_v = $&m6c_margin"
+end
 
 let x_top = v(x)
 let x_top_mv = 1000*(v(x)-v(vmid))
@@ -271,18 +273,14 @@ echo "l_peak_vds1_v = $&vds1"
 echo "l_peak_vdsat1_v = $&vdsat1"
 echo "l_peak_vds1_margin_v = $&vds1_margin"
 echo "l_peak_vsg6_v = $&vsg6"
-let vsd6 = v(vdd)-v(xdut.xcore.xxmirror.top6_a)
-let vsd6c = v(xdut.xcore.xxmirror.top6_a)-v(xdut.xcore.drain)
-let m6_margin = vsd6-abs(@m.xdut.xcore.xxmirror.xm6a1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m6c_margin = vsd6c-abs(@m.xdut.xcore.xxmirror.xm6ca.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "l_peak_m6_a_margin_v = $&m6_margin"
-echo "l_peak_m6_cascode_a_margin_v = $&m6c_margin"
-let vsd6 = v(vdd)-v(xdut.xcore.xxmirror.top6_c)
-let vsd6c = v(xdut.xcore.xxmirror.top6_c)-v(xdut.xcore.drain)
-let m6_margin = vsd6-abs(@m.xdut.xcore.xxmirror.xm6c1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m6c_margin = vsd6c-abs(@m.xdut.xcore.xxmirror.xm6cc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "l_peak_m6_c_margin_v = $&m6_margin"
-echo "l_peak_m6_cascode_c_margin_v = $&m6c_margin"
+foreach unit a c
+  let vsd6 = v(vdd)-v(xdut.xcore.xxmirror.top6_{$unit})
+  let vsd6c = v(xdut.xcore.xxmirror.top6_{$unit})-v(xdut.xcore.drain)
+  let m6_margin = vsd6-abs(@m.xdut.xcore.xxmirror.xm6{$unit}1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let m6c_margin = vsd6c-abs(@m.xdut.xcore.xxmirror.xm6c{$unit}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "l_peak_m6_{$unit}_margin_v = $&m6_margin"
+  echo "l_peak_m6_cascode_{$unit}_margin_v = $&m6c_margin"
+end
 
 let x_top = v(x)
 let x_top_mv = 1000*(v(x)-v(vmid))
