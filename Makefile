@@ -11,10 +11,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
 GDS := build/gds/core.gds build/gds/network.gds build/gds/bomvey.gds build/gds/bomvey_iq.gds
+BLOCKS := ycg xmirror follower bias range
+BLOCK_GDS := $(BLOCKS:%=build/gds/blocks/%.gds)
 OSDI := build/model/bomvey.osdi
 LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard cells/*.spice)
 
-.PHONY: all venv gds model table test check signoff results review bias-match crossings mismatch model-records datasheet clean
+.PHONY: all venv gds model table test check blocks signoff results review bias-match crossings mismatch model-records datasheet clean
 
 all: gds model table
 
@@ -32,6 +34,11 @@ gds: $(GDS)
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) -m layout.$* $@
+
+# each block of the core drawn alone in its own arrangement (layout/block.py)
+build/gds/blocks/%.gds: $(LAYOUT_SOURCES)
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) -m layout.block $* $@
 
 # the macros place the drawn leaves and write their abstracts beside them
 build/gds/bomvey.gds: build/gds/core.gds build/gds/network.gds layout/top.py layout/macro.py layout/spice.py cells/bomvey.spice
@@ -66,7 +73,14 @@ signoff: venv gds model
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+# DRC and LVS of every block drawn alone against its own subcircuit; the blocks carry no row
+# of their own, so the run stops before the extraction
+blocks: $(BLOCK_GDS)
+	@status=0; for block in $(BLOCKS); do \
+		signoff run layout/blocks/block.toml -D cell=$$block --only drc,lvs || status=1; \
+	done; exit $$status
+
+check: test blocks signoff
 
 # the figures are copied from the run log too, because the summary line of signoff sim shortens long lists
 review: venv
