@@ -207,5 +207,10 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
      - serious
      - Two causes. The gate-line switches of units B and C lost both halves there, and are now an lvt nfet of 10 um and an lvt pfet of 4 um by 1 um. With the faster mirror the transmission gates at x that switched the section capacitors set range L at ss_cold (-40.5 dBc against -46.2 dBc with linear resistors, schematic), so each section capacitor now runs from x to a tap switched to vmid and clamped to x while off, and the model carries each switch as a conductance. THD at 1 MHz reads -41.3 dBc or better in every range at every corner of CI, with the model within 2.0 dB (extracted core and network); the crossings are in doc/review_runs.rst.
      - thd_1mhz_h, thd_1mhz_m and thd_1mhz_l at every corner; model_thd_1mhz_h, model_thd_1mhz_m and model_thd_1mhz_l; the same rows in review/crossings.toml, which adds the fs and sf corners at both ends of temperature and supply
+   * - R35
+     - The bias block drawn alone lacked its nine line nfets and failed LVS, unseen by CI.
+     - minor
+     - Its standalone arrangement places them in a third row.
+     - make blocks, DRC and LVS of every block alone, in make check
 
 Of the minor points, the dummies beside the input pairs and loads of the Y amplifier and the follower now stand apart on the rails (layout/ycg.py, layout/follower.py), and the noise bench prints a share only for a device group found in that run, so on the extracted core the breakdown comes from a run with ``--schematic`` (doc/datasheet.md). The open range_m pin has a weak pull-down, a fifth of a sink finger in series with an nfet gated by en, and the range_open row shows range L selected with the pin open at every corner.

@@ -3,7 +3,7 @@ from layout.spice import devices
 
 device = devices("cells/bias.spice", "bias")
 
-ROWS = [["pfets"], ["nfets"]]
+ROWS = [["pfets"], ["nfets"], ["lines_n"]]
 
 
 def strip(name, columns, gates):

@@ -35,7 +35,7 @@ The receiver takes the conveyor twice, as the I/Q pair `bomvey_iq`: two whole co
 
 ## Results
 
-The core is drawn by `layout/core.py` and the gain network by `layout/network.py`, and both are signed off on their capacitance-only extraction. The macros `bomvey` (core and network, `layout/top.py`) and `bomvey_iq` (the pair, `layout/iq.py`) are drawn from the two leaves and written with their LEF abstracts into build/lef. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS, its buffer row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/network.toml` passes the same checks, its resistance row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core and network, fits the Verilog-A model at every corner and catches both planted circuit faults (SIGNOFF PASS), and the table below comes from that run. `signoff run signoff/top.toml` passes DRC, LVS, the LEF check, the extraction, its function row on the drawn macro and its planted layout fault (SIGNOFF PASS), and `signoff run signoff/iq.toml` passes DRC, LVS, the LEF check and the pair's rows on the extracted pair: the function rows at every corner and the I/Q gain and phase mismatch in every one of 30 samples at tt and ss_hot (SIGNOFF PASS). No row, cell or fault of a configuration in `signoff/` stands in `signoff/pending`. The list holds two rows of the crossings (`review/crossings.toml`, run outside CI by `make crossings`) that miss at fs_hot_low_supply, with their reasons: startup_settle and thd_1mhz_h (doc/review_runs.rst).
+The core is drawn by `layout/core.py` and the gain network by `layout/network.py`, and both are signed off on their capacitance-only extraction. The macros `bomvey` (core and network, `layout/top.py`) and `bomvey_iq` (the pair, `layout/iq.py`) are drawn from the two leaves and written with their LEF abstracts into build/lef. Each of the five blocks of the core is also drawn alone by `layout/block.py`, and `make blocks` (part of `make check`) runs Magic DRC, the kit's KLayout deck and netgen LVS of each against its own subcircuit (`layout/blocks/block.toml`, `--only drc,lvs`), which pass. `signoff run signoff/core.toml` passes Magic DRC, the kit's KLayout deck, netgen LVS, its buffer row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/network.toml` passes the same checks, its resistance row and its planted layout fault (SIGNOFF PASS). `signoff run signoff/bomvey.toml` simulates every row on the extracted core and network, fits the Verilog-A model at every corner and catches both planted circuit faults (SIGNOFF PASS), and the table below comes from that run. `signoff run signoff/top.toml` passes DRC, LVS, the LEF check, the extraction, its function row on the drawn macro and its planted layout fault (SIGNOFF PASS), and `signoff run signoff/iq.toml` passes DRC, LVS, the LEF check and the pair's rows on the extracted pair: the function rows at every corner and the I/Q gain and phase mismatch in every one of 30 samples at tt and ss_hot (SIGNOFF PASS). No row, cell or fault of a configuration in `signoff/` stands in `signoff/pending`. The list holds two rows of the crossings (`review/crossings.toml`, run outside CI by `make crossings`) that miss at fs_hot_low_supply, with their reasons: startup_settle and thd_1mhz_h (doc/review_runs.rst).
 
 The model (`model/bomvey.va`, compiled by OpenVAF into `build/model`) is fitted at each corner by the `model` bench, which simulates the extracted core and the network through the decks in `model/decks`, fits every parameter with `bomvey_measure/fit.py`, and runs the fitted model through the same decks. The datasheet lists the fitted parameters at every corner.
 
@@ -120,7 +120,7 @@ On a fresh machine:
 
 ```
 make          # the GDS and LEF of the leaves and the macros and the compiled model, then the typical-corner characterisation of every bench, side by side
-make check    # the tests, then signoff run on each configuration in signoff/
+make check    # the tests, DRC and LVS of each block drawn alone, then signoff run on each configuration in signoff/
 ```
 
 Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS of the core, the network and the two macros in `build/gds` with the macros' LEF in `build/lef`, and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `make` runs the typical-corner benches side by side, one core and one run folder each under `build/table`, and took 7.6 minutes on 8 cores with the build in place, most of it the model bench. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (1072 s and 1173 s, 18 to 20 minutes, on 8 cores in the last two clean-clone runs). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench prints a share only for a device group that it finds in that run. Its groups follow schematic device names, so on the extracted core every core device falls in `extracted_core` and the breakdown comes from a `--schematic` run; the total is valid on both.
