@@ -74,7 +74,7 @@ signoff: venv gds model
 	done; exit $$status
 
 # DRC and LVS of every block drawn alone against its own subcircuit; the blocks carry no row
-# of their own, so the run stops before the extraction
+# of their own, so their runs leave out the extraction
 blocks: $(BLOCK_GDS)
 	@status=0; for block in $(BLOCKS); do \
 		signoff run layout/blocks/block.toml -D cell=$$block --only drc,lvs || status=1; \
