@@ -4,6 +4,8 @@ Vrefy refy_source 0 0.45
 Rrefy refy_source vrefy 100
 Vmid mid_source 0 {vdd/2}
 Rmid mid_source vmid 100
+* 1 uA with 10 MOhm returned to vdd, as from a bias generator on the same supply;
+* ibias receives about 0.1 uA more than 1 uA
 Ibias vdd ibias 1u
 Ribias vdd ibias 10meg
 

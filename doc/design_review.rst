@@ -155,7 +155,7 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
    * - R24
      - The function bench makes only three of the six range changes and never moves both range pins at once.
      - minor
-     - The function bench runs L, M, H, L, H, M, L and then L to H with both pins rising together, from a supply ramp with the signal present, and prints the highest and lowest X - vmid and the settling time after every change. Every change settles within 1.7 us on the extracted core at every corner.
+     - The function bench runs L, M, H, L, H, M, L and then L to H with both pins rising together, from a supply ramp with the signal present, and prints the highest and lowest X - vmid and the settling time after every change. Every change, each made on a peak of the signal, settles within 1.2 us on the extracted core and network at every corner; a change elsewhere on the waveform can take longer.
      - function_typical and function at every corner
    * - R25
      - With en low and the bias input driven, the nfet copies of the bias diode keep sinking current that the power-down pull-ups must supply, 8.4 uA to 8.9 uA from vdd.
@@ -212,5 +212,10 @@ The architecture of the conveyor was reviewed before any circuit existed, by wor
      - minor
      - Its standalone arrangement places them in a third row.
      - make blocks, DRC and LVS of every block alone, in make check
+   * - R36
+     - The documents named 1 uA into ibias; every bench feeds about 0.1 uA more (1 uA beside 10 MOhm).
+     - minor
+     - The documents say so, and that exactly 1 uA fails the 1 MHz rows at hot fs corners.
+     - documents only
 
 Of the minor points, the dummies beside the input pairs and loads of the Y amplifier and the follower now stand apart on the rails (layout/ycg.py, layout/follower.py), and the noise bench prints a share only for a device group found in that run, so on the extracted core the breakdown comes from a run with ``--schematic`` (doc/datasheet.md). The open range_m pin has a weak pull-down, a fifth of a sink finger in series with an nfet gated by en, and the range_open row shows range L selected with the pin open at every corner.

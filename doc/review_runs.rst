@@ -498,8 +498,15 @@ at fs_hot_low_supply, and both stand in signoff/pending:
   ss_hot. It is the follower's error at full swing, which the mirror change
   does not reach, and it has not been mended for the skewed corners.
 * thd_1mhz_h read −39.48 dBc against −40 dBc, from the Y port's impedance
-  against the mixer and from the mirror pole at that corner. Ranges M and L
-  keep −41.3 dBc and −40.0 dBc there.
+  against the mixer and from the mirror pole at that corner. Every bench feeds
+  ibias 1 µA in parallel with 10 MΩ returned to vdd, about 0.1 µA more than
+  1 µA. With exactly 1 µA into ibias, ranges H and L both fail at
+  fs_hot_low_supply and fs_hot_high_supply. With that resistor raised to
+  100 MΩ (about 1.01 µA), ``signoff sim`` of thd_1mhz_h and thd_1mhz_l on the
+  extracted core and network read −38.27 dBc and −38.90 dBc at
+  fs_hot_low_supply and −38.93 dBc and −38.93 dBc at fs_hot_high_supply, and
+  the range-H bench of signoff/bomvey.toml read −39.997 dBc at ss_hot, just
+  above the limit, and −40.02 dBc at ff_hot, just within it.
 
 .. list-table:: Block rows at the crossings (make crossings, extracted core and network)
    :header-rows: 1

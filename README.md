@@ -39,7 +39,7 @@ The core is drawn by `layout/core.py` and the gain network by `layout/network.py
 
 The model (`model/bomvey.va`, compiled by OpenVAF into `build/model`) is fitted at each corner by the `model` bench, which simulates the extracted core and the network through the decks in `model/decks`, fits every parameter with `bomvey_measure/fit.py`, and runs the fitted model through the same decks. The datasheet lists the fitted parameters at every corner.
 
-The table below is written by `make results` (`doc/results.py`). Its extracted columns come from the last `make check` (`signoff run signoff/bomvey.toml`), and its schematic columns from `signoff sim` of the same benches with `--schematic` at the same corners, on the hand-written cells with junction areas and no wire loads, since the drawn cells lose their estimated wire loads. Each figure is the row's worst over its corners, and a mismatch row gives the spread of its samples at the corner where it comes nearest its limit. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The table below is written by `make results` (`doc/results.py`). Its extracted columns come from the last `make check` (`signoff run signoff/bomvey.toml`), and its schematic columns from `signoff sim` of the same benches with `--schematic` at the same corners, on the hand-written cells with junction areas and no wire loads, since the drawn cells lose their estimated wire loads. Each figure is the row's worst over its corners, and a mismatch row gives the spread of its samples at the corner where it comes nearest its limit. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every bench feeds ibias from 1 uA in parallel with 10 MOhm returned to vdd, so ibias receives about 0.1 uA more than 1 uA. With exactly 1 uA into ibias, |Z_Y| is higher, the output-stage current lower and the distortion at 1 MHz higher than the table gives, and the 1 MHz rows fail in ranges H and L at fs_hot_low_supply and fs_hot_high_supply and reach the limit in range H at ss_hot and ff_hot (doc/review_runs.rst).
 
 <!-- results, written by doc/results.py -->
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |

@@ -20,7 +20,7 @@ Bomvey is a three-range transimpedance amplifier with a power-down mode, built a
 
 ## Ranges
 
-The range pins switch sections of a thermometer network and bias units of 15 uA together, so every range keeps the channel pole at 1 MHz and the same 0.32 V swing at Z. Each step of 6 dB in gain adds a resistor and a capacitor, each switched at its vmid end, and one unit of the Y sink, the X sink and the mirror. The capacitor of an off section is clamped to X, so it holds no charge. A range change with the signal present settles within 1.2 us at every corner (function, extracted core and network).
+The range pins switch sections of a thermometer network and bias units of 15 uA together, so every range keeps the channel pole at 1 MHz and the same 0.32 V swing at Z. Each step of 6 dB in gain adds a resistor and a capacitor, each switched at its vmid end, and one unit of the Y sink, the X sink and the mirror. The capacitor of an off section is clamped to X, so it holds no charge. A range change made on a peak of the 80 % signal settles within 1.2 us at every corner (function, extracted core and network); a change elsewhere on the waveform can take longer.
 
 | | range H | range M | range L |
 |---|---|---|---|
@@ -37,7 +37,7 @@ With en low the bias input is shunted to vss, every bias line is held on the rai
 
 ## Performance
 
-Limits are the specification's, or the project's own where the row says so. tt is 1.8 V and 27 C. The worst of ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C) is given with its corner. Every row of this table is from a whole `signoff run signoff/bomvey.toml` (the CI run of `make check`) on the extracted core and network unless it names another run.
+Limits are the specification's, or the project's own where the row says so. tt is 1.8 V and 27 C. The worst of ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C) is given with its corner. Every row of this table is from a whole `signoff run signoff/bomvey.toml` (the CI run of `make check`) on the extracted core and network unless it names another run. Every bench feeds ibias from 1 uA in parallel with 10 MOhm returned to vdd, so ibias receives about 0.1 uA more than 1 uA. With exactly 1 uA into ibias, |Z_Y| is higher, the output-stage current lower and the distortion at 1 MHz higher than the tables give.
 
 | Figure | Condition | Limit | tt | Worst corner |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ Limits are the specification's, or the project's own where the row says so. tt i
 | Buffer bandwidth, X to Z | into 2 pF, worst of X at mid-rail and at +-0.32 V | at least 5 MHz | 15.2 MHz | 10.6 MHz (ss_cold) |
 | Y-port impedance | 100 kHz, range H | at most 500 Ohm | 28.2 Ohm | 39.8 Ohm (ss_hot) |
 | Input-referred current noise | 100 kHz, range H, source excluded | at most 10 pA/rtHz | 5.25 pA/rtHz | 5.64 pA/rtHz (ss_hot) |
-| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma | within 2 % | -0.86 % to 1.24 % | |
+| DC current-gain error | 30 mismatch samples at tt, mean and 3 sigma, x held at vmid, slope over +-80 % of full scale | within 2 % | -0.86 % to 1.24 % | |
 | DC offset of Z from vmid, range H | 30 mismatch samples at tt, mean and 3 sigma | within 60 mV (own) | -43.2 mV to 27.6 mV | |
 | Quiescent power, ranges H, M and L | from a transient | at most 0.25, 0.5 (own) and 0.5 mW (tt) | 0.220, 0.274, 0.329 mW | |
 | Current into vdd with en low | bias input driven, worst of the four range-pin states (power bench) | at most 1 uA (own) | 0.0025 uA | 0.053 uA (ff_hot) |
@@ -74,7 +74,7 @@ Limits are the specification's, or the project's own where the row says so. tt i
 | Output-stage quiescent current, 30 mismatch samples | range of the samples | x0.5 to x2 of nominal (own) | 12.2 uA to 16.5 uA | 10.8 uA to 15.8 uA (ss_cold) |
 | Start-up and wake-up | from a 5 us or 1 ms supply ramp or en rising until Z stays within 5 mV of X and X within 1 % of its swing, every range | at most 10 us (own) | 4.96 us | 5.28 us (ss_hot) |
 | Range change with the signal present | highest and lowest X - vmid after any change (function bench) | | 0.316 V, -0.336 V | 0.362 V (ss_hot), -0.378 V (ss_hot, L to H) |
-| Range change with the signal present | X within 1 % of its swing, slowest change (H to L) | | 1.04 us | 1.16 us (ss_hot) |
+| Range change with the signal present | X within 1 % of its swing, slowest change (H to L), each change on a peak of the 80 % signal (function bench); a change elsewhere on the waveform can take longer | | 1.04 us | 1.16 us (ss_hot) |
 | Wake-up | lowest X - vmid after en rises | | -0.80 V (range H) | -0.82 V (ff_hot, range H) |
 | Model against transistors | range-H transimpedance at 100 kHz (model bench) | at most 0.3 dB | 0.002 dB | 0.006 dB (ff_hot) |
 | Model THD at 1 MHz against the transistors' | range H, model minus transistors | within 3 dB (own) | -0.64 dB | |
@@ -85,7 +85,7 @@ Limits are the specification's, or the project's own where the row says so. tt i
 | Fitted mirror pole, lowest range | tt | at least 7 MHz (own, tt) | 8.08 MHz | |
 | Dynamic range, range H | 10 kHz to 1 MHz, model | at least 55 dB (stretch) | 56.7 dB | 56.1 dB (ss_hot) |
 
-At 1 MHz HD2 sets the distortion in every range. A large part of it is the signal current lost into the mixer's 10 kOhm through the Y port, whose impedance at 1 MHz follows the current of M1, and the rest is the mirror pole moving with the signal current and r_X. HD3 is at most -60.1 dBc on the transistors at the four corners (range L, ff_hot). The section switches sit at vmid and add no distortion of their own. The model carries each switch as a fixed conductance and matches the transistors' THD at 1 MHz within 2.02 dB in every range at every corner (range M at ss_cold, where the model reads low). The fitted mirror pole is printed with the capacitance at X of the core alone (C_X below), and the pole bench prints the whole capacitance at X in range H, capacitors included (1.95 pF at tt on the core and network, 1.99 pF on the drawn top cell).
+At 1 MHz HD2 sets the distortion in every range. A large part of it is the signal current lost into the mixer's 10 kOhm through the Y port, whose impedance at 1 MHz follows the current of M1, and the rest is the mirror pole moving with the signal current and r_X. HD3 is at most -60.1 dBc on the transistors at the four corners (range L, ff_hot). With the bench's bias current the 1 MHz rows hold at the four corners, and at the crossings range H misses at fs_hot_low_supply (signoff/pending). With exactly 1 uA into ibias the rows fail in ranges H and L at fs_hot_low_supply and fs_hot_high_supply (crossings), and range H reaches the limit at ss_hot and ff_hot (doc/review_runs.rst, Crossings). The section switches sit at vmid and add no distortion of their own. The model carries each switch as a fixed conductance and matches the transistors' THD at 1 MHz within 2.02 dB in every range at every corner (range M at ss_cold, where the model reads low). The fitted mirror pole is printed with the capacitance at X of the core alone (C_X below), and the pole bench prints the whole capacitance at X in range H, capacitors included (1.95 pF at tt on the core and network, 1.99 pF on the drawn top cell).
 
 The dynamic range is 20 log10 of the largest range-H input, up to full scale, whose THD at 100 kHz stays within -40 dBc, in rms, over the model's input-referred noise integrated from 10 kHz to 1 MHz. At every corner the full-scale input (5 uA peak) meets -40 dBc in the model, so the figure is set by the noise.
 
