@@ -163,7 +163,7 @@ The first drawing of the top cell carried 39 fF more on x than the core and the 
 Phase mismatch of the pair from the bias chain
 ----------------------------------------------
 
-The first pair missed the phase row: the worst of 30 samples at tt read 1.36 deg at 1 MHz against 1 deg (iq_match, schematic). Each channel's sink line, which sets the Y and X sinks and through them the mirror pole, was a 2.5 um by 2 um pfet copy of a 2 um by 2 um pfet diode, fed from 2 um by 8 um and 4 um by 8 um nfets. The sink-line current of the two channels differed by 5.2 % at 1 sigma (review_bias_match, 30 samples, schematic, tt). The input diode XMB0 and its nfet copies are now four times their area at the same w/l (4 um by 16 um, and 8 um by 16 um in two fingers), and the sink line has a pfet diode of its own, XMB34 (12 um by 12 um, 2 uA from the copy XMB5), with XMB6 at 28.7 um by 12 um in two fingers. XMB6's width is trimmed so that the sink diode XMB8, now two fingers, sets the same sink current as before. The sink-line difference is now 1.0 % at 1 sigma at tt and ss_hot and 1.16 % at ss_cold, and the range-H X sink, which adds its own devices, 1.26 % at tt. The phase mismatch reads 0.72 deg at tt and 0.76 deg at ss_hot on the schematic, and 0.64 deg and 0.72 deg on the extracted pair (worst of 30 samples, iq_match, with the bias lines in a row of their own, as below). The extra line and the doubled sink-line current cost about 5 uA per channel (range-H power from 0.211 mW to 0.220 mW at tt, power, extracted core and network), and the long devices of the bias lines take a row of their own at the bottom of the core, which grows from 413.85 um by 317.25 um to 414.65 um by 339.25 um. A first placement kept them in the row of the range switches and made the core 521.6 um wide. Supply rejection at 1 MHz fell by 1.7 dB in range H and 4.2 dB in range L (psrr, extracted core and network, tt), and no row covers it. After a range change from H to M, X now dips to 0.437 V below mid-rail at ss_cold before it settles, where the run before the change read no lower than 0.374 V below at any corner (function, extracted core and network); the slowest change settles in 1.68 us, against 2.52 us before, and no row covers the dip. The follower tail line (XMB21 from the pb diode XMB4, both 2 um long) was left as it was and still differs by 5.2 % at 1 sigma between the channels. XMB21 made 5.2 % wider in both channels moves the channel's phase at 1 MHz by 0.082 deg in every range (iq_match with a print of channel I's phase, no mismatch, schematic, tt), so the tail line adds about 0.08 deg at 1 sigma to the phase mismatch, against 0.17 deg to 0.20 deg sigma of the whole in each range on the extracted pair at tt (iq_match, 30 samples).
+The first pair missed the phase row: the worst of 30 samples at tt read 1.36 deg at 1 MHz against 1 deg (iq_match, schematic). Each channel's sink line, which sets the Y and X sinks and through them the mirror pole, was a 2.5 um by 2 um pfet copy of a 2 um by 2 um pfet diode, fed from 2 um by 8 um and 4 um by 8 um nfets. The sink-line current of the two channels differed by 5.2 % at 1 sigma (review_bias_match, 30 samples, schematic, tt). The input diode XMB0 and its nfet copies are now four times their area at the same w/l (4 um by 16 um, and 8 um by 16 um in two fingers), and the sink line has a pfet diode of its own, XMB34 (12 um by 12 um, 2 uA from the copy XMB5), with XMB6 at 28.7 um by 12 um in two fingers. XMB6's width is trimmed so that the sink diode XMB8, now two fingers, sets the same sink current as before. The sink-line difference is now 1.0 % at 1 sigma at tt and ss_hot and 1.16 % at ss_cold, and the range-H X sink, which adds its own devices, 1.26 % at tt. The phase mismatch reads 0.72 deg at tt and 0.76 deg at ss_hot on the schematic, and 0.64 deg and 0.72 deg on the extracted pair (worst of 30 samples, iq_match, with the bias lines in a row of their own, as below). The extra line and the doubled sink-line current cost about 5 uA per channel (range-H power from 0.211 mW to 0.220 mW at tt, power, extracted core and network), and the long devices of the bias lines take a row of their own at the bottom of the core, which grows from 413.85 um by 317.25 um to 414.65 um by 339.25 um. A first placement kept them in the row of the range switches and made the core 521.6 um wide. Supply rejection at 1 MHz fell by 1.7 dB in range H and 4.2 dB in range L (psrr, extracted core and network, tt), and no row covers it. Right after this change, X dipped to 0.437 V below mid-rail at ss_cold after a range change from H to M, where the run before it read no lower than 0.374 V below at any corner, and the slowest change settled in 1.68 us against 2.52 us before (function, extracted core and network, each change on a peak of the signal). The datasheet gives the current figures. The follower tail line (XMB21 from the pb diode XMB4, both 2 um long) was left as it was and still differs by 5.2 % at 1 sigma between the channels. XMB21 made 5.2 % wider in both channels moves the channel's phase at 1 MHz by 0.082 deg in every range (iq_match with a print of channel I's phase, no mismatch, schematic, tt), so the tail line adds about 0.08 deg at 1 sigma to the phase mismatch, against 0.17 deg to 0.20 deg sigma of the whole in each range on the extracted pair at tt (iq_match, 30 samples).
 
 Mirror pole for the 2 MHz channel
 ---------------------------------
