@@ -123,7 +123,7 @@ make          # the GDS and LEF of the leaves and the macros and the compiled mo
 make check    # the tests, DRC and LVS of each block drawn alone, then signoff run on each configuration in signoff/
 ```
 
-Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS of the core, the network and the two macros in `build/gds` with the macros' LEF in `build/lef`, and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `make` runs the typical-corner benches side by side, one core and one run folder each under `build/table`, and took 7.6 minutes on 8 cores with the build in place, most of it the model bench. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (1323 s, 22 minutes, on 8 cores in the last clean-clone run). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench prints a share only for a device group that it finds in that run. Its groups follow schematic device names, so on the extracted core every core device falls in `extracted_core` and the breakdown comes from a `--schematic` run; the total is valid on both.
+Both make their own Python environment in `build/venv` (numpy, scipy, matplotlib and pytest), the GDS of the core, the network and the two macros in `build/gds` with the macros' LEF in `build/lef`, and the compiled model in `build/model/bomvey.osdi` when these are missing or stale. `make` runs the typical-corner benches side by side, one core and one run folder each under `build/table`, and took 7.6 minutes on 8 cores with the build in place, most of it the model bench. `.ci/run` installs the system tools that are missing, prints the pending list, runs `make check` and prints its duration (1478 s, 25 minutes, on 8 cores in the clean-clone run of 3d36877). One bench at one corner is run with `signoff sim signoff/bomvey.toml thd_h --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`. The noise bench prints a share only for a device group that it finds in that run. Its groups follow schematic device names, so on the extracted core every core device falls in `extracted_core` and the breakdown comes from a `--schematic` run; the total is valid on both.
 
 | Target | Runs |
 |---|---|
