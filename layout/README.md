@@ -77,7 +77,7 @@ signoff run layout/blocks/block.toml -D cell=follower --only drc,lvs,pex
 | 4 | M1 and the `g1` pull-down XMQ1, the folding sinks, the 3.2 pF compensation MIM, the sink cascodes | folding sinks in ABBA order; cascodes X_b Y_b X_a Y_a X_c Y_c, units B and C on `ncas_b` and `ncas_c` |
 | 5 | the Y and X sink units, two halves each | X_b1 Y_b1 Y_b2 X_b2, X_a1 Y_a1 Y_a2 X_a2, X_c1 Y_c1 Y_c2 X_c2, so the Y and X units of each range share a centroid and unit A sits at the centre; each Y unit is one `Unit` |
 | 6 | range nfets (section L and M switches and clamps, gate switches of units B and C, the decoder and the `range_m` pull-down), then bias nfets (power-down pull-downs, unit B and unit C line switches) | none; the switches on `x` lie next to the spine |
-| 7 | range pfets (section L and M switches, the diode-line pull-up XMK1, gate switches of units B and C, the decoder) | as row 6 |
+| 7 | range pfets (section L and M switches, the diode-line pull-up XMK1, gate switches of units B and C, the decoder), then bias pfets (line diodes and copies, power-down pull-ups, unit B and unit C line switches) | as row 6 |
 | 8 | the long bias-line nfets (the input diode XMB0, its copies XMB1, XMB2, XMB3, XMB5 and XMB22 in two halves each, and the diodes XMB8, XMB9 and XMB23) | none |
 
 The series stacks and parallel pfets of the decoder's NAND gates share one diffusion strip per gate. The switch strips of `range.py` and the cascodes of `xmirror.py` take their column pattern from the instance's finger count, so a resized switch is drawn with its new count.
